@@ -1,0 +1,1 @@
+"""moorclock benches, measurements and sizing tables."""

@@ -1,0 +1,181 @@
+"""Bench plumbing: corner header, cell netlist, ngspice runs and figures.
+
+Under signoff the header, netlist and run folder come from SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR. Run by hand, a bench takes --corner and
+writes its own header and netlist into runs/BENCH/CORNER.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from moorclock import corners
+
+ROOT = corners.ROOT
+BLOCKS = ROOT / "blocks"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    def __init__(self, bench, cells, argv=None):
+        self.bench = bench
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+            self.args = argparse.Namespace(corner=self.corner, dir=str(self.dir))
+        else:
+            parser = argparse.ArgumentParser(prog=bench)
+            parser.add_argument("--corner", default="tt")
+            parser.add_argument("--dir", default=None)
+            self.args, _ = parser.parse_known_args(argv)
+            self.corner = self.args.corner
+            self.dir = Path(self.args.dir or ROOT / "runs" / bench / self.corner)
+            self.dir.mkdir(parents=True, exist_ok=True)
+            self.header = self.dir / "header.spice"
+            self.header.write_text(corners.header(self.corner))
+            self.netlist = self.dir / "cells.spice"
+            self.netlist.write_text(
+                f"* The cells of bench {bench}\n"
+                + "".join(f'.include "{BLOCKS / cell}.sp"\n' for cell in cells))
+        self.params = read_params(self.header.read_text())
+
+    def __getitem__(self, key):
+        return self.params[key]
+
+    def run(self, name, body, tstop=None, vectors=(), includes=(), netlist=None):
+        """Run one deck and return its saved vectors and measures.
+
+        `body` holds sources, instances and the analysis line. `vectors` are
+        written with wrdata. A transient must reach `tstop`, because ngspice
+        can stop early on a time-step failure and still exit 0.
+        """
+        deck = self.dir / f"{name}.sp"
+        data = self.dir / f"{name}.dat"
+        log = self.dir / f"{name}.log"
+        for stale in (data, log):
+            if stale.exists():
+                stale.unlink()
+        lines = [f"* moorclock {self.bench} {name}",
+                 f'.include "{self.header}"',
+                 f'.include "{netlist or self.netlist}"\n']
+        lines += [f'.include "{path}"' for path in includes]
+        lines += [body.strip(), ".control", "set num_threads=1",
+                  f"pre_osdi {corners.OSDI}", "run"]
+        if vectors:
+            lines += ["set wr_singlescale", "set wr_vecnames",
+                      f"wrdata {data} " + " ".join(vectors)]
+        if tstop is not None:
+            lines += ["let moorclock_tend = time[length(time)-1]",
+                      'echo "moorclock_tend = $&moorclock_tend"']
+        lines += [".endc", ".end", ""]
+        deck.write_text("\n".join(lines))
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir,
+                                capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        text = result.stdout + result.stderr
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+        fatal = [line for line in text.splitlines()
+                 if re.search(r"^\s*(Error|error):|singular matrix|Timestep too small|"
+                              r"simulation\(s\) aborted|doAnalyses: TRAN", line)]
+        if fatal:
+            raise SimulationError(f"{name}: {fatal[0].strip()} (see {log})")
+        failed = [line for line in text.splitlines() if re.search(r"\bmeas\w*\b.*fail", line, re.I)
+                  or re.search(r"^\s*\w+\s*=\s*failed", line)]
+        if failed:
+            raise SimulationError(f"{name}: measure failed: {failed[0].strip()} (see {log})")
+        values = read_values(text)
+        if tstop is not None:
+            tend = values.get("moorclock_tend")
+            if tend is None or tend < tstop * (1 - 1e-6):
+                raise SimulationError(f"{name}: transient stopped at {tend} s, before {tstop} s (see {log})")
+        out = {"log": text, "values": values}
+        if vectors:
+            if not data.exists():
+                raise SimulationError(f"{name}: no data written (see {log})")
+            out.update(read_wrdata(data))
+        return out
+
+    def mismatch_netlist(self, tag="mc"):
+        """Copy of the cell netlist with a random threshold offset on every device.
+
+        agauss is evaluated once per expanded instance, so repeated subcircuit
+        instances each draw their own offset. The sigma is the corner's sigma_vt.
+        """
+        out = self.dir / f"cells_{tag}.spice"
+        out.write_text(flatten_with_mismatch(self.netlist))
+        return out
+
+
+def read_params(text):
+    params = {}
+    for match in re.finditer(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M):
+        params[match.group(1)] = float(match.group(2))
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    if temp:
+        params["temp"] = float(temp.group(1))
+    return params
+
+
+def read_values(text):
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\b", text, re.M):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.size == 0:
+        raise SimulationError(f"{path}: no rows")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def flatten(netlist):
+    """Text of `netlist` with every .include inlined."""
+    text = []
+    for line in Path(netlist).read_text().splitlines():
+        match = re.match(r'^\.include\s+"?([^"\s]+)"?', line, re.I)
+        text.append(flatten(match.group(1)) if match else line)
+    return "\n".join(text)
+
+
+def flatten_with_mismatch(netlist):
+    """Inline every .include of `netlist` and add delvtrand to each N device."""
+    statements = re.split(r"\n(?!\+)", flatten(netlist))
+    out = []
+    for statement in statements:
+        if re.match(r"^\s*[Nn]\w*\s", statement):
+            body, _, comment = statement.partition(" $ ")
+            body = body.rstrip() + " delvtrand={agauss(0,sigma_vt,1)}"
+            statement = body + (f" $ {comment}" if comment else "")
+        out.append(statement)
+    return "\n".join(out) + "\n"
+
+
+def emit(name, value, fmt="{:.6g}"):
+    """Print one figure for signoff, as `name = number`."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value ({value})")
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def main(function):
+    """Run a bench's main function and exit non-zero on any failure."""
+    try:
+        function()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"bench error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
