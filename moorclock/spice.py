@@ -86,7 +86,7 @@ class Context:
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
         fatal = [line for line in text.splitlines()
-                 if re.search(r"^\s*(Error|error):|singular matrix|Timestep too small|"
+                 if re.search(r"^\s*(Error|error):|Timestep too small|"
                               r"simulation\(s\) aborted|doAnalyses: TRAN", line)]
         if fatal:
             raise SimulationError(f"{name}: {fatal[0].strip()} (see {log})")
