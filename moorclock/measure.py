@@ -24,6 +24,8 @@ def crossings(t, v, level, edge="rise"):
     """
     if edge not in ("rise", "fall", "both"):
         raise ValueError(f"unknown edge {edge!r}")
+    if not np.isfinite(level):
+        raise ValueError(f"level {level} is not finite")
     t, v = _check(t, v)
     above = v >= level
     change = np.nonzero(above[1:] != above[:-1])[0]
@@ -38,6 +40,9 @@ def crossings(t, v, level, edge="rise"):
 
 def period(t, v, level, start=0.0, edge="rise"):
     """Mean period from the crossings after `start`."""
+    # Both edges together would give half the period.
+    if edge == "both":
+        raise ValueError("a period is measured between edges of one kind")
     times = crossings(t, v, level, edge)
     times = times[times >= start]
     if times.size < 2:
@@ -76,11 +81,11 @@ def zero_crossing(x, y):
         raise ValueError("x must rise strictly")
     sign = np.sign(y)
     hit = np.nonzero(sign == 0)[0]
-    if hit.size:
-        return float(x[hit[0]])
-    change = np.nonzero(sign[1:] != sign[:-1])[0]
-    if change.size == 0:
+    change = np.nonzero(sign[1:] * sign[:-1] < 0)[0]
+    if hit.size == 0 and change.size == 0:
         raise ValueError("y never changes sign over the sweep")
+    if change.size == 0 or (hit.size and hit[0] <= change[0]):
+        return float(x[hit[0]])
     k = change[0]
     return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
@@ -88,20 +93,33 @@ def zero_crossing(x, y):
 def tone_amplitude(t, v, freq, start, cycles):
     """Peak amplitude of the component of `v` at `freq`, over whole cycles.
 
-    The signal is resampled uniformly over exactly `cycles` periods from
-    `start` and projected on a sine and a cosine.
+    The waveform is taken as piecewise linear between its samples and
+    projected exactly on exp(-j 2 pi freq t) over `cycles` periods from `start`.
     """
     t, v = _check(t, v)
+    if not (np.isfinite(freq) and freq > 0):
+        raise ValueError(f"frequency {freq} must be positive")
+    if not (cycles >= 1 and cycles == int(cycles)):
+        raise ValueError(f"cycles {cycles} must be a whole number, at least 1")
     stop = start + cycles / freq
-    if start < t[0] or stop > t[-1] * (1 + 1e-12):
+    slack = 1e-12 * (t[-1] - t[0])
+    if not np.isfinite(start) or start < t[0] - slack or stop > t[-1] + slack:
         raise ValueError(f"window {start}..{stop} lies outside the waveform {t[0]}..{t[-1]}")
-    points = max(64 * int(cycles), 256)
-    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
-    sample = np.interp(grid, t, v)
-    phase = 2 * np.pi * freq * grid
-    a = 2 * np.mean(sample * np.cos(phase))
-    b = 2 * np.mean(sample * np.sin(phase))
-    return float(np.hypot(a, b))
+
+    # Integrate on the samples themselves, so that a pulse narrower than any
+    # resampling grid still counts in full.
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    sample = np.concatenate((np.interp([start], t, v), v[inside], np.interp([stop], t, v)))
+    keep = np.diff(grid) > 0
+    t0, t1 = grid[:-1][keep], grid[1:][keep]
+    v0, v1 = sample[:-1][keep], sample[1:][keep]
+    omega = 2 * np.pi * freq
+    e0 = np.exp(-1j * omega * (t0 - start))
+    e1 = np.exp(-1j * omega * (t1 - start))
+    slope = (v1 - v0) / (t1 - t0)
+    integral = np.sum((v0 * e0 - v1 * e1) / (1j * omega) + slope * (e1 - e0) / omega**2)
+    return float(2 * abs(integral) / (stop - start))
 
 
 def spur_dbc(ripple_volts, fref, kvco):
@@ -110,6 +128,8 @@ def spur_dbc(ripple_volts, fref, kvco):
     Narrow-band FM: a tone of peak A on vctrl gives a modulation index
     beta = Kvco A / fref, and each sideband sits at beta / 2 of the carrier.
     """
+    if not all(np.isfinite(value) for value in (ripple_volts, fref, kvco)):
+        raise ValueError("ripple, reference frequency and gain must be finite")
     if ripple_volts < 0 or fref <= 0 or kvco <= 0:
         raise ValueError("ripple, reference frequency and gain must be positive")
     if ripple_volts == 0:
@@ -128,3 +148,19 @@ def min_pulse(t, v, level):
     if widths.size == 0:
         raise ValueError("no whole pulse in the waveform")
     return float(widths.min())
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback minus reference edge time, each reference edge paired with the nearest feedback edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size < 2:
+        raise ValueError("need reference edges and at least two feedback edges")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise ValueError("edge times must be finite")
+    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(ref_edges) <= 0):
+        raise ValueError("edge times must rise strictly")
+    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    before, after = fb_edges[index - 1], fb_edges[index]
+    nearest = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
+    return nearest - ref_edges

@@ -129,7 +129,7 @@ def read_params(text):
 
 def read_values(text):
     values = {}
-    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\b", text, re.M):
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])", text, re.M):
         values[match.group(1).lower()] = float(match.group(2))
     return values
 
@@ -158,9 +158,9 @@ def flatten_with_mismatch(netlist):
     out = []
     for statement in statements:
         if re.match(r"^\s*[Nn]\w*\s", statement):
-            body, _, comment = statement.partition(" $ ")
-            body = body.rstrip() + " delvtrand={agauss(0,sigma_vt,1)}"
-            statement = body + (f" $ {comment}" if comment else "")
+            cut = re.search(r"\s\$\s|;", statement)
+            body, comment = (statement[:cut.start()], statement[cut.start():]) if cut else (statement, "")
+            statement = body.rstrip() + " delvtrand={agauss(0,sigma_vt,1)}" + comment
         out.append(statement)
     return "\n".join(out) + "\n"
 

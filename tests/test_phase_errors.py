@@ -1,0 +1,34 @@
+import numpy as np
+import pytest
+
+from moorclock.measure import phase_errors
+
+
+def test_feedback_late_is_positive():
+    ref = np.arange(10) * 4e-9
+    fb = ref + 5e-12
+    assert np.allclose(phase_errors(ref, fb), 5e-12, atol=1e-18)
+
+
+def test_feedback_early_is_negative():
+    ref = np.arange(10) * 4e-9 + 1e-9
+    fb = ref - 7e-12
+    assert np.allclose(phase_errors(ref, fb), -7e-12, atol=1e-18)
+
+
+def test_nearest_edge_is_paired_either_side():
+    ref = np.array([10e-9, 14e-9])
+    fb = np.array([9.9e-9, 13.0e-9, 14.2e-9])
+    assert np.allclose(phase_errors(ref, fb), [-0.1e-9, 0.2e-9])
+    assert np.allclose(phase_errors(ref, fb[::-1][::-1]), [-0.1e-9, 0.2e-9])
+
+
+@pytest.mark.parametrize("ref, fb", [
+    ([], [1e-9, 2e-9]),
+    ([1e-9], [1e-9]),
+    ([1e-9, np.nan], [1e-9, 2e-9]),
+    ([1e-9], [2e-9, 1e-9]),
+])
+def test_bad_edges_fail(ref, fb):
+    with pytest.raises(ValueError):
+        phase_errors(ref, fb)
