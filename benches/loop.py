@@ -113,22 +113,12 @@ def edges(t, v, level):
     return measure.crossings(t, v, level, "rise")
 
 
-def phase_errors(ref_edges, fb_edges):
-    """Feedback minus reference edge time, pairing each reference edge with the nearest feedback edge."""
-    if ref_edges.size == 0 or fb_edges.size == 0:
-        raise ValueError("no reference or feedback edges")
-    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
-    before, after = fb_edges[index - 1], fb_edges[index]
-    nearest = np.where(np.abs(before - ref_edges) < np.abs(after - ref_edges), before, after)
-    return nearest - ref_edges
-
-
 def judge(ctx, out, tstop):
     t = out["time"]
     vdd = ctx["vdd"]
     ref_edges = edges(t, out["v(ref)"], vdd / 2)
     fb_edges = edges(t, out["v(fb)"], vdd / 2)
-    errors = phase_errors(ref_edges, fb_edges)
+    errors = measure.phase_errors(ref_edges, fb_edges)
     window = ref_edges[-SETTLED_CYCLES - 1:]
     start, stop = window[0], window[-1]
     tail = errors[-SETTLED_CYCLES:]
@@ -173,6 +163,10 @@ def main():
     np.savetxt(ctx.dir / f"phase_error_{tag}.csv",
                np.column_stack([result["ref_edges"][:len(result["errors"])], result["errors"]]),
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+    grid = np.linspace(out["time"][0], out["time"][-1], 2001)
+    np.savetxt(ctx.dir / f"vctrl_{tag}.csv",
+               np.column_stack([grid, np.interp(grid, out["time"], out["v(xpll.vctrl)"])]),
+               delimiter=",", header="time_s,vctrl_v", comments="")
     with open(ctx.dir / f"loop_{tag}.log", "a") as log:
         log.write(f"\nloop cpu time {cpu:.1f} s on one thread, wall {time.monotonic() - wall:.1f} s\n")
     print(f"cpu time {cpu:.1f} s", flush=True)

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -220,7 +221,10 @@ def inverter_summary(corner, delays):
 
 
 def main():
-    OUT.mkdir(exist_ok=True)
+    global OUT
+    if len(sys.argv) > 2 and sys.argv[1] == "--out":
+        OUT = Path(sys.argv[2]).resolve()
+    OUT.mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
         curves, vdd = gmid_table(corner)
         gmid_summary(corner, curves, vdd)
