@@ -15,9 +15,8 @@ the bypass falling edge, its enable falls at the second bypass falling edge
 after ``sel`` moves, which is 1 to 2 bypass periods later (6 to 12 ring
 cycles). Only then can the ring side see the bypass enable low. It needs its own
 two falling edges and the next rising edge, another 2.5 to 3.5 ring cycles. The
-total is 8.5 to 15.5 ring cycles, so even the luckiest phase misses 8. A slower
-bypass clock, which the specification allows down to any frequency, only makes
-it longer.
+total is 8.5 to 15.5 ring cycles, so even the luckiest phase misses 8. A bypass
+clock slower than 1 GHz only makes it longer.
 
 Attempts
 --------
@@ -62,6 +61,6 @@ and they still miss the row. The design keeps attempt 1, which follows the
 architecture. ``min_pulse_ps`` was 81.7 to 81.8 ps in every attempt.
 
 Best figure: 15 ring cycles (attempt 1 at tt, the same at ss_hot, ff_cold and
-the four crossings). With the same synchronizers the row would need a bypass clock of at least
-about 2.7 GHz (two bypass periods plus 3.5 ring cycles within 8 ring cycles).
-Counted in bypass cycles, the same switch takes 2.5.
+the four crossings). With the same synchronizers the row would need a bypass
+clock of at least about 2.7 GHz (two bypass periods plus 3.5 ring cycles within
+8 ring cycles). Counted in bypass cycles, the same switch takes 2.5.
