@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""Oscillator testbench: band map, tuning range, band overlap and reach, power."""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from moorclock import measure, spice
+
+CELLS = ["vco", "bias"]
+CODES = range(16)
+VCTRL = np.round(np.linspace(0.2, 0.45, 6), 4)
+TARGETS = (4.0e9, 5.0e9, 6.0e9)
+POWER_AT = 6.0e9
+
+# Schedule, in cycles of the slowest point of a code. Every group of codes is
+# one transient whose time step gives 50 steps to the fastest cycle in it.
+START_CYCLES = 12
+CODE_CYCLES = 3
+STEP_CYCLES = 1.0
+WINDOW_CYCLES = 3.5
+STEPS_A_CYCLE = 50
+GROUP = 4
+SETTLED = 0.006
+EDGE = 20e-12
+
+# The bank's floating switch nodes take about a nanosecond to settle after a
+# band change, and a few from the operating point, whatever the frequency.
+CODE_SETTLE = 2e-9
+START_SETTLE = 5e-9
+
+# The probe runs before the band map is known, so its windows are fixed and
+# long enough for the slowest band at the slow corner.
+PROBE_SETTLE = 0.6e-9
+PROBE_WINDOW = (3.0e-9, 1.2e-9)
+PROBE_STEP = 4e-12
+PROBE_SETTLED = 0.05
+
+
+def has_bias(ctx):
+    return re.search(r"^\s*\.subckt\s+bias\s", spice.flatten(ctx.netlist), re.I | re.M) is not None
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def staircase(steps, level):
+    """PWL points of a signal that takes level(step) from each step's start."""
+    points = [(0.0, level(steps[0]))]
+    for step in steps[1:]:
+        value = level(step)
+        if value != points[-1][1]:
+            points += [(step["start"], points[-1][1]), (step["start"] + EDGE, value)]
+    return points
+
+
+def deck(ctx, steps, tstop, max_step):
+    vdd = ctx["vdd"]
+    lines = ["Vdd vdd 0 {vdd}",
+             "Vvco vddvco 0 {vdd}",
+             "Vpd pd 0 0",
+             f"Vctrl vctrl 0 PWL({pwl(staircase(steps, lambda s: s['vctrl']))})"]
+
+    # band bits, static during each code, through 1 kOhm
+    for bit in range(4):
+        level = (lambda b: lambda s: vdd * ((s["code"] >> b) & 1))(bit)
+        lines += [f"Vband{bit} band{bit}_src 0 PWL({pwl(staircase(steps, level))})",
+                  f"Rband{bit} band{bit}_src band{bit} 1k",
+                  f"Cband{bit} band{bit} 0 {{cwire}}"]
+
+    # ib_vco from the bias block, the pump's diode on its other sink, or a
+    # bench sink where the netlist has no bias block
+    if has_bias(ctx):
+        lines += ["Xbias vdd 0 pd ib_cp ib_vco vmid bias",
+                  "Npump ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=8",
+                  "Cib_cp ib_cp 0 {cwire}",
+                  "Cvmid vmid 0 {cwire}"]
+    else:
+        lines += ["Iib ib_vco 0 10u"]
+
+    # oscillator, ck loaded by the div4 and mux inputs
+    lines += ["Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco",
+              "Cck ck 0 {2f+cwire}",
+              "Cvctrl vctrl 0 {cwire}",
+              "Cib_vco ib_vco 0 {cwire}",
+              "Cpd pd 0 {cwire}",
+              ".ic v(xvco.a)=0",
+              ".options method=trap",
+              ".save v(ck) i(vvco)",
+              f".tran 1p {tstop:.6g} 0 {max_step:.4g}"]
+    return "\n".join(lines)
+
+
+def run_steps(ctx, name, steps, tstop, max_step, settled=SETTLED):
+    """One transient over `steps`; frequency, power and duty cycle of each."""
+    # ngspice echoes the end time to five digits, so stop on a 10 ps grid
+    tstop = np.ceil(tstop / 10e-12) * 10e-12
+    out = ctx.run(name, deck(ctx, steps, tstop, max_step), tstop=tstop,
+                  vectors=["v(ck)", "i(vvco)"])
+    t, ck, supply = out["time"], out["v(ck)"], -out["i(vvco)"]
+    vdd = ctx["vdd"]
+    rows = []
+    for step in steps:
+        code, vctrl = step["code"], step["vctrl"]
+        inside = (t >= step["window"]) & (t <= step["stop"])
+        rises = measure.crossings(t[inside], ck[inside], vdd / 2, "rise")
+        falls = measure.crossings(t[inside], ck[inside], vdd / 2, "fall")
+        if rises.size < 3:
+            raise spice.SimulationError(f"code {code}, vctrl {vctrl} V: fewer than two whole cycles")
+        periods = np.diff(rises)
+        if abs(periods[-1] / periods[0] - 1) > settled:
+            raise spice.SimulationError(f"code {code}, vctrl {vctrl} V: period still moving "
+                                        f"({periods[0] * 1e12:.2f} to {periods[-1] * 1e12:.2f} ps)")
+        freq = (rises.size - 1) / (rises[-1] - rises[0])
+        ends = np.searchsorted(falls, rises[:-1])
+        if ends[-1] >= falls.size:
+            ends, starts = ends[:-1], rises[:-2]
+        else:
+            starts = rises[:-1]
+        duty = float(np.mean(falls[ends] - starts)) * freq
+        power = np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * vdd
+        rows.append((code, vctrl, freq, power, duty))
+    return rows
+
+
+def serial(points, cycles):
+    """Lay points of (code, vctrl, slow period) end to end; returns steps and stop time."""
+    steps = []
+    t = 0.0
+    previous = None
+    for code, vctrl, period in points:
+        if previous is None:
+            settle = max(START_CYCLES * period, START_SETTLE)
+        elif code != previous:
+            settle = max(CODE_CYCLES * period, CODE_SETTLE)
+        else:
+            settle = STEP_CYCLES * period
+        window = cycles(period)
+        steps.append({"code": code, "vctrl": vctrl, "start": t,
+                      "window": t + settle, "stop": t + settle + window})
+        t += settle + window
+        previous = code
+    return steps, t
+
+
+def probe(ctx, codes, vctrls):
+    """Periods at the four corners of the sweep, to size the schedule."""
+    steps = []
+    t = 0.0
+    for code, window in zip((max(codes), min(codes)), PROBE_WINDOW):
+        for vctrl in (min(vctrls), max(vctrls)):
+            settle = START_SETTLE if not steps else PROBE_SETTLE
+            steps.append({"code": code, "vctrl": vctrl, "start": t,
+                          "window": t + settle, "stop": t + settle + window})
+            t += settle + window
+    rows = run_steps(ctx, "probe", steps, t, PROBE_STEP, PROBE_SETTLED)
+    return {(code, vctrl): 1.0 / freq for code, vctrl, freq, _, _ in rows}
+
+
+def sweep(ctx, codes, vctrls, name="tuning"):
+    """Frequency, supply power and duty cycle of the vco at every code and control voltage."""
+    codes = sorted({int(code) for code in codes})
+    vctrls = sorted({float(v) for v in vctrls})
+    if not codes or not vctrls:
+        raise ValueError("no codes or control voltages to sweep")
+    if codes[0] < 0 or codes[-1] > 15:
+        raise ValueError(f"band codes must lie in 0..15: {codes}")
+
+    # period of each code at both ends of the control range, linear in code
+    # because the band capacitance is
+    periods = probe(ctx, codes, vctrls)
+    low, high = codes[0], codes[-1]
+
+    def period(code, vctrl):
+        share = 0.0 if high == low else (code - low) / (high - low)
+        return periods[(low, vctrl)] + share * (periods[(high, vctrl)] - periods[(low, vctrl)])
+
+    rows = []
+    for first in range(0, len(codes), GROUP):
+        group = codes[first:first + GROUP]
+        points = []
+        for index, code in enumerate(group):
+            slow = period(code, vctrls[0])
+            order = vctrls if index % 2 == 0 else vctrls[::-1]
+            points += [(code, vctrl, slow) for vctrl in order]
+        steps, tstop = serial(points, lambda slow: WINDOW_CYCLES * slow)
+        fastest = min(period(code, vctrls[-1]) for code in group)
+        rows += run_steps(ctx, f"{name}_{first // GROUP}", steps, tstop, fastest / STEPS_A_CYCLE)
+    return sorted(rows)
+
+
+def tuning(ctx, codes, vctrls):
+    """(code, vctrl, freq_hz) of the oscillator, for benches that need its band map."""
+    return [(code, vctrl, float(freq)) for code, vctrl, freq, _, _ in sweep(ctx, codes, vctrls)]
+
+
+def bands(rows):
+    table = {}
+    for code, vctrl, freq, power, _ in rows:
+        table.setdefault(code, []).append((vctrl, freq, power))
+    return {code: np.array(sorted(points)) for code, points in table.items()}
+
+
+def overlap_pct(faster, slower):
+    """Overlap of two adjacent bands, percent of the frequency where they meet."""
+    low = faster[:, 1].min()
+    high = slower[:, 1].max()
+    return 100.0 * (high - low) / (0.5 * (high + low))
+
+
+def reach_pct(curves, target):
+    """Margin of target inside the band that holds it best, percent; negative if none does."""
+    return max(100.0 * min(target - c[:, 1].min(), c[:, 1].max() - target) / target
+               for c in curves.values())
+
+
+def local_gains(curve):
+    return np.diff(curve[:, 1]) / np.diff(curve[:, 0])
+
+
+def power_at(curves, target):
+    """Supply power at target, interpolated in the band whose range holds it best."""
+    best = max(curves, key=lambda code: min(target - curves[code][:, 1].min(),
+                                            curves[code][:, 1].max() - target))
+    curve = curves[best]
+    order = np.argsort(curve[:, 1])
+    if not curve[order[0], 1] <= target <= curve[order[-1], 1]:
+        raise spice.SimulationError(f"no band reaches {target / 1e9:g} GHz for the power figure")
+    return float(np.interp(target, curve[order, 1], curve[order, 2]))
+
+
+def power_down_current(ctx):
+    """Supply current of the vco with pd asserted, from the operating point."""
+    bias = (["Xbias vdd 0 pd ib_cp ib_vco vmid bias",
+             "Npump ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=8"] if has_bias(ctx)
+            else ["Iib ib_vco 0 0"])
+    body = "\n".join(["Vdd vdd 0 {vdd}",
+                      "Vvco vddvco 0 {vdd}",
+                      "Vpd pd 0 {vdd}",
+                      "Vctrl vctrl 0 0.45"]
+                     + [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
+                     + bias
+                     + ["Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco",
+                        "Cck ck 0 {2f+cwire}",
+                        ".op"])
+    out = ctx.run("power_down", body, vectors=["i(vvco)"])
+    return -float(out["i(vvco)"][0])
+
+
+def main():
+    ctx = spice.Context("vco", CELLS)
+    if not has_bias(ctx):
+        print("note: no bias block in the netlist, ib_vco from a 10 uA bench sink", flush=True)
+    rows = sweep(ctx, CODES, VCTRL)
+
+    with open(ctx.dir / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl", "freq_hz", "power_w", "duty"])
+        for code, vctrl, freq, power, duty in rows:
+            writer.writerow([code, f"{vctrl:.4f}", f"{freq:.6e}", f"{power:.6e}", f"{duty:.4f}"])
+
+    curves = bands(rows)
+    codes = sorted(curves)
+    for code in codes:
+        if np.any(local_gains(curves[code]) <= 0):
+            raise spice.SimulationError(f"band {code}: frequency does not rise with vctrl")
+    overlaps = [overlap_pct(curves[k], curves[k + 1]) for k in codes[:-1]]
+    reach = min(reach_pct(curves, target) for target in TARGETS)
+    freqs = np.array([row[2] for row in rows])
+    ratios = [local_gains(curves[k]).max() / local_gains(curves[k]).min() for k in codes]
+    tune = [100.0 * np.ptp(curves[k][:, 1]) / (curves[k][:, 1].max() + curves[k][:, 1].min())
+            for k in codes]
+    relative = np.concatenate([local_gains(curves[k]) / (0.5 * (curves[k][1:, 1] + curves[k][:-1, 1]))
+                               for k in codes])
+    duties = np.array([row[4] for row in rows])
+
+    spice.emit("overlap_min_pct", min(overlaps))
+    spice.emit("reach_margin_pct", reach)
+    spice.emit("fmin_ghz", freqs.min() / 1e9)
+    spice.emit("fmax_ghz", freqs.max() / 1e9)
+    spice.emit("kvco_ratio", max(ratios))
+    spice.emit("tune_min_pct", min(tune))
+    spice.emit("gain_min_per_v", relative.min())
+    spice.emit("gain_max_per_v", relative.max())
+    spice.emit("power_mw", power_at(curves, POWER_AT) * 1e3)
+    spice.emit("duty_worst_pct", 100.0 * duties[np.argmax(np.abs(duties - 0.5))])
+    spice.emit("pd_current_ua", power_down_current(ctx) * 1e6)
+    print(f"overlap_pair = {int(np.argmin(overlaps))}", flush=True)
+
+
+if __name__ == "__main__":
+    spice.main(main)
