@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := vco div cp cp_mc mux loop
 
-.PHONY: all build tables test signoff loop-behavioural $(addprefix bench-,$(BENCHES))
+.PHONY: all build tables test signoff loop loop-behavioural plots crossings swap $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -38,3 +38,36 @@ runs/crossings/%/figures.txt:
 	mkdir -p $(@D)
 	$(PYTHON) benches/$(word 1,$(subst /, ,$*)).py --corner $(word 2,$(subst /, ,$*)) --dir $(@D) > $(@D)/stdout.txt 2>&1 \
 	  && grep -E '^[a-z_0-9]+ = ' $(@D)/stdout.txt > $@ || { echo "failed: see $(@D)/stdout.txt" > $@; }
+
+# bring-up: the behavioural loop with one more block swapped for transistors at each step
+SWAP_STEPS := all \
+  pfd,cp,lpf,vco,div4,div456,outmux,outbuf \
+  pfd,cp,vco,div4,div456,outmux,outbuf \
+  cp,vco,div4,div456,outmux,outbuf \
+  vco,div4,div456,outmux,outbuf \
+  vco,div4,div456,outmux \
+  vco,div4,div456 \
+  vco,div4 \
+  vco
+
+swap:
+	@i=0; for step in $(SWAP_STEPS); do i=$$((i+1)); mkdir -p runs/swap/$$i; \
+	  $(PYTHON) benches/loop.py --corner $(CORNER) --behavioural $$step --dir runs/swap/$$i > runs/swap/$$i/stdout.txt 2>&1; \
+	  echo "step $$i behavioural [$$step]: $$(grep -E '^(locked|static_phase_error_ps|cpu_s) = ' runs/swap/$$i/stdout.txt | tr '\n' ' ')"; \
+	done
+
+# main job: the transistor loop at tt, its figures and its lock transient
+loop:
+	$(PYTHON) benches/loop.py --corner tt
+	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
+	  --out runs/loop/tt/lock_transient.png --title "moorclock loop on transistors, tt, N = 24"
+
+# committed plots, drawn from the tt runs of the vco and loop benches
+plots:
+	test -f runs/vco/tt/tuning.csv || $(PYTHON) benches/vco.py --corner tt
+	test -f runs/loop/tt/vctrl_transistor.csv || $(PYTHON) benches/loop.py --corner tt
+	mkdir -p doc/plots
+	$(PYTHON) -m moorclock.plots tuning runs/vco/tt/tuning.csv --out doc/plots/tuning_tt.png \
+	  --title "vco bench, tt, schematic: frequency against vctrl for each band"
+	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
+	  --out doc/plots/lock_tt.png --title "loop bench, tt, schematic: N = 24 from preset band and vctrl"

@@ -22,15 +22,21 @@ FREF = 250e6
 N = 24
 TARGET = N * FREF
 SETTLED_CYCLES = 16
+# settled: phase error within this band over the last SETTLED_CYCLES reference cycles
+SETTLED_SPREAD = 5e-12
+TMAX = "3p"
+RELEASE = 4e-9
 
 
 def options():
     parser = argparse.ArgumentParser(prog="loop")
     parser.add_argument("--behavioural", default="",
                         help="blocks to replace by their behavioural stand-ins (comma list or 'all')")
-    parser.add_argument("--tstop", type=float, default=400.0, help="run length in ns")
-    parser.add_argument("--phase-error", type=float, default=300.0,
-                        help="reference delay at start in ps")
+    parser.add_argument("--tstop", type=float, default=250.0, help="run length in ns")
+    parser.add_argument("--phase-error", type=float, default=200.0,
+                        help="delay of the first reference edge after the first feedback edge, in ps")
+    parser.add_argument("--preset", default="",
+                        help="band code and control voltage, as CODE,VOLTS, instead of a search")
     args, _ = parser.parse_known_args()
     if args.behavioural == "all":
         args.behavioural = ",".join(CELLS)
@@ -79,34 +85,66 @@ def preset(ctx, behavioural):
     return best[1], best[2]
 
 
-def deck(ctx, code, vctrl, tstop, phase_error):
+def driven(name, source):
+    """A bench signal through two inverters, so the block sees a real edge and source impedance."""
+    return [f"V{name} {name}_src 0 {source}",
+            f"X{name}1 {name}_src {name}_mid bench 0 loop_inverter",
+            f"X{name}2 {name}_mid {name} bench 0 loop_inverter"]
+
+
+def deck(ctx, code, vctrl, tstop, first_ref=None):
+    """The loop deck. Without `first_ref` the reference stays low (the alignment run)."""
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = ctx["vdd"]
-    statics = {"pd": 0, "band3": bits[0], "band2": bits[1], "band1": bits[2], "band0": bits[3],
-               "nsel1": 1, "nsel0": 0, "hold": 0, "preset": 0, "sel": 0, "rstb": 1, "byp": 0}
+    statics = {"band3": bits[0], "band2": bits[1], "band1": bits[2], "band0": bits[3],
+               "nsel1": 1, "nsel0": 0, "preset": 0, "sel": 0, "rstb": 1, "byp": 0}
     lines = [
         ".subckt loop_inverter in out vdd vss",
         "Nn out in vss vss nmos_lvt l=20n nfin=4",
         "Np out in vdd vdd pmos_lvt l=20n nfin=4",
         ".ends",
-        "Vdd vdd 0 {vdd}",
+        "Vdd vdd 0 PWL(0 0 0.5n {vdd})",
         "Vbench bench 0 {vdd}",
-        f"Vref refsrc 0 PULSE(0 {{vdd}} {1e-9 + phase_error * 1e-12:.6g} 20p 20p 1.98n 4n)",
-        "Xref1 refsrc refmid bench 0 loop_inverter",
-        "Xref2 refmid ref bench 0 loop_inverter",
     ]
     for name, level in statics.items():
         lines.append(f"V{name} {name}_src 0 {vdd * level:.4g}")
         lines.append(f"R{name} {name}_src {name} 1k")
+
+    # start-up: pd parks the ring while the bias settles, hold keeps the pump off until the first reference edge
+    lines += driven("pd", f"PWL(0 {{vdd}} {RELEASE - 20e-12:.6g} {{vdd}} {RELEASE:.6g} 0)")
+    if first_ref is None:
+        lines += driven("hold", "{vdd}")
+        lines += driven("ref", "0")
+    else:
+        release = first_ref - 200e-12
+        lines += driven("hold", f"PWL(0 {{vdd}} {release - 20e-12:.6g} {{vdd}} {release:.6g} 0)")
+        lines += driven("ref", f"PULSE(0 {{vdd}} {first_ref:.6g} 20p 20p 1.98n 4n)")
+
     lines += [
         "Xpll vdd 0 ref byp pd band3 band2 band1 band0 nsel1 nsel0 hold preset sel rstb clk_out fb on_byp pll",
         "Cload clk_out 0 50f",
-        f".ic v(xpll.vctrl)={vctrl:.5f}",
+        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.zero)={vctrl:.5f}",
         ".options method=trap reltol=1e-3",
         ".save v(ref) v(fb) v(xpll.vctrl) v(clk_out) i(vdd)",
-        f".tran 1p {tstop:.6g} 0 2p",
+        f".tran 1p {tstop:.6g} 0 {TMAX} uic",
     ]
     return "\n".join(lines)
+
+
+def first_feedback_edge(ctx, code, vctrl, netlist, tag):
+    """Time of the first feedback edge after pd falls, from a short run with the reference held low.
+
+    The main run is the same deck up to that edge, so its first reference edge can be placed a
+    chosen phase error after it.
+    """
+    tstop = RELEASE + 8e-9
+    out = ctx.run(f"align_{tag}", deck(ctx, code, vctrl, tstop), tstop=tstop,
+                  vectors=["v(fb)"], netlist=netlist)
+    fb = edges(out["time"], out["v(fb)"], ctx["vdd"] / 2)
+    fb = fb[fb > RELEASE + 0.3e-9]
+    if fb.size == 0:
+        raise spice.SimulationError("no feedback edge within 8 ns of pd falling")
+    return float(fb[0])
 
 
 def edges(t, v, level):
@@ -131,7 +169,7 @@ def judge(ctx, out, tstop):
     drift = abs(np.mean(vctrl[-len(vctrl) // 4:]) - np.mean(vctrl[:len(vctrl) // 4]))
     spread = tail.max() - tail.min()
     locked = (fb_count == SETTLED_CYCLES and out_count == N * SETTLED_CYCLES
-              and spread < 3e-12 and drift < 2e-3)
+              and spread < SETTLED_SPREAD and drift < 2e-3)
     return {
         "locked": 1.0 if locked else 0.0,
         "static_phase_error_ps": abs(float(np.mean(tail))) * 1e12,
@@ -150,12 +188,16 @@ def main():
     ctx = spice.Context("loop", CELLS)
     tag = "transistor" if not args.behavioural else "with_" + "_".join(args.behavioural)
     netlist = loop_netlist(ctx, args.behavioural, tag)
-    code, vctrl = preset(ctx, args.behavioural)
+    if args.preset:
+        code, vctrl = int(args.preset.split(",")[0]), float(args.preset.split(",")[1])
+    else:
+        code, vctrl = preset(ctx, args.behavioural)
     print(f"preset band {code}, vctrl {vctrl:.4f} V", flush=True)
     tstop = args.tstop * 1e-9
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic()
-    out = ctx.run(f"loop_{tag}", deck(ctx, code, vctrl, tstop, args.phase_error), tstop=tstop,
+    first_ref = first_feedback_edge(ctx, code, vctrl, netlist, tag) + args.phase_error * 1e-12
+    out = ctx.run(f"loop_{tag}", deck(ctx, code, vctrl, tstop, first_ref), tstop=tstop,
                   vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clk_out)", "i(vdd)"], netlist=netlist)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

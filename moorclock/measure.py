@@ -164,3 +164,40 @@ def phase_errors(ref_edges, fb_edges):
     before, after = fb_edges[index - 1], fb_edges[index]
     nearest = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
     return nearest - ref_edges
+
+
+def full_swing_edges(t, v, vdd):
+    """Times of full-swing rising edges at vdd/2, and of every rising crossing of vdd/2.
+
+    An edge counts only if the signal came from below 20 % and goes on above
+    80 % of the supply. A runt shows up as a crossing with no edge.
+    """
+    mid = crossings(t, v, 0.5 * vdd, "rise")
+    low = crossings(t, v, 0.2 * vdd, "fall")
+    high = crossings(t, v, 0.8 * vdd, "rise")
+    edges = []
+    for time in mid:
+        before = low[low < time]
+        after = high[high > time]
+        if before.size == 0 or after.size == 0:
+            continue
+        # no other mid crossing between the low point and the high point
+        between = mid[(mid > before[-1]) & (mid < after[0])]
+        if between.size == 1:
+            edges.append(time)
+    return np.array(edges), mid
+
+
+def count_check(t, fb, vdd, freq, n, start, outputs):
+    """True if fb shows exactly `outputs` clean edges, N input cycles apart, in the window."""
+    if freq <= 0 or n < 1 or outputs < 1:
+        raise ValueError("frequency, ratio and output count must be positive")
+    period = 1.0 / freq
+    stop = start + outputs * n * period
+    edges, mid = full_swing_edges(t, fb, vdd)
+    inside = edges[(edges >= start) & (edges < stop)]
+    mids = mid[(mid >= start) & (mid < stop)]
+    if inside.size != outputs or mids.size != inside.size:
+        return False, inside.size
+    spacing = np.diff(inside) / period
+    return bool(np.all(np.abs(spacing - n) < 0.25)), outputs

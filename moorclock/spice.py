@@ -39,7 +39,7 @@ class Context:
             parser.add_argument("--dir", default=None)
             self.args, _ = parser.parse_known_args(argv)
             self.corner = self.args.corner
-            self.dir = Path(self.args.dir or ROOT / "runs" / bench / self.corner)
+            self.dir = Path(self.args.dir or ROOT / "runs" / bench / self.corner).resolve()
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = self.dir / "header.spice"
             self.header.write_text(corners.header(self.corner))
