@@ -214,7 +214,7 @@ Cdnb dnb 0 {{cwire}}
     return np.array(zeros), float(np.mean(overlap))
 
 
-def timing(ctx):
+def timing(ctx, dc_current):
     """Turn-on and turn-off of the UP and DOWN currents, each pump driven alone.
 
     Two copies of the pump, one with UP and one with DOWN switching, take the
@@ -253,8 +253,10 @@ Cxbd xbd 0 {{cwire}}
         off_input = first_after(measure.crossings(t, drive, vdd / 2, "fall"), on_input, "input fall")
         plateau = (t > off_input - 60 * PS) & (t < off_input - 10 * PS)
         full = float(np.mean(current[plateau]))
-        if not 0.8 * ICP < full < 1.2 * ICP:
-            raise spice.SimulationError(f"{name} current reaches {full * 1e6:.1f} uA in a 300 ps pulse")
+        # the pulse must reach the DC current of this corner, whatever the bias sets it to
+        if not 0.9 * dc_current[name] < full < 1.1 * dc_current[name]:
+            raise spice.SimulationError(f"{name} current reaches {full * 1e6:.1f} uA in a 300 ps pulse, "
+                                        f"against {dc_current[name] * 1e6:.1f} uA at DC")
         on = first_after(measure.crossings(t, current, full / 2, "rise"), on_input - 20 * PS, f"{name} turn-on")
         off = first_after(measure.crossings(t, current, full / 2, "fall"), off_input - 20 * PS, f"{name} turn-off")
         settled = first_after(measure.crossings(t, current, 0.9 * full, "rise"), on_input - 20 * PS, f"{name} 90 %")
@@ -337,7 +339,7 @@ def main():
     spice.emit("i_up_ua", float(np.mean(up)) * 1e6)
     spice.emit("i_dn_ua", float(np.mean(down)) * 1e6)
 
-    edges = timing(ctx)
+    edges = timing(ctx, {"up": float(np.mean(up)), "dn": float(np.mean(down))})
     spice.emit("timing_mismatch_ps", max(abs(edges["up"][0] - edges["dn"][0]),
                                          abs(edges["up"][1] - edges["dn"][1])) / PS)
     for name in ("up", "dn"):

@@ -82,3 +82,28 @@ The plan was reviewed before any circuit work, from the requirements and the pla
      - Moderate
      - +-10 % at every corner, as in DR-2.
      - Row band_overlap at every CI corner.
+
+Findings from the first-cut blocks
+----------------------------------
+
+Two faults in the plan showed up once the blocks were simulated. They are recorded here with the same columns and carried into the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - The start-up wait of 32 reference cycles (128 ns) is shorter than the time the filter needs to reach vmid. C1 charges through R1 (57 ns at tt), so from 0 V the filter is within 5 mV of vmid only after 197 to 446 ns over the corners (bias bench, vmid_settle_ns). vctrl itself is within 5 mV after 93 to 174 ns.
+     - Moderate
+     - Not fixed yet. The logic must hold preset for at least 128 cycles, or the first band trial must start later. This belongs to the logic, which is not built.
+     - The bias bench's vmid_settle_ns and vctrl_settle_ns at every corner. The cold-start run in the model will cover the sequence.
+   * - DR-16
+     - The ring's tuning gain is about 1.5 f per volt at tt (0.74 to 1.85 over bands and corners) against the plan's 0.8, because each band must still tune +-10 % at ff_hot_low. With 40 uA and 8.5 kOhm the unity-gain frequency at N = 24 is near 20 MHz by hand estimate.
+     - Moderate
+     - Not fixed yet. The pump current or R1 must be scaled with the measured gain when the model computes bandwidth and phase margin from the local gain.
+     - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin, open with the model bench.
