@@ -7,13 +7,122 @@ Nppdinv pdb pd vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Cpdb pdb vss {cwire}
 
 * beta multiplier
-Nn1 a a vss vss nmos_lvt l=40n nfin=4 $ 1 uA a fin, gm/ID 21 at l=40n
-Nn2 b a r vss nmos_lvt l=40n nfin=32 $ ratio 8 to Nn1, about 55 mV across R1
-Np1 a b vdd vdd pmos_lvt l=40n nfin=4 $ 1 uA a fin, gm/ID 19
-Np2 b b vdd vdd pmos_lvt l=40n nfin=4 $ 1 uA a fin, gm/ID 19
-R1 r vss {16k*rscale}
+* N1 is rvt and N2 slvt, so the two-flavour threshold step (about 130 mV at
+* every corner) adds to the 55 mV that the 8:1 fin ratio gives. The 11.5k
+* part of R1 then sees about 0.19 V and a 15 mV offset moves the current far
+* less. R1 also carries 3.75k to match Rsa. Every group is 24 single units,
+* because the offsets only average over separate devices.
+Nn1_1 a a sa vss nmos_rvt l=40n nfin=1 $ 0.7 uA a unit, gm/ID about 27
+Nn1_2 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_3 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_4 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_5 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_6 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_7 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_8 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_9 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_10 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_11 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_12 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_13 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_14 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_15 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_16 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_17 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_18 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_19 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_20 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_21 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_22 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_23 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nn1_24 a a sa vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Rsa sa vss {3.75k*rscale}
+
+Nn2_1 b a r vss nmos_slvt l=40n nfin=8 $ ratio 8 to N1
+Nn2_2 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_3 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_4 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_5 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_6 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_7 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_8 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_9 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_10 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_11 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_12 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_13 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_14 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_15 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_16 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_17 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_18 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_19 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_20 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_21 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_22 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_23 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+Nn2_24 b a r vss nmos_slvt l=40n nfin=8 $ repeated for matching
+R1 r vss {15.25k*rscale}
+
+* PMOS mirror
+* The core current is the R1 branch copied through this mirror, so its ratio
+* error goes straight to the sinks. About 0.1 V of degeneration cuts that error
+* by about four and still leaves N2 0.16 V of drain at tt.
+Np1_1 a b pa vdd pmos_slvt l=40n nfin=2 $ 0.7 uA a unit
+Np1_2 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_3 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_4 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_5 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_6 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_7 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_8 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_9 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_10 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_11 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_12 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_13 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_14 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_15 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_16 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_17 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_18 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_19 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_20 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_21 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_22 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_23 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np1_24 a b pa vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_1 b b pb vdd pmos_slvt l=40n nfin=2 $ diode, 0.7 uA a unit
+Np2_2 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_3 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_4 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_5 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_6 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_7 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_8 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_9 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_10 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_11 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_12 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_13 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_14 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_15 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_16 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_17 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_18 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_19 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_20 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_21 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_22 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_23 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Np2_24 b b pb vdd pmos_slvt l=40n nfin=2 $ repeated for matching
+Rpa vdd pa {5.5k*rscale}
+Rpb vdd pb {5.5k*rscale}
 Ca a vss {cwire}
+Cpa pa vss {cwire}
+Cpb pb vss {cwire}
 Cb b vss {cwire}
+Csa sa vss {cwire}
 Cr r vss {cwire}
 
 * hold the core off in power-down
@@ -24,29 +133,66 @@ Npbpd b pdb vdd vdd pmos_lvt l=20n nfin=1 $ switch
 * The long pull-up sits at the supply with its gate on vss and a small switch
 * takes pd, because a long device switched by pd couples x far below ground
 * and ngspice then stops at pd release. The kick is one slow fin for the same
-* reason: two fins at 20 nm pulled b down too hard.
+* reason. At 40 nm it stopped ngspice at ff_cold against the degenerated diode.
 Npsu s1 vss vdd vdd pmos_rvt l=800n nfin=1 $ weak pull-up, 1.3 uA at tt
 Npsw x pd s1 vdd pmos_lvt l=20n nfin=1 $ switch
 Nsense x a vss vss nmos_lvt l=20n nfin=4 $ overpowers the pull-up once a is up
 Nxpd x pd vss vss nmos_lvt l=20n nfin=1 $ switch
-Nkick b x vss vss nmos_rvt l=40n nfin=1 $ soft kick, low leakage when off
+Nkick b x vss vss nmos_rvt l=100n nfin=1 $ soft kick, the degenerated diode gives way easily
 Cs1 s1 vss {cwire}
 Cx x vss {cwire}
 
 * cascode bias
-Np3 vcas b vdd vdd pmos_lvt l=40n nfin=2 $ 2 uA
-Ncasd vcas vcas vss vss nmos_rvt l=40n nfin=2 $ rvt diode sets about 0.1 V on the sinks
+* vcas is pulled to vdd in power-down. Left to leakage, vcas and the cascode
+* sources floated and the operating point failed at the cold corners.
+Np3 vcas b pc vdd pmos_slvt l=40n nfin=4 $ two mirror units, 1.4 uA
+Rpc vdd pc {66k*rscale}
+Cpc pc vss {cwire}
+Ncasd vcas vcas vss vss nmos_rvt l=200n nfin=1 $ long rvt diode, vcas near 0.45 V
+Ncaspu vcas pdb vdd vdd pmos_lvt l=20n nfin=1 $ switch
 Cvcas vcas vss {cwire}
 
 * pump sink, 8 uA
-Ncp1 mcp a vss vss nmos_lvt l=40n nfin=8 $ 2x N1
-Ncp2 ib_cp vcas mcp vss nmos_lvt l=40n nfin=16 $ cascode, gm/gds 77 at l=40n
+* The sinks are copies of N1's unit over the same 63 mV of degeneration,
+* which takes their offset gain from gm/ID 27 down to about 10. Their
+* drains sit near 0.19 V, under the cascodes.
+Ncp1 mcp a scp vss nmos_rvt l=40n nfin=1 $ 12 units of N1
+Ncp2 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp3 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp4 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp5 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp6 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp7 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp8 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp9 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp10 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp11 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Ncp12 mcp a scp vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Rcp scp vss {7.5k*rscale}
+Ncpc ib_cp vcas mcp vss nmos_lvt l=40n nfin=16 $ cascode, gm/gds 77 at l=40n
 Cmcp mcp vss {cwire}
+Cscp scp vss {cwire}
 
 * oscillator sink, 10 uA
-Nvco1 mvco a vss vss nmos_lvt l=40n nfin=10 $ 2.5x N1
-Nvco2 ib_vco vcas mvco vss nmos_lvt l=40n nfin=20 $ cascode, gm/gds 77 at l=40n
+Nvco1 mvco a svco vss nmos_rvt l=40n nfin=1 $ 15 units of N1
+Nvco2 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco3 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco4 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco5 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco6 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco7 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco8 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco9 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco10 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco11 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco12 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco13 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco14 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Nvco15 mvco a svco vss nmos_rvt l=40n nfin=1 $ repeated for matching
+Rvco svco vss {6k*rscale}
+Nvcoc ib_vco vcas mvco vss nmos_lvt l=40n nfin=20 $ cascode, gm/gds 77 at l=40n
 Cmvco mvco vss {cwire}
+Csvco svco vss {cwire}
 
 * vmid reference, 0.4643 of vdd
 * One fin on the switch on purpose. With four fins the top node charged in a
@@ -58,7 +204,8 @@ Ctop top vss {cwire}
 Cvref vref vss {cwire}
 
 * buffer amplifier
-Ntail tail a vss vss nmos_lvt l=40n nfin=8 $ 8 uA, sets the slew of g
+Ntail tail a stail vss nmos_rvt l=40n nfin=12 $ 8 uA, degenerated like the sinks
+Rtail stail vss {7.5k*rscale}
 Nina d1 vref tail vss nmos_slvt l=40n nfin=8 $ gm/ID 27, low VGS for the 0.33 V input
 Ninb g vmid tail vss nmos_slvt l=40n nfin=8 $ gm/ID 27
 Npld1 d1 d1 vdd vdd pmos_lvt l=40n nfin=4 $ 1 uA a fin
@@ -66,12 +213,15 @@ Npld2 g d1 vdd vdd pmos_lvt l=40n nfin=4 $ 1 uA a fin
 Cc g vss {0.2p*cscale}
 Ngpd g pd vss vss nmos_lvt l=20n nfin=1 $ switch
 Ctail tail vss {cwire}
+Cstail stail vss {cwire}
 Cd1 d1 vss {cwire}
 Cg g vss {cwire}
 
 * follower output
 Nfol vdd g vmid vss nmos_slvt l=20n nfin=32 $ 0.3 uA a fin at rest, VGS 0.15 V; sources 45 uA into the filter
-Nfbias vmid a vss vss nmos_lvt l=40n nfin=10 $ 10 uA quiescent
+Nfbias vmid a sfb vss nmos_rvt l=40n nfin=15 $ 10 uA quiescent, degenerated like the sinks
+Rfb sfb vss {6k*rscale}
+Csfb sfb vss {cwire}
 Nvpd vmid pd vss vss nmos_lvt l=20n nfin=2 $ switch, vmid rests at vss in power-down
 
 .ends

@@ -4,17 +4,37 @@ Bias generator
 Design
 ------
 
-The reference is a beta multiplier. Nn1 (4 fins) and Nn2 (32 fins, ratio 8)
-run at equal currents set by the PMOS mirror Np1/Np2, so about 55 mV appears
-across R1 (16 kOhm times rscale) and the core carries 4 uA at tt. All core
-devices use l = 40 nm for output resistance. Because the devices sit in weak
-to moderate inversion, the current goes roughly as T/R, and Icp times R1 moves
-from 0.77 (ss_cold) to 1.34 (ff_hot_low) of its typical value.
+The reference is a beta multiplier built for the specification's random
+mismatch, in which every device line draws its own 15 mV threshold offset
+whatever its size. Offsets therefore only average over separate devices, and
+every group that sets the current is made of repeated one-line units.
 
-Both outputs are NMOS sinks mirrored from Nn1's gate and cascoded. The cascode
-gate comes from an rvt diode fed with 2 uA, which leaves about 0.1 V on the
-bottom devices. The pump sees 2 times and the oscillator 2.5 times the core
-current.
+N1 is 24 rvt units of one fin and N2 is 24 slvt units of eight fins, both at
+l = 40 nm. The PMOS mirror Np1/Np2 holds them at equal currents, so R1 sees the
+8 to 1 fin ratio's 55 mV plus the step between the two threshold flavours,
+which the gm/ID tables put near 130 mV at tt, ss_hot and ff_cold alike.
+About 0.19 V appears across the 11.5 kOhm part of R1 (both values times
+rscale), and the core carries 16.9 uA a branch at tt. One flavour alone would
+give only the 55 mV, against four offsets of 15 mV each.
+
+The R1 branch current is set by that voltage, and the N1 branch gets it
+through the PMOS mirror, so the mirror's ratio error goes to the outputs one
+for one. Np1 and Np2 are 24 slvt units each, with about 0.1 V on their source
+resistors (Rpa, Rpb), which brings their offset gain from gm/ID near 30 to
+about 7.
+
+Both outputs are cascoded NMOS sinks made of N1's unit. N1 sits on 63 mV of
+source degeneration (Rsa), and every sink group sits on the same drop, so the
+sinks copy N1 exactly and their own offset gain falls from gm/ID 27 to about
+10. The pump sink is 12 units and the oscillator sink 15. R1 contains 3.75 kOhm
+equal to Rsa, because N2's source has to see the same drop. The cascode gate
+comes from a long rvt diode fed by two PMOS mirror units (1.4 uA), which puts
+vcas near 0.45 V and the sinks' drains near 0.19 V. The amplifier tail and the
+follower bias are single rvt devices on the same degeneration.
+
+Because most of the voltage across R1 is the flavour step, the current goes
+roughly as 1/R, with a smaller PTAT part. Icp times R1 moves from 0.92
+(ss_cold) to 1.13 (ff_hot_low) of its typical value.
 
 vmid is 0.4643 of vdd, taken from a 2 MOhm divider (0.35 uA) and buffered by a
 five-transistor amplifier with slvt inputs driving an slvt source follower.
@@ -28,12 +48,13 @@ ideal resistors' ratio does not depend on rscale.
 The start-up circuit is a weak NOR of pd and the core's gate node: a long rvt
 pull-up (1.3 uA at tt) drives node x high whenever pd is low and the core is
 off, and x turns on Nkick, which pulls the PMOS gate line down. Once the core
-runs, Nsense holds x near ground and Nkick is off. The core restarts in under
-0.3 ns after pd falls at every corner.
+runs, Nsense holds x near ground and Nkick is off. Nkick is 100 nm long, since
+the degenerated PMOS diode gives way far more easily than a plain one. The core
+restarts in under 0.8 ns after pd falls at every corner.
 
 Power-down (pd = 1) pulls the NMOS gate line to vss and the PMOS gate line to
-vdd, opens the divider, holds the amplifier output and vmid at vss, and forces
-x low, so nothing in the block draws current but leakage.
+vdd, pulls vcas to vdd, opens the divider, holds the amplifier output and vmid
+at vss, and forces x low, so nothing in the block draws current but leakage.
 
 ========  =========  ==================================================
 Port      Direction  Function
@@ -56,19 +77,49 @@ node of the filter behind a 1 kOhm preset gate. Both use a 5 mV band.
 ==================  =====  ======  =======  =======  ==========
 Figure              tt     ss_hot  ff_cold  ss_cold  ff_hot_low
 ==================  =====  ======  =======  =======  ==========
-icp_ref_ua          8.02   8.87    8.05     5.11     13.46
-icp change (%)      1.00   3.81    0.51     0.85     3.84
-ivco_ref_ua         10.02  11.09   10.06    6.39     16.83
-vmid_v              0.322  0.305   0.339    0.305    0.306
-vmid error (mV)     -3.1   -3.7    -2.8     -3.8     -2.8
-vmid_settle_ns      313    440     204      446      197
-vctrl_settle_ns     134    171     99       174      93
-startup_ns          0.14   0.22    0.19     0.20     0.13
-power_uw            35.9   37.3    38.8     21.6     56.9
+icp_ref_ua          8.12   7.60    9.42     6.19     11.41
+icp change (%)      1.17   6.31    0.23     1.47     6.23
+ivco_ref_ua         10.15  9.49    11.78    7.74     14.26
+vmid_v              0.322  0.306   0.338    0.305    0.307
+vmid error (mV)     -2.8   -2.4    -2.9     -4.0     -1.5
+vmid_settle_ns      314    442     204      447      198
+vctrl_settle_ns     134    172     99       174      94
+startup_ns          0.56   0.62    0.39     0.74     0.40
+power_uw            51.3   45.0    63.7     37.1     67.8
 ==================  =====  ======  =======  =======  ==========
 
 The vmid error is measured against 0.4643 vdd and comes mostly from the
 amplifier's systematic offset.
+
+Mismatch
+--------
+
+The spread is measured with the block alone, both pins held at vdd - 0.35 V
+and pd low, at one DC point for each of seeds 1 to 20 at tt, with the
+offsets applied as cp_mc applies them. The first sizing, with one device line
+for each device of the core and the sinks, is shown for comparison.
+
+==============  ============  ============  ==========  ==========
+Figure          this design   first sizing  3 sigma     target
+==============  ============  ============  ==========  ==========
+ib_cp mean      8.25 uA       9.84 uA
+ib_cp sigma     0.56 uA       6.05 uA       21 %        about 25 %
+ib_cp range     7.43-9.41 uA  0.80-22.9 uA
+ib_vco mean     10.36 uA      12.06 uA
+ib_vco sigma    0.87 uA       8.25 uA       26 %
+==============  ============  ============  ==========  ==========
+
+The 3-sigma column is three sigma over the nominal current. Taking one group
+at a time, the shares of the ib_cp sigma are N1 4.6 %, the pump sink 3.5 %,
+Np2 3.5 %, Np1 3.3 %, N2 1.6 % and the cascode bias 0.9 %. N1 counts twice,
+because its offset moves the core and the sink mirror the same way. The
+attempts are recorded in the bias mismatch attempt note.
+
+Note that the pump's cp_mc figure moved from 53.0 % to 103.1 % with this
+block, although the pump is the same. ngspice draws the offsets in order
+from one stream, and the bias block now draws 147 of them ahead of the pump
+instead of 29, so the pump is a new sample. With the bias block's own
+offsets left out, cp_mc gives 56.3 % with either block.
 
 Unmet: settling into the lumped load
 ------------------------------------
@@ -87,10 +138,10 @@ ss_cold. At the end of the 128 ns wait it is 5 to 8 mV short, and it is within
 5 mV before the first band trial's 8-cycle wait ends (160 ns) at tt and
 ff_cold, and 10 to 15 ns after that at the slow corners.
 
-The sink currents change by 3.8 % over the full pin sweep at 125 C, almost all
+The sink currents change by 6.3 % over the full pin sweep at 125 C, almost all
 of it between vdd - 0.45 and vdd - 0.5 V, where the cascode leaves saturation.
-Over the pump's real diode range (0.3 to 0.45 V below vdd) the change stays
-under 1.5 %.
+The degeneration costs 63 mV of that headroom. Over the pump's real diode range
+(0.3 to 0.45 V below vdd) the change stays under 2.2 %.
 
 Design problems met
 -------------------
@@ -131,6 +182,19 @@ Weak cascode at 125 C
    20 nm cascode had low output resistance. Fix: a 40 nm cascode with twice
    the fins, which gives 3.8 %.
 
-Note that without Nkick the core still starts from leakage, in about 54 ns at
+Operating point failed in power-down at the cold corners
+   Symptom: with the degenerated sinks, the DC operating point with pd high
+   failed at ss_cold and ff_cold. Cause: vcas and the cascode sources were
+   left to leakage once the vcas diode became long and weak. Fix: a one-fin
+   PMOS switch pulls vcas to vdd in power-down.
+
+Transient stopped at pd release at ff_cold
+   Symptom: "timestep too small" 0.2 ns after pd fell, at ff_cold only.
+   Cause: most likely the 40 nm kick device pulling b down too fast against
+   the degenerated PMOS diode, since a longer kick, 2 fF on b or a weaker
+   sense device each cleared it. Fix: a 100 nm kick, which passes at all five
+   corners with both loads.
+
+Note that without Nkick the core still starts from leakage, in about 6 ns at
 tt. startup_ok therefore passes with a broken kick at tt, and startup_ns is the
 figure that shows the start-up circuit working.
