@@ -40,7 +40,107 @@ The ring covers 2.1 to 9.8 GHz at tt in 16 bands, each tuning about +-14 % over 
 Performance
 -----------
 
-DATASHEET_TABLE
+.. list-table:: Schematic, by-hand bench runs (``python3 benches/NAME.py --corner X``)
+   :header-rows: 1
+
+   * - Quantity
+     - Specification
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - Output frequencies
+     - 4.0, 5.0, 6.0 GHz
+     - reached
+     - reached
+     - reached
+     - vco
+   * - Least margin of a target inside its band
+     - at least 0 %
+     - 14.0 %
+     - 8.9 %
+     - 10.8 %
+     - vco
+   * - Least overlap of adjacent bands
+     - at least 5 %
+     - 16.9 %
+     - 12.1 %
+     - 19.2 %
+     - vco
+   * - Ring range, all bands
+     - 2.9 to 8.3 GHz at tt
+     - 2.10 to 9.85 GHz
+     - 1.30 to 7.64 GHz
+     - 3.57 to 12.47 GHz
+     - vco
+   * - Divider headroom above the ring's highest frequency
+     - at least 10 %
+     - 394 %
+     - 394 %
+     - 394 %
+     - div
+   * - UP/DOWN mismatch, vctrl 0.2 to 0.45 V, untrimmed
+     - at most 2 %
+     - 0.51 %
+     - 1.23 %
+     - 0.16 %
+     - cp
+   * - Pump zero-charge offset, worst over vctrl
+     - at most 8 ps
+     - 0.89 ps
+     - 3.47 ps
+     - 0.93 ps
+     - cp
+   * - Pump timing mismatch (stretch)
+     - at most 5 ps
+     - 2.33 ps
+     - 1.96 ps
+     - 3.18 ps
+     - cp
+   * - Reference spur at 6 GHz, measured Kvco
+     - at most -32 dBc
+     - -82.0 dBc
+     - -57.7 dBc
+     - -74.6 dBc
+     - cp
+   * - Random pump mismatch, mean plus 3 sigma, 20 seeds (stretch)
+     - at most 2 %
+     - 103 %
+     -
+     -
+     - cp_mc
+   * - Shortest clk_out pulse through bypass switches
+     - at least 70 ps
+     - 81.8 ps
+     - 82.0 ps
+     - 81.7 ps
+     - mux
+   * - Bypass switch time, worst direction
+     - at most 8 cycles
+     - 15 (unmet)
+     - 15 (unmet)
+     - 15 (unmet)
+     - mux
+   * - Lock at N = 24 on transistors
+     - locks
+     - locked
+     - locked
+     - locked
+     - loop
+   * - Static phase error, untrimmed
+     - at most 8 ps
+     - 0.78 ps
+     - 5.07 ps
+     - 0.15 ps
+     - loop
+   * - Supply power at 6 GHz
+     - at most 20 mW at tt
+     - 0.98 mW
+     - 0.74 mW
+     - 1.43 mW
+     - loop
+
+The cp, cp_mc and loop figures come from runs of this release. The vco, div and mux figures come from runs made before the bias block's last rework, which changed no device in those blocks. Cold start, jitter, loop bandwidth, phase margin and model agreement need the model, which is not built, so no figure is given for them.
 
 Open items
 ----------

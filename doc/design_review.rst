@@ -66,7 +66,7 @@ The plan was reviewed before any circuit work, from the requirements and the pla
      - Leakage on vctrl is worst at ff and 125 C, which no CI corner has.
      - Moderate
      - Budget the leakage there and include ff at 125 C in the crossings.
-     - The crossing ff_hot_low in ``make crossings`` (doc/crossings.rst).
+     - The loop bench at ff_hot_low, run by hand with the crossings (doc/crossings.rst): locked, 1.06 ps of static phase error.
    * - DR-12
      - ff_cold, lock near 0.22 V: unity gain about 2.5 MHz and phase margin about 30 deg.
      - Moderate

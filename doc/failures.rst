@@ -10,10 +10,13 @@ Transistor loop did not start from a DC operating point
    The operating point failed (gmin and source stepping, then "timestep too small" at the reference driver). The ring and the TSPC dividers have no stable DC state, so the solver has nothing to converge to. Fix: the loop bench starts with ``uic``, ramps the supply over 0.5 ns, sets vctrl and the filter's capacitor node by ``.ic`` and holds pd high for the first 4 ns, so the bias settles and the ring starts from its parked state.
 
 Loop run too slow with a 2 ps step cap
-   At a 2 ps maximum step the transistor loop took 42 s of CPU for 10 ns, which projected to 28 minutes for 400 ns, close to the 30 minute limit. The cap, not the circuit, set the step. Fix: a 5 ps cap, which changed the 6.8 GHz period by 0.1 % against 2 ps over the same run, and lets the loop correct the small frequency error as it would any other. The full 400 ns run at tt then took 980 s of CPU (run ``loop`` at tt by hand, ``python3 benches/loop.py --corner tt``), so no corner needs the two-run form so far.
+   At a 2 ps maximum step the transistor loop took 42 s of CPU for 10 ns, which projected to 28 minutes for 400 ns, close to the 30 minute limit. The cap, not the circuit, set the step. A 5 ps cap changed the 6.8 GHz period by only 0.1 %, but at ff_cold it stopped every run with "timestep too small" within 0.3 ns of pd falling, and 4 ps stopped 1.2 ns after it. Fix: a 3 ps cap, and a start that reaches lock sooner (next entry), so a run is 250 ns. The loop bench then took 1078 s of CPU at tt, 1077 s at ss_hot and 1091 s at ff_cold on one thread (``python3 benches/loop.py --corner X`` by hand, with other runs sharing the machine), so every corner runs the whole transistor loop and none needs the two-run form.
 
 Large disturbance at the start of the loop run
-   With the reference started 4 ns after pd fell, the PFD saw feedback edges alone and pulled vctrl down to 60 mV before the first reference edge. Settling then took about 350 ns. Fix: the reference starts as pd falls, so both inputs run from the start.
+   With the reference started 4 ns after pd fell, the PFD saw feedback edges alone and pulled vctrl down to 60 mV before the first reference edge, and settling took about 350 ns. Fix: a short alignment run finds the first feedback edge after pd falls, the main run puts the first reference edge 200 ps after it, and hold keeps the pump off until just before that edge. The loop then settles within about 200 ns.
+
+Behavioural loop drifted away from the preset
+   The behavioural filter named its capacitor node differently from the transistor filter, so the ``.ic`` on that node missed it and C1 started at 0 V. Fix: the same node name (zero) in both.
 
 Pump and PFD
 ------------
@@ -35,6 +38,9 @@ PFD operating point gave NaN at ff_cold
 
 Pump bench stopped with "timestep too small" at the edges
    Fix: breakpoints 1 ps apart around each edge and a 50 ps step cap between them.
+
+Pump bench stops at the ss_cold crossing
+   The offset run stops with "timestep too small" at the bias block's power-down node 0.63 ns into the run. Not mended yet, and listed in signoff/pending.
 
 Mismatch run gave the same draw for every seed
    ngspice keeps the first ``.option seed`` it reads, and the corner header already sets one. Fix: the mismatch bench includes a copy of the header without that line and sets its own seed.

@@ -28,3 +28,8 @@ two cascode amplifiers add to this, because the mirrors sit 0.1 V from their
 rails, where 1 mV of drain error is 0.3 % of current. A 3-sigma figure of 2 %
 needs a sigma near 0.7 %, about 30 times lower, or about 900 times the device
 count. That does not fit the loop's device and CPU budget.
+
+After the bias rework
+---------------------
+
+The bias block was rebuilt from repeated, degenerated units so that the pump's reference current holds under mismatch (ib_cp sigma 6.8 % against 61.5 % before, doc/attempts/bias_mismatch.rst). The pump itself did not change. ``python3 benches/cp_mc.py --corner tt`` then gave 103 % for mismatch_3sigma_pct and 43.3 ps for spe_3sigma_ps. ngspice draws the offsets in order from one seeded stream, and the new bias block draws 147 of them ahead of the pump instead of 29, so every pump device gets another draw. With the bias block's own offsets left out, both the old and the new block give about 56 %, which shows the pump's own spread is unchanged and that 20 seeds sample it coarsely.
