@@ -151,7 +151,7 @@ def edges(t, v, level):
     return measure.crossings(t, v, level, "rise")
 
 
-def judge(ctx, out, tstop):
+def judge(ctx, out):
     t = out["time"]
     vdd = ctx["vdd"]
     ref_edges = edges(t, out["v(ref)"], vdd / 2)
@@ -201,7 +201,7 @@ def main():
                   vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clk_out)", "i(vdd)"], netlist=netlist)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    result = judge(ctx, out, tstop)
+    result = judge(ctx, out)
     np.savetxt(ctx.dir / f"phase_error_{tag}.csv",
                np.column_stack([result["ref_edges"][:len(result["errors"])], result["errors"]]),
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
