@@ -2,16 +2,37 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := vco div cp cp_mc mux loop
 
-.PHONY: all build tables test signoff loop loop-behavioural plots crossings swap $(addprefix bench-,$(BENCHES))
+.PHONY: all setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings swap $(addprefix bench-,$(BENCHES))
 
 all: test
+
+# Python packages, once per machine
+setup: build/.python-packages
+
+build/.python-packages: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 tables:
 	$(PYTHON) -m moorclock.tables
 
+# everything built from source: sizing tables, the compiled oscillator model, the logic library
+build: setup build-tables build-model build-logic
+
 # sizing tables rebuilt from source; signoff compares them with the committed ones
-build:
+build-tables:
 	$(PYTHON) -m moorclock.tables --out build/tables
+
+# ---- model: Verilog-A oscillator compiled by OpenVAF
+
+build-model:
+
+# ---- logic: moorclock_ctrl, lint and the Verilator library for d_cosim
+
+build-logic:
+
+# ---- end of build sections
 
 loop-behavioural:
 	$(PYTHON) benches/loop.py --behavioural all --corner $(CORNER) --dir runs/loop_behavioural/$(CORNER)
@@ -19,7 +40,7 @@ loop-behavioural:
 $(addprefix bench-,$(BENCHES)): bench-%:
 	$(PYTHON) benches/$*.py --corner $(CORNER)
 
-test:
+test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -57,7 +78,7 @@ swap:
 	done
 
 # main job: the transistor loop at tt, its figures and its lock transient
-loop:
+loop: build
 	$(PYTHON) benches/loop.py --corner tt
 	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
 	  --out runs/loop/tt/lock_transient.png --title "moorclock loop on transistors, tt, N = 24"
