@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := vco div cp cp_mc mux loop
 
-.PHONY: all setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings swap $(addprefix bench-,$(BENCHES))
+.PHONY: all results setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings swap $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -26,11 +26,38 @@ build-tables:
 
 # ---- model: Verilog-A oscillator compiled by OpenVAF
 
-build-model:
+build-model: build/model/vco_phase.osdi
+
+build/model/vco_phase.osdi: model/vco_phase.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+	test -f $@
 
 # ---- logic: moorclock_ctrl, lint and the Verilator library for d_cosim
 
-build-logic:
+LOGIC_TOL ?= 7
+LOGIC_WAIT ?= 100
+LOGIC_SOURCES := model/logic/moorclock_cosim.v $(wildcard rtl/*.sv)
+LOGIC_BUILD := build/logic/tol$(LOGIC_TOL)_wait$(LOGIC_WAIT)
+
+.PHONY: lint
+
+lint:
+	verilator --lint-only -Wall -Irtl --top-module moorclock_ctrl rtl/*.sv
+	verilator --lint-only -Wall -Irtl --top-module moorclock_cosim $(LOGIC_SOURCES)
+	mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "read_slang rtl/*.sv --top moorclock_ctrl; synth -top moorclock_ctrl" > /dev/null
+
+build-logic: lint $(LOGIC_BUILD)/moorclock_cosim.so
+	cp $(LOGIC_BUILD)/moorclock_cosim.so build/logic/moorclock_cosim.so
+
+# ngspice exits 0 when Verilator stops on a lint warning, so the library itself is the check.
+$(LOGIC_BUILD)/moorclock_cosim.so: $(LOGIC_SOURCES)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- -Wall --top-module moorclock_cosim \
+	  -GTOL=$(LOGIC_TOL) -GWAIT=$(LOGIC_WAIT) $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1 || true
+	@test -f $@ || { tail -20 $(@D)/vlnggen.log; echo "build-logic: $@ was not built, see $(@D)/vlnggen.log"; exit 1; }
 
 # ---- end of build sections
 
@@ -45,6 +72,12 @@ test: build
 
 signoff:
 	signoff run signoff/moorclock.toml
+
+# results tables of the README and datasheet, from a sign-off run's figures
+RESULTS_VALUES ?= build/signoff/moorclock/spec/values.csv
+results:
+	test -n "$(RESULTS_RUN)" || { echo "name the run: make results RESULTS_RUN='...'"; exit 1; }
+	$(PYTHON) -m moorclock.results $(RESULTS_VALUES) --run "$(RESULTS_RUN)"
 
 # crossings: each block's bench once at the corners the CI set does not reach
 CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_fastpass ff_cold_slowpass

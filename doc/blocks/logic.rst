@@ -1,0 +1,349 @@
+Control logic
+=============
+
+Design
+------
+
+The control logic (``moorclock_ctrl``, SystemVerilog in ``rtl/``) starts the
+loop, picks the ring's band, watches for lock and parks the loop when the
+reference goes away. It has two clocks and no other: the reference ``ref`` and
+the feedback divider output ``fb``. The registers, the sequencer, the band
+search and the decision half of the lock detector run on ``ref``. The fb domain
+counts feedback edges for the search and the lock detector, and it watches the
+reference, because once ``ref`` stops nothing in the ref domain can act. Every
+flip-flop has the asynchronous reset ``rst_n``, so all outputs are known after
+reset even with both clocks stopped.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Contents
+   * - moorclock_ctrl
+     - both
+     - top level, output merging of the two domains
+   * - moorclock_regs
+     - ref
+     - CTRL, sticky lock_lost, read multiplexer
+   * - moorclock_seq
+     - ref
+     - sequencer, band search, BAND register, analog controls
+   * - moorclock_window
+     - fb
+     - feedback edge count inside the search window
+   * - moorclock_lock
+     - both
+     - free-running edge counters and the lock rule
+   * - moorclock_refloss
+     - both
+     - loss-of-reference detector and its power-down sequence
+   * - moorclock_sync
+     - receiving
+     - two-flop synchronizer
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``ref``, ``fb``
+     - in
+     - reference and divided ring clock
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``on_byp``
+     - in
+     - high while the mux's bypass side drives the output
+   * - ``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - register port, written on ``ref`` rising edges
+   * - ``reg_rdata[7:0]``
+     - out
+     - read data, combinational from the addressed flip-flops
+   * - ``band[3:0]``, ``nsel[1:0]``
+     - out
+     - band code (higher is slower) and divider select (16, 20, 24)
+   * - ``hold``, ``preset``
+     - out
+     - pump steered off, and filter tied to vmid
+   * - ``sel``, ``rstb``, ``pd``
+     - out
+     - mux select (1 is bypass), mux clear (active low), power-down
+
+``TOL`` (default 7) is the calibration tolerance in counts of a 64-cycle window
+and ``WAIT`` (default 100) is the settling wait in reference cycles. Both are
+parameters, set with ``-G`` at build time (``make build-logic LOGIC_TOL=7
+LOGIC_WAIT=100``).
+
+Start-up sequence
+-----------------
+
+The sequencer starts at reset release, since ``enable`` resets to 1. It starts
+again from the top when a CTRL write changes ``nsel`` or sets ``enable``, even
+in the middle of a search. Every start first moves the output to bypass.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+
+   * - State
+     - Controls
+     - Leaves when
+   * - START
+     - ``sel`` = 1, ``preset`` = ``hold`` = 1, ``pd`` unchanged
+     - ``on_byp`` seen, or 16 cycles (then ``rstb`` is held low)
+   * - SETTLE
+     - ``nsel`` applied, ``pd`` = 0, first trial band
+     - WAIT cycles have passed
+   * - TRIAL, COUNT, ACK
+     - band = trial code, ``preset`` = ``hold`` = 1
+     - the search is over (see below)
+   * - RUN
+     - ``preset`` = ``hold`` = 0, lock counters running
+     - restart, disable or loss of reference
+   * - FAIL
+     - ``sel`` = 1, ``preset`` = ``hold`` = 1, ring running
+     - restart, disable or loss of reference
+   * - STOP
+     - ``sel`` = 1, ``preset`` = ``hold`` = 1
+     - ``on_byp`` seen, or 16 cycles (then ``rstb`` is held low)
+   * - OFF
+     - ``pd`` = 1
+     - restart
+
+In RUN the output moves to the ring (``sel`` = 0, ``rstb`` = 1) at the first
+lock, unless ``force_bypass`` is set. From then on ``sel`` follows
+``force_bypass``. A later loss of lock sets ``lock_lost`` but leaves the output
+and the sequencer alone, and the detector may declare lock again. With
+``manual_band`` set, SETTLE goes straight to RUN with the BAND register, and
+``cal_done`` stays 0.
+
+``rstb`` stays low from a bypass timeout until the next start or the move to
+the ring. We hold it low because the bypass clock may be stopped, and a mux
+side whose clock stops while it is enabled never lets go. For the same reason
+we watch the move to the ring. If ``on_byp`` is still high 64 cycles after
+``sel`` fell, ``rstb`` is pulsed low for one cycle. That leaves two cycles for
+a bypass clock down to 8 MHz before the pulse.
+
+``on_byp`` is trusted only from the third cycle after ``sel`` rises. A value
+taken earlier left the synchronizer before ``sel`` moved, and can show a bypass
+side that is just handing over to the ring. Without this, ``pd`` was asserted
+while the ring still drove the output when ``enable`` was cleared a few cycles
+after lock.
+
+Writing ``enable`` = 0 goes through STOP to OFF, so ``pd`` rises only after the
+bypass side has taken over or ``rstb`` has parked the output. A CTRL write with
+``enable`` = 1 also restarts from OFF and from FAIL, which is how software
+retries a failed calibration or restarts after a loss of reference.
+
+Band search
+-----------
+
+The search is a successive approximation from the most significant bit. Each
+trial sets the band, waits 8 cycles with vctrl at vmid, and counts feedback
+edges over a 64-cycle window, so the target is 64 counts. A count above 64
+means the ring is too fast, so the bit stays set (more capacitance).
+
+After the four trials the target lies between the final code c and c + 1, and
+only one of them has been counted. The search counts the other one and keeps
+the code whose count is nearer 64 (on a tie, the first one counted). Code 15
+has no neighbour above and is kept alone. ``cal_fail`` is set when the kept
+count is more than ``TOL`` from 64. The output then stays on bypass with preset
+and hold asserted. ``cal_done`` is set at the end of every search, passed or
+failed, and the kept code is written to BAND.
+
+For example, the testbench's nominal ring at N = 16 must run at 4 GHz. The
+trials count 66 at code 8, 53 at 12, 59 at 10 and 62 at 9, which leaves c = 8.
+Code 8 is counted again as the neighbour (67 this time), and 9 is kept because
+it is 2 counts from 64 against 3.
+
+Each count crosses the domains by handshake. The ref domain raises ``window``
+on a falling edge for exactly 64 cycles. The fb domain takes it through two
+flip-flops, counts every fb edge while it is high (saturating at 127, so a very
+fast ring never wraps to a slow reading), freezes the count when it falls and
+raises ``ack`` on a falling edge. The ref domain reads the count only after it
+has seen ``ack`` low during the window and high again after it. A missing
+acknowledge within 16 cycles counts as zero, so a dead ring reads as too slow.
+
+One trial takes 77 to 78 reference cycles with the ring near the reference (8
+of wait, 64 of window and 5 to 6 of acknowledge), and a search of five trials
+about 385.
+
+Lock detection
+--------------
+
+Two 8-bit counters run from the moment preset and hold are released: one of
+reference edges, and one of feedback edges in the fb domain. They are never
+cleared while the loop runs. The fb count crosses in Gray code, launched on
+fb's falling edge and taken through two flip-flops, so a sample is off by at
+most one and is exact at lock, where the rising edges of the two clocks
+coincide.
+
+Every 32 reference cycles we sample the difference of the two counts. Lock is
+declared when five samples in a row are equal, that is the difference is
+unchanged over 128 cycles. A ring 1 % off slips one count every 100 cycles, so
+it can never show five equal samples. Lock is lost when the difference moves by
+two or more from its value at lock, which a 1 % error does within about 250
+cycles. ``lock_lost`` is sticky and is cleared through CLEAR.
+
+Loss of reference
+-----------------
+
+The ref domain runs a two-bit Gray counter on its falling edge, and the fb
+domain watches it through two flip-flops. Four fb cycles without a change set
+``ref_lost``. Two bits are used because a one-bit toggle is sampled at the same
+value every cycle by an fb of exactly half the reference. By construction the
+detector stays quiet from about 0.3 to 3 times the reference at the divider
+output, which covers the 0.5 to 1.6 that the ring reaches in search and
+acquisition. The testbench checks 0.45 to 2.0.
+
+Once ``ref_lost`` is set, the fb domain asserts ``hold`` and ``sel`` at once,
+straight to the outputs. It asserts ``pd`` once ``on_byp`` shows that the
+bypass side drives the output, or after 16 fb cycles with ``rstb`` held low when
+the bypass clock is stopped. ``pd`` stops the ring and with it ``fb``, so the fb
+domain freezes in that state. The ref domain clears it asynchronously for two
+cycles at the beginning of the next start.
+
+When the reference returns, the ref domain sees ``ref_lost``, goes through STOP
+to OFF and sets ``lock_lost`` if it was locked. With ``auto_relock`` set it then
+restarts by itself. Otherwise it waits for a CTRL write with ``enable`` = 1.
+``ref_lost`` is not sticky. It stays set until that restart. Note that the
+detector needs a running ring, so it cannot see a reference that stops while
+the ring is powered down.
+
+Registers
+---------
+
+Writes are taken on ``ref`` rising edges while ``reg_we`` is 1. Reads are
+combinational from the flip-flops of either domain, so STATUS can be read
+while the reference is gone. Bits 7:6 of every register read 0 and are
+ignored on writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - [0] enable, [2:1] nsel, [3] force_bypass, [4] auto_relock, [5] manual_band
+     - 0x01
+   * - 1
+     - BAND
+     - [3:0] band code, written only while manual_band is set, and loaded with
+       the kept code at the end of a search
+     - 0x00
+   * - 2
+     - STATUS (read only)
+     - [0] locked, [1] cal_done, [2] cal_fail, [3] ref_lost, [4] lock_lost
+       (sticky), [5] on_bypass
+     - 0x00
+   * - 3
+     - CLEAR (write only)
+     - write 1 to bit 4 to clear lock_lost
+     - reads 0
+
+While ``ref_lost`` is set, ``locked`` reads 0, ``lock_lost`` reads 1 if the loop
+was locked, and ``on_bypass`` comes from the fb domain's copy of ``on_byp``.
+
+Crossings
+---------
+
+Every signal between the domains is launched on the sending clock's falling
+edge and taken through two flip-flops on the receiving clock's rising edge,
+except the two listed last. The flow must bound these paths and keep them out
+of hold checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From, to
+     - How
+   * - ``window``
+     - ref to fb
+     - falling-edge launch, two flip-flops
+   * - ``ack``
+     - fb to ref
+     - falling-edge launch, two flip-flops
+   * - lock counter run enable
+     - ref to fb
+     - falling-edge launch, two flip-flops
+   * - fb edge count (8 bits)
+     - fb to ref
+     - Gray code, falling-edge launch, two flip-flops
+   * - reference beat (2 bits)
+     - ref to fb
+     - Gray code, falling-edge launch, two flip-flops
+   * - ``ref_lost``
+     - fb to ref
+     - falling-edge launch, two flip-flops
+   * - ``on_byp``
+     - mux to ref and to fb
+     - two flip-flops in each domain
+   * - window count (7 bits)
+     - fb to ref
+     - held by the handshake, read only after ``ack``
+   * - loss clear
+     - ref to fb
+     - falling-edge launch, asynchronous clear of the loss state
+
+The STATUS read path and the output gates that merge ``hold``, ``sel``, ``pd``
+and ``rstb`` from both domains end at ports, not at flip-flops.
+
+Verification
+------------
+
+``tests/rtl/reset_tb.sv`` resets two copies of the logic in Icarus, one with
+both clocks stopped and one with them running. It counts the outputs that have
+any X or Z bit, in reset and after release, reading ``reg_rdata`` at all eight
+addresses, and prints ``reset_unknowns``. ``tests/rtl/ctrl_tb.sv`` runs the
+logic against a behavioural ring whose frequency follows the band code, N and a
+fine tuning with a limited range, a loop stand-in that honours preset and hold,
+and the bypass side of the mux. When the stand-in reaches the target it puts
+the ring's edges exactly on the reference edges. Both run with ``make test``
+(``tests/test_rtl.py``), or by hand with ``python3 -m moorclock.rtl reset`` and
+``python3 -m moorclock.rtl ctrl``.
+
+The cases are a cold start, an nsel write while locked, a reference stop and
+return with auto_relock, a 1 % frequency error after lock and from the start, a
+stopped bypass clock at start-up, a bypass side left enabled with its clock
+stopped, band maps shifted by -25, -20, -3.5, +3.5, +20 and +25 % at N = 24, a
+ring too slow for any band, a dead ring, disable and enable, a reference stop
+without auto_relock with the bypass clock stopped, manual band, force_bypass,
+and a single band held at 0.45, 0.5, 0.55, 1.0, 1.6, 1.65 and 2.0 times the
+reference. Monitors check throughout that ``pd`` never rises while the ring
+drives the output, that the band moves during a search only with preset and
+hold asserted, that the output moves to the ring only when locked, and that no
+loss of reference is declared while the reference runs.
+
+.. list-table:: Results (Icarus 13, behavioural ring)
+   :header-rows: 1
+
+   * - Test
+     - Figure
+   * - reset_tb
+     - reset_unknowns = 0
+   * - ctrl_tb
+     - 26 cases, 0 failures
+   * - cold start, reset release to locked
+     - 650 reference cycles
+   * - 1 % drift after lock, to lock_lost
+     - 124 reference cycles
+
+The cold start is made of 3 cycles for the bypass (``on_byp`` was already high),
+100 of WAIT, 386 of search and 160 from the release of preset and hold to lock.
+
+``tests/faults/lock_detect_clears_difference.patch`` makes the lock detector
+take the change of the difference over each window instead of the running
+difference. With it, the 1 % drift after lock reads locked in all 4000 cycles
+watched and never sets ``lock_lost``, and single bands at 0.5 and 2.0 times the
+reference read locked.
+
+The logic is clean under ``verilator --lint-only -Wall`` and is read by Yosys
+through ``read_slang`` (``make lint``). Yosys's generic synthesis gives 832
+cells, 165 of them flip-flops.
