@@ -201,3 +201,64 @@ def count_check(t, fb, vdd, freq, n, start, outputs):
         return False, inside.size
     spacing = np.diff(inside) / period
     return bool(np.all(np.abs(spacing - n) < 0.25)), outputs
+
+
+def _trace(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return values
+
+
+def line_change(values, count):
+    """Change across the last `count` values of the straight line fitted to them.
+
+    This is the slope per sample times (count - 1), in the unit of `values`.
+    """
+    values = _trace(values, "values")
+    if count != int(count) or count < 2:
+        raise ValueError(f"count {count} must be a whole number, at least 2")
+    count = int(count)
+    if values.size < count:
+        raise ValueError(f"{values.size} values, fewer than the {count} to fit")
+    slope = np.polyfit(np.arange(count), values[-count:], 1)[0]
+    return float(slope * (count - 1))
+
+
+def settle_index(values, count, limit):
+    """Index of the value at which the trace settles for good, or None.
+
+    A window of `count` values is settled when its fitted line changes by
+    less than `limit` across it. The answer is the last value of the first
+    window from which every later window is settled as well, so a fit that
+    happens to lie flat across an overshoot does not count.
+    """
+    values = _trace(values, "values")
+    if not (np.isfinite(limit) and limit > 0):
+        raise ValueError(f"limit {limit} must be positive")
+    if values.size < count:
+        raise ValueError(f"{values.size} values, fewer than the {count} of one window")
+    changes = np.array([line_change(values[:end + 1], count)
+                        for end in range(count - 1, values.size)])
+    if abs(changes[-1]) >= limit:
+        return None
+    moving = np.nonzero(np.abs(changes) >= limit)[0]
+    first = moving[-1] + 1 if moving.size else 0
+    return int(first + count - 1)
+
+
+def model_error_pct(model_errors, loop_errors, step):
+    """Largest model minus loop phase error, cycle by cycle, as a percentage of the step.
+
+    Both traces start at the reference edge of the step. Only the cycles that
+    both traces hold are compared.
+    """
+    model_errors = _trace(model_errors, "model phase errors")
+    loop_errors = _trace(loop_errors, "loop phase errors")
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError(f"step {step} must be finite and non-zero")
+    cycles = min(model_errors.size, loop_errors.size)
+    difference = np.abs(model_errors[:cycles] - loop_errors[:cycles])
+    return float(100.0 * difference.max() / abs(step))

@@ -1,4 +1,4 @@
-"""Plots for the datasheet: tuning curves and the lock transient."""
+"""Plots for the datasheet: tuning curves, the lock transient and the model against the loop."""
 
 import argparse
 import csv
@@ -56,15 +56,37 @@ def lock(vctrl_csv, phase_csv, target, title):
     plt.close(fig)
 
 
+def model_against_loop(model_csv, loop_csv, target, title, loop_label="transistors"):
+    """Phase error of the model and of the loop against time after the step, on one axis."""
+    fig, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for path, label, style in ((loop_csv, loop_label, "-"), (model_csv, "model", "--")):
+        phase = read_csv(path)
+        after = (phase["ref_edge_s"] - phase["ref_edge_s"][0]) * 1e9
+        axis.plot(after, phase["phase_error_s"] * 1e12, style, marker=".", markersize=3, label=label)
+    axis.set_xlabel("time after the step (ns)")
+    axis.set_ylabel("fb - ref (ps)")
+    axis.set_yscale("symlog", linthresh=10)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(target)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="plots")
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "model"])
     parser.add_argument("inputs", nargs="+")
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", default="")
     args = parser.parse_args()
     if args.kind == "tuning":
         tuning(args.inputs[0], args.out, args.title)
+    elif args.kind == "model":
+        if len(args.inputs) != 2:
+            parser.error("model takes the model's and the loop's phase-error CSV files")
+        model_against_loop(args.inputs[0], args.inputs[1], args.out, args.title)
     else:
         if len(args.inputs) != 2:
             parser.error("lock takes the vctrl and phase-error CSV files")

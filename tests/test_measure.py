@@ -388,3 +388,118 @@ def test_min_pulse_garbled_input_fails(case):
         measure.min_pulse(t, v, HALF)
     with pytest.raises(ValueError):
         measure.pulse_widths(t, v, HALF)
+
+
+# line_change
+
+def test_line_change_of_a_known_slope():
+    values = 3e-12 * np.arange(20)
+    assert measure.line_change(values, 16) == pytest.approx(45e-12, rel=1e-9)
+    assert measure.line_change(2 * values, 16) == pytest.approx(90e-12, rel=1e-9)
+    assert measure.line_change(-values, 16) == pytest.approx(-45e-12, rel=1e-9)
+
+
+def test_line_change_fits_the_last_values_only():
+    values = np.concatenate([np.linspace(0, 1e-9, 30), np.full(16, 2e-12)])
+    assert measure.line_change(values, 16) == pytest.approx(0, abs=1e-21)
+
+
+def test_line_change_averages_alternating_ripple():
+    values = 1e-12 * np.arange(16) / 15 + 0.2e-12 * (-1) ** np.arange(16)
+    assert measure.line_change(values, 16) == pytest.approx(1e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("values, count", [
+    ([], 16),
+    (np.ones(15), 16),
+    (np.ones(20), 1),
+    (np.ones(20), 2.5),
+    (np.where(np.arange(20) == 18, np.nan, 0.0), 16),
+    (np.ones((2, 20)), 16),
+    (["a"] * 20, 16),
+])
+def test_line_change_garbled_or_short_input_fails(values, count):
+    with pytest.raises(ValueError):
+        measure.line_change(values, count)
+
+
+# settle_index
+
+RAMP_STOP = 40
+
+
+def ramp_then_flat(step=10e-12):
+    index = np.arange(100)
+    return step * np.minimum(index, RAMP_STOP)
+
+
+def test_settle_index_after_a_ramp():
+    assert measure.settle_index(ramp_then_flat(), 16, 0.3e-12) == RAMP_STOP + 15
+
+
+def test_settle_index_is_not_fooled_by_a_flat_fit_across_a_peak():
+    index = np.arange(100)
+    hump = 10e-12 * np.maximum(20 - np.abs(index - 20.5), 0)
+    assert measure.line_change(hump[:29], 16) == pytest.approx(0, abs=1e-21)
+    assert measure.settle_index(hump, 16, 0.3e-12) == 41 + 15
+
+
+def test_settle_index_of_a_trace_still_moving_is_none():
+    values = 1e-12 * np.arange(60) / 15
+    assert measure.settle_index(values, 16, 0.3e-12) is None
+    assert measure.settle_index(values, 16, 2e-12) == 15
+
+
+@pytest.mark.parametrize("values, limit", [
+    ([], 0.3e-12),
+    (np.zeros(10), 0.3e-12),
+    (np.zeros(40), 0.0),
+    (np.zeros(40), np.nan),
+    (np.where(np.arange(40) == 3, np.inf, 0.0), 0.3e-12),
+])
+def test_settle_index_garbled_input_fails(values, limit):
+    with pytest.raises(ValueError):
+        measure.settle_index(values, 16, limit)
+
+
+# model_error_pct
+
+STEP = -200e-12
+DECAY = STEP * np.exp(-np.arange(80) / 14)
+
+
+def test_model_error_of_identical_traces_is_zero():
+    assert measure.model_error_pct(DECAY, DECAY.copy(), STEP) == 0.0
+
+
+def test_model_error_of_a_known_offset():
+    assert measure.model_error_pct(DECAY + 10e-12, DECAY, STEP) == pytest.approx(5.0, rel=1e-9)
+    assert measure.model_error_pct(DECAY, DECAY + 20e-12, -STEP) == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, -7e-12), (-7e-12, 3e-12)])
+def test_model_error_picks_the_largest_difference_in_either_order(first, second):
+    model = DECAY.copy()
+    model[2] += first
+    model[5] += second
+    assert measure.model_error_pct(model, DECAY, STEP) == pytest.approx(3.5, rel=1e-9)
+    assert measure.model_error_pct(DECAY, model, STEP) == pytest.approx(3.5, rel=1e-9)
+
+
+def test_model_error_compares_only_the_cycles_both_traces_have():
+    longer = np.concatenate([DECAY + 4e-12, np.full(20, 1e-9)])
+    assert measure.model_error_pct(longer, DECAY, STEP) == pytest.approx(2.0, rel=1e-9)
+    assert measure.model_error_pct(DECAY, longer, STEP) == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, loop, step", [
+    ([], DECAY, STEP),
+    (DECAY, [], STEP),
+    (np.where(np.arange(80) == 7, np.nan, DECAY), DECAY, STEP),
+    (DECAY, np.vstack([DECAY, DECAY]), STEP),
+    (DECAY, DECAY, 0.0),
+    (DECAY, DECAY, np.nan),
+])
+def test_model_error_garbled_input_fails(model, loop, step):
+    with pytest.raises(ValueError):
+        measure.model_error_pct(model, loop, step)

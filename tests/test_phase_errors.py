@@ -32,3 +32,9 @@ def test_nearest_edge_is_paired_either_side():
 def test_bad_edges_fail(ref, fb):
     with pytest.raises(ValueError):
         phase_errors(ref, fb)
+
+
+def test_reference_edge_without_its_feedback_edge_pairs_the_previous_one():
+    ref = np.arange(5) * 4e-9
+    fb = ref[:-1] + 2e-12
+    assert phase_errors(ref, fb)[-1] == pytest.approx(-4e-9 + 2e-12, abs=1e-18)
