@@ -35,8 +35,8 @@ build/model/vco_phase.osdi: model/vco_phase.va
 
 # ---- logic: moorclock_ctrl, lint and the Verilator library for d_cosim
 
-LOGIC_TOL ?= 7
-LOGIC_WAIT ?= 100
+LOGIC_TOL ?= 8
+LOGIC_WAIT ?= 75
 LOGIC_SOURCES := model/logic/moorclock_cosim.v $(wildcard rtl/*.sv)
 LOGIC_BUILD := build/logic/tol$(LOGIC_TOL)_wait$(LOGIC_WAIT)
 
@@ -125,3 +125,4 @@ plots:
 	  --title "vco bench, tt, schematic: frequency against vctrl for each band"
 	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
 	  --out doc/plots/lock_tt.png --title "loop bench, tt, schematic: N = 24 from preset band and vctrl"
+	cp runs/loop/tt/model_vs_transistor.png doc/plots/model_vs_transistor_tt.png

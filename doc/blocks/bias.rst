@@ -37,13 +37,36 @@ roughly as 1/R, with a smaller PTAT part. Icp times R1 moves from 0.92
 (ss_cold) to 1.13 (ff_hot_low) of its typical value.
 
 vmid is 0.4643 of vdd, taken from a 2 MOhm divider (0.35 uA) and buffered by a
-five-transistor amplifier with slvt inputs driving an slvt source follower.
-The follower sits inside the loop, so the output is low-impedance by itself and
-the only compensation is 0.2 pF on the amplifier output. We chose the ratio
-over a fixed 0.325 V because a fixed reference would need a bandgap-grade
-circuit that does not fit under 0.665 V, and the ratio moves vmid by only
-16 mV at the supply limits, well inside the 0.2 to 0.45 V control range. The
-ideal resistors' ratio does not depend on rscale.
+five-transistor amplifier with slvt inputs driving a class-AB output stage.
+We chose the ratio over a fixed 0.325 V because a fixed reference would need a
+bandgap-grade circuit that does not fit under 0.665 V, and the ratio moves vmid
+by only 16 mV at the supply limits, well inside the 0.2 to 0.45 V control
+range. The ideal resistors' ratio does not depend on rscale.
+
+The output stage has to pull the whole filter (C1 and C2 together, 17.5 pF at
+ss_hot) to vmid from either end of the control range while preset is high.
+An slvt NMOS follower (Nfol, 32 fins, 10 uA of bias) sources, and an slvt PMOS
+follower (Npsink, 16 fins) sinks. Npsink's gate (gs) is g shifted down by an
+rvt follower (Nshift) that runs at the same current density as Nfol, so gs
+sits one rvt VGS below g and Npsink gets the rvt to slvt threshold step, about
+0.13 V, as its VSG at rest. When vmid is above its target the amplifier pulls
+g down, gs follows to vss, and Npsink turns hard on.
+
+The stage's currents from the operating point, with vmid left free or forced
+by a source:
+
+==========================  =======  =======  =======
+Current                     tt       ss_hot   ff_cold
+==========================  =======  =======  =======
+Npsink at rest              1.8 uA   6.3 uA   0.3 uA
+Npsink, vmid at 0.45 V      280 uA   208 uA   374 uA
+Nfol, vmid at 0.2 V         0.88 mA  0.56 mA  1.36 mA
+==========================  =======  =======  =======
+
+The stage sits inside the amplifier's loop, and the only compensation is
+0.2 pF on the amplifier output. With preset high the filter hangs on vmid
+through the preset gates, whose resistance limits the phase lag of the load.
+A pull from 0.45 V undershoots while g recovers from its slew to vss.
 
 The start-up circuit is a weak NOR of pd and the core's gate node: a long rvt
 pull-up (1.3 uA at tt) drives node x high whenever pd is low and the core is
@@ -53,8 +76,8 @@ the degenerated PMOS diode gives way far more easily than a plain one. The core
 restarts in under 0.8 ns after pd falls at every corner.
 
 Power-down (pd = 1) pulls the NMOS gate line to vss and the PMOS gate line to
-vdd, pulls vcas to vdd, opens the divider, holds the amplifier output and vmid
-at vss, and forces x low, so nothing in the block draws current but leakage.
+vdd, pulls vcas to vdd, opens the divider, holds the amplifier output, gs and
+vmid at vss, and forces x low, so nothing in the block draws current but leakage.
 
 ========  =========  ==================================================
 Port      Direction  Function
@@ -68,28 +91,51 @@ vmid      out        0.4643 vdd, held at vss in power-down
 Results
 -------
 
-Schematic, from benches/bias.py. The sink currents are measured with the pin
-held at vdd - 0.35 V, and their change over vdd - 0.25 to vdd - 0.5 V. The
-settling figures are counted from pd falling: vmid_settle_ns at the far end of
-7.3 pF through 10 kOhm (both scaled by the corner), vctrl_settle_ns at the C2
-node of the filter behind a 1 kOhm preset gate. Both use a 5 mV band.
+Schematic, from one run of ``python3 benches/bias.py`` at each corner. The
+sink currents are measured with the pin held at vdd - 0.35 V, and their
+change over vdd - 0.25 to vdd - 0.5 V. All settling figures use a 5 mV band
+and the real filter block, with the ring's V-to-I gate on vctrl.
 
-==================  =====  ======  =======  =======  ==========
-Figure              tt     ss_hot  ff_cold  ss_cold  ff_hot_low
-==================  =====  ======  =======  =======  ==========
-icp_ref_ua          8.12   7.60    9.42     6.19     11.41
-icp change (%)      1.17   6.31    0.23     1.47     6.23
-ivco_ref_ua         10.15  9.49    11.78    7.74     14.26
-vmid_v              0.322  0.306   0.338    0.305    0.307
-vmid error (mV)     -2.8   -2.4    -2.9     -4.0     -1.5
-vmid_settle_ns      314    442     204      447      198
-vctrl_settle_ns     134    172     99       174      94
-startup_ns          0.56   0.62    0.39     0.74     0.40
-power_uw            51.3   45.0    63.7     37.1     67.8
-==================  =====  ======  =======  =======  ==========
+The power-up run releases pd with preset already high and the filter
+discharged. vmid_settle_ns is vmid's own settling after pd falls, and
+cold_settle_ns the later of vctrl and the C1 node reaching vmid in the same
+run. The relock runs let the bias run for 140 ns with preset low and both
+filter nodes held at 0.45 V or at 0.2 V, then close preset. filter_settle_ns
+is the worst of vctrl and the C1 node from both starts, timed from preset
+rising to within 5 mV of vmid.
+
+=======================  =====  ======  =======  =======  ==========
+Figure                   tt     ss_hot  ff_cold  ss_cold  ff_hot_low
+=======================  =====  ======  =======  =======  ==========
+icp_ref_ua               8.12   7.60    9.42     6.19     11.41
+icp change (%)           1.17   6.31    0.23     1.47     6.23
+ivco_ref_ua              10.15  9.49    11.78    7.74     14.26
+vmid_v                   0.322  0.306   0.338    0.305    0.306
+vmid error (mV)          -3.0   -3.0    -2.9     -3.8     -2.3
+vmid_settle_ns           44     64      27       59       28
+cold_settle_ns           46     62      28       58       29
+vctrl from 0.45 V (ns)   43     66      26       76       28
+C1 node from 0.45 V      46     70      27       81       30
+vctrl from 0.2 V         28     21      17       20       17
+C1 node from 0.2 V       17     28      10       29       12
+filter_settle_ns         46     70      27       81       30
+startup_ns               0.56   0.62    0.39     0.74     0.40
+power_uw                 53.6   50.0    65.1     37.9     75.6
+=======================  =====  ======  =======  =======  ==========
 
 The vmid error is measured against 0.4643 vdd and comes mostly from the
-amplifier's systematic offset.
+amplifier's systematic offset. From 0.45 V the C1 node undershoots vmid by
+14 to 18 mV before it settles, and from 0.2 V the two nodes overshoot by at
+most 6 mV.
+
+The logic's start-up wait must cover the worst filter_settle_ns, 81 ns at
+ss_cold. We recommend 75 reference cycles (300 ns), which leaves 219 ns of
+margin there and also covers the power-up case.
+
+The sink currents change by 6.3 % over the full pin sweep at 125 C, almost all
+of it between vdd - 0.45 and vdd - 0.5 V, where the cascode leaves saturation.
+The degeneration costs 63 mV of that headroom. Over the pump's real diode range
+(0.3 to 0.45 V below vdd) the change stays under 2.2 %.
 
 Mismatch
 --------
@@ -121,28 +167,6 @@ from one stream, and the bias block now draws 147 of them ahead of the pump
 instead of 29, so the pump is a new sample. With the bias block's own
 offsets left out, cp_mc gives 56.3 % with either block.
 
-Unmet: settling into the lumped load
-------------------------------------
-
-The specification asks for vmid within 5 mV after 128 ns into 7.3 pF through
-10 kOhm. That cannot be met by any buffer whose output stays at vmid: the load
-alone has a time constant of 73 ns at tt, and 0.322 V decays to 5 mV only after
-ln(0.322 / 0.005) = 4.2 time constants, or 304 ns. The corresponding floor is
-432 ns at ss_hot and ss_cold and 197 ns at ff_cold. The buffer adds 5 to 15 ns
-to that floor at every corner. Only overdriving vmid above its target could go
-faster, and we do not do that.
-
-The real filter is kinder, because its large capacitor sits behind R1. With a
-1 kOhm preset gate, vctrl is within 5 mV of vmid at 134 ns at tt and 174 ns at
-ss_cold. At the end of the 128 ns wait it is 5 to 8 mV short, and it is within
-5 mV before the first band trial's 8-cycle wait ends (160 ns) at tt and
-ff_cold, and 10 to 15 ns after that at the slow corners.
-
-The sink currents change by 6.3 % over the full pin sweep at 125 C, almost all
-of it between vdd - 0.45 and vdd - 0.5 V, where the cascode leaves saturation.
-The degeneration costs 63 mV of that headroom. Over the pump's real diode range
-(0.3 to 0.45 V below vdd) the change stays under 2.2 %.
-
 Design problems met
 -------------------
 
@@ -161,8 +185,8 @@ Transient stopped at pd release
    x about 0.1 V below ground; a four-fin divider switch charged its node in a
    few ps. Each made ngspice give up. Fix: a one-fin, 40 nm kick device, the
    pull-up rearranged as above, and a one-fin divider switch on a 2 MOhm
-   divider. The block now passes pd release at all five corners with the
-   lumped load, the filter, and no load.
+   divider. The block passed pd release at all five corners with the
+   lumped load then used, the filter, and no load.
 
 Start-up device leaked at ff_cold
    Symptom: the sink currents read 10.9 uA instead of 8 uA at ff_cold. Cause:
@@ -198,3 +222,12 @@ Transient stopped at pd release at ff_cold
 Note that without Nkick the core still starts from leakage, in about 6 ns at
 tt. startup_ok therefore passes with a broken kick at tt, and startup_ns is the
 figure that shows the start-up circuit working.
+
+Filter slow to come down from the top of the range
+   Symptom: after preset closed on a filter left at 0.45 V, vctrl took 173 ns
+   and the C1 node 271 ns to come within 5 mV of vmid at tt. Cause: the
+   output was an NMOS follower with a 10 uA pull-down, so it could source
+   but sink only 10 uA, and preset held vctrl alone, leaving C1 to follow
+   through R1. Fix: the PMOS sinking follower behind the rvt level shift, and
+   preset gates on both filter nodes. The C1 node now settles in 46 ns at tt
+   and 81 ns at ss_cold.
