@@ -12,7 +12,7 @@ import numpy as np
 
 from moorclock import measure, spice
 
-CELLS = ["cp", "bias", "pfd", "lpf", "vco"]
+CELLS = ["cp", "bias", "pfd", "lpf", "vco", "div4", "outmux"]
 FREF = 250e6
 PERIOD = 1 / FREF
 ICP = 40e-6
@@ -36,6 +36,9 @@ MAX_STEP = 50 * PS
 FINE_STEP = 1 * PS
 FINE_WINDOW = (-20 * PS, 160 * PS)
 FALL_WINDOW = (-20 * PS, 60 * PS)
+
+# The spur run carries the running ring, which needs 50 steps a cycle.
+RING_STEP = 1 / (50 * TARGET_HZ)
 
 SUPPORT = """
 .subckt benchinv in out vdd vss
@@ -74,12 +77,12 @@ Vlo lo 0 0
 """
 
 
-def bias(tag=""):
-    """The bias block with the vco's input diode on its other sink."""
+def bias(tag="", vco_input=True):
+    """The bias block, with the vco's input diode on its other sink unless the real vco sits there."""
+    diode = f"Nvcoin{tag} ib_vco{tag} ib_vco{tag} vdd vdd pmos_lvt l=40n nfin=10\n" if vco_input else ""
     return f"""
 Xbias{tag} vdd 0 lo ib_cp{tag} ib_vco{tag} vmid{tag} bias
-Nvcoin{tag} ib_vco{tag} ib_vco{tag} vdd vdd pmos_lvt l=40n nfin=10
-Cib_cp{tag} ib_cp{tag} 0 {{cwire}}
+{diode}Cib_cp{tag} ib_cp{tag} 0 {{cwire}}
 Cib_vco{tag} ib_vco{tag} 0 {{cwire}}
 Cvmid{tag} vmid{tag} 0 {{cwire}}
 """
@@ -287,15 +290,16 @@ def kvco_at_target(ctx):
     return code, vctrl, float(gain)
 
 
-def spur(ctx, vctrl, delay):
-    """Fundamental ripple on vctrl with the real filter, fb set for zero charge."""
+def spur(ctx, code, vctrl, delay):
+    """Fundamental ripple on vctrl with the real filter and the vco in band `code`, fb set for zero charge."""
     vdd = ctx["vdd"]
+    band = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in (3, 2, 1, 0))
     cycles = SPUR_CYCLES + 1
     ref_rises = [FIRST_EDGE + k * PERIOD for k in range(cycles)]
     fb_rises = [rise + delay for rise in ref_rises]
     start = ref_rises[1] - PERIOD / 4
     tstop = start + SPUR_CYCLES * PERIOD
-    body = SUPPORT + bias() + f"""
+    body = SUPPORT + bias(vco_input=False) + f"""
 Vref refsrc 0 PWL({clock(ref_rises, vdd)})
 Vfb fbsrc 0 PWL({clock(fb_rises, vdd)})
 Xrefbuf refsrc ref vdd 0 benchbuf
@@ -303,7 +307,8 @@ Xfbbuf fbsrc fb vdd 0 benchbuf
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xcp vdd 0 up upb dn dnb lo ib_cp vctrl cp
 Xlpf vdd 0 vctrl vmid lo lpf
-Nvcoload 0 vctrl 0 0 nmos_lvt l=40n nfin=4
+Xvco vdd 0 lo vctrl ib_vco {band} ck vco
+Cck ck 0 {{cwire}}
 Cref ref 0 {{cwire}}
 Cfb fb 0 {{cwire}}
 Cup up 0 {{cwire}}
@@ -311,9 +316,9 @@ Cupb upb 0 {{cwire}}
 Cdn dn 0 {{cwire}}
 Cdnb dnb 0 {{cwire}}
 Cvctrl vctrl 0 {{cwire}}
-.ic v(vctrl)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}
+.ic v(vctrl)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f} v(xvco.a)=0
 {breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
-.tran 1p {tstop:.6e} 0 {MAX_STEP:.3g}
+.tran 1p {tstop:.6e} 0 {RING_STEP:.3g}
 """
     out = ctx.run("spur", body, tstop=tstop, vectors=["v(vctrl)"])
     t, v = out["time"], out["v(vctrl)"]
@@ -359,7 +364,7 @@ def main():
     spice.emit("kvco_ghz_per_v", kvco / 1e9)
 
     delay = float(np.interp(lock, OFFSET_VCTRL, zeros))
-    ripple, drift = spur(ctx, lock, delay)
+    ripple, drift = spur(ctx, code, lock, delay)
     spice.emit("ripple_uv", ripple * 1e6)
     spice.emit("drift_uv", drift * 1e6)
     spice.emit("ref_spur_dbc", measure.spur_dbc(ripple, FREF, kvco))

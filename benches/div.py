@@ -26,11 +26,13 @@ START_CYCLES = 16
 TAIL_CYCLES = 2
 COUNTED_OUTPUTS = 3
 
-# Frequency search, as ratios to the ring's highest frequency
+# Frequency search, as ratios to the ring's highest frequency. The climb
+# must end in a miscount within its steps (35.5 times the ring at most),
+# and the bisection splits the last step to 2.8 %.
 SEARCH_LOW = 0.5
-SEARCH_HIGH = 6.0
-SEARCH_POINTS = 8
-LEAD_STEPS = 6
+RISE = 1.25
+RISE_STEPS = 16
+BISECT_STEPS = 3
 
 RING_SETTLE = 0.6e-9
 RING_CYCLES = 24
@@ -131,10 +133,20 @@ def run_driven(ctx, name, freq, n, cycles, vectors, state=None, measures=""):
 def counts_exactly(ctx, freq, n, log):
     cycles = START_CYCLES + COUNTED_OUTPUTS * n + TAIL_CYCLES
     name = f"count_n{n}_{freq / 1e9:.3f}ghz"
-    out = run_driven(ctx, name, freq, n, cycles, ["v(fb)"])
+    out = run_driven(ctx, name, freq, n, cycles, ["v(fb)", "v(ck)"])
+    t, vdd = out["time"], ctx["vdd"]
     start = CLOCK_DELAY + START_CYCLES / freq
-    ok, count = measure.count_check(out["time"], out["v(fb)"], ctx["vdd"], freq, n, start,
-                                    COUNTED_OUTPUTS)
+    ok, count = measure.count_check(t, out["v(fb)"], vdd, freq, n, start, COUNTED_OUTPUTS)
+    if not ok:
+        # A miscount only counts against the chain if the driver still gave
+        # it every edge at full swing.
+        edges, _ = measure.full_swing_edges(t, out["v(ck)"], vdd)
+        due = COUNTED_OUTPUTS * n
+        delivered = np.count_nonzero((edges >= start) & (edges < start + due / freq))
+        if delivered != due:
+            raise spice.SimulationError(
+                f"the bench driver gave {delivered} of {due} full-swing edges at {freq / 1e9:.3f} GHz, "
+                "so a miscount there says nothing about the chain")
     log.append((n, freq, count, COUNTED_OUTPUTS, int(ok)))
     print(f"note: N = {n} at {freq / 1e9:.3f} GHz, {count} of {COUNTED_OUTPUTS} edges, "
           f"{'pass' if ok else 'fail'}", flush=True)
@@ -142,45 +154,52 @@ def counts_exactly(ctx, freq, n, log):
 
 
 def search(ctx, ring):
-    """Highest tested frequency that every N counts exactly.
+    """Highest tested frequency that every N counts exactly, and the lowest one above it that fails.
 
-    N = 16 leads a bisection in log frequency, because its chain is the
-    shortest run, and N = 20 and 24 are checked at the result. Should one of
-    them fail there, one more bisection step with all three goes below it.
+    N = 16, the shortest run, climbs from the ring's frequency until it
+    miscounts and then bisects the last step in log frequency. N = 20 and 24
+    are checked at the result. Should one of them fail there, all three
+    bisect again between the bottom of the search and that point.
     """
     log = []
-    tested = {n: 0 for n in SELECT}
 
     def passes(freq, ratios):
-        for n in ratios:
-            if tested[n] >= SEARCH_POINTS:
-                raise spice.SimulationError(f"N = {n}: more than {SEARCH_POINTS} frequencies needed")
-            tested[n] += 1
-            if not counts_exactly(ctx, freq, n, log):
-                return False
-        return True
+        return all(counts_exactly(ctx, freq, n, log) for n in ratios)
 
     def bisect(low, high, ratios, steps):
-        best = None
         for _ in range(steps):
             middle = np.sqrt(low * high)
             if passes(middle, ratios):
-                low = best = middle
+                low = middle
             else:
                 high = middle
-        return best
+        return low, high
 
     bottom = SEARCH_LOW * ring
-    best = bisect(bottom, SEARCH_HIGH * ring, [16], LEAD_STEPS)
-    if best is not None:
-        if passes(best, [20, 24]):
-            return best, log
-        best = bisect(bottom, best, list(SELECT), 1)
-        if best is not None:
-            return best, log
-    if passes(bottom, list(SELECT)):
-        return bottom, log
-    raise spice.SimulationError(f"the chain miscounts at {bottom / 1e9:.3f} GHz, the bottom of the search")
+    low = high = None
+    for step in range(RISE_STEPS + 1):
+        freq = ring * RISE ** step
+        if not passes(freq, [16]):
+            high = freq
+            break
+        low = freq
+    if high is None:
+        raise spice.SimulationError(
+            f"N = 16 still counts exactly at {low / 1e9:.3f} GHz, {RISE ** RISE_STEPS:.1f} times the ring, "
+            "so the chain's limit was not found")
+    if low is None:
+        if not passes(bottom, [16]):
+            raise spice.SimulationError(f"the chain miscounts at {bottom / 1e9:.3f} GHz, the bottom of the search")
+        low = bottom
+    low, high = bisect(low, high, [16], BISECT_STEPS)
+
+    if passes(low, [20, 24]):
+        return low, high, log
+    high = low
+    if not passes(bottom, list(SELECT)):
+        raise spice.SimulationError(f"the chain miscounts at {bottom / 1e9:.3f} GHz, the bottom of the search")
+    low, high = bisect(bottom, high, list(SELECT), BISECT_STEPS + 3)
+    return low, high, log
 
 
 def ring_fmax(ctx):
@@ -290,7 +309,7 @@ def main():
     for stale in ctx.dir.glob("count_n*"):
         stale.unlink()
     ring = ring_fmax(ctx)
-    fmax, log = search(ctx, ring)
+    fmax, fail, log = search(ctx, ring)
     div_power = power(ctx)
     low_frequency(ctx)
 
@@ -304,7 +323,7 @@ def main():
     spice.emit("fmax_ghz", fmax / 1e9)
     spice.emit("ring_fmax_ghz", ring / 1e9)
     spice.emit("div_power_uw", div_power * 1e6)
-    spice.emit("search_ceiling_ghz", SEARCH_HIGH * ring / 1e9)
+    spice.emit("fail_ghz", fail / 1e9)
     print(f"note: ck4 also counted exactly on the ring and at {LOW_INPUT / 1e9:g} GHz", flush=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"note: ngspice CPU time {cpu:.1f} s", flush=True)

@@ -12,10 +12,15 @@ import numpy as np
 
 from moorclock import measure, spice
 
-CELLS = ["vco", "bias"]
+CELLS = ["vco", "bias", "div4", "outmux"]
+LOAD_CELLS = ("div4", "outmux")
+LOAD_RAMP = 100e-12
+RSTB_RELEASE = 300e-12
 CODES = range(16)
 VCTRL = np.round(np.linspace(0.2, 0.45, 6), 4)
+REFERENCE_HZ = 250e6
 TARGETS = (4.0e9, 5.0e9, 6.0e9)
+CALIBRATION_VCTRL = 0.325
 POWER_AT = 6.0e9
 
 # Schedule, in cycles of the slowest point of a code. Every group of codes is
@@ -23,11 +28,12 @@ POWER_AT = 6.0e9
 START_CYCLES = 12
 CODE_CYCLES = 3
 STEP_CYCLES = 1.0
-WINDOW_CYCLES = 3.5
+WINDOW_CYCLES = 4.5
 STEPS_A_CYCLE = 50
 GROUP = 4
 SETTLED = 0.006
 EDGE = 20e-12
+RETRIES = 2
 
 # The bank's floating switch nodes take about a nanosecond to settle after a
 # band change, and a few from the operating point, whatever the frequency.
@@ -38,12 +44,36 @@ START_SETTLE = 5e-9
 # long enough for the slowest band at the slow corner.
 PROBE_SETTLE = 0.6e-9
 PROBE_WINDOW = (3.0e-9, 1.2e-9)
-PROBE_STEP = 4e-12
+PROBE_STEP = 2e-12
 PROBE_SETTLED = 0.05
 
 
+def has_cell(ctx, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", spice.flatten(ctx.netlist), re.I | re.M) is not None
+
+
 def has_bias(ctx):
-    return re.search(r"^\s*\.subckt\s+bias\s", spice.flatten(ctx.netlist), re.I | re.M) is not None
+    return has_cell(ctx, "bias")
+
+
+def loads(ctx):
+    """div4 and the outmux's ring side on ck, powered up from a ramp with rstb released after it.
+
+    The loads have their own supply, so the vco's supply current stays its own.
+    They start from a ramp because the divider's operating point is metastable.
+    """
+    missing = [cell for cell in LOAD_CELLS if not has_cell(ctx, cell)]
+    if missing:
+        raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}, the load on ck")
+    return [f"Vload vload 0 PWL(0 0 {LOAD_RAMP:.3g} {{vdd}})",
+            f"Vrstb rstb 0 PWL(0 0 {RSTB_RELEASE:.3g} 0 {RSTB_RELEASE + EDGE:.3g} {{vdd}})",
+            "Xdiv4 vload 0 ck ck4 div4",
+            "Xmux vload 0 ck 0 0 rstb ckm on_byp outmux",
+            "Cck ck 0 {cwire}",
+            "Cck4 ck4 0 {cwire}",
+            "Cckm ckm 0 {cwire}",
+            "Con_byp on_byp 0 {cwire}",
+            "Crstb rstb 0 {cwire}"]
 
 
 def pwl(points):
@@ -84,10 +114,9 @@ def deck(ctx, steps, tstop, max_step):
     else:
         lines += ["Iib ib_vco 0 10u"]
 
-    # oscillator, ck loaded by the div4 and mux inputs
-    lines += ["Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco",
-              "Cck ck 0 {2f+cwire}",
-              "Cvctrl vctrl 0 {cwire}",
+    lines += ["Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco"]
+    lines += loads(ctx)
+    lines += ["Cvctrl vctrl 0 {cwire}",
               "Cib_vco ib_vco 0 {cwire}",
               "Cpd pd 0 {cwire}",
               ".ic v(xvco.a)=0",
@@ -101,8 +130,24 @@ def run_steps(ctx, name, steps, tstop, max_step, settled=SETTLED):
     """One transient over `steps`; frequency, power and duty cycle of each."""
     # ngspice echoes the end time to five digits, so stop on a 10 ps grid
     tstop = np.ceil(tstop / 10e-12) * 10e-12
-    out = ctx.run(name, deck(ctx, steps, tstop, max_step), tstop=tstop,
-                  vectors=["v(ck)", "i(vvco)"])
+
+    # With the loads on ck, ngspice gives up now and then with "timestep too
+    # small" at node band0 (slow groups at every corner run), so a failed run
+    # is repeated at half the step, twice at most.
+    for attempt in range(RETRIES + 1):
+        try:
+            out = ctx.run(name, deck(ctx, steps, tstop, max_step), tstop=tstop,
+                          vectors=["v(ck)", "i(vvco)"])
+            break
+        except spice.SimulationError:
+            log = ctx.dir / f"{name}.log"
+            if attempt == RETRIES or not log.exists() or "Timestep too small" not in log.read_text():
+                raise
+            failed = next(line for line in log.read_text().splitlines() if "Timestep too small" in line)
+            print(f"note: {name} repeated at half the step, {max_step * 1e12:.2f} ps failed: {failed.strip()}",
+                  flush=True)
+            max_step /= 2
+
     t, ck, supply = out["time"], out["v(ck)"], -out["i(vvco)"]
     vdd = ctx["vdd"]
     rows = []
@@ -111,12 +156,16 @@ def run_steps(ctx, name, steps, tstop, max_step, settled=SETTLED):
         inside = (t >= step["window"]) & (t <= step["stop"])
         rises = measure.crossings(t[inside], ck[inside], vdd / 2, "rise")
         falls = measure.crossings(t[inside], ck[inside], vdd / 2, "fall")
-        if rises.size < 3:
-            raise spice.SimulationError(f"code {code}, vctrl {vctrl} V: fewer than two whole cycles")
-        periods = np.diff(rises)
-        if abs(periods[-1] / periods[0] - 1) > settled:
+        if rises.size < 4:
+            raise spice.SimulationError(f"code {code}, vctrl {vctrl} V: fewer than three whole cycles")
+
+        # div4's first stage loads alternate cycles differently (0.65 % between
+        # neighbouring periods at tt_cold_high), so settling is judged on
+        # pairs of cycles.
+        first, last = rises[2] - rises[0], rises[-1] - rises[-3]
+        if abs(last / first - 1) > settled:
             raise spice.SimulationError(f"code {code}, vctrl {vctrl} V: period still moving "
-                                        f"({periods[0] * 1e12:.2f} to {periods[-1] * 1e12:.2f} ps)")
+                                        f"({first * 0.5e12:.2f} to {last * 0.5e12:.2f} ps)")
         freq = (rises.size - 1) / (rises[-1] - rises[0])
         ends = np.searchsorted(falls, rises[:-1])
         if ends[-1] >= falls.size:
@@ -247,13 +296,83 @@ def power_down_current(ctx):
                      + [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
                      + bias
                      + ["Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco",
-                        "Cck ck 0 {2f+cwire}",
+                        "Cck ck 0 {cwire}",
                         ".op"])
     out = ctx.run("power_down", body, vectors=["i(vvco)"])
     return -float(out["i(vvco)"][0])
 
 
+def read_tuning(path):
+    """Band curves from a tuning.csv that this bench wrote."""
+    rows = []
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            rows.append((int(record["band"]), float(record["vctrl"]), float(record["freq_hz"]), 0.0, 0.0))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    curves = bands(rows)
+    for code, curve in curves.items():
+        if curve.shape[0] < 2 or np.any(np.diff(curve[:, 0]) <= 0) or np.any(local_gains(curve) <= 0):
+            raise ValueError(f"{path}: band {code} does not rise with vctrl over distinct points")
+    return curves
+
+
+def calibrated_band(curves, target, vctrl=CALIBRATION_VCTRL):
+    """The band whose frequency at `vctrl` is nearest the target."""
+    def error(code):
+        curve = curves[code]
+        if not curve[0, 0] <= vctrl <= curve[-1, 0]:
+            raise ValueError(f"band {code} is not swept through {vctrl} V")
+        return abs(np.interp(vctrl, curve[:, 0], curve[:, 1]) - target)
+    return min(curves, key=error)
+
+
+def shortfall_pct(curve, target):
+    """How far the target lies outside the band's range, percent of the target; negative inside it."""
+    low, high = curve[:, 1].min(), curve[:, 1].max()
+    return 100.0 * max(low - target, target - high) / target
+
+
+def drift(calibration, other, targets=TARGETS):
+    """(target, band, shortfall) for a band calibrated on one table and held on another."""
+    result = []
+    for target in targets:
+        code = calibrated_band(calibration, target)
+        if code not in other:
+            raise ValueError(f"band {code} is missing from the second table")
+        result.append((target, code, shortfall_pct(other[code], target)))
+    return result
+
+
+def corner_of(path):
+    """Corner named on the first line of the header beside a tuning table, else its folder."""
+    header = Path(path).parent / "header.spice"
+    if header.exists():
+        match = re.match(r"\*\s*(\w+)", header.read_text())
+        if match:
+            return match.group(1)
+    return Path(path).parent.name
+
+
+def drift_main(paths):
+    """Shortfall of each N both ways between two tuning tables, as figures."""
+    names = [corner_of(path) for path in paths]
+    tables = [read_tuning(path) for path in paths]
+    for first, second in ((0, 1), (1, 0)):
+        for target, code, short in drift(tables[first], tables[second]):
+            n = int(round(target / REFERENCE_HZ))
+            print(f"note: N = {n}, band {code} calibrated at {names[first]}, held at {names[second]}", flush=True)
+            spice.emit(f"shortfall_n{n}_{names[first]}_to_{names[second]}_pct", short)
+
+
 def main():
+    if "--drift" in sys.argv:
+        paths = sys.argv[sys.argv.index("--drift") + 1:]
+        if len(paths) != 2:
+            raise ValueError("--drift takes two tuning.csv paths")
+        drift_main(paths)
+        return
+
     ctx = spice.Context("vco", CELLS)
     if not has_bias(ctx):
         print("note: no bias block in the netlist, ib_vco from a 10 uA bench sink", flush=True)

@@ -22,7 +22,7 @@ Np2c s2x q1b s2a vdd pmos_lvt l=20n nfin=2 $ same stack as Np2d
 Nn2d s2x q2 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Np2y s2y q1b vdd vdd pmos_lvt l=20n nfin=1 $ minimum precharge
 Nn2x s2y s2x s2b vss nmos_lvt l=20n nfin=1 $ minimum stack
-Nn2c s2b q1b vss vss nmos_lvt l=20n nfin=1 $ minimum stack
+Nn2c s2b q1b vss vss nmos_lvt l=20n nfin=1
 Np2q q2 s2y vdd vdd pmos_lvt l=20n nfin=1 $ loads are its own input and one inverter
 Nn2k q2 q1b s2c vss nmos_lvt l=20n nfin=1 $ clocked device next to q2, as in the first stage
 Nn2y s2c s2y vss vss nmos_lvt l=20n nfin=1 $ minimum stack

@@ -3,7 +3,7 @@
 
 * power-down
 Npdbn pdb pd vss vss nmos_lvt l=20n nfin=2 $ logic, drives three gates
-Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=2 $ logic, drives three gates
+Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=2
 Nenn en pdb vss vss nmos_lvt l=20n nfin=4 $ holds the header and replica gates at vss
 Nenp en pdb vdd vdd pmos_lvt l=20n nfin=2 $ turns header and replica off in power-down
 Cpdb pdb vss {cwire}
@@ -15,11 +15,11 @@ Cvring vring vss {cwire}
 
 * ring
 Nrpa b a vring vdd pmos_lvt l=80n nfin=192 $ 4x minimum length against flicker noise, sets 0.6 mW at 6 GHz
-Nrna b a vss vss nmos_lvt l=80n nfin=192 $ 4x minimum length against flicker noise, sets 0.6 mW at 6 GHz
-Nrpb c b vring vdd pmos_lvt l=80n nfin=192 $ 4x minimum length against flicker noise, sets 0.6 mW at 6 GHz
-Nrnb c b vss vss nmos_lvt l=80n nfin=192 $ 4x minimum length against flicker noise, sets 0.6 mW at 6 GHz
-Nrpc a c vring vdd pmos_lvt l=80n nfin=192 $ 4x minimum length against flicker noise, sets 0.6 mW at 6 GHz
-Nrnc a c vss vss nmos_lvt l=80n nfin=192 $ 4x minimum length against flicker noise, sets 0.6 mW at 6 GHz
+Nrna b a vss vss nmos_lvt l=80n nfin=192 $ as Nrpa
+Nrpb c b vring vdd pmos_lvt l=80n nfin=192
+Nrnb c b vss vss nmos_lvt l=80n nfin=192
+Nrpc a c vring vdd pmos_lvt l=80n nfin=192
+Nrnc a c vss vss nmos_lvt l=80n nfin=192
 Ca a vss {cwire}
 Cb b vss {cwire}
 Cc c vss {cwire}
@@ -27,7 +27,7 @@ Nstop a pd vss vss nmos_lvt l=20n nfin=4 $ parks the ring in power-down
 
 * band bank
 * A unit is 8.4 fF on each node, about 0.17 of the device load, so the
-* bank spans 2.1 to 9.9 GHz at tt with a 15 % step between bands 0 and 1.
+* bank spans 2.1 to 9.8 GHz at tt with a 13 % step between bands 0 and 1.
 Cband0a a sw0a {8.4f*cscale}
 Cband0b b sw0b {8.4f*cscale}
 Cband0c c sw0c {8.4f*cscale}
@@ -41,17 +41,17 @@ Cband3a a sw3a {67.2f*cscale}
 Cband3b b sw3b {67.2f*cscale}
 Cband3c c sw3c {67.2f*cscale}
 Nsw0a sw0a band0 vss vss nmos_lvt l=20n nfin=12 $ 12 fins a unit, omega R C about 0.2 at 10 GHz
-Nsw0b sw0b band0 vss vss nmos_lvt l=20n nfin=12 $ 12 fins a unit, omega R C about 0.2 at 10 GHz
-Nsw0c sw0c band0 vss vss nmos_lvt l=20n nfin=12 $ 12 fins a unit, omega R C about 0.2 at 10 GHz
-Nsw1a sw1a band1 vss vss nmos_lvt l=20n nfin=24 $ 12 fins a unit
-Nsw1b sw1b band1 vss vss nmos_lvt l=20n nfin=24 $ 12 fins a unit
-Nsw1c sw1c band1 vss vss nmos_lvt l=20n nfin=24 $ 12 fins a unit
-Nsw2a sw2a band2 vss vss nmos_lvt l=20n nfin=48 $ 12 fins a unit
-Nsw2b sw2b band2 vss vss nmos_lvt l=20n nfin=48 $ 12 fins a unit
-Nsw2c sw2c band2 vss vss nmos_lvt l=20n nfin=48 $ 12 fins a unit
-Nsw3a sw3a band3 vss vss nmos_lvt l=20n nfin=96 $ 12 fins a unit
-Nsw3b sw3b band3 vss vss nmos_lvt l=20n nfin=96 $ 12 fins a unit
-Nsw3c sw3c band3 vss vss nmos_lvt l=20n nfin=96 $ 12 fins a unit
+Nsw0b sw0b band0 vss vss nmos_lvt l=20n nfin=12
+Nsw0c sw0c band0 vss vss nmos_lvt l=20n nfin=12
+Nsw1a sw1a band1 vss vss nmos_lvt l=20n nfin=24
+Nsw1b sw1b band1 vss vss nmos_lvt l=20n nfin=24
+Nsw1c sw1c band1 vss vss nmos_lvt l=20n nfin=24
+Nsw2a sw2a band2 vss vss nmos_lvt l=20n nfin=48
+Nsw2b sw2b band2 vss vss nmos_lvt l=20n nfin=48
+Nsw2c sw2c band2 vss vss nmos_lvt l=20n nfin=48
+Nsw3a sw3a band3 vss vss nmos_lvt l=20n nfin=96
+Nsw3b sw3b band3 vss vss nmos_lvt l=20n nfin=96
+Nsw3c sw3c band3 vss vss nmos_lvt l=20n nfin=96
 Csw0a sw0a vss {cwire}
 Csw0b sw0b vss {cwire}
 Csw0c sw0c vss {cwire}
@@ -99,9 +99,9 @@ Nib ib_vco ib_vco vdd vdd pmos_lvt l=40n nfin=3 $ diode, 3.3 uA a fin, pin at 0.
 Nb1n o1 c vss vss nmos_lvt l=20n nfin=8 $ level restorer, threshold near mid-swing
 Nb1p o1 c vdd vdd pmos_rvt l=20n nfin=2 $ level restorer, rvt stays off at the ring's high level
 Nb2n o2 o1 vss vss nmos_lvt l=20n nfin=4 $ buffer
-Nb2p o2 o1 vdd vdd pmos_lvt l=20n nfin=4 $ buffer
+Nb2p o2 o1 vdd vdd pmos_lvt l=20n nfin=4
 Nb3n ck o2 vss vss nmos_lvt l=20n nfin=4 $ drives about 2 fF
-Nb3p ck o2 vdd vdd pmos_lvt l=20n nfin=4 $ drives about 2 fF
+Nb3p ck o2 vdd vdd pmos_lvt l=20n nfin=4
 Co1 o1 vss {cwire}
 Co2 o2 vss {cwire}
 

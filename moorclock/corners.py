@@ -21,6 +21,12 @@ CROSSINGS = [
      "params": {"rscale": 0.8, "cscale": 0.8}},
     {"name": "ff_cold_slowpass", "process": "ff", "vdd": 0.735, "temp": -40,
      "params": {"rscale": 1.2, "cscale": 1.2}},
+    # Supply and temperature against each other at tt, for the band's drift
+    # between calibration and lock.
+    {"name": "tt_hot_low", "process": "tt", "vdd": 0.665, "temp": 125,
+     "params": {"rscale": 1.0, "cscale": 1.0}},
+    {"name": "tt_cold_high", "process": "tt", "vdd": 0.735, "temp": -40,
+     "params": {"rscale": 1.0, "cscale": 1.0}},
 ]
 
 

@@ -37,7 +37,7 @@ clamps instead of into vctrl. The NMOS mirror turns on about 4 ps faster than
 the PMOS mirror, so its gate carries a 16-fin dummy load that brings the two
 turn-on times within 3 ps.
 
-The pump has 132 devices and draws about 0.3 mA at tt.
+The pump has 132 devices.
 
 PFD and filter
 --------------
@@ -49,9 +49,9 @@ stacked pull-up is the reset delay. Each output pair comes out of one inverter
 and a pass gate against two inverters, with small cross-coupled inverters to
 line up the complementary edges.
 
-The filter is R1 = 8.5 kOhm in series with C1 = 6.75 pF and C2 = 0.56 pF, all
-scaled by rscale and cscale. An rvt transmission gate with its own inverter
-ties vctrl to vmid while preset is high.
+The filter is R1 = 4.25 kOhm in series with C1 = 13.5 pF, and C2 = 1.12 pF,
+all scaled by rscale and cscale. Its preset switches tie both filter nodes to
+vmid while preset is high, as the filter note describes.
 
 Results
 -------
@@ -61,59 +61,74 @@ switches held on over vctrl = 0.2 to 0.45 V, the fb delay that gives zero net
 charge per 250 MHz cycle through the real PFD at 0.2, 0.325 and 0.45 V, the
 50 % turn-on and turn-off times of each current from a 300 ps drive pulse, and
 the 250 MHz ripple on vctrl with the real filter at the 6 GHz lock point. The
-oscillator gain comes from the vco testbench's ``tuning`` in the same command.
-All figures below are from the schematic, with the bias block driving ib_cp.
+oscillator gain comes from the vco testbench's ``tuning`` in the same command,
+with the ring loaded by div4 and the outmux. In the ripple run vctrl drives
+the real vco, running in the band and at the control voltage of the 6 GHz lock
+point, and the bias block's ib_vco sink feeds the vco's own input diode.
 
-=========================  =======  =======  =======  =================
-Figure                     tt       ss_hot   ff_cold  Limit
-=========================  =======  =======  =======  =================
-mismatch_pct               0.50     1.09     0.08     2
-phase_offset_ps            0.88     2.65     1.18     8
-timing_mismatch_ps         2.30     2.80     3.20     5 (stretch)
-ref_spur_dbc               -82.1    -57.8    -71.4    -32 (stretch -35)
-overlap_ps                 42.3     55.5     34.1
-UP 90 % turn-on, ps        36.5     41.7     35.9
-kvco_ghz_per_v             8.88     7.18     9.24
-CPU time, s                162      141      118      180
-=========================  =======  =======  =======  =================
+The figures below are from the schematic, with the bias block driving ib_cp,
+from one run of ``python3 benches/cp.py --corner tt``. The other corners have
+not been run since the ripple run took the real vco.
 
-The spur is far inside its row because the pulses at lock are only 34 to
-56 ps long and nearly cancel. With the real filter the ripple fundamental is
-4 uV at tt and 90 uV at ss_hot. At ff_cold the overlap (34 ps) is a little
-shorter than the UP current's 90 % turn-on there (36 ps). The overlap is still
-longer than the full turn-on at the slow corner, and the zero-charge offset
-stays near 1 ps, so this costs nothing measurable.
+=========================  =======  =================
+Figure                     tt       Limit
+=========================  =======  =================
+mismatch_pct               0.51     2
+phase_offset_ps            0.89     8
+timing_mismatch_ps         2.33     5 (stretch)
+ref_spur_dbc               -87.9    -32 (stretch -35)
+overlap_ps                 42.2
+UP 90 % turn-on, ps        36.3
+band_6ghz                  3
+vctrl_6ghz, V              0.323
+kvco_ghz_per_v             8.96
+ripple_uv                  2.26
+CPU time, s                375
+=========================  =======  =================
+
+The spur is far inside its row because the pulses at lock are only about
+42 ps long at tt and nearly cancel. What is left of the ripple is mostly the
+sawtooth of the small net charge per cycle (drift_uv, 3.0 uV over the three
+cycles). The earlier figure of -82.0 dBc at tt came with the earlier filter,
+whose C2 was half today's. The same deck with one NMOS gate in place of the
+vco, rerun with today's filter, gave 2.24 uV against 2.26 uV with the real
+vco, so the load itself changes the ripple by about 1 %. Most of the CPU
+time goes to the band map, whose ring now drives div4 and the outmux.
 
 The mismatch testbench (``benches/cp_mc.py``) draws a 15 mV threshold offset
 on every device of the pump and the bias block for seeds 1 to 20 at tt. Both
 figures are mean plus three sigma of the worst mismatch magnitude over the
-control range, the phase error as that mismatch times the 42 ps overlap.
+control range, the phase error as that mismatch times a 42 ps overlap. The
+figures are from one run of ``python3 benches/cp_mc.py --corner tt`` (23 s of
+CPU).
 
 ===========================  =======  ===========
 Figure                       tt       Limit
 ===========================  =======  ===========
-mismatch_3sigma_pct          53.0     2 (stretch)
-spe_3sigma_ps                22.3     8 (stretch)
+mismatch_3sigma_pct          86.6     2 (stretch)
+spe_3sigma_ps                36.4     8 (stretch)
+mismatch_worst_seed_pct      70.0
 ===========================  =======  ===========
 
 The mismatch under random offsets is dominated by the pump's own groups of ten
 units (about 6 % sigma each at gm/ID 13 to 17) and by the amplifiers' input
-offsets, which move the mirror drains. The bias block's own offsets also move
-the pump current itself from 2 to 110 uA over the 20 seeds; three seeds run
-below half the nominal current.
+offsets, which move the mirror drains. In this run no seed put the pump
+current below half its nominal value.
 
-Both random rows are out of reach with this device count; see
-doc/attempts/pump_mismatch_random.rst.
+Both random rows are out of reach with this device count, as the attempts
+note "pump_mismatch_random" records.
 
 Planted fault
 -------------
 
 tests/faults/cp_extra_down_mirror.patch puts back the conventional DOWN path:
-an NMOS switch pair into a PMOS mirror that feeds the NMOS output mirror. At
-tt it moves the zero-charge offset from 0.88 ps to 13.6 ps (row pump_offset
-fails) and the current mismatch from 0.50 % to 2.47 % (row pump_mismatch
-fails). The DOWN turn-on grows from 29 to 50 ps and the timing mismatch from
-2.3 to 18.4 ps. The spur moves from -82 to -67 dBc and still passes.
+an NMOS switch pair into a PMOS mirror that feeds the NMOS output mirror. In
+a tt run made with an earlier netlist, and not repeated since, it moved the
+zero-charge offset from 0.88 ps to 13.6 ps (row pump_offset fails) and the
+current mismatch from 0.50 % to 2.47 % (row pump_mismatch fails). The DOWN
+turn-on grew from 29 to 50 ps and the timing mismatch from 2.3 to 18.4 ps.
+The spur moved from -82 to -67 dBc, with one NMOS gate standing in for the
+vco, and still passed.
 
 Design failures
 ---------------

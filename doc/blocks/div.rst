@@ -73,7 +73,7 @@ until ``ckd`` rises, one inverter delay after ``ckb`` falls, while ``q0``
 takes a transmission gate and an inverter to change. The margin is about
 one gate delay, and it held at every corner that was run.
 
-Power is tiny. At 6 GHz and N = 24 both blocks together draw 6 to 9 uW
+Power is tiny. At 6 GHz and N = 24 both blocks together draw 7.3 uW at tt
 against a budget of 1.3 mW.
 
 Testbench
@@ -94,10 +94,15 @@ for the highest input frequency that the chain still counts exactly.
    80 % of the supply with one crossing of the midpoint in between, so a
    runt fails the count. Loads are 1 fF and an inverter on ``fb`` (the PFD
    input) and the wire load on ``ck``, ``ck4``, ``fb`` and the selects.
-3. N = 16 leads a bisection in log frequency over 0.5 to 6 times the ring's
-   frequency (six points), and N = 20 and 24 are checked at the result.
-   fmax is the highest frequency that passed at every N, so it is low by at
-   most the last bisection step (about 4 %).
+3. N = 16 climbs from the ring's frequency in steps of 1.25 until it
+   miscounts, and the last step is then bisected three times in log
+   frequency. N = 20 and 24 are checked at the result, and should one of them
+   fail there, all three bisect again below it. fmax is the highest
+   frequency that passed at every N, and the lowest failure above it is at
+   most 2.8 % higher. The climb stops at 35.5 times the ring, and if the
+   chain still counts there the bench fails, because the limit was not
+   found. A miscount is only taken as the chain's when the driver gave every
+   edge of the window at full swing, and otherwise the bench fails.
 4. The power run starts div456 in state 101 from a steady supply and runs at
    6 GHz and N = 24. The supply current of both blocks is averaged over one
    output cycle, and the count must hold there too.
@@ -105,31 +110,32 @@ for the highest input frequency that the chain still counts exactly.
    corner (1.3 GHz at ss_hot), where the TSPC nodes float longest.
 
 The bench prints ``fmax_margin_pct`` = 100 (fmax / ring fmax - 1), together
-with ``fmax_ghz``, ``ring_fmax_ghz``, ``div_power_uw`` and
-``search_ceiling_ghz``, and writes every tested point to ``counts.csv``.
+with ``fmax_ghz``, ``fail_ghz`` (the lowest failure above fmax),
+``ring_fmax_ghz`` and ``div_power_uw``, and writes every tested point to
+``counts.csv``.
 
 Results
 -------
 
-Schematic, from ``python3 benches/div.py --corner CORNER``. The CPU time is
-that of ngspice for the whole bench, on a machine with a load of about 4.
-At ff_cold the power and slow-input runs were repeated at a 1 ps step.
+Schematic, from ``python3 benches/div.py --corner tt`` with the search
+above. The CPU time is that of ngspice for the whole bench, on one thread.
 
-==========  ============  ========  =============  ============  ========
-Corner      Margin (%)    fmax      Ring fmax      Power (uW)    CPU (s)
-==========  ============  ========  =============  ============  ========
-tt          394           54.9      11.11          7.3           100
-ss_hot      394           41.9      8.49           6.4           114
-ff_cold     394           69.6      14.08          8.6           141
-ss_cold     340           47.0      10.69          5.9           127
-ff_hot_low  477           57.3      9.92           7.5           108
-==========  ============  ========  =============  ============  ========
+==========  ============  ===========  ===========  =============  ============  ========
+Corner      Margin (%)    fmax (GHz)   Fail (GHz)   Ring (GHz)     Power (uW)    CPU (s)
+==========  ============  ===========  ===========  =============  ============  ========
+tt          404           56.0         57.6         11.11          7.3           119
+==========  ============  ===========  ===========  =============  ============  ========
 
-Frequencies are in GHz. The specification's limit on the margin is 10 %. Just above fmax the first
-TSPC stage fails. At tt and 58 GHz ``ck`` still swings fully, but ``q1``
-swings only from 0.05 to 0.46 V and the stages miscount. The margin is large
-because a TSPC stage is about four times as fast as a three-stage ring
-loaded by its band bank.
+The specification's limit on the margin is 10 %. The other corners have not
+been run with this search yet. The earlier search, in runs made before the
+bias block's last rework, bisected over 0.5 to 6 times the ring and gave
+394 % at ss_hot and ff_cold and 340 % at ss_cold. At ff_hot_low every point
+of it passed, so its 477 % was the top of the search and not a measurement.
+
+Just above fmax the first TSPC stage fails. In a run at tt and 57.1 GHz,
+``ck`` still swings fully, but ``q1`` swings only from 0.05 to 0.48 V and
+the stages miscount. The margin is large because a TSPC stage is about
+four times as fast as a three-stage ring loaded by its band bank.
 
 Design failures met on the way
 ------------------------------
@@ -168,3 +174,10 @@ Forced start state
    ``.ic`` also on the bench driver, both clock phases, the TSPC outputs and
    precharged nodes and the slave keepers, and a check that the state holds
    until the clock starts.
+
+Headroom read from the top of the search
+   Symptom: the headroom came out as 394 % at three corners and 477 % at
+   ff_hot_low. Cause: the search bisected a fixed range, so its result could
+   only take a few grid values, and where every point passed it returned
+   the top of the range. Fix: the search climbs until the chain fails,
+   bisects the last step, and fails when no miscount is found.

@@ -124,7 +124,11 @@ folder.
 Results
 -------
 
-All figures are from the schematic (cwire on every net, no layout).
+All figures are from the schematic (cwire on every net, no layout). The tt row
+is from a rerun of ``python3 benches/mux.py --corner tt`` with the current
+netlist, which gave the same figures as the first tt run. The other rows are
+from the first by-hand runs of the same mux netlist and bench, and have not
+been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +144,7 @@ All figures are from the schematic (cwire on every net, no layout).
      - 15
      - 50.9
      - 191
-     - 87
+     - 77
    * - ss_hot
      - 82.0
      - 15
@@ -185,16 +189,16 @@ cycles. Bypass to ring takes 15 ring cycles at the slowest phase and 12 at the
 other one, which misses the specification's 8 cycles. The bypass side can only
 stop at its second falling edge after ``sel`` moves, which is 6 to 12 ring
 cycles at 1 GHz before the ring side has even started to count. The attempts
-are in ``doc/attempts/bypass_switch_time.rst``.
+are recorded in the attempts note "bypass_switch_time".
 
 Planted fault
 -------------
 
 ``tests/faults/mux_ring_enable_no_wait.patch`` takes the ring request from
 ``sel`` alone, so the ring starts without waiting for the bypass enable to fall.
-At tt ``min_pulse_ps`` drops from 81.8 to 38.3 ps (row bypass_runt fails), and
-the mux no longer holds while the bypass clock is stopped (31 edges instead of
-none).
+In its first run at tt, not repeated since, ``min_pulse_ps`` dropped from 81.8
+to 38.3 ps (row bypass_runt fails), and the mux no longer held while the bypass
+clock was stopped (31 edges instead of none).
 
 Problems met
 ------------

@@ -14,8 +14,9 @@ flicker noise.
 
 The V-to-I stage sums an NMOS (slvt, gate at vctrl) and a PMOS (lvt, gate
 at vctrl) into one diode. Over 0.2 to 0.45 V the NMOS gm rises while the
-PMOS gm falls, so the local gain of the ring varies by less than 1.5x over
-the range at every corner, where an NMOS alone would vary by 3 to 7x. The
+PMOS gm falls, so the local gain of the ring varies by about 1.5x at most
+over the range (1.54 at tt_cold_high), where an NMOS alone would vary by 3
+to 7x. The
 diode current is offset + In - Ip, and the offset comes from a replica of
 the tuning PMOS at full drive, mirrored at 0.58. It tracks the PMOS current
 it has to cover over process and temperature.
@@ -24,8 +25,8 @@ The band bank puts binary ideal capacitors (8.4 fF a unit, scaled by
 cscale) on each ring node through NMOS switches to vss, 12 fins a unit. The
 base load is mostly the ring's own devices, so the fastest band does not
 move with cscale and the ring reaches 6 GHz at the slow corner with margin.
-The unit is about 0.17 of the base load, which gives a step of 15 % between
-bands 0 and 1 at tt, 20 % at ss_hot and 9 % at ff_cold.
+The unit is about 0.17 of the base load, which gives a step of 13 % between
+bands 0 and 1 at tt and mid control.
 
 The ring's high level is vring (0.42 to 0.55 V), so the first buffer stage
 has a weak rvt PMOS that stays off there and an NMOS four times its width.
@@ -44,7 +45,8 @@ ring restarts within a quarter of a nanosecond after pd falls.
 +---------+--------------------------------------------------------+
 | ib_vco  | PMOS diode (3 fins) for the bias block's 10 uA sink    |
 +---------+--------------------------------------------------------+
-| ck      | full-swing output, duty cycle 47 to 55 %, 2 fF load    |
+| ck      | full-swing output, duty cycle 47 to 55 %, into div4    |
+|         | and the outmux                                         |
 +---------+--------------------------------------------------------+
 
 The ring takes no current from ib_vco. We tried a bias-referenced offset
@@ -57,15 +59,32 @@ frequency follows vdd closely. Supply pushing was not measured.
 Results
 -------
 
-Schematic figures from benches/vco.py (16 codes, six control voltages from
-0.2 to 0.45 V, ck loaded by 2 fF, ib_vco from the bias block). CPU time is
-one thread, whole bench.
+Schematic figures from ``python3 benches/vco.py --corner X`` (16 codes, six
+control voltages from 0.2 to 0.45 V, ck into div4 and the outmux, ib_vco from
+the bias block). CPU time is one thread, whole bench.
+
++--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+| Corner       | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
++==============+=================+==================+============+============+==============+==================+=====================+=========+
+| tt           | 16.9            | 14.1             | 2.10       | 9.84       | 14.1         | 0.92 to 1.68     | 0.58                | 455     |
++--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+| tt_hot_low   | 14.3            | 10.1             | 1.90       | 8.45       | 12.9         | 0.85 to 1.54     | 0.49                | 376     |
++--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+| tt_cold_high | 17.5            | 13.8             | 2.44       | 11.59      | 14.3         | 0.94 to 1.74     | 0.79                | 473     |
++--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+
+The least overlap is between bands 0 and 1 in every run, where the binary
+step is largest. Against a run of the earlier bench at tt with 2 fF on ck
+and shorter windows (16.9 % overlap, 14.0 % reach, 0.59 mW), overlap, reach,
+range and power moved by less than 1 %, and the least local gain by 1.2 %. The drift of a calibrated band between tt_hot_low and
+tt_cold_high is given in the crossings note, under "Band drift over supply
+and temperature". The other corners have not been run with the real loads.
+The earlier bench, with 2 fF on ck and before the bias block's last rework,
+gave these figures:
 
 +------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 | Corner           | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
 +==================+=================+==================+============+============+==============+==================+=====================+=========+
-| tt               | 16.9            | 14.0             | 2.10       | 9.85       | 14.2         | 0.93 to 1.67     | 0.59                | 63      |
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 | ss_hot           | 12.1            | 8.9              | 1.30       | 7.64       | 13.8         | 0.90 to 1.63     | 0.41                | 57      |
 +------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 | ff_cold          | 19.2            | 10.8             | 3.57       | 12.47      | 13.4         | 0.88 to 1.63     | 0.96                | 63      |
@@ -79,25 +98,32 @@ one thread, whole bench.
 | ff_cold_slowpass | 15.9            | 13.7             | 2.69       | 12.46      | 13.4         | 0.88 to 1.69     | 1.03                | 65      |
 +------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 
-The least overlap is always between bands 0 and 1, where the binary step
-is largest. The worst ratio of local gains in one band is 1.49 (ss_cold).
-The local gain, df/dV over f, is above the 0.8 per volt of the loop plan:
-the hot corners and band 0 set the least tuning, and the cold corners and
-the slow bands tune about 1.3x more. At tt it is about 1.5 per volt near
-mid range in the bands used for 5 and 6 GHz, so the loop must be designed
-from the measured local gain (tuning.csv in the run folder).
+In those runs the worst ratio of local gains in one band was 1.49
+(ss_cold). The local gain, df/dV over f, is above the 0.8 per volt of the
+loop plan. The hot corners and band 0 set the least tuning, and the cold
+corners and the slow bands tune about 1.3x more. At tt it is about 1.5 per
+volt near mid range in the bands used for 5 and 6 GHz, so the loop must be
+designed from the measured local gain (tuning.csv in the run folder).
 
 Testbench
 ---------
 
-Each group of four codes is one transient whose time step gives 50 steps
-to the fastest cycle in it. A short probe run at codes 0 and 15 sizes the
-settle times and windows in cycles of each code. Every window must hold at
-least two whole cycles, and its last period must agree with its first
-within 0.6 %, or the bench fails. A run with twice the windows and steps
-moved the figures by less than 0.1 % (tt). A second run takes the
-operating point with pd asserted for the power-down current. Other benches
-get the band map from ``tuning(ctx, codes, vctrls)``.
+The ring's output ``ck`` drives the real div4 and outmux, as in the loop.
+They sit on their own supply, so the vco's supply current stays its own, and
+they power up from a 100 ps ramp with ``rstb`` released at 0.3 ns, ``sel``
+low and ``byp`` quiet, so the mux passes the ring. Each group of four codes
+is one transient whose time step gives 50 steps to the fastest cycle in it.
+A short probe run at codes 0 and 15 sizes the settle times and windows in
+cycles of each code. Every window must hold at least three whole cycles, and
+its last two cycles must agree with its first two within 0.6 %, or the bench
+fails. Pairs are compared because div4's first stage loads alternate cycles
+differently, so neighbouring periods differ by up to 0.65 % (tt_cold_high)
+even when the ring has settled. With the earlier 2 fF load on ck, a run with
+twice the windows and steps moved the figures by less than 0.1 % (tt). A
+second run takes the operating point with pd asserted for the power-down
+current. Other benches get the band map from ``tuning(ctx, codes, vctrls)``,
+so every bench that calls it needs div4 and outmux in its cells, and it
+fails without them.
 
 Design failures met
 -------------------
@@ -142,6 +168,21 @@ Bench over its CPU budget.
    block costs half of every time step. The schedule now scales with the
    measured period, each group of codes gets its own step, and a corner
    takes about 65 s.
+
+Timestep too small with the real loads.
+   With div4 and the outmux on ck, the slow groups of codes (steps of 5 to
+   7 ps) and the probe at 4 ps stopped with "timestep too small" at node
+   band0, at tt and tt_hot_low. The probe now runs at 2 ps, and a group that
+   fails is repeated at half its step, twice at most. The loads also made the
+   bench about three times slower.
+
+Settling check tripped by the divider load.
+   At tt_cold_high the bench stopped with "period still moving" at code 0
+   and 0.25 V (109.88 to 109.17 ps). The periods alternated by 0.65 %,
+   because div4's first stage toggles on every other cycle and loads them
+   differently, while their pairs agreed within 0.1 %. The check now compares
+   pairs of cycles, and each window holds 4.5 cycles of the code's slowest
+   point, so it has at least three.
 
 Transient reported as stopped early.
    The framework's end-time check compares against a value that ngspice
