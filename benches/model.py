@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Model bench: block parameters at the corner, cold start with the logic, loop bandwidth and margin."""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from moorclock import loopgain, model, spice
+
+CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"]
+
+
+def cpu_time():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def loop_table(params, tolerance):
+    """Crossover and margin at the lock point of every band the search can keep, at every N."""
+    rows = [(code, vctrl, freq) for code in range(16) for vctrl, freq in zip(params.vctrl, params.band_map[code])]
+    table = []
+    for n in model.RATIOS:
+        target = n * model.FREF
+        for point in loopgain.lock_points(rows, target, model.VCTRL_LOW, model.VCTRL_HIGH):
+            count = model.search_count(params, point["band"], target)
+            if abs(count - model.WINDOW) > tolerance:
+                continue
+            icp = float(params.icp(point["vctrl"]))
+            unity, margin = loopgain.crossover(icp, point["kvco_hz_per_v"], n, params.r1, params.c1, params.c2)
+            table.append(dict(point, n=n, count=count, icp=icp, unity_hz=unity, margin_deg=margin))
+    return table
+
+
+def main():
+    start = cpu_time()
+    ctx = spice.Context("model", CELLS)
+    for path, rule in ((model.OSDI, "make build-model"), (model.LOGIC, "make build-logic")):
+        if not path.exists():
+            raise spice.SimulationError(f"{path} is missing ({rule})")
+
+    params = model.measure_blocks(ctx)
+    model.print_params(params, ctx.dir)
+    failures = []
+
+    # cold start at every N, each flag checked against the phase error
+    locks = {}
+    for n in model.RATIOS:
+        result = model.cold_start(ctx, params, n)
+        print(f"note: cold start N = {n} in run {result['name']}: band {result['band']}, "
+              f"cal_done {result['cal_done']}, cal_fail {result['cal_fail']}", flush=True)
+        spice.emit(f"band_n{n}", result["band"], "{:d}")
+        spice.emit(f"cal_fail_n{n}", result["cal_fail"], "{:d}")
+        if result["lock_time"] is None:
+            failures.append(f"N = {n}: no lock flag within {model.COLD_TSTOP * 1e6:g} us")
+            continue
+        print(f"note: N = {n} flag at {result['lock_time'] * 1e6:.3f} us, worst phase error "
+              f"{result['worst_error'] / model.PS:.2f} ps and {result['fb_count']} fb edges over the "
+              f"last {model.SETTLED_CYCLES} reference cycles", flush=True)
+        if not result["settled"]:
+            failures.append(f"N = {n}: the lock flag rose before the loop settled")
+            continue
+        if result["cal_fail"]:
+            failures.append(f"N = {n}: cal_fail is set")
+            continue
+        locks[n] = result["lock_time"] - result["release"]
+        spice.emit(f"lock_time_n{n}_us", locks[n] * 1e6)
+    if len(locks) == len(model.RATIOS):
+        spice.emit("lock_time_us", max(locks.values()) * 1e6)
+
+    # loop gain at the lock points
+    tolerance, wait = model.logic_build()
+    print(f"note: logic library built with TOL = {tolerance} counts and WAIT = {wait} cycles", flush=True)
+    table = loop_table(params, tolerance)
+    if not table:
+        failures.append("no band reaches any target within the calibration tolerance")
+    else:
+        for row in table:
+            print(f"note: N = {row['n']} band {row['band']}: lock at {row['vctrl']:.3f} V, count "
+                  f"{row['count']:.1f}, Kvco {row['kvco_hz_per_v'] / 1e9:.2f} GHz/V, Icp {row['icp'] * 1e6:.1f} uA, "
+                  f"unity gain {row['unity_hz'] / 1e6:.2f} MHz, margin {row['margin_deg']:.1f} deg", flush=True)
+        missing = [n for n in model.RATIOS if not any(row["n"] == n for row in table)]
+        if missing:
+            failures.append(f"no band the search can keep reaches N = {missing}")
+        spice.emit("bandwidth_min_mhz", min(row["unity_hz"] for row in table) / 1e6)
+        spice.emit("bandwidth_max_mhz", max(row["unity_hz"] for row in table) / 1e6)
+        spice.emit("phase_margin_deg", min(row["margin_deg"] for row in table))
+
+    spice.emit("cpu_s", cpu_time() - start)
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    spice.main(main)

@@ -1,0 +1,222 @@
+Behavioural loop model
+======================
+
+The model is one ngspice deck at the ports of ``blocks/pll.sp``. It stands in
+for the transistor loop wherever a run is too long for transistors: cold start
+with the band search, the loop's transfer function, and the logic bench's cases.
+Every number in it is measured at the run's own corner, in the same command,
+by short runs of the block benches (``measure_blocks`` in ``moorclock/model.py``).
+Nothing is typed in from an earlier run.
+
+How the deck is built
+---------------------
+
+Oscillator and divider
+~~~~~~~~~~~~~~~~~~~~~~
+
+``model/vco_phase.va`` is compiled by OpenVAF (``make build-model``) and loaded
+with ``pre_osdi``. It integrates two phases, the ring's and the divided one,
+both in cycles. The frequency is a table of 16 bands by six control voltages
+(0.2 to 0.45 V), linear between the points and held at the end values outside
+them, so a control voltage past either end behaves like vctrl sitting at its
+limit. The band inputs and nsel are thresholded at vdd/2, and nsel = 0, 1, 2
+gives N = 16, 20, 24 (nsel1 alone selects 24). The divided phase has its own
+integrator, so a change of N does not make the phase jump. ``pd`` stops both.
+
+``ck`` and ``fb`` are tanh of sin of their phases. The divider's delay is
+subtracted from the divided phase as ``freq * delay / N``, which is the fitted
+delay at any frequency. The ``fscale`` port multiplies the frequency; the
+deck ties it to 1 V unless a case drives it, for example with a step of the
+ring's frequency or a shifted band map.
+
+We avoid every event function (cross, timer, transition, idtmod, absdelay)
+because OpenVAF compiles them into wrong code. To keep the PFD accurate
+anyway, the oscillator calls ``$bound_step`` so that the step shrinks to
+0.5 ps around every ``fb`` edge. The XSPICE bridge then sees ``fb`` within
+0.5 ps of its true crossing instead of within one full step.
+
+PFD and pump
+~~~~~~~~~~~~
+
+The PFD is two XSPICE flip-flops and an AND gate whose delay sets the measured
+UP/DOWN overlap. Each side's current switch follows its PFD output by the
+measured turn-on and turn-off delays (a ``d_buffer`` with unequal rise and fall
+delays), and a 10 ps ramp centred on the measured edge. The transistor
+pulses are not symmetric about their half-current points (at tt the UP pulse
+carries the charge of a pulse 4.6 ps wider than its half-current width, the
+DOWN pulse 2.8 ps), so each side's two edges are moved apart by that excess,
+half on each edge. The UP and DOWN currents are separate tables of vctrl, so
+the pump's mismatch is in the model.
+``hold`` gates both sides before the delays. The static phase error of the model
+is therefore set by the same charges as the transistor pump's. For example,
+with 40 uA each way, 40 ps of overlap and UP turning on 4 ps later than DOWN,
+the loop settles with fb 4 ps late (``test_loop_settles_at_the_charge_balance``).
+
+Every XSPICE delay is given explicitly, because the defaults are 1 ns. Note
+that ``d_dff`` adds its own rise and fall delays to its clock and reset delays.
+
+Filter and vmid
+~~~~~~~~~~~~~~~
+
+R1, C1 and C2 are read from the ``lpf`` subcircuit and scaled by the corner's
+rscale and cscale. While ``preset`` is high, two 1 kOhm switches tie both vctrl
+and the C1 node to vmid. vmid replays the bias bench's start-up run against
+the time since ``pd`` last fell, so a power-down restarts the replay. A run
+that does not start from power-up has vmid settled at time zero.
+
+Output mux
+~~~~~~~~~~
+
+Each side asks to start only while the other side's enable is low, and the
+request reaches its own enable through two flip-flops on that side's falling
+edge. ``rstb`` = 0 clears both sides. ``on_byp`` is the bypass side's enable,
+so it follows ``sel`` through two flip-flops on the bypass clock's falling edge
+and stays where it was while the bypass clock is stopped.
+
+With the output clock wanted (``output=True``) the ring side is clocked by
+``ck`` and the step is held to 20 ps, which a 6 GHz edge needs. Note that the
+ring side's ``clk_out`` edges then carry up to one step of jitter from the
+bridge. Without it, the ring side is clocked by ``fb`` and the step may grow
+to 50 ps. The ring side then switches in fb cycles rather than ck cycles,
+which the logic does not see because it samples ``on_byp`` on ref.
+
+Logic
+~~~~~
+
+``moorclock_ctrl`` runs through ``d_cosim`` from the Verilator library
+``build/logic/moorclock_cosim.so`` (``make build-logic``), with one 16-bit input
+and one 19-bit output vector. Each run loads its own copy of the library. The
+logic's inputs and outputs pass through bridges with 1 ps delays, and its
+digital nodes have names of their own, because a digital node with two drivers
+resolves to unknown without any message. ``d_cosim`` runs the logic only on an
+input event, so ``rst_n`` starts high and falls 2 ps into the run to apply
+the reset at power-up. Any later fall would let the unreset outputs run the
+ring and clock the mux's ring side for a moment, and the ring side would then
+wake up with a stale request when the ring restarts.
+
+The register port is driven by sources. A write holds reg_we, the address and
+the data for one reference period centred on the reference edge that takes it.
+Between writes reg_addr is held at 2, so reg_rdata shows STATUS. STATUS is
+read only from 0.1 ns after the address is back at 2, because reg_rdata
+follows the address through the bridges.
+
+Parameters and their sources
+----------------------------
+
+Each parameter below is measured by ``measure_blocks(ctx)`` at the context's
+corner and written to ``model_params.json`` in the run folder. The model bench
+prints the main ones as figures, after a note that names the runs.
+
+====================  =========================================  ==================================
+Parameter             Source                                     Runs
+====================  =========================================  ==================================
+band map              vco bench ``tuning()``, 16 bands by        ``probe``, ``tuning_*``
+                      six control voltages
+UP and DOWN current   cp bench ``mismatch()``, DC sweep of       ``mismatch``
+                      vctrl from 0.2 to 0.45 V
+turn-on, turn-off     cp bench ``timing()``, each side alone,    ``timing``
+                      widened to the pulse's charge
+overlap               PFD driving the pump, ref and fb aligned,  ``overlap``
+                      three cycles
+divider delay         div bench ``run_driven()`` at each N and   ``divdelay_n16``, ``_n20``, ``_n24``
+                      its own target frequency
+vmid settling         bias bench ``startup()``, preset closed    ``startup``
+                      on a discharged filter
+R1, C1, C2            ``blocks/lpf.sp``, with rscale and cscale  none
+====================  =========================================  ==================================
+
+Model bench
+-----------
+
+``benches/model.py`` measures the parameters, then runs a cold start at every
+N with the logic in the deck, and computes the loop's crossover and phase
+margin. It prints these figures, all from the model.
+
+========================  ====================================================
+Figure                    Meaning
+========================  ====================================================
+``lock_time_us``          worst over N of reset release to the lock flag
+``lock_time_nN_us``       the same at one N
+``band_nN``, ``cal_fail_nN``  band and cal_fail at the end of the cold start
+``bandwidth_min_mhz``     lowest unity-gain frequency
+``bandwidth_max_mhz``     highest unity-gain frequency
+``phase_margin_deg``      lowest phase margin
+``cpu_s``                 CPU time of the whole bench
+========================  ====================================================
+
+A cold start begins at power-up with an empty filter and the bias off. N = 16
+is the reset value of nsel, and any other N is written to CTRL on the first
+reference edge after reset release, which restarts the sequence. The run
+lasts 6 us. A lock flag counts only if, over the 16 reference cycles before
+it, every phase error at the PFD is within 5 ps and fb made exactly one edge
+a cycle. A missing flag, a flag before settling or cal_fail fails the bench.
+
+Bandwidth and margin use ``crossover()`` and ``lock_points()`` of
+``moorclock/loopgain.py`` at every N and every band the search can keep, that
+is, every band that reaches N times 250 MHz inside 0.2 to 0.45 V and whose
+count at vmid is within the logic library's tolerance (TOL, read from the
+``build/logic/tolN_waitM`` folder that holds the same library) of 64. Kvco is
+the slope of the band map's segment that holds the lock point, and Icp is the
+mean of the UP and DOWN currents there.
+
+Runs for the loop bench
+-----------------------
+
+``phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s)`` starts the
+loop from a preset band and vctrl, with the controls from sources and the
+first reference edge ``phase_error_s`` after the first fb edge. It returns the
+reference edges, the phase errors (fb minus ref, as
+``moorclock.measure.phase_errors``) and the vctrl trace. A short alignment run
+without the reference finds the first fb edge.
+
+``run(ctx, params, name, tstop, ...)`` serves any other case. It takes source
+text for ref, byp, fscale, rst_n and any register bit, a list of register
+writes, and either the logic or control sources. It returns the waveforms of
+the controls, reg_rdata, ref, fb, vctrl, on_byp and, with ``output=True``,
+clk_out, and STATUS's bits by name.
+
+Step and accuracy
+-----------------
+
+=======================  ===========  =============================================
+Setting                  Value        Reason
+=======================  ===========  =============================================
+step near fb edges       0.5 ps       PFD timing, from ``$bound_step``
+longest step             50 ps        fb and the filter, no output clock
+longest step, clk_out    20 ps        a 6 GHz edge on the mux
+reference edge           1 ps ramp    the bridge sees it within 0.5 ps
+XSPICE delays            1 ps         common to both PFD inputs
+integration              trap
+=======================  ===========  =============================================
+
+Results
+-------
+
+These figures are from the model, made by ``python3 benches/model.py --corner tt``
+(run folder ``runs/model/bench_tt``) with the logic library built with TOL = 8
+and WAIT = 75. The ss_hot column is three cold starts and the loop table from
+parameters that ``measure_blocks`` measured at ss_hot (``runs/model/ss_hot``),
+not a whole bench run.
+
+========================  ==================  ==================
+Figure                    tt                  ss_hot
+========================  ==================  ==================
+lock time, N = 16         2.486 us (band 7)   2.498 us (band 3)
+lock time, N = 20         2.494 us (band 5)   2.502 us (band 2)
+lock time, N = 24         2.494 us (band 3)   2.514 us (band 1)
+phase error at the flag   0.29 ps at most     1.55 ps at most
+unity-gain frequency      7.68 to 9.86 MHz    7.34 to 9.80 MHz
+phase margin              58.2 deg at least   57.6 deg at least
+bench CPU time            585 s               not run
+========================  ==================  ==================
+
+cal_fail stayed low in every run. ``measure_blocks`` takes about 500 s of the
+bench's CPU time, most of it in the band map, because the vco bench repeats
+each group of bands at half the step after a time-step failure at its band
+inputs.
+
+At tt the model settles with fb 0.50 ps late after a 200 ps step at N = 24,
+band 3 (a 1.2 us ``phase_step`` run from the tt parameters), against a
+zero-charge offset of 0.81 ps from the pump bench's ``offsets()`` at 0.325 V
+(run folder ``runs/model/probe_tt``). With the edges taken at their
+half-current points, without the excess charge, the same run settled at 1.81 ps.

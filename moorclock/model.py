@@ -1,0 +1,870 @@
+"""Behavioural loop model: block parameters, deck builder and runs."""
+
+import dataclasses
+import importlib.util
+import json
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from moorclock import measure, spice
+
+ROOT = spice.ROOT
+BENCHES = ROOT / "benches"
+OSDI = ROOT / "build" / "model" / "vco_phase.osdi"
+LOGIC = ROOT / "build" / "logic" / "moorclock_cosim.so"
+LPF = spice.BLOCKS / "lpf.sp"
+
+FREF = 250e6
+PERIOD = 1.0 / FREF
+RATIOS = (16, 20, 24)
+NSEL = {16: (0, 0), 20: (0, 1), 24: (1, 0)}
+VCTRL_LOW, VCTRL_HIGH = 0.2, 0.45
+WINDOW = 64
+PS = 1e-12
+
+CONTROLS = ("band3", "band2", "band1", "band0", "nsel1", "nsel0", "hold", "preset", "sel", "rstb", "pd")
+LOGIC_INPUTS = ("ref", "fb", "rst_n", "on_byp", "reg_we", "reg_addr2", "reg_addr1", "reg_addr0") + tuple(
+    f"reg_wdata{bit}" for bit in range(7, -1, -1))
+LOGIC_OUTPUTS = tuple(f"reg_rdata{bit}" for bit in range(7, -1, -1)) + CONTROLS
+STATUS_BITS = ("locked", "cal_done", "cal_fail", "ref_lost", "lock_lost", "on_bypass")
+STATUS_ADDR = 2
+STATUS_SETTLE = 0.1e-9
+
+# Steps. The oscillator holds the step to EDGE_STEP around every fb edge by
+# itself, so the PFD sees fb within that of its true time. Between edges the
+# step may grow to MAX_STEP, or to CK_STEP when the ring's own clock drives
+# the output mux, because a 6 GHz edge needs 20 ps or less.
+EDGE_STEP = 0.5 * PS
+MAX_STEP = 50 * PS
+CK_STEP = 20 * PS
+DIGITAL_DELAY = 1 * PS
+FLOP_DELAY = 1 * PS
+CURRENT_RAMP = 10 * PS
+# A reference edge rises in REF_EDGE, so the PFD's bridge sees it within
+# half of that from its mid point.
+REF_EDGE = 1 * PS
+CONTROL_EDGE = 10 * PS
+SOURCE_OHMS = 1e3
+PRESET_OHMS = 1e3
+
+# short block runs
+DIV_START_CYCLES = 16
+OVERLAP_CYCLES = 3
+OVERLAP_VCTRL = 0.325
+BIAS_WINDOW = 790e-9
+BIAS_POINTS = 48
+CHARGE_TAIL = 300 * PS
+
+
+@dataclasses.dataclass
+class Params:
+    corner: str
+    vdd: float
+    vctrl: list
+    band_map: list
+    pump_vctrl: list
+    i_up: list
+    i_dn: list
+    up_on: float
+    up_off: float
+    dn_on: float
+    dn_off: float
+    overlap: float
+    divider_delay: dict
+    vmid_time: list
+    vmid_value: list
+    r1: float
+    c1: float
+    c2: float
+    sources: dict = dataclasses.field(default_factory=dict)
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        data = json.loads(Path(path).read_text())
+        data["divider_delay"] = {int(n): value for n, value in data["divider_delay"].items()}
+        return cls(**data)
+
+    def frequency(self, code, vctrl):
+        """The band map's frequency, piecewise linear in vctrl and held at the ends."""
+        return table(self.vctrl, self.band_map[code], vctrl)
+
+    def kvco(self, code, vctrl):
+        """Slope of the band map at vctrl, from the segment that holds it."""
+        grid = np.asarray(self.vctrl)
+        freqs = np.asarray(self.band_map[code])
+        k = int(np.clip(np.searchsorted(grid, vctrl, side="right") - 1, 0, grid.size - 2))
+        return float((freqs[k + 1] - freqs[k]) / (grid[k + 1] - grid[k]))
+
+    def icp(self, vctrl):
+        """Mean of the UP and DOWN currents at vctrl."""
+        return 0.5 * (table(self.pump_vctrl, self.i_up, vctrl) + table(self.pump_vctrl, self.i_dn, vctrl))
+
+    def vmid(self):
+        return float(self.vmid_value[-1])
+
+
+def table(x_points, y_points, x):
+    """Piecewise linear table, held at its end values outside the points."""
+    xs = np.asarray(x_points, dtype=float)
+    ys = np.asarray(y_points, dtype=float)
+    if xs.ndim != 1 or xs.size < 2 or ys.shape != xs.shape:
+        raise ValueError("a table needs at least two points and one value for each")
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise ValueError("table holds a value that is not finite")
+    if np.any(np.diff(xs) <= 0):
+        raise ValueError("table points must rise strictly")
+    return np.interp(x, xs, ys)
+
+
+def search_count(params, code, target, window=WINDOW):
+    """fb edges of a band at vmid over a search window, without quantisation."""
+    return window * float(params.frequency(code, params.vmid())) / target
+
+
+def logic_build(library=LOGIC):
+    """TOL and WAIT of the logic library, from the build folder that holds the same file."""
+    library = Path(library)
+    if not library.exists():
+        raise ValueError(f"no logic library at {library}")
+    data = library.read_bytes()
+    for folder in sorted(library.parent.glob("tol*_wait*")):
+        match = re.fullmatch(r"tol(\d+)_wait(\d+)", folder.name)
+        built = folder / library.name
+        if match and built.exists() and built.read_bytes() == data:
+            return int(match.group(1)), int(match.group(2))
+    raise ValueError(f"{library} matches no tolN_waitM build beside it")
+
+
+# ---- block parameters
+
+def bench_module(name):
+    path = BENCHES / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def spice_value(text, params):
+    """Value of a SPICE number or brace expression, with names taken from `params`."""
+    text = text.strip()
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    names = {key.lower(): value for key, value in params.items()}
+
+    def name(match):
+        key = match.group(0).lower()
+        if key not in names:
+            raise ValueError(f"unknown name {match.group(0)!r} in {text!r}")
+        return repr(float(names[key]))
+
+    # names first, because a number's suffix looks like a name
+    expression = re.sub(r"(?<![\d.])[A-Za-z_]\w*", name, text[1:-1])
+    expression = re.sub(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpf])?",
+                        lambda match: repr(spice_number(match.group(0))), expression, flags=re.I)
+    if re.search(r"[^0-9eE+\-*/(). ]", expression):
+        raise ValueError(f"cannot evaluate {text!r}")
+    return float(eval(expression, {"__builtins__": {}}, {}))
+
+
+def filter_values(params, path=LPF):
+    """R1, C1 and C2 of the lpf subcircuit, with the corner's rscale and cscale."""
+    text = spice.flatten(path)
+    body = re.search(r"^\s*\.subckt\s+lpf\b(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise ValueError(f"{path}: no lpf subcircuit")
+    known = dict(params)
+    for match in re.finditer(r"^\s*\.param\s+(.*)$", text, re.I | re.M):
+        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", match.group(1)):
+            known[name] = spice_value(value, known)
+    values = {}
+    for name in ("R1", "C1", "C2"):
+        line = re.search(rf"^\s*{name}\s+\S+\s+\S+\s+(\{{[^}}]*\}}|\S+)", body.group(1), re.I | re.M)
+        if not line:
+            raise ValueError(f"{path}: no {name} in the lpf subcircuit")
+        values[name.lower()] = spice_value(line.group(1), known)
+        if not values[name.lower()] > 0:
+            raise ValueError(f"{path}: {name} is not positive")
+    return values
+
+
+def divider_delay(t, ck, fb, level):
+    """Mean delay from each fb rising edge back to the ck rising edge before it."""
+    ck_edges = measure.crossings(t, ck, level, "rise")
+    fb_edges = measure.crossings(t, fb, level, "rise")
+    fb_edges = fb_edges[fb_edges > ck_edges[0]] if ck_edges.size else fb_edges[:0]
+    if fb_edges.size == 0:
+        raise ValueError("no fb edge after a ck edge")
+    before = ck_edges[np.searchsorted(ck_edges, fb_edges) - 1]
+    return float(np.mean(fb_edges - before))
+
+
+def charge_width(t, current, drive, vdd, tail=CHARGE_TAIL):
+    """Half-current width of one pump pulse, and the width at full current that carries its charge.
+
+    The pulse is the first one after `drive` rises. Its charge is counted
+    from 50 ps before the drive rises to `tail` after it falls, over the
+    current before the pulse, and its full current is the mean of the 50 ps
+    before the drive falls.
+    """
+    t, current = measure._check(t, current)
+    rises = measure.crossings(t, drive, vdd / 2, "rise")
+    if rises.size == 0:
+        raise ValueError("the drive never rises")
+    falls = measure.crossings(t, drive, vdd / 2, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0 or falls[0] + tail > t[-1]:
+        raise ValueError("the drive does not fall in time to count the tail")
+    start, stop = rises[0], falls[0]
+    before = t < start - 20 * PS
+    plateau = (t > stop - 60 * PS) & (t < stop - 10 * PS)
+    if not before.any() or not plateau.any():
+        raise ValueError("no samples before the pulse or on its plateau")
+    base = float(np.median(current[before]))
+    full = float(np.mean(current[plateau])) - base
+    if not full > 0:
+        raise ValueError("the pulse carries no current")
+    on = measure.crossings(t, current - base, full / 2, "rise")
+    off = measure.crossings(t, current - base, full / 2, "fall")
+    on, off = on[on > start - 20 * PS], off[off > stop - 20 * PS]
+    if on.size == 0 or off.size == 0:
+        raise ValueError("the current does not cross half its plateau")
+    inside = (t >= start - 50 * PS) & (t <= stop + tail)
+    charge = float(np.trapezoid(current[inside] - base, t[inside]))
+    return float(off[0] - on[0]), charge / full
+
+
+def pfd_overlap(ctx, cp):
+    """UP and DOWN overlap of the PFD driving the pump, with ref and fb aligned."""
+    vdd = ctx["vdd"]
+    rises = [cp.FIRST_EDGE + k * PERIOD for k in range(OVERLAP_CYCLES)]
+    tstop = rises[-1] + PERIOD / 2
+    body = cp.SUPPORT + cp.bias() + f"""
+Vref refsrc 0 PWL({cp.clock(rises, vdd)})
+Vfb fbsrc 0 PWL({cp.clock(rises, vdd)})
+Xrefbuf refsrc ref vdd 0 benchbuf
+Xfbbuf fbsrc fb vdd 0 benchbuf
+Vctrl vctrl 0 {OVERLAP_VCTRL}
+Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xcp vdd 0 up upb dn dnb lo ib_cp vctrl cp
+Cref ref 0 {{cwire}}
+Cfb fb 0 {{cwire}}
+Cup up 0 {{cwire}}
+Cupb upb 0 {{cwire}}
+Cdn dn 0 {{cwire}}
+Cdnb dnb 0 {{cwire}}
+{cp.breakpoints(rises, [rise + PERIOD / 2 for rise in rises])}
+.tran 1p {tstop:.6e} 0 {cp.MAX_STEP:.3g}
+"""
+    out = ctx.run("overlap", body, tstop=tstop, vectors=["v(up)", "v(dn)"])
+    t = out["time"]
+    overlaps = []
+    for rise in rises[1:]:
+        edges = [cp.first_after(measure.crossings(t, out[name], vdd / 2, edge), rise - 20 * PS, f"{name} {edge}")
+                 for name in ("v(up)", "v(dn)") for edge in ("rise", "fall")]
+        overlaps.append(min(edges[1], edges[3]) - max(edges[0], edges[2]))
+    return float(np.mean(overlaps))
+
+
+def vmid_settling(t, pd, vmid, vdd):
+    """vmid against the time since pd first fell, thinned to a table."""
+    falls = measure.crossings(t, pd, vdd / 2, "fall")
+    if falls.size == 0:
+        raise ValueError("pd never falls in the bias run")
+    start = falls[0]
+    if t[-1] < start + BIAS_WINDOW:
+        raise ValueError("the bias run ends before the settling window")
+    since = np.concatenate(([0.0], np.geomspace(0.1e-9, BIAS_WINDOW, BIAS_POINTS - 1)))
+    return since, np.interp(start + since, t, vmid)
+
+
+def measure_blocks(ctx):
+    """Model parameters from short block runs at the context's corner."""
+    vdd = ctx["vdd"]
+    sources = {}
+
+    # band map
+    vco = bench_module("vco")
+    grid = [float(v) for v in vco.VCTRL]
+    rows = vco.tuning(ctx, range(16), grid)
+    band_map = [[0.0] * len(grid) for _ in range(16)]
+    for code, vctrl, freq in rows:
+        band_map[int(code)][grid.index(float(vctrl))] = float(freq)
+    if any(freq <= 0 for row in band_map for freq in row):
+        raise spice.SimulationError("the band map has a missing point")
+    sources["band_map"] = "vco bench tuning(), runs probe and tuning_*"
+
+    # pump current, edges and the PFD overlap
+    cp = bench_module("cp")
+    pump_vctrl, i_up, i_dn, _ = cp.mismatch(ctx)
+    edges = {side: list(times) for side, times in
+             cp.timing(ctx, {"up": float(np.mean(i_up)), "dn": float(np.mean(i_dn))}).items()}
+    overlap = pfd_overlap(ctx, cp)
+    sources["pump"] = "cp bench mismatch() and timing(), runs mismatch and timing"
+
+    # The pump's edges are not symmetric about their half-current points, so
+    # each side's edges move apart (or together) by its excess charge width.
+    wave = spice.read_wrdata(ctx.dir / "timing.dat")
+    excess = {}
+    for side, current, drive in (("up", wave["i(vup)"], wave["v(xu)"]), ("dn", -wave["i(vdn)"], wave["v(xd)"])):
+        half_width, width = charge_width(wave["time"], current, drive, vdd)
+        excess[side] = width - half_width
+        edges[side][0] -= excess[side] / 2
+        edges[side][1] += excess[side] / 2
+    sources["edge_charge"] = "excess charge width of each pump pulse in run timing: " + ", ".join(
+        f"{side} {value / PS:.2f} ps" for side, value in excess.items())
+    sources["overlap"] = "PFD and pump with aligned inputs, run overlap"
+
+    # divider delay at each N, on its own target frequency
+    div = bench_module("div")
+    delays = {}
+    for n in RATIOS:
+        freq = n * FREF
+        out = div.run_driven(ctx, f"divdelay_n{n}", freq, n, DIV_START_CYCLES + 2 * n + 2, ["v(ck)", "v(fb)"])
+        start = out["time"] >= div.CLOCK_DELAY + DIV_START_CYCLES / freq
+        delays[n] = divider_delay(out["time"][start], out["v(ck)"][start], out["v(fb)"][start], vdd / 2)
+    sources["divider_delay"] = "div bench run_driven(), runs divdelay_n16, divdelay_n20, divdelay_n24"
+
+    # vmid after pd falls, with preset closed on a discharged filter
+    bias = bench_module("bias")
+    wave = bias.startup(ctx)
+    since, vmid = vmid_settling(wave["time"], wave["v(pd)"], wave["v(vmid)"], vdd)
+    sources["vmid"] = "bias bench startup(), run startup"
+
+    values = filter_values(ctx.params)
+    sources["filter"] = f"R1, C1 and C2 read from {LPF.relative_to(ROOT)}"
+
+    params = Params(corner=ctx.corner, vdd=vdd, vctrl=grid, band_map=band_map,
+                    pump_vctrl=[float(v) for v in pump_vctrl], i_up=[float(i) for i in i_up],
+                    i_dn=[float(i) for i in i_dn],
+                    up_on=edges["up"][0], up_off=edges["up"][1], dn_on=edges["dn"][0], dn_off=edges["dn"][1],
+                    overlap=overlap, divider_delay=delays,
+                    vmid_time=[float(x) for x in since], vmid_value=[float(v) for v in vmid],
+                    sources=sources, **values)
+    params.save(ctx.dir / "model_params.json")
+    return params
+
+
+def print_params(params, run_dir):
+    """The main block parameters as figures, each after the run it comes from."""
+    print(f"note: block parameters at {params.corner} from runs in {run_dir}, written to model_params.json",
+          flush=True)
+    middle = [params.frequency(code, params.vmid()) for code in range(16)]
+    print(f"note: {params.sources['band_map']}", flush=True)
+    spice.emit("model_fmin_ghz", min(min(row) for row in params.band_map) / 1e9)
+    spice.emit("model_fmax_ghz", max(max(row) for row in params.band_map) / 1e9)
+    spice.emit("model_band0_vmid_ghz", middle[0] / 1e9)
+    spice.emit("model_band15_vmid_ghz", middle[15] / 1e9)
+    print(f"note: {params.sources['pump']}; {params.sources['overlap']}", flush=True)
+    spice.emit("model_i_up_ua", float(np.mean(params.i_up)) * 1e6)
+    spice.emit("model_i_dn_ua", float(np.mean(params.i_dn)) * 1e6)
+    print(f"note: {params.sources['edge_charge']}", flush=True)
+    for name in ("up_on", "up_off", "dn_on", "dn_off", "overlap"):
+        spice.emit(f"model_{name}_ps", getattr(params, name) / PS)
+    print(f"note: {params.sources['divider_delay']}", flush=True)
+    for n in RATIOS:
+        spice.emit(f"model_div_delay_n{n}_ps", params.divider_delay[n] / PS)
+    print(f"note: {params.sources['vmid']}", flush=True)
+    spice.emit("model_vmid_v", params.vmid(), "{:.5g}")
+    spice.emit("model_vmid_settle_ns", settle_time(params.vmid_time, params.vmid_value, 5e-3) * 1e9)
+    print(f"note: {params.sources['filter']}", flush=True)
+    spice.emit("model_r1_kohm", params.r1 / 1e3)
+    spice.emit("model_c1_pf", params.c1 / 1e-12)
+    spice.emit("model_c2_pf", params.c2 / 1e-12)
+
+
+def settle_time(t, v, band):
+    """First time after which v stays within `band` of its last value, which must come in the first 90 % of the record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape:
+        raise ValueError("settling needs matching time and value arrays")
+    outside = np.nonzero(np.abs(v - v[-1]) > band)[0]
+    if outside.size == 0:
+        return float(t[0])
+    settled = float(t[outside[-1] + 1])
+    if settled > t[0] + 0.9 * (t[-1] - t[0]):
+        raise ValueError("the value does not settle within the record")
+    return settled
+
+
+# ---- deck
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(initial, changes, edge=CONTROL_EDGE):
+    """PWL points of a level that starts at `initial` and takes each (time, value) of `changes`."""
+    points = [(0.0, initial)]
+    for time, value in sorted(changes):
+        if time <= points[-1][0]:
+            raise ValueError(f"level changes at {time} s overlap the previous one")
+        points += [(time, points[-1][1]), (time + edge, value)]
+    return points
+
+
+def clock(first, stop, period=PERIOD, vdd=1.0, edge=REF_EDGE):
+    """PWL of a clock whose rising edges (at the middle of the ramp) start at `first`."""
+    points = [(0.0, 0.0)]
+    rise = first
+    while rise < stop:
+        fall = rise + period / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+        rise += period
+    if points[1][0] <= 0:
+        raise ValueError("the first clock edge must come after time zero")
+    return points
+
+
+def register_writes(writes, vdd, hold_addr=STATUS_ADDR, period=PERIOD):
+    """Sources of the register port for (time, addr, data) writes.
+
+    Each write sets the address and data half a reference period before its
+    time and holds them, with reg_we, for one period; the address then goes
+    back to `hold_addr`. Give write times on reference rising edges.
+    """
+    changes = {name: [] for name in ("reg_we", "reg_addr2", "reg_addr1", "reg_addr0")
+               + tuple(f"reg_wdata{bit}" for bit in range(8))}
+    initial = {name: 0.0 for name in changes}
+    for bit in range(3):
+        initial[f"reg_addr{bit}"] = vdd * ((hold_addr >> bit) & 1)
+    last = -1.0
+    for time, addr, data in sorted(writes):
+        start, stop = time - period / 2, time + period / 2
+        if start <= last:
+            raise ValueError("register writes must be at least one reference period apart")
+        changes["reg_we"] += [(start, vdd), (stop, 0.0)]
+        for bit in range(3):
+            level = vdd * ((addr >> bit) & 1)
+            changes[f"reg_addr{bit}"] += [(start, level), (stop, initial[f"reg_addr{bit}"])]
+        for bit in range(8):
+            changes[f"reg_wdata{bit}"] += [(start, vdd * ((data >> bit) & 1)), (stop, 0.0)]
+        last = stop + CONTROL_EDGE
+    return {name: pwl(steps(initial[name], changes[name])) for name in changes}
+
+
+def control_levels(code, n, vdd, hold=0, preset=0, sel=0, rstb=1, pd=0):
+    levels = {f"band{bit}": (code >> bit) & 1 for bit in range(4)}
+    levels["nsel1"], levels["nsel0"] = NSEL[n]
+    levels.update(hold=hold, preset=preset, sel=sel, rstb=rstb, pd=pd)
+    return {name: f"{vdd * level:.6g}" for name, level in levels.items()}
+
+
+def flop_delays():
+    # d_dff adds its own rise and fall delays (1 ns by default) to the clock and reset delays
+    return (f"clk_delay={FLOP_DELAY:g} set_delay={FLOP_DELAY:g} reset_delay={FLOP_DELAY:g} "
+            f"rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g} ic=0")
+
+
+def oscillator_model(params):
+    values = [f"v{k}={v:.6g}" for k, v in enumerate(params.vctrl)]
+    for code, row in enumerate(params.band_map):
+        values += [f"f{code}_{k}={freq:.9g}" for k, freq in enumerate(row)]
+    return values
+
+
+def deck(params, tstop, n=24, logic=False, controls=None, sources=None, initial=None,
+         output=True, logic_library=LOGIC, saves=()):
+    """Text of one model deck.
+
+    `controls` maps control names to source text (used without the logic);
+    `sources` gives ref, byp, fscale, rst_n and the register port.
+    `initial` gives node voltages at the start, as {"vctrl": volts, "zero": volts};
+    {"age": 0} starts the bias at time zero.
+    """
+    vdd = params.vdd
+    sources = dict(sources or {})
+    lines = [f".param vdd={vdd:.6g}",
+             "Vdd vdd 0 {vdd}",
+             f"Vref ref_src 0 {sources.pop('ref', '0')}",
+             f"Rref ref_src ref {SOURCE_OHMS:g}",
+             f"Vbyp byp_src 0 {sources.pop('byp', '0')}",
+             f"Rbyp byp_src byp {SOURCE_OHMS:g}",
+             f"Vfscale fscale 0 {sources.pop('fscale', '1')}"]
+
+    # controls from sources, or from the logic
+    if logic:
+        register = {name: "0" for name in LOGIC_INPUTS[4:]}
+        for bit in range(3):
+            register[f"reg_addr{bit}"] = f"{vdd * ((STATUS_ADDR >> bit) & 1):.6g}"
+        register["rst_n"] = f"{vdd:.6g}"
+        for name in list(register):
+            if name in sources:
+                register[name] = sources.pop(name)
+        lines += [f"V{name} {name} 0 {value}" for name, value in register.items()]
+        if not Path(logic_library).exists():
+            raise spice.SimulationError(f"no logic library at {logic_library} (make build-logic)")
+        # the logic's digital nodes have their own names, because a digital
+        # node with two drivers resolves to unknown without any message
+        inputs = " ".join(f"logic_{name}" for name in LOGIC_INPUTS)
+        outputs = " ".join(f"logic_{name}" for name in LOGIC_OUTPUTS)
+        lines += [f"Alogic_in [{' '.join(LOGIC_INPUTS)}] [{inputs}] bridge_in",
+                  f"Alogic [{inputs}] [{outputs}] logic",
+                  f"Alogic_out [{outputs}] [{' '.join(LOGIC_OUTPUTS)}] bridge_out",
+                  f'.model logic d_cosim(simulation="{logic_library}" delay={DIGITAL_DELAY:g})']
+    else:
+        controls = controls or {}
+        missing = [name for name in CONTROLS if name not in controls]
+        if missing:
+            raise ValueError(f"no source for {', '.join(missing)}")
+        lines += [f"V{name} {name} 0 {controls[name]}" for name in CONTROLS]
+    if sources:
+        raise ValueError(f"unknown sources: {', '.join(sorted(sources))}")
+
+    # oscillator and divider
+    model = " ".join(oscillator_model(params))
+    lines += ["Nvco vdd vctrl band3 band2 band1 band0 nsel1 nsel0 pd fscale ck fb vco_phase_model",
+              f".model vco_phase_model vco_phase delay={params.divider_delay[n]:.6g} "
+              f"edge_step={EDGE_STEP:.3g} {model}"]
+
+    # PFD, reset after the measured overlap
+    reset = max(params.overlap - FLOP_DELAY - DIGITAL_DELAY, DIGITAL_DELAY)
+    lines += ["Apfd_in [ref fb hold] [d_ref d_fb d_hold] bridge_in",
+              "Apfd_high d_high pullup",
+              "Apfd_up d_high d_ref null d_reset d_up null pfd_flop",
+              "Apfd_dn d_high d_fb null d_reset d_dn null pfd_flop",
+              "Apfd_reset [d_up d_dn] d_reset pfd_reset",
+              "Apfd_out [d_up d_dn] [pfd_up pfd_dn] bridge_out",
+              ".model pullup d_pullup(load=0)",
+              f".model pfd_flop d_dff({flop_delays()})",
+              f".model pfd_reset d_and(rise_delay={reset:.6g} fall_delay={DIGITAL_DELAY:g})"]
+
+    # pump: each side's current follows its PFD output by the measured turn-on and turn-off
+    offsets = {"up_on": params.up_on, "up_off": params.up_off, "dn_on": params.dn_on, "dn_off": params.dn_off}
+    base = min(offsets.values()) - CURRENT_RAMP / 2 - DIGITAL_DELAY
+    delay = {name: value - base - CURRENT_RAMP / 2 for name, value in offsets.items()}
+    up_table = ", ".join(f"{v:.6g}, {i:.6g}" for v, i in zip(params.pump_vctrl, params.i_up))
+    dn_table = ", ".join(f"{v:.6g}, {i:.6g}" for v, i in zip(params.pump_vctrl, params.i_dn))
+    lines += ["Apump_hold d_hold d_run pump_invert",
+              "Apump_up [d_up d_run] d_up_gated pump_gate",
+              "Apump_dn [d_dn d_run] d_dn_gated pump_gate",
+              "Apump_up_edges d_up_gated d_up_on pump_up_edges",
+              "Apump_dn_edges d_dn_gated d_dn_on pump_dn_edges",
+              "Apump_out [d_up_on d_dn_on] [up_on dn_on] pump_switch",
+              f"Bup vdd vctrl I=v(up_on)*pwl(v(vctrl), {up_table})",
+              f"Bdn vctrl 0 I=v(dn_on)*pwl(v(vctrl), {dn_table})",
+              f".model pump_invert d_inverter(rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model pump_gate d_and(rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model pump_up_edges d_buffer(rise_delay={delay['up_on']:.6g} fall_delay={delay['up_off']:.6g})",
+              f".model pump_dn_edges d_buffer(rise_delay={delay['dn_on']:.6g} fall_delay={delay['dn_off']:.6g})",
+              f".model pump_switch dac_bridge(out_low=0 out_high=1 t_rise={CURRENT_RAMP:g} t_fall={CURRENT_RAMP:g})"]
+
+    # filter, with preset on both nodes
+    lines += [f"R1 vctrl zero {params.r1:.6g}",
+              f"C1 zero 0 {params.c1:.6g}",
+              f"C2 vctrl 0 {params.c2:.6g}",
+              "Spreset_vctrl vctrl vmid preset 0 preset_switch",
+              "Spreset_zero zero vmid preset 0 preset_switch",
+              f".model preset_switch sw(vt={vdd / 2:.6g} vh=0 ron={PRESET_OHMS:g} roff=1e15)"]
+
+    # vmid replays the bias run against the time since pd fell (age, in us).
+    # The age integrator leaks towards 100 us, so the operating point is
+    # defined and a run without .ic on age starts with vmid settled.
+    vmid_table = ", ".join(f"{t * 1e6:.6g}, {v:.6g}" for t, v in zip(params.vmid_time, params.vmid_value))
+    lines += [f"Bage 0 age I=v(pd) < {vdd / 2:.6g} ? 1e-6*(1-v(age)/100) : -1e-3*v(age)",
+              "Cage age 0 1p",
+              f"Bvmid vmid 0 V=pwl(v(age), {vmid_table})"]
+
+    # Output mux. A side asks to start only while the other side's enable is
+    # low, and the request reaches its own enable through two flops on that
+    # side's falling edge. Without the output clock the ring side is clocked by
+    # fb instead of ck to keep the step long, and it then switches in fb cycles.
+    ring_clock = "ck" if output else "fb"
+    lines += [f"Amux_in [{ring_clock} byp sel rstb] [d_ring_clock d_byp d_sel d_rstb] bridge_in",
+              "Amux_clear d_rstb d_clear mux_invert",
+              "Amux_ckn d_ring_clock d_ckn mux_invert",
+              "Amux_bypn d_byp d_bypn mux_invert",
+              "Amux_ring_request [d_sel d_byp_en] d_ring_request mux_nor",
+              "Amux_r1 d_ring_request d_ckn null d_clear d_ring_sync null mux_flop",
+              "Amux_r2 d_ring_sync d_ckn null d_clear d_ring_en null mux_flop",
+              "Amux_ring_off d_ring_en d_ring_off mux_invert",
+              "Amux_byp_request [d_sel d_ring_off] d_byp_request mux_and",
+              "Amux_b1 d_byp_request d_bypn null d_clear d_byp_sync null mux_flop",
+              "Amux_b2 d_byp_sync d_bypn null d_clear d_byp_en null mux_flop",
+              "Amux_flag d_byp_en d_on_byp mux_buffer",
+              "Amux_flag_out [d_on_byp] [on_byp] bridge_out",
+              f".model mux_invert d_inverter(rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model mux_and d_and(rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model mux_nor d_nor(rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model mux_or d_or(rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model mux_buffer d_buffer(rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model mux_flop d_dff({flop_delays()})"]
+    if output:
+        lines += ["Amux_rg [d_ring_clock d_ring_en] d_ring_out mux_and",
+                  "Amux_bg [d_byp d_byp_en] d_byp_out mux_and",
+                  "Amux_or [d_ring_out d_byp_out] d_clk_out mux_or",
+                  "Amux_out [d_clk_out] [clk_out] bridge_out"]
+
+    lines += [f".model bridge_in adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} "
+              f"rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})",
+              f".model bridge_out dac_bridge(out_low=0 out_high={vdd:.6g} t_rise={CONTROL_EDGE:g} "
+              f"t_fall={CONTROL_EDGE:g})"]
+
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+    step = CK_STEP if output else MAX_STEP
+    lines += [".options method=trap",
+              f".tran {EDGE_STEP:.3g} {tstop:.9g} 0 {step:.3g}"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- runner
+
+def cpu_time():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(run_dir, name, body, tstop, vectors):
+    """Run one model deck with ngspice and return its vectors.
+
+    The run fails on any error line, a time-step failure, a d_cosim library
+    that did not load, or a transient that stopped before `tstop`.
+    """
+    if not OSDI.exists():
+        raise spice.SimulationError(f"no oscillator model at {OSDI} (make build-model)")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck_path, data, log = (run_dir / f"{name}{suffix}" for suffix in (".sp", ".dat", ".log"))
+    for stale in (data, log):
+        if stale.exists():
+            stale.unlink()
+    lines = [f"* moorclock model {name}", body.strip(), ".control", "set num_threads=1",
+             f"pre_osdi {OSDI}", "run", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {data} " + " ".join(vectors),
+             "let moorclock_tend = time[length(time)-1]",
+             'echo "moorclock_tend = $&moorclock_tend"', ".endc", ".end", ""]
+    deck_path.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    fatal = [line for line in text.splitlines()
+             if re.search(r"^\s*(Error|error)\b|Timestep too small|simulation\(s\) aborted|"
+                          r"doAnalyses: TRAN|d_cosim failed|cannot open|failed to load|"
+                          r"Unable to find definition|below limit|above limit|unrecognized parameter|"
+                          r"Model issue|mismatched XSPICE|simulated event is in the past|"
+                          r"impossible delay|queue overflow", line, re.I)]
+    if fatal:
+        raise spice.SimulationError(f"{name}: {fatal[0].strip()} (see {log})")
+    values = spice.read_values(text)
+    tend = values.get("moorclock_tend")
+    if tend is None or tend < tstop * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: transient stopped at {tend} s, before {tstop} s (see {log})")
+    if not data.exists():
+        raise spice.SimulationError(f"{name}: no data written (see {log})")
+    out = spice.read_wrdata(data)
+    out["log"] = text
+    return out
+
+
+def rising_edges(t, v, vdd):
+    return measure.crossings(t, v, vdd / 2, "rise")
+
+
+def first_feedback_edge(run_dir, params, name, body_args, tstop):
+    out = simulate(run_dir, name, deck(params, tstop, **body_args), tstop, ["v(fb)"])
+    fb = rising_edges(out["time"], out["v(fb)"], params.vdd)
+    if fb.size == 0:
+        raise spice.SimulationError(f"{name}: no feedback edge within {tstop * 1e9:.1f} ns")
+    return float(fb[0])
+
+
+def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, fscale=None):
+    """Loop from a preset band and vctrl, the first reference edge phase_error_s after the first fb edge.
+
+    The controls come from sources (no logic). Returns the reference edges,
+    the phase errors at the PFD (fb minus ref, one per reference edge), the
+    vctrl trace and the feedback edges.
+    """
+    name = name or f"phase_step_n{n}_band{code}"
+    controls = control_levels(code, n, params.vdd)
+    args = {"n": n, "controls": controls, "initial": {"vctrl": vctrl, "zero": vctrl}, "output": False}
+    first_fb = first_feedback_edge(ctx.dir, params, f"{name}_align", args, 2 * PERIOD)
+    first_ref = first_fb + phase_error_s
+    sources = {"ref": pwl(clock(first_ref, tstop_s, vdd=params.vdd))}
+    if fscale is not None:
+        sources["fscale"] = fscale
+    out = simulate(ctx.dir, name, deck(params, tstop_s, sources=sources, **args), tstop_s,
+                   ["v(ref)", "v(fb)", "v(vctrl)"])
+    t = out["time"]
+    ref_edges = rising_edges(t, out["v(ref)"], params.vdd)
+    fb_edges = rising_edges(t, out["v(fb)"], params.vdd)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    return {"ref_edges": ref_edges, "errors": errors, "fb_edges": fb_edges,
+            "time": t, "vctrl": out["v(vctrl)"], "first_fb": first_fb}
+
+
+# ---- general runs
+
+REF_START = 10e-9
+RESET_START = 2 * PS
+RESET_RELEASE = REF_START + 4.5 * PERIOD
+BYPASS_PERIOD = 2e-9
+
+
+def ref_edge_after(time, first=REF_START, period=PERIOD):
+    """The first reference rising edge at or after `time`."""
+    return first + np.ceil((time - first) / period - 1e-9) * period
+
+
+def run(ctx, params, name, tstop, n=24, logic=True, sources=None, writes=(), controls=None,
+        initial=None, output=True, saves=()):
+    """One model run with the logic in the deck (or controls from sources), for any case.
+
+    `sources` may give ref, byp, fscale, rst_n and any register port bit as
+    source text; by default ref runs from REF_START, byp at BYPASS_PERIOD and
+    rst_n rises at RESET_RELEASE. `writes` are (time, addr, data) register
+    writes on reference edges; between writes reg_addr is held at 2 so that
+    reg_rdata shows STATUS. The result holds the waveforms of the controls,
+    reg_rdata, ref, fb, vctrl, clk_out and on_byp, and STATUS's bits by name.
+    """
+    vdd = params.vdd
+    given = dict(sources or {})
+    merged = {"ref": pwl(clock(REF_START, tstop, vdd=vdd)),
+              "byp": pwl(clock(BYPASS_PERIOD / 2, tstop, BYPASS_PERIOD, vdd=vdd, edge=CONTROL_EDGE))}
+    if logic:
+        # d_cosim runs the logic only on an input event, so rst_n starts high
+        # and falls 2 ps in to apply the reset at power-up. A later fall lets
+        # the unreset outputs run the ring and leave the mux's ring side with
+        # a stale request, which shows as a runt when the ring restarts.
+        merged["rst_n"] = pwl(steps(vdd, [(RESET_START, 0.0), (RESET_RELEASE, vdd)]))
+        merged.update(register_writes(writes, vdd))
+    elif writes:
+        raise ValueError("register writes need the logic in the deck")
+    merged.update(given)
+    library = None
+    if logic:
+        if not LOGIC.exists():
+            raise spice.SimulationError(f"no logic library at {LOGIC} (make build-logic)")
+        # a private copy, so a rebuild during the run cannot touch the loaded library
+        Path(ctx.dir).mkdir(parents=True, exist_ok=True)
+        library = Path(ctx.dir).resolve() / f"{name}_logic.so"
+        library.write_bytes(LOGIC.read_bytes())
+    body = deck(params, tstop, n=n, logic=logic, controls=controls, sources=merged, initial=initial,
+                output=output, logic_library=library or LOGIC)
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(on_byp)"] + [f"v({name})" for name in CONTROLS]
+    if output:
+        vectors.append("v(clk_out)")
+    if logic:
+        vectors += [f"v(reg_rdata{bit})" for bit in range(8)] + [f"v(reg_addr{bit})" for bit in range(3)]
+    vectors += [vector for vector in saves if vector not in vectors]
+    out = simulate(ctx.dir, name, body, tstop, vectors)
+    if logic:
+        out.update(status_bits(out, vdd))
+    return out
+
+
+def status_bits(out, vdd):
+    """STATUS's bits from reg_rdata, each held at its last value while reg_addr is not 2."""
+    t = out["time"]
+    addr = sum((out[f"v(reg_addr{bit})"] > vdd / 2).astype(int) << bit for bit in range(3))
+    valid = addr == STATUS_ADDR
+
+    # reg_rdata follows the address through the logic's bridges, so a read
+    # counts only from STATUS_SETTLE after the address came back
+    last_other = np.where(~valid, t, -np.inf)
+    last_other = np.maximum.accumulate(last_other)
+    valid &= t - last_other >= STATUS_SETTLE
+    if not valid.any():
+        raise ValueError("reg_addr never shows STATUS")
+    index = np.where(valid, np.arange(t.size), 0)
+    index = np.maximum.accumulate(index)
+    first = int(np.argmax(valid))
+    index[:first] = first
+    return {name: out[f"v(reg_rdata{bit})"][index] for bit, name in enumerate(STATUS_BITS)}
+
+
+def levels(t, v, vdd, at):
+    """Logic level (0 or 1) of v at each time in `at`."""
+    return (np.interp(at, t, v) > vdd / 2).astype(int)
+
+
+def band_at(out, vdd, time):
+    t = out["time"]
+    return int(sum(levels(t, out[f"v(band{bit})"], vdd, [time])[0] << bit for bit in range(4)))
+
+
+# ---- cold start
+
+COLD_TSTOP = 6e-6
+SETTLED_CYCLES = 16
+SETTLED_ERROR = 5 * PS
+
+
+def flag_time(t, flag, vdd, after):
+    """First rising edge of a flag after `after`, or None."""
+    edges = measure.crossings(t, flag, vdd / 2, "rise")
+    edges = edges[edges > after]
+    return float(edges[0]) if edges.size else None
+
+
+def settled_at(ref_edges, fb_edges, errors, time, cycles=SETTLED_CYCLES, limit=SETTLED_ERROR):
+    """Whether the loop is settled at `time`: over the last `cycles` reference
+    edges before it every phase error is within `limit` and fb made exactly one
+    edge a cycle. Returns (settled, worst error, fb edges counted)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.shape != errors.shape:
+        raise ValueError("one phase error is needed for each reference edge")
+    before = np.nonzero(ref_edges <= time)[0]
+    if before.size < cycles + 1:
+        raise ValueError(f"fewer than {cycles + 1} reference edges before {time} s")
+    pick = before[-cycles:]
+    worst = float(errors[pick][np.argmax(np.abs(errors[pick]))])
+    start, stop = ref_edges[pick[0]] - PERIOD / 2, ref_edges[pick[-1]] + PERIOD / 2
+    count = int(np.count_nonzero((fb_edges >= start) & (fb_edges < stop)))
+    return bool(abs(worst) <= limit and count == cycles), worst, count
+
+
+def cold_start(ctx, params, n, tstop=COLD_TSTOP, name=None, sources=None):
+    """Reset release to the lock flag at N, with the logic in the deck.
+
+    N = 16 is the reset value of nsel; any other N is written to CTRL on the
+    first reference edge after reset release, which restarts the sequence.
+    The power-up starts with an empty filter and the bias off.
+    """
+    name = name or f"cold_start_n{n}"
+    vdd = params.vdd
+    writes = []
+    if n != 16:
+        nsel = {16: 0, 20: 1, 24: 2}[n]
+        writes.append((ref_edge_after(RESET_RELEASE + PERIOD / 2), 0, 1 | (nsel << 1)))
+    out = run(ctx, params, name, tstop, n=n, logic=True, writes=writes, sources=sources,
+              initial={"vctrl": 0.0, "zero": 0.0, "age": 0.0}, output=False)
+    t = out["time"]
+    ref_edges = rising_edges(t, out["v(ref)"], vdd)
+    fb_edges = rising_edges(t, out["v(fb)"], vdd)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    lock = flag_time(t, out["locked"], vdd, RESET_RELEASE)
+    result = {"name": name, "n": n, "release": RESET_RELEASE, "lock_time": lock,
+              "ref_edges": ref_edges, "fb_edges": fb_edges, "errors": errors,
+              "cal_fail": int(levels(t, out["cal_fail"], vdd, [t[-1]])[0]),
+              "cal_done": int(levels(t, out["cal_done"], vdd, [t[-1]])[0]),
+              "band": band_at(out, vdd, t[-1]), "wave": out}
+    if lock is not None:
+        settled, worst, count = settled_at(ref_edges, fb_edges, errors, lock)
+        result.update(settled=settled, worst_error=worst, fb_count=count, band=band_at(out, vdd, lock))
+    return result
