@@ -74,15 +74,21 @@ def loop_netlist(ctx, behavioural, tag):
     return path
 
 
-def preset(ctx, behavioural):
-    """Band code and control voltage for 6 GHz, found from the oscillator itself."""
+def preset(ctx, behavioural, params=None):
+    """Band code and control voltage for 6 GHz, found from the oscillator itself.
+
+    The band map that the model measured at this corner serves when there is
+    one, so the ring is not swept twice in one bench.
+    """
     if "vco" in behavioural:
         return 3, 0.325
-    import vco as vco_bench
-    codes = range(16)
-    points = vco_bench.tuning(ctx, codes, [0.2, 0.325, 0.45])
+    if params is not None:
+        points = [(code, v, f) for code, row in enumerate(params.band_map) for v, f in zip(params.vctrl, row)]
+    else:
+        import vco as vco_bench
+        points = vco_bench.tuning(ctx, range(16), [0.2, 0.325, 0.45])
     best = None
-    for code in codes:
+    for code in range(16):
         curve = sorted((v, f) for c, v, f in points if c == code)
         volts = np.array([v for v, _ in curve])
         freqs = np.array([f for _, f in curve])
@@ -211,15 +217,29 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def model_step(ctx, code, vctrl, step):
-    """Reference edges and phase errors of the model after the same phase step."""
+def model_module():
     try:
-        model = importlib.import_module("moorclock.model")
+        return importlib.import_module("moorclock.model")
     except ModuleNotFoundError as error:
         if error.name != "moorclock.model":
             raise
         raise spice.SimulationError("model not built: moorclock/model.py is missing") from None
-    params = model.measure_blocks(ctx)
+
+
+def model_params(ctx):
+    """The model's parameters measured at this corner, or why there are none."""
+    try:
+        return model_module().measure_blocks(ctx), None
+    except Exception as error:
+        traceback.print_exc()
+        problem = str(error) if isinstance(error, spice.SimulationError) else f"{type(error).__name__}: {error}"
+        print(f"model parameters failed: {problem}", file=sys.stderr, flush=True)
+        return None, problem
+
+
+def model_step(ctx, params, code, vctrl, step):
+    """Reference edges and phase errors of the model after the same phase step."""
+    model = model_module()
     trace = model.phase_step(ctx, params, code, vctrl, N, step, MODEL_TSTOP)
     ref_edges = np.asarray(trace["ref_edges"], dtype=float)
     errors = np.asarray(trace["errors"], dtype=float)
@@ -232,7 +252,7 @@ def model_step(ctx, code, vctrl, step):
     return ref_edges, errors
 
 
-def model_or_problem(ctx, code, vctrl, step):
+def model_or_problem(ctx, params, code, vctrl, step):
     """The model's trace, or why there is none.
 
     Any failure of the model, a slip in its code included, is kept and
@@ -240,7 +260,7 @@ def model_or_problem(ctx, code, vctrl, step):
     never lost to it.
     """
     try:
-        ref_edges, errors = model_step(ctx, code, vctrl, step)
+        ref_edges, errors = model_step(ctx, params, code, vctrl, step)
         starts_at_step(errors, step, "model")
     except Exception as error:
         traceback.print_exc()
@@ -287,16 +307,19 @@ def main():
     ctx = spice.Context("loop", CELLS)
     tag = "transistor" if not args.behavioural else "with_" + "_".join(args.behavioural)
     netlist = loop_netlist(ctx, args.behavioural, tag)
+    step = args.phase_error * 1e-12
+
+    # model first, for the preset and the run length
+    before = cpu_seconds()
+    params, model_problem = model_params(ctx)
     if args.preset:
         code, vctrl = int(args.preset.split(",")[0]), float(args.preset.split(",")[1])
     else:
-        code, vctrl = preset(ctx, args.behavioural)
+        code, vctrl = preset(ctx, args.behavioural, params)
     print(f"preset band {code}, vctrl {vctrl:.4f} V", flush=True)
-    step = args.phase_error * 1e-12
-
-    # model first, for the run length
-    before = cpu_seconds()
-    model_edges, model_errors, model_problem = model_or_problem(ctx, code, vctrl, step)
+    model_edges = model_errors = None
+    if model_problem is None:
+        model_edges, model_errors, model_problem = model_or_problem(ctx, params, code, vctrl, step)
     model_cpu = cpu_seconds() - before
 
     # transistor loop

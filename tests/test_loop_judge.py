@@ -157,7 +157,13 @@ def with_model(monkeypatch, module):
 def test_missing_model_fails_clearly(monkeypatch):
     with_model(monkeypatch, None)
     with pytest.raises(spice.SimulationError, match="model not built"):
-        loop.model_step(CTX, 3, 0.325, 200e-12)
+        loop.model_step(CTX, "fitted", 3, 0.325, 200e-12)
+
+
+def test_missing_model_parameters_are_the_problem(monkeypatch):
+    with_model(monkeypatch, None)
+    params, problem = loop.model_params(CTX)
+    assert params is None and "model not built" in problem
 
 
 def fake_model(count_edges, count_errors):
@@ -169,7 +175,7 @@ def fake_model(count_edges, count_errors):
 
 def test_model_step_returns_the_model_trace(monkeypatch):
     with_model(monkeypatch, fake_model(40, 40))
-    edges, errors = loop.model_step(CTX, 3, 0.325, 200e-12)
+    edges, errors = loop.model_step(CTX, "fitted", 3, 0.325, 200e-12)
     assert edges.shape == errors.shape == (40,)
 
 
@@ -177,7 +183,7 @@ def test_model_step_returns_the_model_trace(monkeypatch):
 def test_model_step_rejects_a_garbled_trace(monkeypatch, count_edges, count_errors):
     with_model(monkeypatch, fake_model(count_edges, count_errors))
     with pytest.raises(spice.SimulationError):
-        loop.model_step(CTX, 3, 0.325, 200e-12)
+        loop.model_step(CTX, "fitted", 3, 0.325, 200e-12)
 
 
 @pytest.mark.parametrize("first, good", [(-200e-12, True), (-180e-12, True),
@@ -212,11 +218,29 @@ def test_a_broken_model_is_kept_as_the_problem(monkeypatch):
     def phase_step(*args):
         raise TypeError("startup() takes 1 positional argument")
     with_model(monkeypatch, types.SimpleNamespace(measure_blocks=lambda ctx: None, phase_step=phase_step))
-    edges, errors, problem = loop.model_or_problem(CTX, 3, 0.325, 200e-12)
+    edges, errors, problem = loop.model_or_problem(CTX, "fitted", 3, 0.325, 200e-12)
     assert edges is None and errors is None
     assert problem.startswith("TypeError")
 
 
 def test_a_model_off_the_step_is_a_problem(monkeypatch):
     with_model(monkeypatch, fake_model(40, 40))
-    assert "not at the step" in loop.model_or_problem(CTX, 3, 0.325, 200e-12)[2]
+    assert "not at the step" in loop.model_or_problem(CTX, "fitted", 3, 0.325, 200e-12)[2]
+
+
+def test_preset_from_the_measured_band_map():
+    grid = [0.2, 0.325, 0.45]
+    band_map = [[f * 1e9 for f in (9.0, 10.0, 11.0)]] * 16
+    band_map = [list(row) for row in band_map]
+    band_map[2] = [6.6e9, 7.0e9, 7.4e9]
+    band_map[3] = [5.6e9, 6.0e9, 6.4e9]
+    band_map[4] = [5.8e9, 6.2e9, 6.6e9]
+    params = types.SimpleNamespace(vctrl=grid, band_map=band_map)
+    code, vctrl = loop.preset(CTX, [], params)
+    assert code == 3 and vctrl == pytest.approx(0.325)
+    band_map[3] = [4.0e9, 4.5e9, 5.0e9]
+    code, vctrl = loop.preset(CTX, [], params)
+    assert code == 4 and vctrl == pytest.approx(0.2 + 0.125 * 0.2 / 0.4)
+    params.band_map = [[1e9, 2e9, 3e9]] * 16
+    with pytest.raises(spice.SimulationError):
+        loop.preset(CTX, [], params)
