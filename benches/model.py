@@ -72,9 +72,22 @@ def main():
     if len(locks) == len(model.RATIOS):
         spice.emit("lock_time_us", max(locks.values()) * 1e6)
 
-    # loop gain at the lock points
+    # calibration tolerance this corner's band steps need
     tolerance, wait = model.logic_build()
     print(f"note: logic library built with TOL = {tolerance} counts and WAIT = {wait} cycles", flush=True)
+    rows = [(code, vctrl, freq) for code in range(16) for vctrl, freq in zip(params.vctrl, params.band_map[code])]
+    targets = [n * model.FREF for n in model.RATIOS]
+    vmid = params.vmid()
+    steps = loopgain.band_steps(rows, targets, vmid)
+    edges = loopgain.edge_offsets(rows, targets, vmid)
+    for target, fast, slow, step in steps:
+        print(f"note: {target / 1e9:g} GHz lies between bands {fast} and {slow}, {step:.2f} % apart at vmid", flush=True)
+    for target, band, offset in edges:
+        print(f"note: {target / 1e9:g} GHz lies beyond the bank, band {band} reads {offset:.2f} counts off", flush=True)
+    spice.emit("tolerance_needed_counts",
+               loopgain.tolerance_counts([step for *_, step in steps], [offset for *_, offset in edges]), "{:d}")
+
+    # loop gain at the lock points
     table = loop_table(params, tolerance)
     if not table:
         failures.append("no band reaches any target within the calibration tolerance")
