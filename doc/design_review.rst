@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work, from the requirements and the pla
      - tt, N = 24, ring 3.5 % slower than the band map: the search keeps a band whose lowest frequency is 6.02 GHz and vctrl rails at 0.2 V. With the ring 20 % slow the search ends on code 0, which was never counted, and sets cal_fail.
      - Serious
      - Count the neighbouring code that was not counted, keep the code whose count is nearer 64, and set cal_fail only when that count is more than 4 away.
-     - Not covered yet. The logic and the model are not built, so the logic bench cases with shifted band maps and cold_start are open in signoff/pending.
+     - Logic bench cases with the band map shifted by half a step each way, a target midway between two bands and a ring too slow for any band (shifted_failures, midway_failures, too_slow_failures), and cold_start in the model bench at every CI corner with the band map measured there. The tolerance was later raised to 8 counts (R-5).
    * - DR-2
      - ss at -40 C with passives +20 % cannot reach 6 GHz. ff at 125 C with passives -20 % cannot reach 4 or 5 GHz. At ss_hot bands 0 and 1 overlap by only 3.4 %.
      - Serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work, from the requirements and the pla
      - The output sits on bypass and the bypass clock stops, or pd stops the ring while it is selected. clk_out then never recovers. The runt row passed a mux that never switched.
      - Serious
      - rstb clears both sides at once, pd is asserted only after on_byp, and the row bypass_switch_time bounds the switch at 8 cycles of the new clock.
-     - Rows bypass_runt and bypass_switch_time (bench mux, which stops and restarts the bypass clock) at every CI corner. The pd sequencing case belongs to the logic bench, which is not built yet.
+     - Rows bypass_runt and bypass_switch_time (bench mux, which stops and restarts the bypass clock) at every CI corner. The logic bench checks that pd follows on_byp, or the 16-cycle timeout with rstb low, after a lost reference (ref_stop_failures).
    * - DR-6
      - A 100 uA resistor-referenced bias current into the ring gives about 4.1 ps of jitter at 6 GHz on its own.
      - Serious
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit work, from the requirements and the pla
      - During band search fb is unrelated to ref, so a count sampled mid-carry can read as anything.
      - Moderate
      - A window-and-acknowledge handshake with a timeout.
-     - Not covered yet. The logic is not built.
+     - The logic bench runs the search with the ring at many frequencies unrelated to the reference (cold starts, shifted maps, a ring too slow for any band), and the Icarus testbench tests/rtl/ctrl_tb.sv covers a stopped fb, which must read as a count of zero.
    * - DR-10
      - Preset was asserted only during trials and vmid came from a weak bias, so the filter was not at vmid before the first trial.
      - Moderate
      - Preset and hold from reset release, and a buffered vmid.
-     - The bias bench prints vmid_settle_ns into a filter-sized load. The cold-start case in the model is not built yet.
+     - cold_start in the model bench, whose vmid follows the bias bench's settling after pd falls, and the row filter_settle (bench bias) at every CI corner. The logic holds preset and hold from every start until the search ends.
    * - DR-11
      - Leakage on vctrl is worst at ff and 125 C, which no CI corner has.
      - Moderate
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit work, from the requirements and the pla
      - ff_cold, lock near 0.22 V: unity gain about 2.5 MHz and phase margin about 30 deg.
      - Moderate
      - V-to-I gain within a factor of 2 over 0.2 to 0.45 V, and the model computes bandwidth and margin from the local Kvco at the lock point.
-     - The vco bench prints the ratio of largest to smallest local gain (vco.kvco_ratio). The bandwidth and margin rows come with the model and are open.
+     - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin (bench model) at every CI corner, from the local Kvco at the lock point of every band the search can keep, at every N.
    * - DR-13
      - lpf wanted presetb and outmux wanted rstb, which nothing drove. The model's oscillator put out the feedback phase while dividers followed it.
      - Moderate
@@ -100,10 +100,138 @@ Two faults in the plan showed up once the blocks were simulated. They are record
    * - DR-15
      - The start-up wait of 32 reference cycles (128 ns) is shorter than the time the filter needs to reach vmid. C1 charges through R1 (57 ns at tt), so from 0 V the filter is within 5 mV of vmid only after 197 to 446 ns over the corners (bias bench, vmid_settle_ns). vctrl itself is within 5 mV after 93 to 174 ns.
      - Moderate
-     - Not fixed yet. The logic must hold preset for at least 128 cycles, or the first band trial must start later. This belongs to the logic, which is not built.
-     - The bias bench's vmid_settle_ns and vctrl_settle_ns at every corner. The cold-start run in the model will cover the sequence.
+     - Fixed. The vmid buffer now sinks as well as sources (R-2), and the start-up wait is 75 reference cycles (300 ns), set from the bias bench's worst filter settling of 81 ns (ss_cold crossing, 70 ns at ss_hot).
+     - Row filter_settle (bench bias, at most 200 ns) at every CI corner, and cold_start in the model bench.
    * - DR-16
      - The ring's tuning gain is about 1.5 f per volt at tt (0.74 to 1.85 over bands and corners) against the plan's 0.8, because each band must still tune +-10 % at ff_hot_low. With 40 uA and 8.5 kOhm the unity-gain frequency at N = 24 is near 20 MHz by hand estimate.
      - Moderate
-     - Not fixed yet. The pump current or R1 must be scaled with the measured gain when the model computes bandwidth and phase margin from the local gain.
-     - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin, open with the model bench.
+     - Fixed. R1 was halved and both capacitors doubled (4.25 kOhm, 13.5 pF, 1.12 pF), which keeps the zero and pole and brings the unity-gain frequency to about 9.7 MHz at tt, N = 20. Hand calculation from the vco and cp benches at the three CI corners gave 7.4 to 10.5 MHz and at least 52.6 deg over every band that reaches a target.
+     - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin (bench model) at every CI corner.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading its netlists, benches and waveforms and by short runs of single blocks. Figures named "by hand" come from ``python3 benches/NAME.py --corner X`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The static phase error was the absolute mean of the last 16 errors after 250 ns, while the loop's tail still decayed (0.78 ps at tt after 250 ns, 0.35 ps after 400 ns).
+     - Moderate
+     - The loop bench prints the signed error and calls the loop settled only when a line fitted to the last 16 errors changes by less than 0.3 ps across them. The run length comes from the model's settling on the same step, and an unsettled run is repeated 1.5 times longer, at most twice.
+     - Rows lock_typical, lock_corners and static_phase_error (bench loop) at every CI corner, whose locked figure needs the settled test.
+   * - R-2
+     - The vmid buffer could not sink, so after preset from 0.45 V vctrl reached vmid only after 173 ns and the C1 node after 271 ns, against a 128 ns wait.
+     - Moderate
+     - A PMOS follower that sinks beside the NMOS one, and preset gates on both filter nodes. By hand the filter now settles within 46 ns at tt, 70 ns at ss_hot, 27 ns at ff_cold and 81 ns at the ss_cold crossing.
+     - Row filter_settle (bench bias, both nodes, from 0.45 V and 0.2 V) at every CI corner.
+   * - R-3
+     - A band calibrated at one extreme of supply and temperature misses the target at the other, because the ring's current comes through a header from vdd.
+     - Serious
+     - Not fixed here. The ring needs a regulated supply of its own, which is the next piece of work. By hand at the tt process the shortfall is 5.8 to 16.4 % of the target (vco bench at tt_hot_low and tt_cold_high, doc/crossings.rst).
+     - Open in signoff/pending with the measured shortfall.
+   * - R-4
+     - 10 mV of supply ripple at 10 MHz gives about 120 to 190 ps rms of jitter in the loop.
+     - Serious
+     - Not fixed here. It comes with the ring's regulated supply.
+     - Open in signoff/pending with the jitter rows.
+   * - R-5
+     - A calibration tolerance of 4 counts rejected bands that lock (ss with capacitors +20 %, band 1 reads 69.1 counts).
+     - Moderate
+     - The tolerance T is 8 counts, set from the vco bench's band steps at the three CI corners (largest 17.0 % at ss_hot, 5.4 counts) and from the end band at ff_cold for 4 GHz (6.3 counts off), plus one count.
+     - Row calibration_tolerance (bench model, the tolerance each corner needs) at every CI corner, and the logic bench's midway case (midway_failures).
+   * - R-6
+     - The mismatch run multiplies by a fixed tt overlap and takes a statistic that reads low.
+     - Moderate
+     - Not fixed here. It comes with the corners in the next piece of work.
+     - Open in signoff/pending.
+   * - R-7
+     - The divider headroom was the top of the bench's search range.
+     - Minor
+     - The div bench climbs in steps of 1.25 until N = 16 miscounts, bisects, and fails if nothing fails. By hand at tt the chain counts up to 56.0 GHz and first miscounts at 57.6 GHz.
+     - Row divider_headroom (bench div) at every CI corner.
+   * - R-8
+     - The ring's ck drove 2 fF instead of div4 and outmux, and the spur run loaded vctrl with one device.
+     - Minor
+     - The vco bench loads ck with the real div4 and outmux, and the spur run drives the real vco at its 6 GHz lock point. By hand at tt the overlap stays 16.9 % and the spur moves from -82.0 to -87.9 dBc, which the doubled C2 explains.
+     - Rows band_overlap, band_reach and ref_spur at every CI corner. The block notes were brought up to date from runs of the current netlists.
+   * - R-9
+     - The pump bench's offset run stops with "timestep too small" at the ss_cold crossing.
+     - Minor
+     - Not fixed here. It comes with the corners in the next piece of work.
+     - Open in signoff/pending.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-10
+     - With the bypass clock stopped, on_byp never rises, so a start or an nsel write waiting for it hangs.
+     - Serious
+     - The sequencer waits for on_byp or 16 reference cycles, and on the timeout holds rstb low and carries on. The loss-of-reference path does the same on the feedback clock.
+     - Logic bench cases with the bypass clock stopped at start-up and at an nsel write (bypass_stopped_failures, a row of signoff/moorclock.toml).
+   * - R-11, R-12, R-13
+     - The supply rejection was set at the wrong node, cascoded sources do not fit at 0.665 V, and the regulator's own noise was unbudgeted.
+     - Serious
+     - Not fixed here. They belong to the ring's regulated supply, the next piece of work.
+     - Open in signoff/pending.
+   * - R-14
+     - With the difference allowed to move by one over two windows, a ring 1 % fast reads locked most of the time.
+     - Serious
+     - Free-running counters started after preset and hold are released, and lock only when five samples 32 cycles apart are equal, lost when the difference moves by two.
+     - Logic bench case with the ring 1 % fast and vctrl at its limit (drift_failures, a row of signoff/moorclock.toml), and the planted fault tests/faults/lock_detect_clears_difference.patch, which that case catches.
+
+Cases from a second review of the plan
+--------------------------------------
+
+Five cases were raised by reading the plan after the first loop. Each was checked against the design by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - A band chosen at 0.665 V cannot hold lock when the supply rises to 0.735 V, and temperature adds to it. Each CI corner calibrates at its own point, so every row passes.
+     - Serious
+     - Held. By hand at the tt process a band calibrated at one extreme misses the target at the other by 5.8 to 16.4 %, against a fine range of about +-14 %. The fix is the ring's regulated supply, the next piece of work (R-3).
+     - Open in signoff/pending with the measured shortfall.
+   * - SR-2
+     - A bias filter on the ring's reference cannot settle before the band search, and the model's cold start omits it.
+     - Moderate
+     - Held for the loop filter, which now settles within 81 ns at the worst corner against a 300 ns wait, and the model's vmid follows the bias bench's measured settling. Today's ring takes no current from the bias block, so the ring's reference has no filter yet. The regulated ring's reference comes next, with its filter bypassed while pd or preset is high.
+     - Row filter_settle and cold_start in the model bench. The ring's reference is open in signoff/pending.
+   * - SR-3
+     - A lock detector that restarts its counts every window reads locked forever with a steady 1 % error.
+     - Serious
+     - Fixed as R-14.
+     - As R-14.
+   * - SR-4
+     - Writing nsel restarts nothing, so the ring stays in the old band and the cores stay on the old frequency.
+     - Serious
+     - A write that changes nsel moves the output to bypass and restarts the whole sequence, also in the middle of a search.
+     - Logic bench cases with an nsel write while locked and during a search (nsel_write_failures, a row of signoff/moorclock.toml).
+   * - SR-5
+     - A cal_fail limit of 4 counts rejects a good chip whose target lies midway between two bands.
+     - Moderate
+     - Fixed as R-5.
+     - As R-5.
