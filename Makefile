@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES := vco div cp cp_mc mux loop
+BENCHES := vco div cp cp_mc mux bias model logic loop
 
-.PHONY: all results setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings swap $(addprefix bench-,$(BENCHES))
+.PHONY: all results setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings drift swap $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -64,7 +64,7 @@ $(LOGIC_BUILD)/moorclock_cosim.so: $(LOGIC_SOURCES)
 loop-behavioural:
 	$(PYTHON) benches/loop.py --behavioural all --corner $(CORNER) --dir runs/loop_behavioural/$(CORNER)
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: build
 	$(PYTHON) benches/$*.py --corner $(CORNER)
 
 test: build
@@ -92,6 +92,12 @@ runs/crossings/%/figures.txt:
 	mkdir -p $(@D)
 	$(PYTHON) benches/$(word 1,$(subst /, ,$*)).py --corner $(word 2,$(subst /, ,$*)) --dir $(@D) > $(@D)/stdout.txt 2>&1 \
 	  && grep -E '^[a-z_0-9]+ = ' $(@D)/stdout.txt > $@ || { echo "failed: see $(@D)/stdout.txt" > $@; }
+
+# a band calibrated at one extreme of supply and temperature, held at the other (tt process)
+drift: build
+	$(PYTHON) benches/vco.py --corner tt_hot_low --dir runs/drift/tt_hot_low
+	$(PYTHON) benches/vco.py --corner tt_cold_high --dir runs/drift/tt_cold_high
+	$(PYTHON) benches/vco.py --drift runs/drift/tt_hot_low/tuning.csv runs/drift/tt_cold_high/tuning.csv
 
 # bring-up: the behavioural loop with one more block swapped for transistors at each step
 SWAP_STEPS := all \

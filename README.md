@@ -17,42 +17,30 @@ What sets the design apart is the charge pump. Its DOWN input is a PMOS switch s
 
 ## Results
 
-All figures are from the schematic (pre-layout, ideal passives scaled by the corner, 0.15 fF of wire load on every local net), run by `signoff run signoff/moorclock.toml` through the bench named in the table. The corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %).
+The table below is written by `make results` from the figures of one sign-off run (`signoff run signoff/moorclock.toml`, spec/values.csv), so every figure in it comes from that run. Figures from the block benches and the loop bench are from the schematic (pre-layout, ideal passives scaled by the corner, 0.15 fF of wire load on every local net); the model bench's and the logic bench's come from the behavioural model, whose parameters the bench measures on the schematic at the same corner. The corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %).
 
-| Row | Figure | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| band_overlap | vco.overlap_min_pct | at least 5 % | 16.9 | 12.1 | 19.2 | vco bench |
-| band_reach | vco.reach_margin_pct | at least 0 % | 14.0 | 8.9 | 10.8 | vco bench |
-| divider_headroom | div.fmax_margin_pct | at least 10 % | 394 | 394 | 394 | div bench |
-| pump_mismatch | cp.mismatch_pct | at most 2 % | 0.51 | 1.23 | 0.16 | cp bench |
-| pump_offset | cp.phase_offset_ps | at most 8 ps | 0.89 | 3.47 | 0.93 | cp bench |
-| pump_timing (stretch) | cp.timing_mismatch_ps | at most 5 ps | 2.33 | 1.96 | 3.18 | cp bench |
-| ref_spur | cp.ref_spur_dbc | at most -32 dBc (stretch -35) | -82.0 | -57.7 | -74.6 | cp bench |
-| pump_mismatch_random (stretch) | cp_mc.mismatch_3sigma_pct | at most 2 % | 103 | | | cp_mc bench, 20 seeds |
-| static_phase_error_random (stretch) | cp_mc.spe_3sigma_ps | at most 8 ps | 43.3 | | | cp_mc bench, 20 seeds |
-| bypass_runt | mux.min_pulse_ps | at least 70 ps | 81.8 | 82.0 | 81.7 | mux bench |
-| bypass_switch_time | mux.switch_cycles | at most 8 | 15 (unmet) | 15 (unmet) | 15 (unmet) | mux bench |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | loop bench |
-| static_phase_error | loop.static_phase_error_ps | at most 8 ps | 0.78 | 5.07 | 0.15 | loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | 0.98 | | | loop bench |
-| model_agreement, cold_start, jitter, loop_bandwidth_low/high, phase_margin | model | | not built | | | |
-| logic_bench, logic_cases, logic_reset, logic_setup/hold_slack, logic_route | logic and flow | | not built | | | |
+<!-- results table: start -->
+<!-- results table: end -->
 
-The figures were made by running each bench by hand at each corner (`python3 benches/NAME.py --corner X`, which builds the same header and netlist as the sign-off run), and every CI run measures them again. The cp, cp_mc and loop figures come from runs of this release. The vco, div and mux figures come from runs made before the bias block's last rework, which changed no device in those blocks (the ring takes no current from the bias block). The loop bench's CPU time on one thread was 1078 s at tt, 1077 s at ss_hot and 1091 s at ff_cold (250 ns of simulated time each, with the machine shared by other runs), so every corner runs the whole transistor loop and none needs the two-run form.
-
-Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons and best figures in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The main job runs the closed loop at the typical corner with every analog block as transistors, prints its figures and writes a lock-transient plot to `runs/loop/tt/lock_transient.png`:
+The main job runs the closed loop at the typical corner with every analog block as transistors, runs the behavioural model on the same phase step, prints the loop's figures (lock, static phase error, power, model agreement) and writes a lock-transient plot to `runs/loop/tt/lock_transient.png` and the model against the transistors to `runs/loop/tt/model_vs_transistor.png`:
 
     make loop
 
-The tests (pytest, for the measurement code and the bench plumbing):
+The tests (pytest, for the measurement code, the bench plumbing and the logic's Icarus reset and behavioural tests):
 
     make test
 
-`make bench-NAME CORNER=X` runs one bench (vco, div, cp, cp_mc, mux, loop) at one corner, `make tables` regenerates the sizing tables, `make swap` repeats the bring-up from the behavioural loop, `make crossings` runs the block benches at the corner crossings, and `make plots` redraws the committed plots.
+Both commands first do the set-up themselves (`make build`): the Python packages of requirements.txt, the sizing tables, the oscillator model compiled by OpenVAF (build/model/vco_phase.osdi) and the logic's Verilator library for d_cosim (build/logic/moorclock_cosim.so, after a Verilator lint and a Yosys read).
+
+`make bench-NAME CORNER=X` runs one bench (vco, div, cp, cp_mc, mux, bias, model, logic, loop) at one corner, `make lint` checks the logic, `make tables` regenerates the sizing tables, `make swap` repeats the bring-up from the behavioural loop, `make crossings` runs the block benches at the corner crossings, `make drift` measures a band's drift over supply and temperature, `make plots` redraws the committed plots, and `make results RESULTS_RUN='...'` writes the results tables of this file and the datasheet from a sign-off run.
+
+## Tools
+
+The project needs these on the machine: ngspice 45 with XSPICE, d_cosim and its `vlnggen` script, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, a C++ compiler, Python 3.11, the ASAP7 PDK under `$PDK_ROOT`, and the `signoff` command. `.ci/run` checks each one and fails if any is missing.
 
 ## Sign-off
 
@@ -66,8 +54,9 @@ The project needs the `signoff` command, which is installed on the development m
 |---|---|
 | blocks/ | one subcircuit per block, and the top netlist pll |
 | benches/ | the benches, Python drivers of plain ngspice decks |
-| model/behavioural/ | behavioural stand-ins with the same ports, used by the loop bring-up |
-| moorclock/ | bench plumbing, measurements, sizing-table generator, plots |
+| rtl/ | the control logic moorclock_ctrl in SystemVerilog, one module a file |
+| model/ | the behavioural loop model: the Verilog-A oscillator, the logic's d_cosim wrapper (model/logic) and the bring-up stand-ins (model/behavioural) |
+| moorclock/ | bench plumbing, measurements, the model's deck builder, loop-gain arithmetic, sizing-table and results-table generators, plots |
 | tables/ | generated gm/ID and inverter-delay tables (generated by moorclock/tables.py) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults) and test inputs (tests/cases) |
