@@ -347,3 +347,142 @@ reference read locked.
 The logic is clean under ``verilator --lint-only -Wall`` and is read by Yosys
 through ``read_slang`` (``make lint``). Yosys's generic synthesis gives 832
 cells, 165 of them flip-flops.
+
+Bench around the model
+----------------------
+
+``benches/logic.py`` runs the logic as built (the Verilator library from
+``make build-logic``, through d_cosim) inside the behavioural loop of the
+model, so the band search and the lock detector close their loops around a
+ring, pump and filter measured at tt. It measures the blocks once with
+``measure_blocks``, runs the Icarus reset test, and then makes one model run
+for each case below with its own register writes and sources. The checks read
+the waveforms afterwards. A failed check prints a line starting with
+``FAILED`` on stderr and counts in ``failures``. The bench exits non-zero only
+when a run cannot be made, for example when ngspice crashes, the library does
+not load or a transient stops early. Run by hand, it writes its decks and
+waveforms to ``runs/logic/tt``.
+
+The model's frequency scale (``fscale``) multiplies the whole band map. We use
+it to shift the map, to starve the ring and to make it drift. A case that acts
+on a locked loop takes the lock time from the cold start at the same N, since
+the deck is the same up to the event, and acts 100 reference cycles later. It
+first checks that the loop really was locked then.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - Case
+     - Runs
+     - Checks
+   * - cold_start
+     - N = 16, 20, 24
+     - vctrl at vmid when the first search window opens, preset and hold
+       asserted through the search and released with cal_done, the nearest
+       band kept, no cal_fail, nsel applied, settled when locked rises, the
+       output moved to the ring, and no loss of lock afterwards
+   * - shifted
+     - N = 20, map scaled up and down by half the band step around 64 counts
+     - as for a cold start, with the nearest band taken from the scaled map
+   * - midway
+     - N = 24, 64 counts midway between bands 2 and 3 (R-5)
+     - either band kept, no cal_fail, locked and settled
+   * - too_slow
+     - N = 24, fastest point of the map 10 % below 6 GHz
+     - cal_done and cal_fail together, the nearest band kept, sel and on_byp
+       high throughout, preset and hold never released, never locked
+   * - dead_ring
+     - N = 20, scale 0, so fb never toggles (DR-9)
+     - as for too_slow, through the acknowledge timeout
+   * - drift
+     - N = 20, after lock, and a manual band from the start (R-14)
+     - after lock, locked falls and never reads 1 again, and lock_lost is set
+       and held; from the start, locked never reads 1
+   * - nsel_write
+     - N = 16 to 24 while locked, 16 to 20 during the search
+     - sel, then on_byp, then the new nsel within 20 cycles, a new search from
+       code 8 (an unfinished one never sets cal_done), then lock at the new N
+       as in a cold start
+   * - bypass_stopped
+     - bypass clock stopped from power-up, and stopped before an nsel write
+       (R-10)
+     - on_byp never rises, rstb falls after the 16-cycle timeout and before
+       the new nsel, clk_out parked low until the move to the ring, then lock
+       and N ring edges a reference cycle on clk_out
+   * - ref_stop
+     - N = 16, reference stopping high on time and 0.3 cycles late, low after
+       a pulse of 0.2 cycles, and low with the bypass clock stopped too
+     - hold and sel within 8 fb cycles of the last reference edge, on_byp
+       before pd (or rstb low before pd), clk_out following the bypass clock,
+       STATUS showing ref_lost and lock_lost without locked
+   * - relock
+     - N = 20, reference gone for 100 cycles, auto_relock set and clear
+     - relock by itself, or parked with pd high until a CTRL write and then
+       relock, with lock_lost kept and ref_lost cleared
+   * - register
+     - N = 20, manual band next to the search's choice
+     - CTRL, BAND and an unused address read back, also with the reference
+       gone, STATUS read with the reference gone, CLEAR clears lock_lost, and
+       lock in the written band without cal_done
+
+Four rules are checked through every run. ``pd`` rises only while ``on_byp``
+is high or ``rstb`` is low (``rstb`` is sampled 0.1 ns after the ``pd`` edge,
+because after a bypass timeout both leave on the same clock edge). The band
+moves only while preset and hold are asserted. ``sel`` falls only while STATUS
+shows locked. ``ref_lost`` rises only after the reference has stopped.
+
+The numbers behind the checks are these. The expected band is the code whose
+count at vmid, from the measured band map and the scale, is nearest 64. Any
+code within 2 counts of that one is accepted, because each count is off by
+less than one. The loop counts as settled when, over the 16 reference cycles
+before locked rises, every phase error is within 5 ps and fb makes exactly one
+edge a cycle. vctrl must be within 5 mV of vmid WAIT + 8 cycles after pd
+falls. The bound of 8 fb cycles for hold is 2 for the synchronizer, 4 missed
+beats, 1 for the flag and 1 for the phase of the last edge. With the bypass
+clock stopped, rstb must fall 15 to 20 reference cycles after the start. No
+pulse on clk_out may be shorter than 70 ps. In the drift case locked must fall
+within 400 cycles of the end of the ramp, and it is watched for 800.
+
+The drift after lock is a ramp of the scale over 500 reference cycles, not a
+step. For band 5 at N = 20 the scale must rise by 23 %, and a step that size
+makes the loop slip several counts in one window, which trips any lock
+detector, a faulty one included. With the ramp the loop tracks until vctrl
+passes the end of the table at 0.2 V, and only then does the ring run 1 %
+fast, as it would after a slow temperature drift.
+
+The runt cases run at N = 16. The model's mux takes the ring's clock through a
+bridge that puts each edge on the next time step, up to 20 ps late. In a run
+of the reference stop at N = 24 the ring's own pulses on clk_out read 65 to
+73 ps. At 4 GHz they read 105 ps or more, so a shorter pulse can only come
+from the switch. The 70 ps row at 6 GHz belongs to the mux bench, on
+transistors.
+
+.. list-table:: Results (``python3 benches/logic.py``, model at tt, logic built with TOL = 8 and WAIT = 75)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 0
+   * - cases
+     - 21
+   * - reset_unknowns
+     - 0
+   * - failures in every case group
+     - 0
+   * - cold start, reset release to locked
+     - 622 to 624 reference cycles
+   * - drift, end of the ramp to the fall of locked
+     - 167 reference cycles
+   * - reference stop to hold
+     - 6.5 to 7.7 fb cycles
+   * - shortest clk_out pulse in the runt cases
+     - 105.1 ps
+   * - CPU time on one thread
+     - 566 s through ``signoff sim``, 314 s of it in measure_blocks (805 s and
+       530 s in a run by hand on a busier machine)
+
+With ``tests/faults/lock_detect_clears_difference.patch`` applied to a copy of
+the project and the library rebuilt, the bench reports ``failures = 1``. In
+``drift_n20`` locked never falls with the ring 1 % fast. Every other case
+passes with the fault, because it hides only a slow drift after lock.
