@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first-cut blocks and the loop were brought up, with its cause and its fix. All runs were on the schematic. The block notes in doc/blocks/ give the detail.
+Each entry is a failure met while the blocks, the loop, the logic and the model were brought up, with its cause and its fix. Runs of blocks and of the loop were on the schematic, the logic's on RTL and the model's on the behavioural model. The block notes in doc/blocks/ and doc/model.rst give the detail.
 
 Loop
 ----
@@ -17,6 +17,15 @@ Large disturbance at the start of the loop run
 
 Behavioural loop drifted away from the preset
    The behavioural filter named its capacitor node differently from the transistor filter, so the ``.ic`` on that node missed it and C1 started at 0 V. Fix: the same node name (zero) in both.
+
+Static phase error read from the settling tail
+   The loop bench took the mean of the last 16 errors after a fixed 250 ns, while the tail still decayed, so at tt the same loop read 0.78 ps after 250 ns and 0.35 ps after 400 ns. Fix: the bench calls the loop settled only when a line fitted to the last 16 errors changes by less than 0.3 ps across them, takes its run length from the model's settling on the same step, and repeats an unsettled run 1.5 times longer, at most twice.
+
+Behavioural loop's phase error moved in steps of about 2 ps
+   The bring-up stand-ins' bridges place edges to within one time step (3 ps cap), so a 250 ns run read a 2.5 ps change over its last 16 cycles and failed the settled test. Fix: the rerun, which settled at 375 ns, and a ``--tmax`` option for a finer step.
+
+Last reference edge paired with the wrong feedback edge
+   A reference edge in the last nanosecond of a run has no feedback edge after it, so it was paired with the previous one and read about -4 ns. Fix: reference edges in the last nanosecond are dropped.
 
 Pump and PFD
 ------------
@@ -45,6 +54,9 @@ Pump bench stops at the ss_cold crossing
 Mismatch run gave the same draw for every seed
    ngspice keeps the first ``.option seed`` it reads, and the corner header already sets one. Fix: the mismatch bench includes a copy of the header without that line and sets its own seed.
 
+Unity-gain frequency near 20 MHz with the measured ring gain
+   The ring's gain is 5.1 to 9.3 GHz/V at the lock points, about twice the plan's, so with 40 uA and 8.5 kOhm the crossover sat at 13.3 to 19.2 MHz with 49.3 deg of margin at worst. Fix: R1 halved and both capacitors doubled (4.25 kOhm, 13.5 pF, 1.12 pF), which keeps the zero and pole and leaves the pump untouched.
+
 Oscillator
 ----------
 
@@ -63,6 +75,12 @@ ck duty cycle of 60 %
 Frequency drifted 0.5 % for 1 ns after a band change
    The switched-off capacitor nodes float and take time to settle. Fix: the bench waits 2 ns after each change and fails if a window's period moves by more than 0.6 %.
 
+Timestep too small at node band0 with the real next stage on ck
+   Once ck drove the real div4 and outmux, slow code groups stopped with "timestep too small" at the band bits. Fix: the probe runs at 2 ps and a failed group is repeated at half its step, twice at most, which made the sweep about three times slower.
+
+Settling check tripped at tt_cold_high
+   div4's first stage loads alternate ring cycles differently, so successive periods differed by 0.7 %. Fix: the check compares pairs of cycles over 4.5-cycle windows.
+
 Bias
 ----
 
@@ -78,6 +96,12 @@ Sink read 10.9 uA at ff_cold
 vmid started 15 to 30 ns late
    The amplifier output slewed slowly. Fix: an 8 uA tail.
 
+Filter slow to come down from 0.45 V
+   The vmid buffer could sink only its 10 uA pull-down, so after preset vctrl took 173 ns and the C1 node 271 ns to reach vmid. Fix: a PMOS follower that sinks, driven through an rvt level shift, beside the NMOS one, and preset gates on both filter nodes. The filter now settles within 81 ns at the worst corner.
+
+rvt preset gates too slow at ss_hot
+   They are 19 kOhm a fin there. Fix: lvt gates, which leak under 0.1 nA a fin at ff and 125 C.
+
 Output mux
 ----------
 
@@ -92,3 +116,51 @@ Sizing tables
 
 Inverter-chain deck hit a singular matrix at its operating point
    Sixty free-running chains have no unique DC state. Fix: a ``.nodeset`` that puts each chain in its settled state.
+
+Divider
+-------
+
+Divider headroom read from the top of the search
+   The old search bisected a fixed range, so it returned grid values and the top of the range when nothing failed (394 % at three corners). Fix: the search climbs in steps of 1.25 until N = 16 miscounts, bisects, and fails if nothing fails.
+
+Logic
+-----
+
+pd while the ring still drove the output
+   Clearing enable a few cycles after lock let the stop sequence act on an on_byp value from before sel rose. Fix: on_byp is trusted only from the third cycle after sel rises, in the sequencer and in the loss-of-reference path.
+
+A stuck bypass side never let go
+   If the bypass side is still enabled when its clock stops, the mux never reaches the ring. Fix: if on_byp stays high 64 cycles after sel falls, rstb is pulsed low for one cycle, which leaves room for bypass clocks down to 8 MHz.
+
+A one-bit reference beat aliased at half rate
+   A toggle as the reference beat reads as unchanged when fb runs at exactly half the reference. Fix: a two-bit Gray beat.
+
+Possible hang on a reference loss during a start
+   Found by reading the logic, not by a test. A loss during the start, while the loss state was held clear, could leave the sequencer waiting. Fix: the clear is a two-cycle pulse, and a loss seen from the start's fifth cycle sends the sequencer to its stop state.
+
+Model
+-----
+
+PFD pulses about 1 ns long
+   XSPICE's d_dff adds its own rise and fall delays, 1 ns by default, to the clock and reset delays. Fix: every delay is given explicitly.
+
+Sub-picosecond flop delays ignored
+   XSPICE refuses delays under 1 ps with only a warning. Fix: the model's runner fails on such warnings, and the flops use 1 ps.
+
+The logic never saw on_byp
+   The logic's outputs shared node names with the PFD and mux bridges, and a digital node with two drivers silently resolves to unknown, so the logic always took the 16-cycle timeout with rstb low. Fix: the logic has node names of its own.
+
+vctrl started at 0 V
+   The vmid integrator had no DC path, so the operating point fell back to gmin stepping and dropped the ``.ic`` lines. Fix: a leaky integrator.
+
+A 153 ps runt when the ring restarted
+   d_cosim evaluates only on input events, so pd stayed low until the first reference edge and the ring ran briefly, leaving a stale mux request. Fix: rst_n falls 2 ps into the run.
+
+Static phase error of 1.8 ps in the model
+   Pump edges taken at their half-current points misplaced the pump's charge. Fix: the edges are widened to each pulse's charge, which brought the model to 0.50 ps against the pump bench's 0.81 ps zero-charge offset.
+
+The lock-detector fault went unseen
+   A 23 % frequency step, needed to put band 5 at 1 % fast with vctrl at its limit, tripped every lock detector in its first window, the faulty one included. Fix: the logic bench ramps the ring over 500 cycles, so the loop tracks until vctrl passes its limit.
+
+Runts at 6 GHz in the model's output
+   The model's mux places each ring edge on the next 20 ps step, so at N = 24 the ring's own pulses read 65 to 73 ps. Fix: the logic bench's runt cases run at N = 16, and the 6 GHz runt row stays with the transistor mux bench.
