@@ -1,12 +1,12 @@
 moorclock datasheet
 ===================
 
-moorclock multiplies a 250 MHz reference by 16, 20 or 24 to give a 4.0, 5.0 or 6.0 GHz core clock. It is a type-II charge-pump PLL on the ASAP7 FinFET PDK at 0.7 V (+-5 %), -40 to 125 C. This release is a pre-layout design: every analog block is a transistor schematic, resistors and capacitors are ideal and spread by +-20 % over corners, and every local net carries an estimated wire load of 0.15 fF. The control logic and the behavioural model are not built yet, so the control pins are driven directly in the figures below.
+moorclock multiplies a 250 MHz reference by 16, 20 or 24 to give a 4.0, 5.0 or 6.0 GHz core clock. It is a type-II charge-pump PLL on the ASAP7 FinFET PDK at 0.7 V (+-5 %), -40 to 125 C, with a small controller (moorclock_ctrl) that starts the loop, picks the ring's band, watches lock and the reference, and moves the output to a bypass clock when the reference is lost. This release is a pre-layout design: every analog block is a transistor schematic, resistors and capacitors are ideal and spread by +-20 % over corners, and every local net carries an estimated wire load of 0.15 fF. The controller is SystemVerilog RTL.
 
-Every figure names the run that made it. "Schematic" means the transistor netlists in ``blocks/`` simulated in ngspice 45 with the PDK's BSIM-CMG models. No figure here comes from the model or from an extracted layout.
+Every figure names the run that made it. "Schematic" means the transistor netlists in ``blocks/`` simulated in ngspice 45 with the PDK's BSIM-CMG models. "Model" means the behavioural loop in ngspice (an OpenVAF oscillator, a behavioural pump, PFD and filter, and the RTL through d_cosim), whose parameters are measured on the schematic at the same corner in the same run. No figure here comes from an extracted layout.
 
-Pins
-----
+Analog block pins
+-----------------
 
 ==========================  =========  ===============================================================
 Pin                         Direction  Function
@@ -26,10 +26,46 @@ on_byp                      out        high while the bypass side drives clk_out
 vdd, vss                               0.7 V supply
 ==========================  =========  ===============================================================
 
+Controller pins
+---------------
+
+==========================  =========  ===============================================================
+Pin                         Direction  Function
+==========================  =========  ===============================================================
+ref                         in         reference clock, also the register port's clock
+fb                          in         feedback clock from the analog block
+rst_n                       in         asynchronous reset, low active
+on_byp                      in         from the output mux
+reg_addr[2:0]               in         register address
+reg_wdata[7:0]              in         write data, taken on a rising ref edge with reg_we high
+reg_we                      in         write enable
+reg_rdata[7:0]              out        read data, straight from the flip-flops, so it needs no clock
+band[3:0], nsel[1:0]        out        to the analog block
+hold, preset, sel, rstb, pd out        to the analog block
+==========================  =========  ===============================================================
+
+Registers
+---------
+
+=======  ========  ==============================================================================
+Address  Register  Bits
+=======  ========  ==============================================================================
+0        CTRL      [0] enable, [2:1] nsel (0, 1, 2 for N = 16, 20, 24), [3] force_bypass, [4] auto_relock, [5] manual_band; resets to enable = 1, nsel = 0
+1        BAND      [3:0] band, written in manual mode, reads back the band in use
+2        STATUS    [0] locked, [1] cal_done, [2] cal_fail, [3] ref_lost, [4] lock_lost (sticky), [5] on_bypass; read only
+3        CLEAR     write 1 to clear lock_lost
+=======  ========  ==============================================================================
+
+Writes need the reference. STATUS can be read while the reference is gone. A driver that needs two status bits to agree reads STATUS twice.
+
 Operation
 ---------
 
-After power-up the logic holds pd until the bias has settled, presets the filter to vmid, picks a band and the ratio, and releases preset and hold. The loop then pulls the ring onto N times the reference. A loop started from the preset band and control voltage with a 200 ps phase error settles in about 200 ns (figure below). The output mux moves between the ring and the bypass clock without a short pulse, and rstb clears both of its sides, so a stopped clock can never hold it.
+After reset release the controller moves the output to the bypass clock and waits for on_byp, or for 16 reference cycles with rstb held low when the bypass clock is stopped. It then applies nsel, releases pd, holds preset and hold for 75 reference cycles while the bias and the filter settle at vmid, and searches the band from the most significant bit, counting feedback edges over 64 reference cycles a trial. It counts the neighbour of the last trial too and keeps the code whose count is nearer 64. A count more than 8 away sets cal_fail and the output stays on bypass. Otherwise preset and hold are released, the lock detector's free-running counters start, and lock is declared when their sampled difference stays the same over four 32-cycle windows. The output then moves to the ring unless force_bypass is set. The results table gives the cold-start time from reset release to lock, from the model at each CI corner.
+
+Writing CTRL with a new nsel restarts the whole sequence from bypass, also during a search, so the band always matches the new ratio. Writing enable = 0 moves the output to bypass and then powers the analog block down.
+
+If four feedback cycles pass without a reference edge, ref_lost is set, the pump is held at once and the output moves to bypass with no short pulse. pd follows only once on_byp shows the bypass side driving the output. When the reference returns, a write to CTRL restarts the sequence, or the controller restarts it by itself when auto_relock is set. A loss of lock (the sampled difference moving by two) clears locked and sets the sticky lock_lost, and the output stays where it is.
 
 .. image:: plots/lock_tt.png
 
@@ -40,109 +76,12 @@ The ring covers 2.1 to 9.8 GHz at tt in 16 bands, each tuning about +-14 % over 
 Performance
 -----------
 
-.. list-table:: Schematic, by-hand bench runs (``python3 benches/NAME.py --corner X``)
-   :header-rows: 1
+The table is written by ``make results`` from the figures of one sign-off run. The last column names the bench and whether its figures come from the schematic or the model.
 
-   * - Quantity
-     - Specification
-     - tt
-     - ss_hot
-     - ff_cold
-     - Bench
-   * - Output frequencies
-     - 4.0, 5.0, 6.0 GHz
-     - reached
-     - reached
-     - reached
-     - vco
-   * - Least margin of a target inside its band
-     - at least 0 %
-     - 14.0 %
-     - 8.9 %
-     - 10.8 %
-     - vco
-   * - Least overlap of adjacent bands
-     - at least 5 %
-     - 16.9 %
-     - 12.1 %
-     - 19.2 %
-     - vco
-   * - Ring range, all bands
-     - 2.9 to 8.3 GHz at tt
-     - 2.10 to 9.85 GHz
-     - 1.30 to 7.64 GHz
-     - 3.57 to 12.47 GHz
-     - vco
-   * - Divider headroom above the ring's highest frequency
-     - at least 10 %
-     - 394 %
-     - 394 %
-     - 394 %
-     - div
-   * - UP/DOWN mismatch, vctrl 0.2 to 0.45 V, untrimmed
-     - at most 2 %
-     - 0.51 %
-     - 1.23 %
-     - 0.16 %
-     - cp
-   * - Pump zero-charge offset, worst over vctrl
-     - at most 8 ps
-     - 0.89 ps
-     - 3.47 ps
-     - 0.93 ps
-     - cp
-   * - Pump timing mismatch (stretch)
-     - at most 5 ps
-     - 2.33 ps
-     - 1.96 ps
-     - 3.18 ps
-     - cp
-   * - Reference spur at 6 GHz, measured Kvco
-     - at most -32 dBc
-     - -82.0 dBc
-     - -57.7 dBc
-     - -74.6 dBc
-     - cp
-   * - Random pump mismatch, mean plus 3 sigma, 20 seeds (stretch)
-     - at most 2 %
-     - 103 %
-     -
-     -
-     - cp_mc
-   * - Shortest clk_out pulse through bypass switches
-     - at least 70 ps
-     - 81.8 ps
-     - 82.0 ps
-     - 81.7 ps
-     - mux
-   * - Bypass switch time, worst direction
-     - at most 8 cycles
-     - 15 (unmet)
-     - 15 (unmet)
-     - 15 (unmet)
-     - mux
-   * - Lock at N = 24 on transistors
-     - locks
-     - locked
-     - locked
-     - locked
-     - loop
-   * - Static phase error, untrimmed
-     - at most 8 ps
-     - 0.78 ps
-     - 5.07 ps
-     - 0.15 ps
-     - loop
-   * - Supply power at 6 GHz
-     - at most 20 mW at tt
-     - 0.98 mW
-     - 0.74 mW
-     - 1.43 mW
-     - loop
-
-The cp, cp_mc and loop figures come from runs of this release. The vco, div and mux figures come from runs made before the bias block's last rework, which changed no device in those blocks. Cold start, jitter, loop bandwidth, phase margin and model agreement need the model, which is not built, so no figure is given for them.
+.. results table: start
+.. results table: end
 
 Open items
 ----------
 
-The rows that are not met and the parts that are not built are listed in ``signoff/pending`` with their reasons and best figures. In short: the bypass switch takes up to 15 ring cycles against 8 (doc/attempts/bypass_switch_time.rst), the random-mismatch stretch rows of the pump are far from their goals, and cold start, jitter, bandwidth, phase margin, model agreement and the logic rows wait for the model and the logic.
+The rows that are not met and the parts that are not built are listed in ``signoff/pending`` with their reasons and best figures. In short: the bypass switch takes up to 15 ring cycles against 8 and is marked out of reach (doc/attempts/bypass_switch_time.rst), the random-mismatch stretch rows of the pump are far from their goals, a band calibrated at one extreme of supply and temperature cannot hold lock at the other until the ring has its own regulated supply, and the jitter rows, the logic's layout flow, the bring-up code and the doubled-wire-load study are not built yet.
