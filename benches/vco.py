@@ -35,6 +35,11 @@ SETTLED = 0.006
 EDGE = 20e-12
 RETRIES = 2
 
+# ck's edges into div4 and the outmux take 5 to 6.5 ps at tt. With a longer
+# step ngspice strides over an edge soon after start-up and then stops with
+# "timestep too small", so no run steps longer than this.
+MAX_STEP = 2.5e-12
+
 # The bank's floating switch nodes take about a nanosecond to settle after a
 # band change, and a few from the operating point, whatever the frequency.
 CODE_SETTLE = 2e-9
@@ -44,7 +49,6 @@ START_SETTLE = 5e-9
 # long enough for the slowest band at the slow corner.
 PROBE_SETTLE = 0.6e-9
 PROBE_WINDOW = (3.0e-9, 1.2e-9)
-PROBE_STEP = 2e-12
 PROBE_SETTLED = 0.05
 
 
@@ -90,7 +94,29 @@ def staircase(steps, level):
     return points
 
 
-def deck(ctx, steps, tstop, max_step):
+def ib_vco_sink(ctx):
+    """Current that the bias block sinks from ib_vco, from an operating point of both blocks."""
+    if not has_bias(ctx):
+        return 10e-6
+    body = "\n".join(["Vdd vdd 0 {vdd}",
+                      "Vvco vddvco 0 {vdd}",
+                      "Vpd pd 0 0",
+                      f"Vctrl vctrl 0 {CALIBRATION_VCTRL}"]
+                     + [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
+                     + ["Xbias vdd 0 pd ib_cp ib_bias vmid bias",
+                        "Npump ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=8",
+                        "Vsink ib_vco ib_bias 0",
+                        "Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco",
+                        "Cck ck 0 {cwire}",
+                        ".op"])
+    out = ctx.run("ib_vco", body, vectors=["i(vsink)"])
+    current = float(out["i(vsink)"][0])
+    if not 0 < current < 1e-3:
+        raise spice.SimulationError(f"ib_vco: bias block sinks {current:.4g} A")
+    return current
+
+
+def deck(ctx, steps, tstop, max_step, sink):
     vdd = ctx["vdd"]
     lines = ["Vdd vdd 0 {vdd}",
              "Vvco vddvco 0 {vdd}",
@@ -104,15 +130,9 @@ def deck(ctx, steps, tstop, max_step):
                   f"Rband{bit} band{bit}_src band{bit} 1k",
                   f"Cband{bit} band{bit} 0 {{cwire}}"]
 
-    # ib_vco from the bias block, the pump's diode on its other sink, or a
-    # bench sink where the netlist has no bias block
-    if has_bias(ctx):
-        lines += ["Xbias vdd 0 pd ib_cp ib_vco vmid bias",
-                  "Npump ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=8",
-                  "Cib_cp ib_cp 0 {cwire}",
-                  "Cvmid vmid 0 {cwire}"]
-    else:
-        lines += ["Iib ib_vco 0 10u"]
+    # The ring takes no current from ib_vco, so the bias block is replaced by a
+    # DC sink at its own current, which halves the cost of every time step.
+    lines += [f"Iib ib_vco 0 {sink:.6g}"]
 
     lines += ["Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco"]
     lines += loads(ctx)
@@ -126,17 +146,17 @@ def deck(ctx, steps, tstop, max_step):
     return "\n".join(lines)
 
 
-def run_steps(ctx, name, steps, tstop, max_step, settled=SETTLED):
+def run_steps(ctx, name, steps, tstop, max_step, sink, settled=SETTLED):
     """One transient over `steps`; frequency, power and duty cycle of each."""
     # ngspice echoes the end time to five digits, so stop on a 10 ps grid
     tstop = np.ceil(tstop / 10e-12) * 10e-12
 
-    # With the loads on ck, ngspice gives up now and then with "timestep too
-    # small" at node band0 (slow groups at every corner run), so a failed run
-    # is repeated at half the step, twice at most.
+    # A run that stops with "timestep too small" is repeated at half the
+    # step, twice at most. MAX_STEP should make this a guard only.
+    max_step = min(max_step, MAX_STEP)
     for attempt in range(RETRIES + 1):
         try:
-            out = ctx.run(name, deck(ctx, steps, tstop, max_step), tstop=tstop,
+            out = ctx.run(name, deck(ctx, steps, tstop, max_step, sink), tstop=tstop,
                           vectors=["v(ck)", "i(vvco)"])
             break
         except spice.SimulationError:
@@ -198,7 +218,7 @@ def serial(points, cycles):
     return steps, t
 
 
-def probe(ctx, codes, vctrls):
+def probe(ctx, codes, vctrls, sink):
     """Periods at the four corners of the sweep, to size the schedule."""
     steps = []
     t = 0.0
@@ -208,7 +228,7 @@ def probe(ctx, codes, vctrls):
             steps.append({"code": code, "vctrl": vctrl, "start": t,
                           "window": t + settle, "stop": t + settle + window})
             t += settle + window
-    rows = run_steps(ctx, "probe", steps, t, PROBE_STEP, PROBE_SETTLED)
+    rows = run_steps(ctx, "probe", steps, t, MAX_STEP, sink, PROBE_SETTLED)
     return {(code, vctrl): 1.0 / freq for code, vctrl, freq, _, _ in rows}
 
 
@@ -223,7 +243,8 @@ def sweep(ctx, codes, vctrls, name="tuning"):
 
     # period of each code at both ends of the control range, linear in code
     # because the band capacitance is
-    periods = probe(ctx, codes, vctrls)
+    sink = ib_vco_sink(ctx)
+    periods = probe(ctx, codes, vctrls, sink)
     low, high = codes[0], codes[-1]
 
     def period(code, vctrl):
@@ -240,7 +261,7 @@ def sweep(ctx, codes, vctrls, name="tuning"):
             points += [(code, vctrl, slow) for vctrl in order]
         steps, tstop = serial(points, lambda slow: WINDOW_CYCLES * slow)
         fastest = min(period(code, vctrls[-1]) for code in group)
-        rows += run_steps(ctx, f"{name}_{first // GROUP}", steps, tstop, fastest / STEPS_A_CYCLE)
+        rows += run_steps(ctx, f"{name}_{first // GROUP}", steps, tstop, fastest / STEPS_A_CYCLE, sink)
     return sorted(rows)
 
 

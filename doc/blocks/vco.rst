@@ -60,13 +60,13 @@ Results
 -------
 
 Schematic figures from ``python3 benches/vco.py --corner X`` (16 codes, six
-control voltages from 0.2 to 0.45 V, ck into div4 and the outmux, ib_vco from
-the bias block). CPU time is one thread, whole bench.
+control voltages from 0.2 to 0.45 V, ck into div4 and the outmux, ib_vco sunk
+at the bias block's own current). CPU time is one thread, whole bench.
 
 +--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 | Corner       | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
 +==============+=================+==================+============+============+==============+==================+=====================+=========+
-| tt           | 16.9            | 14.1             | 2.10       | 9.84       | 14.1         | 0.92 to 1.68     | 0.58                | 455     |
+| tt           | 16.9            | 14.1             | 2.10       | 9.84       | 14.1         | 0.92 to 1.68     | 0.58                | 238     |
 +--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 | tt_hot_low   | 14.3            | 10.1             | 1.90       | 8.45       | 12.9         | 0.85 to 1.54     | 0.49                | 376     |
 +--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
@@ -112,7 +112,15 @@ The ring's output ``ck`` drives the real div4 and outmux, as in the loop.
 They sit on their own supply, so the vco's supply current stays its own, and
 they power up from a 100 ps ramp with ``rstb`` released at 0.3 ns, ``sel``
 low and ``byp`` quiet, so the mux passes the ring. Each group of four codes
-is one transient whose time step gives 50 steps to the fastest cycle in it.
+is one transient whose time step gives 50 steps to the fastest cycle in it,
+but never more than 2.5 ps. The edges of ck into the loads take 5 to 6.5 ps
+(tt), and with longer steps ngspice strode over one soon after start-up and
+stopped with "timestep too small". A run that still stops that way is
+repeated at half its step, twice at most, and the bench fails after that.
+The ring takes no current from ib_vco, so the transients sink the bias
+block's current there from a DC source, set from an operating point of the
+bias block and the vco together (10.1 uA at tt). The bias block would
+double the cost of every time step and change no figure.
 A short probe run at codes 0 and 15 sizes the settle times and windows in
 cycles of each code. Every window must hold at least three whole cycles, and
 its last two cycles must agree with its first two within 0.6 %, or the bench

@@ -1,0 +1,134 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+vco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vco)
+
+from moorclock import spice  # noqa: E402
+
+VDD = 0.7
+
+
+def square(t, freq, duty, start=0.0):
+    phase = ((t - start) * freq) % 1.0
+    return np.where(phase < duty, VDD, 0.0)
+
+
+class FakeContext:
+    """Stands in for spice.Context: records each deck and answers with a square wave on ck."""
+
+    def __init__(self, folder, waves=None, failures=0, message="Timestep too small; time = 1e-09"):
+        self.dir = Path(folder)
+        self.netlist = self.dir / "cells.spice"
+        self.netlist.write_text("".join(f".subckt {cell} vdd vss\n.ends\n" for cell in vco.CELLS))
+        self.waves = waves or []
+        self.failures = failures
+        self.message = message
+        self.steps = []
+        self.op = {}
+
+    def __getitem__(self, key):
+        return {"vdd": VDD}[key]
+
+    def run(self, name, body, tstop=None, vectors=()):
+        if re.search(r"^\.op$", body, re.M):
+            return self.op
+        self.steps.append(float(re.search(r"^\.tran \S+ \S+ 0 (\S+)", body, re.M).group(1)))
+        if len(self.steps) <= self.failures:
+            (self.dir / f"{name}.log").write_text(self.message + "\n")
+            raise spice.SimulationError(f"{name}: stopped")
+        t = np.arange(0.0, tstop, 0.05e-12)
+        ck = np.zeros_like(t)
+        for (begin, end, freq, duty) in self.waves:
+            inside = (t >= begin) & (t < end)
+            ck[inside] = square(t[inside], freq, duty, begin)
+        return {"time": t, "v(ck)": ck, "i(vvco)": np.full_like(t, -1e-3)}
+
+
+def one_step(code=3, vctrl=0.3, start=0.0, settle=0.5e-9, window=1.5e-9):
+    return {"code": code, "vctrl": vctrl, "start": start, "window": start + settle,
+            "stop": start + settle + window}
+
+
+# measurement
+
+def test_frequency_duty_and_power_of_a_known_wave(tmp_path):
+    step = one_step()
+    ctx = FakeContext(tmp_path, waves=[(0.0, 2e-9, 5.0e9, 0.4)])
+    (code, vctrl, freq, power, duty), = vco.run_steps(ctx, "known", [step], 2e-9, 2e-12, 10e-6)
+    assert (code, vctrl) == (3, 0.3)
+    assert freq == pytest.approx(5.0e9, rel=1e-3)
+    assert duty == pytest.approx(0.4, abs=0.005)
+    assert power == pytest.approx(1e-3 * VDD, rel=1e-6)
+
+
+def test_two_steps_keep_their_own_frequencies_in_either_order(tmp_path):
+    for first, second in ((4.0e9, 6.0e9), (6.0e9, 4.0e9)):
+        steps = [one_step(0, 0.2, 0.0), one_step(0, 0.45, 2e-9)]
+        ctx = FakeContext(tmp_path, waves=[(0.0, 2e-9, first, 0.5), (2e-9, 4e-9, second, 0.5)])
+        rows = vco.run_steps(ctx, "pair", steps, 4e-9, 2e-12, 10e-6)
+        assert [row[2] for row in rows] == pytest.approx([first, second], rel=1e-3)
+
+
+def test_a_window_without_three_cycles_fails(tmp_path):
+    step = one_step(window=0.5e-9)
+    ctx = FakeContext(tmp_path, waves=[(0.0, 1e-9, 3.0e9, 0.5)])
+    with pytest.raises(spice.SimulationError):
+        vco.run_steps(ctx, "short", [step], 1e-9, 2e-12, 10e-6)
+
+
+# step and retries
+
+def test_the_step_is_capped_for_the_load_edges(tmp_path):
+    ctx = FakeContext(tmp_path, waves=[(0.0, 2e-9, 5.0e9, 0.5)])
+    vco.run_steps(ctx, "slow", [one_step()], 2e-9, 6e-12, 10e-6)
+    vco.run_steps(ctx, "fast", [one_step()], 2e-9, 1.5e-12, 10e-6)
+    assert ctx.steps == pytest.approx([vco.MAX_STEP, 1.5e-12])
+
+
+def test_a_failed_run_is_repeated_at_half_the_step(tmp_path):
+    ctx = FakeContext(tmp_path, waves=[(0.0, 2e-9, 5.0e9, 0.5)], failures=2)
+    vco.run_steps(ctx, "retried", [one_step()], 2e-9, 2e-12, 10e-6)
+    assert ctx.steps == pytest.approx([2e-12, 1e-12, 0.5e-12])
+
+
+def test_the_run_fails_when_the_retries_run_out(tmp_path):
+    ctx = FakeContext(tmp_path, waves=[(0.0, 2e-9, 5.0e9, 0.5)], failures=vco.RETRIES + 1)
+    with pytest.raises(spice.SimulationError):
+        vco.run_steps(ctx, "exhausted", [one_step()], 2e-9, 2e-12, 10e-6)
+    assert len(ctx.steps) == vco.RETRIES + 1
+
+
+def test_other_failures_are_not_retried(tmp_path):
+    ctx = FakeContext(tmp_path, waves=[(0.0, 2e-9, 5.0e9, 0.5)], failures=1, message="Error: no such model")
+    with pytest.raises(spice.SimulationError):
+        vco.run_steps(ctx, "broken", [one_step()], 2e-9, 2e-12, 10e-6)
+    assert len(ctx.steps) == 1
+
+
+# ib_vco sink
+
+def test_sink_current_comes_from_the_bias_operating_point(tmp_path):
+    ctx = FakeContext(tmp_path)
+    ctx.op = {"i(vsink)": np.array([10.14e-6])}
+    assert vco.ib_vco_sink(ctx) == pytest.approx(10.14e-6)
+
+
+@pytest.mark.parametrize("value", [-10e-6, 0.0, float("nan"), 5e-3])
+def test_sink_current_out_of_range_fails(tmp_path, value):
+    ctx = FakeContext(tmp_path)
+    ctx.op = {"i(vsink)": np.array([value])}
+    with pytest.raises(spice.SimulationError):
+        vco.ib_vco_sink(ctx)
+
+
+def test_missing_sink_vector_fails(tmp_path):
+    ctx = FakeContext(tmp_path)
+    with pytest.raises(KeyError):
+        vco.ib_vco_sink(ctx)
