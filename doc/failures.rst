@@ -75,8 +75,8 @@ ck duty cycle of 60 %
 Frequency drifted 0.5 % for 1 ns after a band change
    The switched-off capacitor nodes float and take time to settle. Fix: the bench waits 2 ns after each change and fails if a window's period moves by more than 0.6 %.
 
-Timestep too small at node band0 with the real next stage on ck
-   Once ck drove the real div4 and outmux, slow code groups stopped with "timestep too small" at the band bits. Fix: the probe runs at 2 ps and a failed group is repeated at half its step, twice at most, which made the sweep about three times slower.
+Timestep too small at the start of the slow band groups
+   Once ck drove the real div4 and outmux, slow code groups stopped with "timestep too small" between 0.2 and 2.5 ns into the run, naming node band0, which was only the first free node in the deck. Steps of 3.8 ps and more strode over ck's 5 to 6.5 ps edges into the mux's clock inverters, and Newton then failed at any step. Retrying at half the step made the sweep three times slower. Fix: every step is capped at 2.5 ps, and the sweep's transients take the bias block's ib_vco sink current from one operating point of the bias block and the ring together, because the ring uses ib_vco only on its input diode. The tt sweep now takes 238 s with no retry.
 
 Settling check tripped at tt_cold_high
    div4's first stage loads alternate ring cycles differently, so successive periods differed by 0.7 %. Fix: the check compares pairs of cycles over 4.5-cycle windows.
