@@ -178,11 +178,12 @@ Bench over its CPU budget.
    takes about 65 s.
 
 Timestep too small with the real loads.
-   With div4 and the outmux on ck, the slow groups of codes (steps of 5 to
-   7 ps) and the probe at 4 ps stopped with "timestep too small" at node
-   band0, at tt and tt_hot_low. The probe now runs at 2 ps, and a group that
-   fails is repeated at half its step, twice at most. The loads also made the
-   bench about three times slower.
+   With div4 and the outmux on ck, the slow groups of codes stopped with
+   "timestep too small" early in the run, naming node band0, which was only
+   the first free node in the deck. Steps of 3.8 ps and more strode over
+   ck's 5 to 6.5 ps edges into the mux. Every step is now capped at 2.5 ps
+   and the bias block's sink is taken from its operating point, so no group
+   needs a retry at tt, ss_hot or ff_cold.
 
 Settling check tripped by the divider load.
    At tt_cold_high the bench stopped with "period still moving" at code 0
