@@ -2,7 +2,6 @@
 """Logic bench: moorclock_ctrl through d_cosim, with its search and lock loops closed around the model."""
 
 import dataclasses
-import resource
 import sys
 from pathlib import Path
 
@@ -825,16 +824,9 @@ class Bench:
         return kept
 
 
-def cpu_time():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
 
 def main():
-    start = cpu_time()
+    start = spice.cpu_seconds()
     ctx = spice.Context("logic", CELLS)
     for path, rule in ((model.OSDI, "make build-model"), (model.LOGIC, "make build-logic")):
         if not path.exists():
@@ -845,9 +837,9 @@ def main():
     except rtl.RtlError as error:
         raise spice.SimulationError(f"reset test: {error}") from error
 
-    blocks_start = cpu_time()
+    blocks_start = spice.cpu_seconds()
     params = model.measure_blocks(ctx)
-    blocks_cpu = cpu_time() - blocks_start
+    blocks_cpu = spice.cpu_seconds() - blocks_start
     print(f"note: block parameters at {params.corner} from runs in {ctx.dir}", flush=True)
     bench = Bench(ctx, params)
     print(f"note: logic library built with TOL = {bench.tolerance} and WAIT = {bench.wait}", flush=True)
@@ -887,7 +879,7 @@ def main():
     for group, count in groups.items():
         spice.emit(f"{group}_failures", count, "{:d}")
     spice.emit("blocks_cpu_s", blocks_cpu)
-    spice.emit("cpu_s", cpu_time() - start)
+    spice.emit("cpu_s", spice.cpu_seconds() - start)
 
 
 if __name__ == "__main__":

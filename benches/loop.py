@@ -3,7 +3,6 @@
 import argparse
 import importlib
 import re
-import resource
 import sys
 import time
 import traceback
@@ -211,12 +210,6 @@ def judge(ctx, out):
     }
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def model_module():
     try:
         return importlib.import_module("moorclock.model")
@@ -310,7 +303,7 @@ def main():
     step = args.phase_error * 1e-12
 
     # model first, for the preset and the run length
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     params, model_problem = model_params(ctx)
     if args.preset:
         code, vctrl = int(args.preset.split(",")[0]), float(args.preset.split(",")[1])
@@ -320,10 +313,10 @@ def main():
     model_edges = model_errors = None
     if model_problem is None:
         model_edges, model_errors, model_problem = model_or_problem(ctx, params, code, vctrl, step)
-    model_cpu = cpu_seconds() - before
+    model_cpu = spice.cpu_seconds() - before
 
     # transistor loop
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     wall = time.monotonic()
     first_ref = first_feedback_edge(ctx, code, vctrl, netlist, tag, args.tmax) + step
     tstop = args.tstop * 1e-9
@@ -342,7 +335,7 @@ def main():
 
     result, runs, tstop = until_settled(simulate, tstop)
     out = result["out"]
-    cpu = cpu_seconds() - before
+    cpu = spice.cpu_seconds() - before
 
     # traces and plot
     write_phase_errors(ctx.dir / f"phase_error_{tag}.csv", result["ref_edges"], result["errors"])

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block parameters at the corner, cold start with the logic, loop bandwidth and margin."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -11,13 +10,6 @@ from moorclock import loopgain, model, spice
 
 CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"]
 
-
-def cpu_time():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def loop_table(params, tolerance):
@@ -37,7 +29,7 @@ def loop_table(params, tolerance):
 
 
 def main():
-    start = cpu_time()
+    start = spice.cpu_seconds()
     ctx = spice.Context("model", CELLS)
     for path, rule in ((model.OSDI, "make build-model"), (model.LOGIC, "make build-logic")):
         if not path.exists():
@@ -103,7 +95,7 @@ def main():
         spice.emit("bandwidth_max_mhz", max(row["unity_hz"] for row in table) / 1e6)
         spice.emit("phase_margin_deg", min(row["margin_deg"] for row in table))
 
-    spice.emit("cpu_s", cpu_time() - start)
+    spice.emit("cpu_s", spice.cpu_seconds() - start)
     if failures:
         raise spice.SimulationError("; ".join(failures))
 

@@ -5,7 +5,6 @@ import importlib.util
 import json
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -628,11 +627,6 @@ def deck(params, tstop, n=24, logic=False, controls=None, sources=None, initial=
 
 
 # ---- runner
-
-def cpu_time():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def simulate(run_dir, name, body, tstop, vectors):
     """Run one model deck with ngspice and return its vectors.

@@ -8,6 +8,7 @@ writes its own header and netlist into runs/BENCH/CORNER.
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -163,6 +164,15 @@ def flatten_with_mismatch(netlist):
             statement = body.rstrip() + " delvtrand={agauss(0,sigma_vt,1)}" + comment
         out.append(statement)
     return "\n".join(out) + "\n"
+
+
+def cpu_seconds():
+    """CPU time of this process and the simulators it ran, on every thread."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def emit(name, value, fmt="{:.6g}"):
