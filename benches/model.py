@@ -95,9 +95,12 @@ def main():
         spice.emit("bandwidth_max_mhz", max(row["unity_hz"] for row in table) / 1e6)
         spice.emit("phase_margin_deg", min(row["margin_deg"] for row in table))
 
+    # A loop that does not lock is a design result, not a failed simulation:
+    # its figure is left out, so its row fails, and the bench still exits 0.
+    for failure in failures:
+        print(f"FAILED {failure}", file=sys.stderr, flush=True)
+    spice.emit("failures", len(failures), "{:d}")
     spice.emit("cpu_s", spice.cpu_seconds() - start)
-    if failures:
-        raise spice.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":
