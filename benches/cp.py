@@ -80,11 +80,15 @@ Vlo lo 0 0
 def bias(tag="", vco_input=True):
     """The bias block, with the vco's input diode on its other sink unless the real vco sits there."""
     diode = f"Nvcoin{tag} ib_vco{tag} ib_vco{tag} vdd vdd pmos_lvt l=40n nfin=10\n" if vco_input else ""
+    # Since the vmid buffer sinks, the operating point at ff_cold does not
+    # converge from the default start. A nodeset at vmid's value only guides
+    # Newton and leaves the solution as it is.
     return f"""
 Xbias{tag} vdd 0 lo ib_cp{tag} ib_vco{tag} vmid{tag} bias
 {diode}Cib_cp{tag} ib_cp{tag} 0 {{cwire}}
 Cib_vco{tag} ib_vco{tag} 0 {{cwire}}
 Cvmid{tag} vmid{tag} 0 {{cwire}}
+.nodeset v(vmid{tag})={{0.4643*vdd}}
 """
 
 

@@ -69,6 +69,10 @@ If four feedback cycles pass without a reference edge, ref_lost is set, the pump
 
 .. image:: plots/lock_tt.png
 
+The model follows the transistor loop on the same 200 ps phase step at N = 24 (loop bench at tt, schematic against the model fitted at tt by the same bench).
+
+.. image:: plots/model_vs_transistor_tt.png
+
 The ring covers 2.1 to 9.8 GHz at tt in 16 bands, each tuning about +-14 % over a control range of 0.2 to 0.45 V.
 
 .. image:: plots/tuning_tt.png
