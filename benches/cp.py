@@ -37,8 +37,10 @@ FINE_STEP = 1 * PS
 FINE_WINDOW = (-20 * PS, 160 * PS)
 FALL_WINDOW = (-20 * PS, 60 * PS)
 
-# The spur run carries the running ring, which needs 50 steps a cycle.
-RING_STEP = 1 / (50 * TARGET_HZ)
+# The spur run carries the running ring. At ff_cold its edges stopped the run
+# with "timestep too small" at 3.3 and 2 ps steps (50 and 83 a cycle), so the
+# step is capped at 1.5 ps, which ran to the end there.
+RING_STEP = 1.5 * PS
 
 SUPPORT = """
 .subckt benchinv in out vdd vss

@@ -30,10 +30,12 @@ SETTLED_CHANGE = 0.3e-12
 TMAX = 3.0
 RELEASE = 4e-9
 
-# run length from the model's settling, and the reruns that guard it
+# Run length from the model's settling, and the reruns that guard it. With
+# 15 % or 40 ns past the model's settling, the transistor runs at tt and
+# ss_hot read a third of the allowed change over their last 16 errors.
 MODEL_TSTOP = 1.5e-6
-MARGIN = 0.3
-MARGIN_MIN = 60e-9
+MARGIN = 0.15
+MARGIN_MIN = 40e-9
 RERUNS = 2
 RERUN_FACTOR = 1.5
 

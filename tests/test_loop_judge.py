@@ -125,10 +125,10 @@ def model_trace(settle_cycle):
 
 
 def test_run_length_adds_the_margin_to_the_model_settling():
-    edges, errors = model_trace(55)
+    edges, errors = model_trace(80)
     tstop, settle = loop.run_length(FIRST_REF, edges, errors, 250e-9)
-    assert settle == pytest.approx(55 * PERIOD)
-    assert tstop == pytest.approx(FIRST_REF + 1.3 * 55 * PERIOD)
+    assert settle == pytest.approx(80 * PERIOD)
+    assert tstop == pytest.approx(FIRST_REF + (1 + loop.MARGIN) * 80 * PERIOD)
 
 
 def test_run_length_keeps_the_minimum_and_the_least_margin():
