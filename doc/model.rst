@@ -210,10 +210,23 @@ phase margin              58.2 deg at least   57.6 deg at least
 bench CPU time            585 s               not run
 ========================  ==================  ==================
 
-cal_fail stayed low in every run. ``measure_blocks`` takes about 500 s of the
-bench's CPU time, most of it in the band map, because the vco bench repeats
-each group of bands at half the step after a time-step failure at its band
-inputs.
+cal_fail stayed low in every run. These by-hand runs were made before the
+oscillator sweep lost its time-step retries, when ``measure_blocks`` took
+about 500 s. In the sign-off run of commit c8d709c the whole model bench took
+448, 528 and 444 s at tt, ss_hot and ff_cold (doc/cpu_time.rst), and the
+results tables of the README and datasheet give its figures at each corner.
+
+Agreement with the transistors
+------------------------------
+
+The loop bench runs the model and the transistor loop from the same preset
+band and control voltage with the same 200 ps phase step at N = 24, and pairs
+their phase errors at the PFD cycle by cycle from the step on. The figure
+model_error_pct is the largest difference between the two at the same
+reference cycle, over the cycles both runs have, as a percentage of the step.
+In the sign-off run of commit c8d709c it was 7.6 % at tt, 8.4 % at ss_hot and
+7.3 % at ff_cold (limit 20 %), and doc/plots/model_vs_transistor_tt.png shows
+both traces at tt.
 
 At tt the model settles with fb 0.50 ps late after a 200 ps step at N = 24,
 band 3 (a 1.2 us ``phase_step`` run from the tt parameters), against a
