@@ -46,3 +46,23 @@ def test_missing_table_row_or_garbled_line_fails(tmp_path):
     unknown = table(tmp_path, ["| Something else | at most 8 | 0.9 | ps | tt | 0.9 | 3.5 | met |"])
     with pytest.raises(standin.StandInError):
         standin.statuses(unknown, ROWS)
+
+
+def fault_config(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[fault]]\nname = "slip"\npatch = "x.patch"\nfails = "spec:pump_offset"\n')
+    return path
+
+
+def test_fault_caught_and_not(tmp_path):
+    config = fault_config(tmp_path)
+    folder = tmp_path / "faults"
+    (folder / "slip").mkdir(parents=True)
+    log = folder / "slip" / "run.log"
+    log.write_text("FAIL  spec\n        fail pump_offset: 15.1 ps (at most 8) at ss_hot\n")
+    assert standin.uncaught_faults(folder, config) == []
+    log.write_text("FAIL  spec\n        fail pending/jitter: nothing fails\n        note: pump_offset met\n")
+    assert standin.uncaught_faults(folder, config) == ["slip (pump_offset)"]
+    log.unlink()
+    with pytest.raises(standin.StandInError):
+        standin.uncaught_faults(folder, config)
