@@ -828,9 +828,7 @@ class Bench:
 def main():
     start = spice.cpu_seconds()
     ctx = spice.Context("logic", CELLS)
-    for path, rule in ((model.OSDI, "make build-model"), (model.LOGIC, "make build-logic")):
-        if not path.exists():
-            raise spice.SimulationError(f"{path} is missing ({rule})")
+    model.require_built()
 
     try:
         unknowns = rtl.reset_unknowns(ctx.dir / "reset")

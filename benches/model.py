@@ -31,9 +31,7 @@ def loop_table(params, tolerance):
 def main():
     start = spice.cpu_seconds()
     ctx = spice.Context("model", CELLS)
-    for path, rule in ((model.OSDI, "make build-model"), (model.LOGIC, "make build-logic")):
-        if not path.exists():
-            raise spice.SimulationError(f"{path} is missing ({rule})")
+    model.require_built()
 
     params = model.measure_blocks(ctx)
     model.print_params(params, ctx.dir)

@@ -628,6 +628,13 @@ def deck(params, tstop, n=24, logic=False, controls=None, sources=None, initial=
 
 # ---- runner
 
+def require_built():
+    """Fail unless the compiled oscillator and the logic library are there."""
+    for path, rule in ((OSDI, "make build-model"), (LOGIC, "make build-logic")):
+        if not path.exists():
+            raise spice.SimulationError(f"{path} is missing ({rule})")
+
+
 def simulate(run_dir, name, body, tstop, vectors):
     """Run one model deck with ngspice and return its vectors.
 
