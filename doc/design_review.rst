@@ -150,8 +150,8 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
    * - R-6
      - The mismatch run multiplies by a fixed tt overlap and takes a statistic that reads low.
      - Moderate
-     - Not fixed here. It comes with the corners in the next piece of work.
-     - Open in signoff/pending.
+     - The cp_mc bench measures the UP/DOWN overlap and each seed's charge in the same command, through the real PFD, and takes |mean| + 3 sigma of the signed values. It also prints the reference spur at the worst seed. By hand it gives 20.2 ps at tt, 33.0 ps at ss_hot and 18.3 ps at ff_cold, and a worst-seed spur of -47.2 dBc at ss_hot.
+     - Stretch rows pump_mismatch_random and static_phase_error_random (bench cp_mc) at every CI corner, both unmet and listed in signoff/pending.
    * - R-7
      - The divider headroom was the top of the bench's search range.
      - Minor
