@@ -113,6 +113,30 @@ def breakpoints(rises, falls=()):
     return "Vfine fine 0 PWL(0 0 " + pwl((t, 0.0) for t in times) + ")\nRfine fine 0 1meg"
 
 
+def pfd_pump_deck(ref_rises, fb_rises, vctrl, tstop, vdd, extra=""):
+    """Bias, buffered ref and fb clocks, the PFD and the pump into a vctrl source, and the transient.
+
+    `vctrl` is the source's value, `extra` lines go ahead of the breakpoints.
+    """
+    return SUPPORT + bias() + f"""
+Vref refsrc 0 PWL({clock(ref_rises, vdd)})
+Vfb fbsrc 0 PWL({clock(fb_rises, vdd)})
+Xrefbuf refsrc ref vdd 0 benchbuf
+Xfbbuf fbsrc fb vdd 0 benchbuf
+Vctrl vctrl 0 {vctrl}
+Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xcp vdd 0 up upb dn dnb lo ib_cp vctrl cp
+Cref ref 0 {{cwire}}
+Cfb fb 0 {{cwire}}
+Cup up 0 {{cwire}}
+Cupb upb 0 {{cwire}}
+Cdn dn 0 {{cwire}}
+Cdnb dnb 0 {{cwire}}
+{extra}{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
+.tran 1p {tstop:.6e} 0 {MAX_STEP:.3g}
+"""
+
+
 def charge(t, i, start, stop):
     """Integral of i over [start, stop], with the ends interpolated."""
     inside = (t > start) & (t < stop)
@@ -178,23 +202,7 @@ def offsets(ctx):
         if delay is None and vctrl != level[-1][1]:
             level += [(start, level[-1][1]), (start + 100 * PS, vctrl)]
 
-    body = SUPPORT + bias() + f"""
-Vref refsrc 0 PWL({clock(ref_rises, vdd)})
-Vfb fbsrc 0 PWL({clock(fb_rises, vdd)})
-Xrefbuf refsrc ref vdd 0 benchbuf
-Xfbbuf fbsrc fb vdd 0 benchbuf
-Vctrl vctrl 0 PWL({pwl(level)})
-Xpfd vdd 0 ref fb up upb dn dnb pfd
-Xcp vdd 0 up upb dn dnb lo ib_cp vctrl cp
-Cref ref 0 {{cwire}}
-Cfb fb 0 {{cwire}}
-Cup up 0 {{cwire}}
-Cupb upb 0 {{cwire}}
-Cdn dn 0 {{cwire}}
-Cdnb dnb 0 {{cwire}}
-{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
-.tran 1p {tstop:.6e} 0 {MAX_STEP:.3g}
-"""
+    body = pfd_pump_deck(ref_rises, fb_rises, f"PWL({pwl(level)})", tstop, vdd)
     out = ctx.run("offset", body, tstop=tstop, vectors=["i(vctrl)", "v(up)", "v(dn)"])
     t, current = out["time"], out["i(vctrl)"]
 

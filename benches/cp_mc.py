@@ -167,27 +167,10 @@ def pulses(ctx):
     ref_rises = [cp.FIRST_EDGE + k * cp.PERIOD for k in range(len(delays))]
     fb_rises = [rise + delay for rise, delay in zip(ref_rises, delays)]
     tstop = ref_rises[-1] + 0.75 * cp.PERIOD
-    body = cp.SUPPORT + cp.bias() + f"""
-Vref refsrc 0 PWL({cp.clock(ref_rises, vdd)})
-Vfb fbsrc 0 PWL({cp.clock(fb_rises, vdd)})
-Xrefbuf refsrc ref vdd 0 benchbuf
-Xfbbuf fbsrc fb vdd 0 benchbuf
-Vctrl vctrl 0 {PULSE_VCTRL}
-Xpfd vdd 0 ref fb up upb dn dnb pfd
-Xcp vdd 0 up upb dn dnb lo ib_cp vctrl cp
-Cref ref 0 {{cwire}}
-Cfb fb 0 {{cwire}}
-Cup up 0 {{cwire}}
-Cupb upb 0 {{cwire}}
-Cdn dn 0 {{cwire}}
-Cdnb dnb 0 {{cwire}}
-.save all @n.xcp.npco[ids] @n.xcp.nnco[ids]
-* Both flip-flops start reset. At ss_cold the operating point can leave their
-* latches at mid-rail, and the run stops when they resolve.
-.ic v(xpfd.uq)=0 v(xpfd.dq)=0
-{cp.breakpoints(ref_rises + fb_rises, [rise + cp.PERIOD / 2 for rise in ref_rises])}
-.tran 1p {tstop:.6e} 0 {cp.MAX_STEP:.3g}
-"""
+    # Both flip-flops start reset. At ss_cold the operating point can leave
+    # their latches at mid-rail, and the run stops when they resolve.
+    extra = ".save all @n.xcp.npco[ids] @n.xcp.nnco[ids]\n.ic v(xpfd.uq)=0 v(xpfd.dq)=0\n"
+    body = cp.pfd_pump_deck(ref_rises, fb_rises, PULSE_VCTRL, tstop, vdd, extra)
     out = ctx.run("pulses", body, tstop=tstop,
                   vectors=["i(vctrl)", "@n.xcp.npco[ids]", "@n.xcp.nnco[ids]", "v(up)", "v(dn)"])
     t = out["time"]

@@ -256,23 +256,7 @@ def pfd_overlap(ctx, cp):
     vdd = ctx["vdd"]
     rises = [cp.FIRST_EDGE + k * PERIOD for k in range(OVERLAP_CYCLES)]
     tstop = rises[-1] + PERIOD / 2
-    body = cp.SUPPORT + cp.bias() + f"""
-Vref refsrc 0 PWL({cp.clock(rises, vdd)})
-Vfb fbsrc 0 PWL({cp.clock(rises, vdd)})
-Xrefbuf refsrc ref vdd 0 benchbuf
-Xfbbuf fbsrc fb vdd 0 benchbuf
-Vctrl vctrl 0 {OVERLAP_VCTRL}
-Xpfd vdd 0 ref fb up upb dn dnb pfd
-Xcp vdd 0 up upb dn dnb lo ib_cp vctrl cp
-Cref ref 0 {{cwire}}
-Cfb fb 0 {{cwire}}
-Cup up 0 {{cwire}}
-Cupb upb 0 {{cwire}}
-Cdn dn 0 {{cwire}}
-Cdnb dnb 0 {{cwire}}
-{cp.breakpoints(rises, [rise + PERIOD / 2 for rise in rises])}
-.tran 1p {tstop:.6e} 0 {cp.MAX_STEP:.3g}
-"""
+    body = cp.pfd_pump_deck(rises, rises, OVERLAP_VCTRL, tstop, vdd)
     out = ctx.run("overlap", body, tstop=tstop, vectors=["v(up)", "v(dn)"])
     t = out["time"]
     overlaps = []
