@@ -96,23 +96,29 @@ vco, so the load itself changes the ripple by about 1 %. Most of the CPU
 time goes to the band map, whose ring now drives div4 and the outmux.
 
 The mismatch testbench (``benches/cp_mc.py``) draws a 15 mV threshold offset
-on every device of the pump and the bias block for seeds 1 to 20 at tt. Both
-figures are mean plus three sigma of the worst mismatch magnitude over the
-control range, the phase error as that mismatch times a 42 ps overlap. The
-figures are from one run of ``python3 benches/cp_mc.py --corner tt`` (23 s of
-CPU).
+on every device of the pump and the bias block for seeds 1 to 20. In the same
+command it drives the pump from the real PFD with fb aligned and 20 ps either
+side of ref, and takes the UP and DOWN charge of one cycle and their overlap
+(42.2 ps at tt). Each seed counts with its sign at the control voltage where
+its mismatch is largest, and its phase error is the fb delay at which its
+scaled charges cancel. Both figures are |mean| + 3 sigma of the signed values.
+The worst seed's reference spur uses a ring gain of 35 GHz/V, above the
+ring's gain in any band. The figures are from one run of
+``python3 benches/cp_mc.py --corner X`` at each corner (about 34 s of CPU
+each).
 
-===========================  =======  ===========
-Figure                       tt       Limit
-===========================  =======  ===========
-mismatch_3sigma_pct          86.6     2 (stretch)
-spe_3sigma_ps                36.4     8 (stretch)
-mismatch_worst_seed_pct      70.0
-===========================  =======  ===========
+===========================  =======  =======  =======  ===========
+Figure                       tt       ss_hot   ff_cold  Limit
+===========================  =======  =======  =======  ===========
+mismatch_3sigma_pct          95.5     84.4     107.3    2 (stretch)
+spe_3sigma_ps                20.2     33.0     18.3     8 (stretch)
+mismatch_worst_seed_pct      70.0     54.5     82.6
+ref_spur_worst_dbc           -63.2    -47.2    -62.1    -32
+===========================  =======  =======  =======  ===========
 
 The mismatch under random offsets is dominated by the pump's own groups of ten
 units (about 6 % sigma each at gm/ID 13 to 17) and by the amplifiers' input
-offsets, which move the mirror drains. In this run no seed put the pump
+offsets, which move the mirror drains. In these runs no seed put the pump
 current below half its nominal value.
 
 Both random rows are out of reach with this device count, as the attempts
