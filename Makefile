@@ -83,15 +83,29 @@ results:
 CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_fastpass ff_cold_slowpass
 CROSSING_BENCHES := vco div cp mux bias
 CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),runs/crossings/$(b)/$(c)/figures.txt))
+CROSSING_INPUTS := $(wildcard blocks/*.sp) moorclock/corners.py moorclock/spice.py moorclock/measure.py
 
-crossings: $(CROSSING_RUNS)
-	$(PYTHON) -m moorclock.crossings $(CROSSING_RUNS) > runs/crossings/table.rst
-	cat runs/crossings/table.rst
+# The runs go through a sub-make held to two jobs, so a plain make runs two
+# benches at once and make -jN never runs more. A failed run leaves a figures
+# file that starts with "failed". It is removed first, so the run is tried again.
+crossings:
+	mkdir -p runs/crossings
+	for file in $(CROSSING_RUNS); do grep -qs '^failed' $$file && rm -f $$file; done; true
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) -m moorclock.crossings table $(CROSSING_RUNS) > runs/crossings/table.rst; \
+	  status=$$?; cat runs/crossings/table.rst; exit $$status
 
-runs/crossings/%/figures.txt:
-	mkdir -p $(@D)
-	$(PYTHON) benches/$(word 1,$(subst /, ,$*)).py --corner $(word 2,$(subst /, ,$*)) --dir $(@D) > $(@D)/stdout.txt 2>&1 \
-	  && grep -E '^[a-z_0-9]+ = ' $(@D)/stdout.txt > $@ || { echo "failed: see $(@D)/stdout.txt" > $@; }
+.PHONY: crossing-runs
+crossing-runs: $(CROSSING_RUNS)
+
+define CROSSING_RULE
+runs/crossings/$(1)/%/figures.txt: benches/$(1).py $(CROSSING_INPUTS)
+	$$(PYTHON) -m moorclock.crossings run $(1) $$* $$(@D)
+endef
+$(foreach b,$(CROSSING_BENCHES),$(eval $(call CROSSING_RULE,$(b))))
+
+# the pump bench takes the ring's tuning from the vco bench
+$(foreach c,$(CROSSING_CORNERS),runs/crossings/cp/$(c)/figures.txt): benches/vco.py
 
 # a band calibrated at one extreme of supply and temperature, held at the other (tt process)
 drift: build

@@ -42,6 +42,11 @@ FALL_WINDOW = (-20 * PS, 60 * PS)
 # step is capped at 1.5 ps, which ran to the end there.
 RING_STEP = 1.5 * PS
 
+# Both PFD flip-flops start cleared. With both clocks low nothing sets their
+# keeper latches, and at ss_cold the operating point left them at mid-rail.
+# They then regenerate in a few ps, inside one 50 ps step, and the run stops.
+PFD_CLEARED = ".ic v(xpfd.uq)=0 v(xpfd.dq)=0\n"
+
 SUPPORT = """
 .subckt benchinv in out vdd vss
 Nn out in vss vss nmos_lvt l=20n nfin=2
@@ -116,7 +121,8 @@ def breakpoints(rises, falls=()):
 def pfd_pump_deck(ref_rises, fb_rises, vctrl, tstop, vdd, extra=""):
     """Bias, buffered ref and fb clocks, the PFD and the pump into a vctrl source, and the transient.
 
-    `vctrl` is the source's value, `extra` lines go ahead of the breakpoints.
+    `vctrl` is the source's value, `extra` lines go ahead of the breakpoints. Both
+    flip-flops of the PFD start cleared.
     """
     return SUPPORT + bias() + f"""
 Vref refsrc 0 PWL({clock(ref_rises, vdd)})
@@ -132,7 +138,7 @@ Cup up 0 {{cwire}}
 Cupb upb 0 {{cwire}}
 Cdn dn 0 {{cwire}}
 Cdnb dnb 0 {{cwire}}
-{extra}{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
+{PFD_CLEARED}{extra}{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
 .tran 1p {tstop:.6e} 0 {MAX_STEP:.3g}
 """
 
@@ -331,7 +337,7 @@ Cdn dn 0 {{cwire}}
 Cdnb dnb 0 {{cwire}}
 Cvctrl vctrl 0 {{cwire}}
 .ic v(vctrl)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f} v(xvco.a)=0
-{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
+{PFD_CLEARED}{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
 .tran 1p {tstop:.6e} 0 {RING_STEP:.3g}
 """
     out = ctx.run("spur", body, tstop=tstop, vectors=["v(vctrl)"])

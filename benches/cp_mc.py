@@ -167,9 +167,7 @@ def pulses(ctx):
     ref_rises = [cp.FIRST_EDGE + k * cp.PERIOD for k in range(len(delays))]
     fb_rises = [rise + delay for rise, delay in zip(ref_rises, delays)]
     tstop = ref_rises[-1] + 0.75 * cp.PERIOD
-    # Both flip-flops start reset. At ss_cold the operating point can leave
-    # their latches at mid-rail, and the run stops when they resolve.
-    extra = ".save all @n.xcp.npco[ids] @n.xcp.nnco[ids]\n.ic v(xpfd.uq)=0 v(xpfd.dq)=0\n"
+    extra = ".save all @n.xcp.npco[ids] @n.xcp.nnco[ids]\n"
     body = cp.pfd_pump_deck(ref_rises, fb_rises, PULSE_VCTRL, tstop, vdd, extra)
     out = ctx.run("pulses", body, tstop=tstop,
                   vectors=["i(vctrl)", "@n.xcp.npco[ids]", "@n.xcp.nnco[ids]", "v(up)", "v(dn)"])

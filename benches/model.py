@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Model bench: block parameters at the corner, cold start with the logic, loop bandwidth and margin."""
+"""Model bench: block parameters at the corner, cold start with the logic, loop bandwidth and margin, jitter budget."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moorclock import loopgain, model, spice
+from moorclock import loopgain, model, noise, spice
 
 CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"]
 
@@ -92,6 +92,14 @@ def main():
         spice.emit("bandwidth_min_mhz", min(row["unity_hz"] for row in table) / 1e6)
         spice.emit("bandwidth_max_mhz", max(row["unity_hz"] for row in table) / 1e6)
         spice.emit("phase_margin_deg", min(row["margin_deg"] for row in table))
+
+    # jitter budget at the lock points the search keeps. A budget that
+    # cannot run leaves its figures out, so the jitter row fails.
+    if table:
+        try:
+            noise.budget(ctx, params, table)
+        except (spice.SimulationError, ValueError) as error:
+            failures.append(f"jitter budget: {error}")
 
     # A loop that does not lock is a design result, not a failed simulation:
     # its figure is left out, so its row fails, and the bench still exits 0.

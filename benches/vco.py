@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Oscillator testbench: band map, tuning range, band overlap and reach, power."""
+"""Oscillator testbench: band map, tuning range, band overlap and reach, power, drift, supply pushing, headroom."""
 
+import copy
 import csv
 import re
 import sys
@@ -10,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from moorclock import measure, spice
+from moorclock import corners, measure, spice
 
 CELLS = ["vco", "bias", "div4", "outmux"]
 LOAD_CELLS = ("div4", "outmux")
@@ -32,8 +33,12 @@ WINDOW_CYCLES = 4.5
 STEPS_A_CYCLE = 50
 GROUP = 4
 SETTLED = 0.006
-EDGE = 20e-12
 RETRIES = 2
+SETTLE_RETRIES = 2
+
+# Band, control and rstb edges. A 20 ps rstb edge stopped the regulated ring
+# with "timestep too small" at vrstb#branch, so every bench edge takes 100 ps.
+EDGE = 100e-12
 
 # ck's edges into div4 and the outmux take 5 to 6.5 ps at tt. With a longer
 # step ngspice strides over an edge soon after start-up and then stops with
@@ -42,13 +47,16 @@ MAX_STEP = 2.5e-12
 
 # The bank's floating switch nodes take about a nanosecond to settle after a
 # band change, and a few from the operating point, whatever the frequency.
+# Every window is still judged, and a run that moved is repeated with its
+# settling doubled.
 CODE_SETTLE = 2e-9
 START_SETTLE = 5e-9
+STEP_SETTLE = 0.0
 
 # The probe runs before the band map is known, so its windows are fixed and
 # long enough for the slowest band at the slow corner.
-PROBE_SETTLE = 0.6e-9
-PROBE_WINDOW = (3.0e-9, 1.2e-9)
+PROBE_SETTLE = 5e-9
+PROBE_WINDOW = (5.0e-9, 1.5e-9)
 PROBE_SETTLED = 0.05
 
 
@@ -116,10 +124,10 @@ def ib_vco_sink(ctx):
     return current
 
 
-def deck(ctx, steps, tstop, max_step, sink):
+def deck(ctx, steps, tstop, max_step, sink, supply=None, saves=("v(ck)", "i(vvco)")):
     vdd = ctx["vdd"]
     lines = ["Vdd vdd 0 {vdd}",
-             "Vvco vddvco 0 {vdd}",
+             *(supply or ["Vvco vddvco 0 {vdd}"]),
              "Vpd pd 0 0",
              f"Vctrl vctrl 0 PWL({pwl(staircase(steps, lambda s: s['vctrl']))})"]
 
@@ -141,24 +149,23 @@ def deck(ctx, steps, tstop, max_step, sink):
               "Cpd pd 0 {cwire}",
               ".ic v(xvco.a)=0",
               ".options method=trap",
-              ".save v(ck) i(vvco)",
+              ".save " + " ".join(saves),
               f".tran 1p {tstop:.6g} 0 {max_step:.4g}"]
     return "\n".join(lines)
 
 
-def run_steps(ctx, name, steps, tstop, max_step, sink, settled=SETTLED):
-    """One transient over `steps`; frequency, power and duty cycle of each."""
-    # ngspice echoes the end time to five digits, so stop on a 10 ps grid
-    tstop = np.ceil(tstop / 10e-12) * 10e-12
+class Unsettled(spice.SimulationError):
+    pass
 
+
+def transient(ctx, name, build, tstop, max_step, vectors):
+    """Run the deck that build(max_step) gives, down to a quarter of the step on "Timestep too small"."""
     # A run that stops with "timestep too small" is repeated at half the
     # step, twice at most. MAX_STEP should make this a guard only.
     max_step = min(max_step, MAX_STEP)
     for attempt in range(RETRIES + 1):
         try:
-            out = ctx.run(name, deck(ctx, steps, tstop, max_step, sink), tstop=tstop,
-                          vectors=["v(ck)", "i(vvco)"])
-            break
+            return ctx.run(name, build(max_step), tstop=tstop, vectors=list(vectors))
         except spice.SimulationError:
             log = ctx.dir / f"{name}.log"
             if attempt == RETRIES or not log.exists() or "Timestep too small" not in log.read_text():
@@ -167,6 +174,33 @@ def run_steps(ctx, name, steps, tstop, max_step, sink, settled=SETTLED):
             print(f"note: {name} repeated at half the step, {max_step * 1e12:.2f} ps failed: {failed.strip()}",
                   flush=True)
             max_step /= 2
+
+
+def on_grid(tstop):
+    # ngspice echoes the end time to five digits, so stop on a 10 ps grid
+    return np.ceil(tstop / 10e-12) * 10e-12
+
+
+def window_drift(rises):
+    """Change of frequency from the first to the last part of a window, relative.
+
+    div4's first stage loads alternate cycles differently (0.65 % between
+    neighbouring periods at tt_cold_high), so both parts hold whole pairs of
+    cycles, each half the window's pairs where there are at least two.
+    """
+    if rises.size < 4:
+        raise ValueError("fewer than three whole cycles")
+    span = 2 * max((rises.size - 1) // 4, 1)
+    first = rises[span] - rises[0]
+    last = rises[-1] - rises[-1 - span]
+    return first / last - 1
+
+
+def run_steps(ctx, name, steps, tstop, max_step, sink, settled=SETTLED):
+    """One transient over `steps`; frequency, power and duty cycle of each."""
+    tstop = on_grid(tstop)
+    out = transient(ctx, name, lambda step: deck(ctx, steps, tstop, step, sink), tstop, max_step,
+                    ["v(ck)", "i(vvco)"])
 
     t, ck, supply = out["time"], out["v(ck)"], -out["i(vvco)"]
     vdd = ctx["vdd"]
@@ -179,13 +213,10 @@ def run_steps(ctx, name, steps, tstop, max_step, sink, settled=SETTLED):
         if rises.size < 4:
             raise spice.SimulationError(f"code {code}, vctrl {vctrl} V: fewer than three whole cycles")
 
-        # div4's first stage loads alternate cycles differently (0.65 % between
-        # neighbouring periods at tt_cold_high), so settling is judged on
-        # pairs of cycles.
-        first, last = rises[2] - rises[0], rises[-1] - rises[-3]
-        if abs(last / first - 1) > settled:
-            raise spice.SimulationError(f"code {code}, vctrl {vctrl} V: period still moving "
-                                        f"({first * 0.5e12:.2f} to {last * 0.5e12:.2f} ps)")
+        moved = window_drift(rises)
+        if abs(moved) > settled:
+            raise Unsettled(f"code {code}, vctrl {vctrl} V: frequency still moving "
+                            f"({100 * moved:+.3f} % across the window)")
         freq = (rises.size - 1) / (rises[-1] - rises[0])
         ends = np.searchsorted(falls, rises[:-1])
         if ends[-1] >= falls.size:
@@ -198,7 +229,21 @@ def run_steps(ctx, name, steps, tstop, max_step, sink, settled=SETTLED):
     return rows
 
 
-def serial(points, cycles):
+def run_settled(ctx, name, schedule, sink, settled=SETTLED):
+    """run_steps on schedule(scale), with every settling time doubled after a step that still moved."""
+    scale = 1.0
+    for attempt in range(SETTLE_RETRIES + 1):
+        steps, tstop, max_step = schedule(scale)
+        try:
+            return run_steps(ctx, name, steps, tstop, max_step, sink, settled)
+        except Unsettled as error:
+            if attempt == SETTLE_RETRIES:
+                raise
+            print(f"note: {name} repeated with settling times doubled: {error}", flush=True)
+            scale *= 2
+
+
+def serial(points, cycles, scale=1.0):
     """Lay points of (code, vctrl, slow period) end to end; returns steps and stop time."""
     steps = []
     t = 0.0
@@ -209,7 +254,8 @@ def serial(points, cycles):
         elif code != previous:
             settle = max(CODE_CYCLES * period, CODE_SETTLE)
         else:
-            settle = STEP_CYCLES * period
+            settle = max(STEP_CYCLES * period, STEP_SETTLE)
+        settle *= scale
         window = cycles(period)
         steps.append({"code": code, "vctrl": vctrl, "start": t,
                       "window": t + settle, "stop": t + settle + window})
@@ -219,17 +265,24 @@ def serial(points, cycles):
 
 
 def probe(ctx, codes, vctrls, sink):
-    """Periods at the four corners of the sweep, to size the schedule."""
-    steps = []
-    t = 0.0
+    """Periods at the four corners of the sweep, to size the schedule.
+
+    Each corner is a run of its own from its operating point. After a step
+    from the fastest corner to the slowest, vring falls only as fast as the
+    ring discharges its capacitor, and the probe read 25 % fast after 15 ns.
+    """
+    periods = {}
     for code, window in zip((max(codes), min(codes)), PROBE_WINDOW):
         for vctrl in (min(vctrls), max(vctrls)):
-            settle = START_SETTLE if not steps else PROBE_SETTLE
-            steps.append({"code": code, "vctrl": vctrl, "start": t,
-                          "window": t + settle, "stop": t + settle + window})
-            t += settle + window
-    rows = run_steps(ctx, "probe", steps, t, MAX_STEP, sink, PROBE_SETTLED)
-    return {(code, vctrl): 1.0 / freq for code, vctrl, freq, _, _ in rows}
+            def schedule(scale, code=code, vctrl=vctrl, window=window):
+                settle = scale * PROBE_SETTLE
+                return [{"code": code, "vctrl": vctrl, "start": 0.0, "window": settle,
+                         "stop": settle + window}], settle + window, MAX_STEP
+
+            name = f"probe_{code}_{1000 * vctrl:.0f}mv"
+            (_, _, freq, _, _), = run_settled(ctx, name, schedule, sink, PROBE_SETTLED)
+            periods[(code, vctrl)] = 1.0 / freq
+    return periods
 
 
 def sweep(ctx, codes, vctrls, name="tuning"):
@@ -259,9 +312,13 @@ def sweep(ctx, codes, vctrls, name="tuning"):
             slow = period(code, vctrls[0])
             order = vctrls if index % 2 == 0 else vctrls[::-1]
             points += [(code, vctrl, slow) for vctrl in order]
-        steps, tstop = serial(points, lambda slow: WINDOW_CYCLES * slow)
         fastest = min(period(code, vctrls[-1]) for code in group)
-        rows += run_steps(ctx, f"{name}_{first // GROUP}", steps, tstop, fastest / STEPS_A_CYCLE, sink)
+
+        def schedule(scale, points=points, fastest=fastest):
+            steps, tstop = serial(points, lambda slow: WINDOW_CYCLES * slow, scale)
+            return steps, tstop, fastest / STEPS_A_CYCLE
+
+        rows += run_settled(ctx, f"{name}_{first // GROUP}", schedule, sink)
     return sorted(rows)
 
 
@@ -365,6 +422,369 @@ def drift(calibration, other, targets=TARGETS):
     return result
 
 
+# Supply and temperature extremes, at the corner's own process and passives
+EXTREMES = ((0.665, -40), (0.665, 125), (0.735, -40), (0.735, 125))
+DRIFT_VCTRL = (0.2, 0.45)
+DRIFT_ROUNDS = 8
+
+# Each point of the drift check is a run of its own from its own operating
+# point, so no step of vctrl or band has to settle. The window is split in
+# halves whose frequencies must agree.
+POINT_SETTLE = 5e-9
+POINT_WINDOW = 3e-9
+POINT_SETTLED = 0.001
+
+# Step sizes at an extreme come from the corner's own band map, with room
+# for the drift between them.
+DRIFT_SLOWER = 1.3
+
+
+def extreme_header(ctx, vdd, temp):
+    """Header of the corner with its supply and temperature replaced."""
+    entry = corners.corner(ctx.corner)
+    model = corners.MODELS / f"7nm_{entry['process'].upper()}.pm"
+    own = ctx.header.read_text()
+    if "7nm_" in own and model.name not in own:
+        raise spice.SimulationError(f"corner {ctx.corner}: the bench header does not use {model.name}")
+    for key, value in entry["params"].items():
+        if key in ctx.params and not np.isclose(ctx.params[key], float(value), rtol=1e-9, atol=0):
+            raise spice.SimulationError(f"corner {ctx.corner}: the bench header has {key} = {ctx.params[key]}, "
+                                        f"the corner table {value}")
+    lines = [f"* {entry['name']} at {vdd:g} V and {temp:g} C",
+             f".include {model}",
+             ".option seed=1",
+             f".temp {temp:g}",
+             f".param vdd={vdd:g}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def extreme_name(vdd, temp):
+    return f"{1000 * vdd:.0f}mv_{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
+def at_extreme(ctx, vdd, temp):
+    """A copy of the bench context that runs at another supply and temperature."""
+    name = extreme_name(vdd, temp)
+    header = ctx.dir / f"header_{name}.spice"
+    header.write_text(extreme_header(ctx, vdd, temp))
+    other = copy.copy(ctx)
+    other.header = header
+    other.params = spice.read_params(header.read_text())
+    other.extreme = name
+    return other
+
+
+def at_mid(curve):
+    return float(np.interp(CALIBRATION_VCTRL, curve[:, 0], curve[:, 1]))
+
+
+def straddling(curves, target):
+    """The calibrated code and its neighbour on the target's other side, on one band map."""
+    code = calibrated_band(curves, target)
+    neighbour = code + 1 if at_mid(curves[code]) > target else code - 1
+    return sorted({code, int(np.clip(neighbour, 0, 15))})
+
+
+def unmeasured_neighbours(table, target):
+    """Codes the table lacks before its nearest code at mid control is the nearest of all 16."""
+    freqs = {code: at_mid(curve) for code, curve in table.items()}
+    faster = [code for code, f in freqs.items() if f >= target]
+    slower = [code for code, f in freqs.items() if f <= target]
+    wanted = set()
+    if faster and max(faster) < 15:
+        wanted.add(max(faster) + 1)
+    if slower and min(slower) > 0:
+        wanted.add(min(slower) - 1)
+    return wanted - set(table)
+
+
+def drift_margins(tables, targets=TARGETS):
+    """(target, code, calibrated at, held at, margin) for each target and ordered pair of extremes.
+
+    The margin is how far the target lies inside the held band's range at the
+    other extreme, percent of the target, negative outside.
+    """
+    if len(tables) < 2:
+        raise ValueError("drift needs band tables at two extremes at least")
+    cases = []
+    for calibrated, table in tables.items():
+        for target in targets:
+            code = calibrated_band(table, target)
+            for held, other in tables.items():
+                if held == calibrated:
+                    continue
+                if code not in other:
+                    raise ValueError(f"band {code}, calibrated at {calibrated}, is missing at {held}")
+                cases.append((target, code, calibrated, held, -shortfall_pct(other[code], target)))
+    return cases
+
+
+def point(ctx, name, code, vctrl, sink, curves):
+    """Frequency of one band and control voltage, from its own operating point."""
+    max_step = 1.0 / (DRIFT_SLOWER * curves[code][-1, 1]) / STEPS_A_CYCLE
+
+    def schedule(scale):
+        settle = scale * POINT_SETTLE
+        return [{"code": code, "vctrl": vctrl, "start": 0.0, "window": settle,
+                 "stop": settle + POINT_WINDOW}], settle + POINT_WINDOW, max_step
+
+    (_, _, freq, _, _), = run_settled(ctx, name, schedule, sink, POINT_SETTLED)
+    return freq
+
+
+def drift_tables(ctx, curves, targets=TARGETS):
+    """Band tables at each extreme: mid control for calibration, both ends for the calibrated codes."""
+    extremes = [at_extreme(ctx, vdd, temp) for vdd, temp in EXTREMES]
+    sinks = {other.extreme: ib_vco_sink(other) for other in extremes}
+    points = {other.extreme: {} for other in extremes}
+
+    def measure_points(wanted):
+        for other in extremes:
+            for code, vctrl in sorted(wanted[other.extreme]):
+                if (code, vctrl) not in points[other.extreme]:
+                    name = f"drift_{other.extreme}_{code}_{1000 * vctrl:.0f}mv"
+                    points[other.extreme][(code, vctrl)] = point(other, name, code, vctrl,
+                                                                 sinks[other.extreme], curves)
+
+    def tables(vctrls):
+        result = {}
+        for extreme, found in points.items():
+            table = {}
+            for (code, vctrl), freq in found.items():
+                if vctrl in vctrls:
+                    table.setdefault(code, []).append((vctrl, freq, 0.0))
+            result[extreme] = {code: np.array(sorted(rows)) for code, rows in table.items()}
+        return result
+
+    # calibration codes at mid control, until the nearest code is bracketed
+    start = {(code, CALIBRATION_VCTRL) for target in targets for code in straddling(curves, target)}
+    wanted = {other.extreme: set(start) for other in extremes}
+    for round_ in range(DRIFT_ROUNDS):
+        measure_points(wanted)
+        more = {extreme: {(code, CALIBRATION_VCTRL) for target in targets
+                          for code in unmeasured_neighbours(table, target)}
+                for extreme, table in tables([CALIBRATION_VCTRL]).items()}
+        if not any(more.values()):
+            break
+        for extreme, codes in more.items():
+            wanted[extreme] |= codes
+    else:
+        raise spice.SimulationError(f"drift: calibration still needs codes {more} after {DRIFT_ROUNDS} rounds")
+
+    # each calibrated code at both ends of the control range, everywhere
+    calibrated = {calibrated_band(table, target)
+                  for table in tables([CALIBRATION_VCTRL]).values() for target in targets}
+    ends = {(code, vctrl) for code in calibrated for vctrl in DRIFT_VCTRL}
+    measure_points({other.extreme: ends for other in extremes})
+    return tables([DRIFT_VCTRL[0], CALIBRATION_VCTRL, DRIFT_VCTRL[1]])
+
+
+def drift_margin(ctx, curves):
+    """Least margin of the drift check, with a note on every case."""
+    tables = drift_tables(ctx, curves)
+    cases = drift_margins(tables)
+    for target, code, calibrated, held, margin in cases:
+        n = int(round(target / REFERENCE_HZ))
+        print(f"note: drift N = {n}, band {code} calibrated at {calibrated}, held at {held}: "
+              f"margin {margin:.2f} %", flush=True)
+    with open(ctx.dir / "drift.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["extreme", "band", "vctrl", "freq_hz"])
+        for extreme, table in tables.items():
+            for code, curve in sorted(table.items()):
+                for vctrl, freq, _ in curve:
+                    writer.writerow([extreme, code, f"{vctrl:.4f}", f"{freq:.6e}"])
+    return min(case[-1] for case in cases)
+
+
+# Supply pushing: a 10 mV tone on the vco's supply near the 5 GHz lock point.
+# 50 and 125 MHz share one run, whose supply then moves by 20 mV at most.
+# Each window is a whole period of its slowest tone and a nanosecond more,
+# so the cycles inside it still span the period.
+PUSH_TARGET = 5.0e9
+TONE = 0.01
+TONE_RUNS = (((10e6,), 101e-9), ((50e6, 125e6), 41e-9))
+TONE_REFERENCE = 10e6
+PUSH_SETTLE = 5e-9
+HARMONICS = 3
+
+# Carrier drift that the straight line leaves over the window, as a share of
+# the carrier or of the largest tone, before a run counts as still settling
+PUSH_SETTLED = 2e-5
+PUSH_SETTLED_SHARE = 0.02
+
+
+def cycle_frequencies(rises):
+    """Frequency of each cycle between rising edges, at the cycle's middle."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 3 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise ValueError("need rising edges in order, at least two whole cycles")
+    return 0.5 * (rises[1:] + rises[:-1]), 1.0 / np.diff(rises)
+
+
+def tone_fit(t, freq, tones, harmonics=HARMONICS):
+    """Least-squares fit of freq(t) to a line plus each tone and its harmonics.
+
+    Returns the carrier (the line at the window's middle), each tone's peak
+    amplitude, and the residual. Over a single period the line is far from
+    orthogonal to the tone's harmonics, so they are fitted too.
+    """
+    t = np.asarray(t, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    tones = [float(f) for f in tones]
+    if t.shape != freq.shape or t.ndim != 1 or not tones:
+        raise ValueError("fit needs times and frequencies of one length, and a tone")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(freq))):
+        raise ValueError("fit input holds a value that is not finite")
+    if t.size < 4 * (2 + harmonics * len(tones)) or np.ptp(t) * min(tones) < 1.0:
+        raise ValueError("fit needs a whole period of the slowest tone")
+    middle = 0.5 * (t[0] + t[-1])
+
+    # div4 loads alternate cycles differently, so the samples also carry a
+    # term that alternates from cycle to cycle
+    columns = [np.ones_like(t), t - middle, (-1.0) ** np.arange(t.size)]
+    for tone in tones:
+        for order in range(1, harmonics + 1):
+            columns += [np.cos(2 * np.pi * order * tone * t), np.sin(2 * np.pi * order * tone * t)]
+    for index, first in enumerate(tones):
+        for second in tones[index + 1:]:
+            for mixed in (first + second, abs(first - second)):
+                columns += [np.cos(2 * np.pi * mixed * t), np.sin(2 * np.pi * mixed * t)]
+    matrix = np.column_stack(columns)
+    coef, *_ = np.linalg.lstsq(matrix, freq, rcond=None)
+    amplitudes = [float(np.hypot(coef[3 + 2 * harmonics * k], coef[4 + 2 * harmonics * k]))
+                  for k in range(len(tones))]
+    return float(coef[0]), amplitudes, freq - matrix @ coef
+
+
+def bend(t, residual, parts=3):
+    """Largest difference between the residual's means over equal parts of the window."""
+    edges = np.linspace(t[0], t[-1], parts + 1)
+    means = [np.mean(residual[(t >= low) & (t <= high)]) for low, high in zip(edges[:-1], edges[1:])]
+    return float(np.ptp(means))
+
+
+def lock_point(curves, target):
+    """Band that holds the target best on the corner's map, and the control voltage there."""
+    code = max(curves, key=lambda c: min(target - curves[c][:, 1].min(), curves[c][:, 1].max() - target))
+    curve = curves[code]
+    if not curve[0, 1] <= target <= curve[-1, 1]:
+        raise spice.SimulationError(f"no band reaches {target / 1e9:g} GHz for the pushing run")
+    return code, float(np.interp(target, curve[:, 1], curve[:, 0]))
+
+
+def pushing_run(ctx, name, code, vctrl, tones, window, sink, max_step):
+    """Peak frequency deviation for each tone, percent of the carrier."""
+    vdd = ctx["vdd"]
+    nodes = ["vddvco"] + [f"tone{k}" for k in range(1, len(tones))] + ["0"]
+    supply = [f"Vvco {nodes[0]} {nodes[1]} SIN({{vdd}} {TONE:g} {tones[0]:g})"]
+    supply += [f"Vtone{k} {nodes[k]} {nodes[k + 1]} SIN(0 {TONE:g} {tones[k]:g})" for k in range(1, len(tones))]
+
+    settle = PUSH_SETTLE
+    for attempt in range(SETTLE_RETRIES):
+        tstop = on_grid(settle + window)
+        steps = [{"code": code, "vctrl": vctrl, "start": 0.0, "window": settle, "stop": tstop}]
+        out = transient(ctx, name, lambda step: deck(ctx, steps, tstop, step, sink, supply), tstop, max_step,
+                        ["v(ck)", "i(vvco)"])
+        t, ck = out["time"], out["v(ck)"]
+        rises = measure.crossings(t, ck, vdd / 2, "rise")
+        middles, freq = cycle_frequencies(rises[rises >= settle])
+        carrier, amplitudes, residual = tone_fit(middles, freq, tones)
+        moved = bend(middles, residual) / carrier
+        if moved <= max(PUSH_SETTLED, PUSH_SETTLED_SHARE * max(amplitudes) / carrier):
+            return carrier, [100.0 * a / carrier for a in amplitudes]
+        print(f"note: {name}: carrier still settling ({100 * moved:.4f} % off a line), "
+              f"settle doubled", flush=True)
+        settle *= 2
+    raise spice.SimulationError(f"{name}: carrier still settling after {settle / 2 * 1e9:g} ns")
+
+
+def supply_pushing(ctx, curves):
+    """Pushing at each tone, scaled to 10 MHz, and the worst of them."""
+    code, vctrl = lock_point(curves, PUSH_TARGET)
+    sink = ib_vco_sink(ctx)
+    max_step = 1.0 / (DRIFT_SLOWER * curves[code][-1, 1]) / STEPS_A_CYCLE
+    scaled = {}
+    for index, (tones, window) in enumerate(TONE_RUNS):
+        carrier, pushing = pushing_run(ctx, f"pushing_{index}", code, vctrl, tones, window, sink, max_step)
+        for tone, value in zip(tones, pushing):
+            print(f"note: pushing band {code}, vctrl {vctrl:.4f} V, carrier {carrier / 1e9:.4f} GHz, "
+                  f"{tone / 1e6:g} MHz tone: {value:.5f} %", flush=True)
+            scaled[tone] = value * TONE_REFERENCE / tone
+    return scaled
+
+
+# Pass device headroom at the worst point: low supply, hot, top of the
+# control range and the largest band current (code 0)
+PASS = "npass"
+HEADROOM_AT = (0.665, 125)
+HEADROOM_CODE = 0
+HEADROOM_VCTRL = 0.45
+HEADROOM_SETTLE = 20e-9
+HEADROOM_CYCLES = 16
+HEADROOM_SETTLED = 0.002
+VRING = "v(xvco.vring)"
+VDSAT = f"@n.xvco.{PASS}[vdssat]"
+
+
+def has_pass_device(ctx):
+    text = spice.flatten(ctx.netlist)
+    body = re.search(r"^\s*\.subckt\s+vco\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    return body is not None and re.search(rf"^\s*{PASS}\s", body.group(0), re.I | re.M) is not None
+
+
+def headroom_mv(out, vdd, start, stop):
+    """Mean of |Vds| - |Vdsat| of the pass device over start..stop, in mV."""
+    for key in ("time", VRING, VDSAT):
+        if key not in out:
+            raise spice.SimulationError(f"headroom: the run saved no {key}")
+    t = np.asarray(out["time"], dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise spice.SimulationError(f"headroom: no samples between {start} and {stop} s")
+    margin = vdd - np.asarray(out[VRING], dtype=float)[inside] - np.abs(np.asarray(out[VDSAT], dtype=float)[inside])
+    if not np.all(np.isfinite(margin)):
+        raise spice.SimulationError("headroom: a saved value is not finite")
+    return 1e3 * float(np.trapezoid(margin, t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def regulator_headroom(ctx, curves):
+    """The pass device's margin to saturation at the worst point, in mV."""
+    if not has_pass_device(ctx):
+        raise spice.SimulationError("regulator_headroom_mv: subckt vco has no pass device Npass, "
+                                    "so the regulator's headroom cannot be measured")
+    hot = at_extreme(ctx, *HEADROOM_AT)
+    vdd = hot["vdd"]
+    sink = ib_vco_sink(hot)
+    period = 1.0 / curves[HEADROOM_CODE][-1, 1]
+    max_step = period / DRIFT_SLOWER / STEPS_A_CYCLE
+    settle = HEADROOM_SETTLE
+    for attempt in range(SETTLE_RETRIES):
+        tstop = on_grid(settle + HEADROOM_CYCLES * DRIFT_SLOWER * period)
+        steps = [{"code": HEADROOM_CODE, "vctrl": HEADROOM_VCTRL, "start": 0.0, "window": settle, "stop": tstop}]
+        out = transient(hot, "headroom", lambda step: deck(hot, steps, tstop, step, sink,
+                                                           saves=("v(ck)", "i(vvco)", VRING, VDSAT)),
+                        tstop, max_step, ["v(ck)", VRING, VDSAT])
+        t, ck = out["time"], out["v(ck)"]
+        rises = measure.crossings(t, ck, vdd / 2, "rise")
+        rises = rises[rises >= settle]
+        if rises.size < 8:
+            raise spice.SimulationError(f"headroom: the ring made {rises.size} rising edges in its window")
+        moved = window_drift(rises)
+        middle = rises[rises.size // 2]
+        halves = [headroom_mv(out, vdd, rises[0], middle), headroom_mv(out, vdd, middle, rises[-1])]
+        if abs(moved) <= HEADROOM_SETTLED and abs(halves[1] - halves[0]) <= 2.0:
+            value = headroom_mv(out, vdd, rises[0], rises[-1])
+            print(f"note: headroom at {hot.extreme}, band {HEADROOM_CODE}, vctrl {HEADROOM_VCTRL} V, "
+                  f"ring {(rises.size - 1) / (rises[-1] - rises[0]) / 1e9:.3f} GHz: {value:.1f} mV", flush=True)
+            return value
+        print(f"note: headroom run still settling (frequency {100 * moved:+.3f} %, headroom "
+              f"{halves[0]:.1f} then {halves[1]:.1f} mV), settle doubled", flush=True)
+        settle *= 2
+    raise spice.SimulationError(f"headroom: still settling after {settle / 2 * 1e9:g} ns")
+
+
 def corner_of(path):
     """Corner named on the first line of the header beside a tuning table, else its folder."""
     header = Path(path).parent / "header.spice"
@@ -432,7 +852,25 @@ def main():
     spice.emit("duty_worst_pct", 100.0 * duties[np.argmax(np.abs(duties - 0.5))])
     spice.emit("pd_current_ua", power_down_current(ctx) * 1e6)
     print(f"overlap_pair = {int(np.argmin(overlaps))}", flush=True)
+    print(f"note: band map done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
+    spice.emit("drift_margin_pct", drift_margin(ctx, curves))
+    print(f"note: drift done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
+
+    scaled = supply_pushing(ctx, curves)
+    spice.emit("supply_pushing_50mhz_scaled_pct", scaled[50e6])
+    spice.emit("supply_pushing_125mhz_scaled_pct", scaled[125e6])
+    spice.emit("supply_pushing_10mhz_pct", scaled[10e6])
+    spice.emit("supply_pushing_pct", max(scaled.values()))
+    print(f"note: pushing done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
+
+    # A headroom that cannot be measured leaves its figure out, so its row
+    # fails, and the figures above still stand.
+    try:
+        spice.emit("regulator_headroom_mv", regulator_headroom(ctx, curves))
+    except spice.SimulationError as error:
+        print(f"failed: {error}", flush=True)
+    print(f"note: headroom done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
 if __name__ == "__main__":
     spice.main(main)

@@ -3,6 +3,8 @@ CPU time
 
 Every bench runs ngspice on one thread, so a bench's wall time on an idle core is its CPU time. The figures below come from the sign-off run of commit c8d709c (``.ci/run`` on a clean clone of this repository on an 8-core machine, 2026-12-22). Where a bench prints its own CPU time (loop, model, logic, mux) that figure is given. For the others the time is the span between the first and last file of the bench's run folder, which is its wall time on a machine that was running about nine single-thread jobs on eight cores, so it reads up to about 10 % high.
 
+Since that run the vco bench has gained its drift, supply-pushing and headroom runs, and took 1200 s at tt by hand (238 s of it the band map), and the model bench has gained the noise budget, 505 s at tt by hand (149 s of it the budget). The next sign-off run's figures replace both.
+
 .. list-table:: Seconds of CPU, one bench at one corner
    :header-rows: 1
 

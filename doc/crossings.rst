@@ -15,7 +15,7 @@ ff_cold_slowpass    ff       0.735   -40    +20 %
 Results
 -------
 
-.. list-table:: By-hand bench runs at the crossings (schematic)
+.. list-table:: By-hand bench runs at the crossings (schematic, ``make crossings`` on commit 85ee806 with the pump bench's cleared PFD)
    :header-rows: 1
 
    * - Figure
@@ -26,46 +26,46 @@ Results
      - ff_cold_slowpass
    * - band overlap (%)
      - vco
-     - 15.3
-     - 15.7
+     - 15.4
+     - 15.8
      - 16.6
-     - 15.9
+     - 16.0
    * - band reach margin (%)
      - vco
-     - 12.8
-     - 11.4
+     - 12.9
+     - 11.5
      - 11.1
      - 13.7
    * - divider headroom (%)
      - div
-     - 340
-     - 477
-     - 394
-     - 394
+     - 339
+     - 496
+     - 404
+     - 404
    * - pump mismatch (%)
      - cp
-     - run stopped
-     - 1.71
-     - 1.47
-     - 0.18
+     - 0.35
+     - 1.53
+     - 0.88
+     - 0.13
    * - pump offset (ps)
      - cp
-     - run stopped
-     - 0.65
-     - 0.92
-     - 1.48
+     - 0.70
+     - 1.15
+     - 1.33
+     - 1.51
    * - reference spur (dBc)
      - cp
-     - run stopped
-     - -54.0
-     - -54.1
-     - -76.1
+     - -94.5
+     - -59.7
+     - -59.8
+     - -75.2
    * - pump timing mismatch (ps)
      - cp
-     - run stopped
-     - 2.90
-     - 3.54
-     - 2.80
+     - 1.73
+     - 2.45
+     - 3.15
+     - 3.02
    * - shortest pulse (ps)
      - mux
      - 81.8
@@ -78,6 +78,12 @@ Results
      - 15
      - 15
      - 15
+   * - filter settling (ns)
+     - bias
+     - 81.4
+     - 29.7
+     - 39.7
+     - 50.2
    * - pump reference (uA)
      - bias
      - 6.19
@@ -90,8 +96,65 @@ Results
      - 1
      - 1
      - 1
+   * - CPU of the five benches (s)
+     - all
+     - 794
+     - 703
+     - 730
+     - 747
 
-Every row that the benches measure holds at every crossing except bypass_switch_time, which misses at every corner for the reason given in the attempts note "bypass_switch_time". The pump bench's offset run at ss_cold stops with "timestep too small" at the bias block's power-down node 0.63 ns into the run, after the mismatch and timing runs had passed (mismatch 0.35 %, timing mismatch 1.72 ps). It is not mended yet and is listed in signoff/pending. The bias block itself starts at ss_cold in the bias bench. The vco, div and mux runs were made before the bias block's last rework, and the cp and bias runs after it. The divider headroom row comes from the div bench's earlier search, which bisected a fixed range, so its 477 % at ff_hot_low is the top of that range and not a measurement. The vco and cp rows were made with a 2 fF load on the ring's output and one NMOS gate on vctrl in the spur run, before both benches took their real next stages. None of these crossings has been rerun since. The loop bench at ff_hot_low (before the bias rework) locked with a static phase error of 1.06 ps in 1114 s of CPU, so leakage on vctrl at ff and 125 C costs little.
+Every row that the benches measure holds at every crossing except bypass_switch_time, which misses at every corner for the reason given in the attempts note "bypass_switch_time". The divider headroom is the div bench's own search, which climbs until N = 16 miscounts. The ring in these runs is the header ring of that commit, with div4 and the outmux on its output. The five benches took 2974 s of CPU over the four crossings.
+
+The loop bench at ff_hot_low, where leakage on vctrl is worst, locked at 6 GHz in band 4 with a static phase error of 1.52 ps and a vctrl drift of 0.2 uV over its last cycles (``python3 benches/loop.py --corner ff_hot_low`` on the same commit, schematic, 1368 s of CPU), so leakage costs little. Its model agreement was 23.1 % against the 20 % row, which is listed in signoff/pending.
+
+Pump bench at ss_cold
+---------------------
+
+The pump bench's offset run at ss_cold used to stop with "timestep too small" 0.63 ns into the run, before the first clock edge. ngspice named the bias block's pdb node, but that is only the first node of the matrix, and pd is tied low in this run. Moving the bias instance after the pump moved the blame to ib_vco.
+
+The cause was the PFD. With both clocks low nothing sets its two flip-flops, and at ss_cold the operating point (reached by gmin stepping) left both keeper latches at their metastable midpoint, with ub and uq near 0.33 V. At tt the operating point lands in the cleared state. In the transient the latches regenerate within a few ps, far inside the 50 ps step that the bench allows between edges, so the trapezoidal steps swing with growing size until Newton fails. The offset and spur runs now start both flip-flops cleared with ``.ic v(xpfd.uq)=0 v(xpfd.dq)=0``, as the mismatch bench's pulse run already did. No block changed.
+
+.. list-table:: cp bench after the mend, by hand on commit 85ee806 with the new initial state (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_hot_fastpass
+     - ff_cold_slowpass
+     - tt
+   * - pump mismatch (%)
+     - 0.35
+     - 1.53
+     - 0.88
+     - 0.13
+     - 0.51
+   * - pump offset (ps)
+     - 0.70
+     - 1.15
+     - 1.33
+     - 1.51
+     - 0.89
+   * - reference spur (dBc)
+     - -94.5
+     - -59.7
+     - -59.8
+     - -75.2
+     - -87.9
+   * - pump timing mismatch (ps)
+     - 1.73
+     - 2.45
+     - 3.15
+     - 3.02
+     - 2.33
+   * - CPU (s)
+     - 299
+     - 256
+     - 265
+     - 270
+     - 264
+
+Every pump row holds at every crossing with the mend.
 
 Band drift over supply and temperature
 --------------------------------------
@@ -134,7 +197,7 @@ The ring's current comes from vdd through its header, so its frequency follows s
      - 3.67 to 5.02
      - 16.4
 
-No band holds its target across the two crossings in either direction. Calibrated cold at the high supply, the ring is 13 to 16 % too slow once it is hot at the low supply, and the loop rails vctrl at 0.45 V. The other way it is 6 to 11 % too fast. To hold lock, the fine range would have to reach 16 % past the band's own span. This case stays listed with these shortfalls.
+No band holds its target across the two crossings in either direction. Calibrated cold at the high supply, the ring is 13 to 16 % too slow once it is hot at the low supply, and the loop rails vctrl at 0.45 V. The other way it is 6 to 11 % too fast. To hold lock, the fine range would have to reach 16 % past the band's own span. The vco bench now makes this check itself at every CI corner, calibrating at each of the four supply and temperature extremes of its process and holding the band at the other three (row band_drift). At tt it gives -16.4 % on the header ring, and the row stays listed in signoff/pending until the ring has its regulated supply.
 
 The bench's other figures at the two crossings, from the same runs:
 

@@ -41,7 +41,7 @@ The plan was reviewed before any circuit work, from the requirements and the pla
      - A 100 uA resistor-referenced bias current into the ring gives about 4.1 ps of jitter at 6 GHz on its own.
      - Serious
      - No resistor-referenced current sets the ring's speed. The bias that the ring takes is filtered below about 100 kHz, and the noise budget carries a bias and V-to-I source.
-     - Not covered yet. The noise budget and the jitter row come with the model, open in signoff/pending. The filter itself is in the vco block.
+     - No resistor-referenced current sets the ring's speed today, since the ring takes no current from ib_vco. The noise budget in the model bench (doc/noise.rst) carries the header and V-to-I as its reference source and the bias behind the pump, and prints their jitter beside jitter_rms_ps at every CI corner. The ring's reference filter comes with the regulated ring and is open in signoff/pending.
    * - DR-7
      - With 15 mV of threshold mismatch per device, a mirror pair at gm/ID = 10 has a current sigma near 20 %, which over a 60 ps overlap gives about 12.7 ps of phase error sigma.
      - Serious
@@ -135,13 +135,13 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
    * - R-3
      - A band calibrated at one extreme of supply and temperature misses the target at the other, because the ring's current comes through a header from vdd.
      - Serious
-     - Not fixed here. The ring needs a regulated supply of its own, which is the next piece of work. By hand at the tt process the shortfall is 5.8 to 16.4 % of the target (vco bench at tt_hot_low and tt_cold_high, doc/crossings.rst).
-     - Open in signoff/pending with the measured shortfall.
+     - Not fixed in the vco block. A regulated ring reached a drift margin of +13.5 % at tt by hand but missed the supply-pushing row and the noise line, so it was not put into the block (doc/attempts/regulated_ring.rst).
+     - Row band_drift (bench vco, drift_margin_pct, calibration at each of the four supply and temperature extremes, held at every other) at every CI corner. It is unmet on the header ring and listed in signoff/pending with its figure.
    * - R-4
      - 10 mV of supply ripple at 10 MHz gives about 120 to 190 ps rms of jitter in the loop.
      - Serious
-     - Not fixed here. It comes with the ring's regulated supply.
-     - Open in signoff/pending with the jitter rows.
+     - Not fixed in the vco block (R-3).
+     - Row supply_pushing (bench vco, 10 mV vdd tone at 10, 50 and 125 MHz) at every CI corner, unmet on the header ring and listed in signoff/pending, and the model bench's jitter_supply_det_ps, printed apart from the random jitter at every CI corner.
    * - R-5
      - A calibration tolerance of 4 counts rejected bands that lock (ss with capacitors +20 %, band 1 reads 69.1 counts).
      - Moderate
@@ -150,7 +150,7 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
    * - R-6
      - The mismatch run multiplies by a fixed tt overlap and takes a statistic that reads low.
      - Moderate
-     - The cp_mc bench measures the UP/DOWN overlap and each seed's charge in the same command, through the real PFD, and takes |mean| + 3 sigma of the signed values. It also prints the reference spur at the worst seed. By hand it gives 20.2 ps at tt, 33.0 ps at ss_hot and 18.3 ps at ff_cold, and a worst-seed spur of -47.2 dBc at ss_hot.
+     - The cp_mc bench measures the UP/DOWN overlap and each seed's charge in the same command, through the real PFD, and takes the absolute mean plus three sigma of the signed values. It also prints the reference spur at the worst seed. By hand it gives 20.2 ps at tt, 33.0 ps at ss_hot and 18.3 ps at ff_cold, and a worst-seed spur of -47.2 dBc at ss_hot.
      - Stretch rows pump_mismatch_random and static_phase_error_random (bench cp_mc) at every CI corner, both unmet and listed in signoff/pending.
    * - R-7
      - The divider headroom was the top of the bench's search range.
@@ -165,8 +165,8 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
    * - R-9
      - The pump bench's offset run stops with "timestep too small" at the ss_cold crossing.
      - Minor
-     - Not fixed here. It comes with the corners in the next piece of work.
-     - Open in signoff/pending.
+     - Fixed. The cause was the PFD, not the bias block. At ss_cold the operating point left both of its flip-flops' keeper latches at mid-rail, and they regenerated inside one time step. Every deck built by the pump bench's deck builder starts both flip-flops cleared (doc/failures.rst).
+     - ``make crossings`` reruns vco, div, cp, mux and bias at the four crossings; every row they measure held there except bypass_switch_time (doc/crossings.rst).
 
 Review of the revised plan
 --------------------------
@@ -188,8 +188,8 @@ Review of the revised plan
    * - R-11, R-12, R-13
      - The supply rejection was set at the wrong node, cascoded sources do not fit at 0.665 V, and the regulator's own noise was unbudgeted.
      - Serious
-     - Not fixed here. They belong to the ring's regulated supply, the next piece of work.
-     - Open in signoff/pending.
+     - Not fixed in the vco block (R-3). The regulated ring of doc/attempts/regulated_ring.rst keeps its pass device saturated with 37 to 39 mV of margin at 0.665 V and 125 C without cascodes, but its reference puts about 66 nV/rtHz on vring against 3 nV/rtHz.
+     - Rows supply_pushing (R-11) and regulator_headroom (R-12, bench vco) at every CI corner, both listed in signoff/pending; the regulator's noise (R-13) is a source of the noise budget that is empty while the ring has no regulator.
    * - R-14
      - With the difference allowed to move by one over two windows, a ring 1 % fast reads locked most of the time.
      - Serious
@@ -213,8 +213,8 @@ Five cases were raised by reading the plan after the first loop. Each was checke
    * - SR-1
      - A band chosen at 0.665 V cannot hold lock when the supply rises to 0.735 V, and temperature adds to it. Each CI corner calibrates at its own point, so every row passes.
      - Serious
-     - Held. By hand at the tt process a band calibrated at one extreme misses the target at the other by 5.8 to 16.4 %, against a fine range of about +-14 %. The fix is the ring's regulated supply, the next piece of work (R-3).
-     - Open in signoff/pending with the measured shortfall.
+     - Held. By hand at the tt process a band calibrated at one extreme misses the target at the other by 5.8 to 16.4 %, against a fine range of about +-14 %. The fix is the ring's regulated supply (R-3).
+     - Row band_drift at every CI corner, listed in signoff/pending with its figure.
    * - SR-2
      - A bias filter on the ring's reference cannot settle before the band search, and the model's cold start omits it.
      - Moderate

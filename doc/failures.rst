@@ -30,6 +30,9 @@ Last reference edge paired with the wrong feedback edge
 Pump and PFD
 ------------
 
+Pump bench stopped at the ss_cold crossing
+   The offset run stopped with "timestep too small" 0.63 ns in, and ngspice named the bias block's power-down node, which was only the first node of the matrix; pd is low and nothing switches before 1 ns. The cause was the PFD. With both clocks low nothing sets its flip-flops, and at ss_cold the operating point, reached by gmin stepping, left both keeper latches at mid-rail (0.32 to 0.33 V). They regenerate in a few ps, inside one 50 ps step, and the solver failed. Fix: every deck that drives the PFD from the pump bench's deck builder starts both flip-flops cleared by ``.ic``. No block changed. The pump rows then held at all four crossings (``python3 benches/cp.py`` at each crossing, by hand, on the committed ring of commit 85ee806).
+
 DOWN tail 8 % low
    The weak PMOS switches left the tail's drain far from its diode's. Fix: 12-fin slvt switches and cascoded tails and diodes.
 
@@ -59,6 +62,27 @@ Unity-gain frequency near 20 MHz with the measured ring gain
 
 Oscillator
 ----------
+
+Regulated ring's reference moved with vdd
+   The first reference mirror of the regulated ring ran from vdd, so vref moved 8 to 31 mV for 70 mV of supply and its NMOS devices sat in triode. Fix: the reference runs from vring, which the regulator holds (doc/attempts/regulated_ring.rst).
+
+Regulated ring latched at vdd
+   An NMOS offset device with its gate at vref was either too weak or latched vring at vdd. Fix: its gate on vring, one fin, as a positive loop with gain below one.
+
+Regulator's amplifier had a gain near 2
+   Its mirror load went into triode with the pass gate within 0.15 V of vdd. Fix: wide slvt loads.
+
+Regulator peaked and rang at about 18 MHz
+   With 200 pF on vring and no zero the loop had 24 to 27 deg of phase margin at tt and rang for more than 60 ns. Fix: eight times the amplifier current and 10 Ohm in series with the vring capacitor, which gave 68 to 95 deg over the CI corners.
+
+vco bench could not settle on the regulated ring
+   The bench stepped vctrl by 50 mV with about one ring cycle to settle, and vring falls only as fast as the ring discharges its capacitor, about 15 ns a step, so the band map read "fewer than three whole cycles" or "frequency still moving". Fix in the bench: every window is judged and a run that moved is repeated with its settling doubled, the probe's points run from their own operating points, and the drift check's points are runs of their own. The regulated ring itself stays out of the block.
+
+rstb edge stopped the regulated ring's runs
+   A 20 ps rstb release edge in the ring's load made ngspice stop with "timestep too small" at the rstb source. Fix: the bench's rstb, band and vctrl edges take 100 ps.
+
+Supply-pushing fit read a 20 MHz component as the tone
+   Over one tone period a fit of a line and one sinusoid let the tone's second harmonic leak about 70 % into its amplitude, and the two-tone run's mixing products read as a carrier still settling. Fix: the fit carries the tone's harmonics, the sum and difference of the tones and a term that alternates from cycle to cycle (div4 loads alternate cycles differently).
 
 Gain fell to 0.6 of its peak at vctrl = 0.45 V (ss_hot)
    The V-to-I mirror left saturation. Fix: a longer (80 nm) and larger diode and mirror.
@@ -164,3 +188,18 @@ The lock-detector fault went unseen
 
 Runts at 6 GHz in the model's output
    The model's mux places each ring edge on the next 20 ps step, so at N = 24 the ring's own pulses read 65 to 73 ps. Fix: the logic bench's runt cases run at N = 16, and the 6 GHz runt row stays with the transistor mux bench.
+
+Noise budget
+------------
+
+ngspice gave no noise of each device
+   The noise analysis printed totals only. Fix: a summary count of 1 on every noise line, and a device total is any vector that extends no other by an underscore.
+
+Ring thermal noise read four times too high
+   Supply noise reached node a through the ring's PMOS devices and was counted both there and at the supply. Fix: node a counts only the ring and bank devices, and every other device counts at vring.
+
+ISF fits drifted on the regulated ring
+   Its regulator rang at about 25 MHz with 3 mV on vring, so the period drifted between kicks and the fits left 25 to 1300 fs of residual. Fix: a parabola before and after each kick, 1 fC kicks, and kicks with outlying residuals dropped, at least 20 kept.
+
+Supply-tone run stopped at the ring's power-down inverter
+   The tone sat on the vco's supply, which also feeds its pd inverter, and the run stopped with "timestep too small" there. Fix: a 2.5 ps step cap, and a retry at half the step.

@@ -105,6 +105,22 @@ corners and the slow bands tune about 1.3x more. At tt it is about 1.5 per
 volt near mid range in the bands used for 5 and 6 GHz, so the loop must be
 designed from the measured local gain (tuning.csv in the run folder).
 
+Supply and temperature
+----------------------
+
+Because the header and the V-to-I mirror feed vring straight from vdd, the
+ring follows the supply. The vco bench measures this at its corner in two
+ways. The drift check calibrates a band as the search would at each of the
+four extremes of supply (0.665, 0.735 V) and temperature (-40, 125 C) and
+holds it at the other three. At tt the worst target lies 16.4 % outside the
+held band's 0.2 to 0.45 V range, so a band chosen cold at the high supply
+cannot hold lock hot at the low supply. A 10 mV vdd tone at 10 MHz moves the
+ring by 1.73 % of its frequency, against 0.03 % asked. Both figures come from
+``python3 benches/vco.py --corner tt`` (schematic, by hand), and both rows
+stay listed in signoff/pending until the ring has a regulated supply of its
+own. The regulators tried so far are described in the attempts note
+"regulated_ring".
+
 Testbench
 ---------
 

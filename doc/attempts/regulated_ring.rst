@@ -1,0 +1,242 @@
+regulated_ring
+==============
+
+Rows: band_drift (vco.drift_margin_pct, at least 0), supply_pushing
+(vco.supply_pushing_pct, at most 0.03 %, stretch 0.013 %) and
+regulator_headroom (vco.regulator_headroom_mv, at least 0), all rows of the
+project's own configuration, and the jitter budget's regulator line (at most
+3 nV/rtHz at vring from 1 to 125 MHz).
+
+The vco block still has the header ring, whose current comes from vdd through
+a PMOS header and a V-to-I mirror. On it the vco bench gives a drift margin of
+-16.4 % and a supply pushing of 1.74 % at tt (by hand, schematic), and there is
+no pass device to measure. The figures of every CI corner are in signoff/pending.
+
+The ring needs a supply of its own: a PMOS pass device from vdd to vring and
+an error amplifier that holds vring to a reference set by the V-to-I stage.
+Two such rings were built and simulated. Neither went into the block, because
+each left a row of the loop or the noise line far off, and the loop, pump and
+model benches had not been rerun on them.
+
+Attempt 1
+---------
+
+Pass device pmos_lvt, 3072 fins, an NMOS-pair error amplifier, and vring
+following vctrl as its reference, with the loop filter reset for the higher
+gain (R1 1.06 kOhm, C1 54 pF, C2 4.48 pF). At tt the vco bench passed (band
+overlap 107 %, reach 63 %, drift margin 47.1 %, pushing 0.0158 %, pass device
+margin 17.9 mV, 2775 s of CPU). The pump bench's band map and the model bench
+then stopped with "timestep too small" at the rstb source of the ring's load,
+whose edge was 20 ps, after 6310 s of CPU in the model bench, three times its
+limit. The files of this attempt were lost with its working tree before they
+were committed, so only these figures remain. The bench edges are now 100 ps.
+
+Attempt 2
+---------
+
+The reference is the V-to-I current of vctrl (one slvt fin at l = 320 nm, plus
+an offset device on vring) into a replica of a ring stage (NMOS and PMOS
+diodes, 2 fins each), run from vring so that supply ripple reaches it only
+through the regulator. The amplifier is an NMOS pair whose vring input has an
+eighth of the fins and a higher threshold than its vref input, so it balances
+with vring 0.19 V above vref, on 128-fin slvt mirror loads. The pass device is
+pmos_lvt, 3072 fins at l = 20 nm. vring carries 300 pF in series with 10 Ohm
+and 20 pF beside them, and a skewed inverter on vring pulls the pass gate down
+at start-up. vring runs from 0.43 V at vctrl = 0.2 V to 0.505 to 0.525 V at
+0.45 V.
+
+The regulator on its own (its bench, Middlebrook injection at the pass gate, the
+ring's current as a DC sink, schematic, by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Crossover (MHz)
+     - Rejection at 10 MHz (dB)
+     - Start-up (ns)
+     - Pass margin (mV)
+     - Noise at vring, 10 MHz (nV/rtHz)
+   * - tt
+     - 70.5
+     - 75.7
+     - 32.3
+     - 9.6
+     - 108.8
+     - 66.0
+   * - ss_hot
+     - 95.2
+     - 25.1
+     - 31.6
+     - 12.2
+     - 36.8
+     - 92.8
+   * - ff_cold
+     - 68.5
+     - 150.8
+     - 34.3
+     - 6.2
+     - 164.3
+     - 44.7
+
+With the ring on it, the vco bench's figures at tt were a drift margin of
++13.5 % (worst at N = 24, band 2, held at 0.665 V and -40 C), a supply pushing
+of 0.106 % at 10 MHz (0.095 % and 0.033 % for the 50 and 125 MHz tones scaled
+to 10 MHz) and a pass device margin of 37.6 mV at 0.665 V and 125 C (36.7 at
+ss_hot, 39.3 at ff_cold). Each figure came from its own run by hand on a
+frozen copy of the netlist. The drift check alone took 1078 s of CPU.
+
+The noise budget at tt, band 5 at 0.334 V, put about 71 nV/rtHz on vring from
+the reference devices and about 30 nV/rtHz from the amplifier, which gives
+about 22 ps of jitter against the 4 ps row.
+
+Three things kept it out of the block:
+
+- The pushing is 3.5 times the row. Rejection at 10 MHz is the loop gain
+  left there, about 32 dB, where the row needs 42 to 47 dB at a vring
+  sensitivity of 3 to 7 % per 10 mV.
+- The reference runs at a few uA in single-fin devices, so its noise voltage
+  is 20 to 30 times the line.
+- vring falls only as fast as the ring discharges 320 pF, so a 0.05 V step of
+  vctrl takes about 15 ns to settle and a step from band 15 at 0.45 V to band
+  0 at 0.2 V more than that. The vco bench's band map would take about
+  3700 s of CPU a corner at those settling times.
+
+Attempt 3
+---------
+
+Attempt 2 with the reference chain at four times its current (diode and mirror
+128 fins, replica 8 fins a side, Nvn 8 fins and Noff 3, so that Nvn sets the
+tuning gain), and an amplifier whose vring input is a 256-fin rvt device
+against a 768-fin slvt vref input, on 384-fin loads with a 36-fin tail. Both
+inputs run in weak inversion. The pass device, the output capacitors and the
+start-up are unchanged. The regulator on its own (same bench, schematic, by
+hand, 79 to 85 s of CPU a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Crossover (MHz)
+     - Rejection at 10 MHz (dB)
+     - Start-up (ns)
+     - Pass margin (mV)
+     - Noise at vring, 10 MHz (nV/rtHz)
+     - Own current (uA)
+   * - tt
+     - 69.3
+     - 347
+     - 49.5
+     - 2.8
+     - 112.9
+     - 14.8
+     - 255
+   * - ss_hot
+     - 94.3
+     - 128
+     - 43.6
+     - 9.3
+     - 57.1
+     - 21.6
+     - 183
+   * - ff_cold
+     - 61.7
+     - 745
+     - 53.9
+     - 1.6
+     - 160.5
+     - 10.3
+     - 377
+
+Rejection now reaches the 42 to 47 dB that the pushing row needs at tt and
+ff_cold, and falls just short at ss_hot, where the tail follows vref and the
+loop gain at 10 MHz is only 17 dB. The noise fell by four to five but is still
+3 to 7 times the line. It is the channel noise of the reference chain (at tt
+Nmir 8.3, Nd1 7.0 and Nrepn 5.4 nV/rtHz) and then of the amplifier, and each
+falls only as the square root of its current, so 3 nV/rtHz would take about
+0.5 mA a side in the amplifier's inputs. The reference cannot be filtered
+because it carries the tuning. The ring was not run on this regulator, so its
+pushing, drift and band map are not measured.
+
+On the way, a larger rvt vring input with the reference at four times its
+current halved dvring/dvctrl, from 0.437 to 0.239. The small lvt input had
+run in moderate inversion, so the pair's offset grew with the tail current and
+added to the tuning gain. Giving Nvn twice the fins of the chain and trimming
+the offset with the rvt input's fins restored it.
+
+Next
+----
+
+The reference should carry only a fixed part, filtered below 100 kHz as the
+jitter budget foresees, with the tuning current fed straight into the
+amplifier, so that only the V-to-I and the amplifier remain unfiltered. The
+amplifier's tail should not follow vref, so that ss_hot keeps its gm, or a
+second gain stage should take the loop gain at 10 MHz past 25 dB. vring needs a
+pull-down, so that its settling does not depend on the ring's own current. Then
+the ring goes on it, the loop filter is reset from its Kvco, and the pump,
+model, loop and logic benches are rerun at every CI corner.
+
+The netlist of attempt 3, between the band bank and the bias input of the vco
+block, replacing the header, the V-to-I and the offset:
+
+.. code-block:: spice
+
+   * reference
+   * The reference runs from vring, so supply ripple reaches it only through
+   * the regulator. The V-to-I current flows into a replica of a ring stage at
+   * full drive, an NMOS diode beside a PMOS diode. Noff adds a current that
+   * rises with vring, which holds the bottom of the tuning range near 0.42 V.
+   * Its loop gain must stay below one, or vring latches at vdd, so resize it
+   * only with a corner sweep. The whole chain runs at four times
+   * the current of a 1-fin V-to-I (about 100 uA at tt) to keep its noise at
+   * vring down, and Nvn has twice the fins of the rest so that it, not the
+   * amplifier's offset, sets the tuning gain.
+   Nvn na vctrl tn vss nmos_slvt l=320n nfin=8 $ tuning, long against drain modulation
+   Noff na vring tn vss nmos_slvt l=140n nfin=3 $ offset
+   Nvnen tn pdb vss vss nmos_lvt l=20n nfin=128 $ switch
+   Nd1 na na vring vdd pmos_slvt l=160n nfin=128 $ diode
+   Nmir vref na vring vdd pmos_slvt l=160n nfin=128 $ mirror 1:1
+   Nnaoff na pdb vring vdd pmos_lvt l=20n nfin=8 $ switch
+   Nrepn vref vref vss vss nmos_slvt l=90n nfin=8 $ replica of a ring stage
+   Nrepp vss vss vref vdd pmos_slvt l=90n nfin=8 $ as Nrepn
+   Cna na vss {cwire}
+   Ctn tn vss {cwire}
+   Cvref vref vss {cwire}
+
+   * error amplifier
+   * The vring input is rvt with a third of the fins of the slvt vref input,
+   * so the amplifier balances with vring about 0.17 V above vref, the drain
+   * room of the reference mirror. Both inputs sit in weak inversion, where
+   * the vring side's gm sets the loop gain and the offset hardly moves with
+   * the tail current.
+   Ntail tail vref vss vss nmos_slvt l=80n nfin=36 $ 106 to 222 uA at vctrl = 0.45 V
+   Nina d1 vring tail vss nmos_rvt l=80n nfin=256 $ input pair, offset by flavour and size
+   Ninb vgp vref tail vss nmos_slvt l=80n nfin=768
+   Nld1 d1 d1 vdd vdd pmos_slvt l=80n nfin=384 $ mirror load, slvt so the output can sit near vdd
+   Nld2 vgp d1 vdd vdd pmos_slvt l=80n nfin=384
+   Nvgpoff vgp pdb vdd vdd pmos_lvt l=20n nfin=4 $ holds the pass device off in power-down
+   Ctail tail vss {cwire}
+   Cd1 d1 vss {cwire}
+   Cvgp vgp vss {cwire}
+
+   * start-up
+   * With vring at 0 the reference and the amplifier have no current. A skewed
+   * inverter senses vring and pulls vgp down until vring passes about 0.25 V.
+   Nsusw su pd vdd vdd pmos_lvt l=20n nfin=1 $ switch, cuts the sensor in power-down
+   Nsup kick vring su vdd pmos_lvt l=200n nfin=1 $ weak, tens of nA once vring is up
+   Nsun kick vring vss vss nmos_lvt l=20n nfin=4
+   Nsupd kick pd vss vss nmos_lvt l=20n nfin=1 $ switch
+   Nkick vgp kick vss vss nmos_lvt l=40n nfin=2 $ pulls the pass gate down
+   Csu su vss {cwire}
+   Ckick kick vss {cwire}
+
+   * pass device
+   Npass vring vgp vdd vdd pmos_lvt l=20n nfin=3072 $ 37 mV from saturation with 0.15 V across it, ss, 125 C
+   * The output capacitor sets the dominant pole. Resr adds a zero near the
+   * crossover, and Cringhf carries the ring's cycle currents past Resr.
+   Cring vring esr {300p*cscale}
+   Resr esr vss {10*rscale}
+   Cringhf vring vss {20p*cscale}
+   Cesr esr vss {cwire}

@@ -1,0 +1,257 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+vco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vco)
+
+from moorclock import corners, measure, spice  # noqa: E402
+
+VCTRL = np.array([0.2, vco.CALIBRATION_VCTRL, 0.45])
+
+
+def fm_edges(carrier, tones, stop, drift=0.0):
+    """Rising edges of a clock whose frequency is carrier (1 + drift t) plus sinusoids at each (tone, deviation)."""
+    t = np.linspace(0.0, stop, int(stop * carrier * 40))
+    freq = carrier * (1 + drift * t)
+    for tone, deviation in tones:
+        freq = freq + deviation * np.sin(2 * np.pi * tone * t + 0.3)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))))
+    return measure.crossings(t, np.sin(2 * np.pi * phase - 0.1), 0.0, "rise")
+
+
+# pushing fit
+
+def test_cycle_frequencies_of_even_edges():
+    middles, freq = vco.cycle_frequencies([0.0, 0.2e-9, 0.4e-9, 0.6e-9])
+    assert freq == pytest.approx([5e9] * 3)
+    assert middles == pytest.approx([0.1e-9, 0.3e-9, 0.5e-9])
+
+
+@pytest.mark.parametrize("rises", [[0.0, 1e-10], [0.0, 2e-10, 1e-10], [0.0, 1e-10, np.nan]])
+def test_cycle_frequencies_refuse_short_or_garbled_edges(rises):
+    with pytest.raises(ValueError):
+        vco.cycle_frequencies(rises)
+
+
+def test_a_known_tone_on_a_drifting_carrier():
+    # 0.03 % of 5 GHz at 10 MHz, with the carrier drifting 0.1 % over the window
+    rises = fm_edges(5e9, [(10e6, 1.5e6)], 101e-9, drift=1e-3 / 101e-9)
+    middles, freq = vco.cycle_frequencies(rises)
+    carrier, (amplitude,), residual = vco.tone_fit(middles, freq, [10e6])
+    assert amplitude / carrier == pytest.approx(3e-4, rel=0.02)
+    assert carrier == pytest.approx(5e9 * 1.0005, rel=1e-4)
+    assert vco.bend(middles, residual) / carrier < vco.PUSH_SETTLED
+
+
+@pytest.mark.parametrize("order", [(50e6, 125e6), (125e6, 50e6)])
+def test_two_tones_keep_their_own_amplitudes_in_either_order(order):
+    deviation = {50e6: 4e6, 125e6: 1e6}
+    rises = fm_edges(5e9, [(tone, deviation[tone]) for tone in order], 40e-9)
+    middles, freq = vco.cycle_frequencies(rises)
+    _, amplitudes, _ = vco.tone_fit(middles, freq, list(order))
+    assert amplitudes == pytest.approx([deviation[tone] for tone in order], rel=0.02)
+
+
+@pytest.mark.parametrize("harmonic", [2, 3])
+def test_harmonics_of_the_tone_do_not_count(harmonic):
+    rises = fm_edges(5e9, [(10e6, 1e6), (harmonic * 10e6, 0.5e6)], 101e-9)
+    middles, freq = vco.cycle_frequencies(rises)
+    _, (amplitude,), _ = vco.tone_fit(middles, freq, [10e6])
+    assert amplitude == pytest.approx(1e6, rel=0.02)
+
+
+def test_a_settling_carrier_bends_away_from_the_line():
+    t = np.linspace(0, 100e-9, 500)
+    freq = 5e9 * (1 - 0.01 * np.exp(-t / 20e-9))
+    _, _, residual = vco.tone_fit(t, freq, [10e6])
+    assert vco.bend(t, residual) / 5e9 > vco.PUSH_SETTLED
+
+
+def test_the_fit_needs_a_whole_period_and_finite_values():
+    t = np.linspace(0, 50e-9, 250)
+    with pytest.raises(ValueError):
+        vco.tone_fit(t, np.full_like(t, 5e9), [10e6])
+    t = np.linspace(0, 100e-9, 500)
+    freq = np.full_like(t, 5e9)
+    freq[7] = np.nan
+    with pytest.raises(ValueError):
+        vco.tone_fit(t, freq, [10e6])
+    with pytest.raises(ValueError):
+        vco.tone_fit(t, freq[:-1], [10e6])
+
+
+# drift
+
+def band(low_hz, high_hz):
+    return np.column_stack([VCTRL, [low_hz, 0.5 * (low_hz + high_hz), high_hz], np.zeros(3)])
+
+
+def test_margin_of_a_band_held_at_a_slower_extreme():
+    # calibrated where band 2 reads 5.1 GHz at mid control, held where it spans 4.5 to 5.05 GHz
+    tables = {"fast": {2: band(4.7e9, 5.5e9), 3: band(4.1e9, 4.8e9)},
+              "slow": {2: band(4.5e9, 5.05e9), 3: band(3.9e9, 4.5e9)}}
+    cases = vco.drift_margins(tables, [5e9])
+    assert [(calibrated, held, code) for _, code, calibrated, held, _ in cases] == [("fast", "slow", 2),
+                                                                                    ("slow", "fast", 2)]
+    margins = {case[2]: case[-1] for case in cases}
+    assert margins["fast"] == pytest.approx(100 * 0.05 / 5)
+    assert margins["slow"] == pytest.approx(100 * 0.3 / 5)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_least_margin_is_the_outside_case_in_either_order(order):
+    tables = {"a": {4: band(5.6e9, 6.6e9)}, "b": {4: band(6.2e9, 7.2e9)}}
+    cases = vco.drift_margins({name: tables[name] for name in order}, [6e9])
+    least = min(case[-1] for case in cases)
+    assert least == pytest.approx(-100 * 0.2 / 6)
+    assert [case for case in cases if case[-1] == least][0][2] == "a"
+
+
+def test_drift_fails_on_a_calibrated_band_missing_elsewhere():
+    with pytest.raises(ValueError):
+        vco.drift_margins({"a": {1: band(5e9, 6e9)}, "b": {2: band(5e9, 6e9)}}, [5.5e9])
+    with pytest.raises(ValueError):
+        vco.drift_margins({"a": {1: band(5e9, 6e9)}}, [5.5e9])
+
+
+def test_straddling_codes_on_either_side():
+    curves = {code: band(f * 0.9, f * 1.1) for code, f in enumerate([7e9, 6.2e9, 5.5e9, 4.9e9])}
+    assert vco.straddling(curves, 6.0e9) == [1, 2]
+    assert vco.straddling(curves, 6.5e9) == [0, 1]
+    assert vco.straddling(curves, 8e9) == [0]
+
+
+def test_neighbours_needed_before_the_nearest_code_is_known():
+    table = {5: band(5.0e9, 6.0e9), 6: band(4.5e9, 5.4e9)}
+    assert vco.unmeasured_neighbours(table, 5.2e9) == set()
+    assert vco.unmeasured_neighbours(table, 5.8e9) == {4}
+    assert vco.unmeasured_neighbours(table, 4.5e9) == {7}
+    assert vco.unmeasured_neighbours({0: band(5e9, 6e9)}, 6.5e9) == set()
+
+
+def test_extreme_header_keeps_process_and_passives(tmp_path):
+    entry = corners.corner("ss_hot")
+    header = tmp_path / "header.spice"
+    header.write_text(corners.header("ss_hot"))
+
+    class Bench:
+        corner = "ss_hot"
+        params = spice.read_params(header.read_text())
+    Bench.header = header
+
+    text = vco.extreme_header(Bench, 0.735, -40)
+    params = spice.read_params(text)
+    assert params["vdd"] == 0.735 and params["temp"] == -40
+    assert params["rscale"] == entry["params"]["rscale"] and params["cscale"] == entry["params"]["cscale"]
+    assert "7nm_SS.pm" in text
+
+    Bench.params = dict(Bench.params, cscale=1.0)
+    with pytest.raises(spice.SimulationError):
+        vco.extreme_header(Bench, 0.735, -40)
+
+
+# headroom
+
+def test_headroom_of_known_waves():
+    t = np.linspace(0, 1e-9, 101)
+    out = {"time": t, vco.VRING: 0.45 + 0.01 * np.sin(2 * np.pi * 5e9 * t), vco.VDSAT: np.full_like(t, -0.1)}
+    assert vco.headroom_mv(out, 0.665, 0.0, 1e-9) == pytest.approx(115.0, abs=0.05)
+
+
+def test_headroom_fails_on_a_missing_or_garbled_value():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(spice.SimulationError):
+        vco.headroom_mv({"time": t, vco.VRING: np.full_like(t, 0.45)}, 0.665, 0.0, 1e-9)
+    garbled = np.full_like(t, 0.1)
+    garbled[50] = np.nan
+    with pytest.raises(spice.SimulationError):
+        vco.headroom_mv({"time": t, vco.VRING: np.full_like(t, 0.45), vco.VDSAT: garbled}, 0.665, 0.0, 1e-9)
+    with pytest.raises(spice.SimulationError):
+        vco.headroom_mv({"time": t, vco.VRING: t, vco.VDSAT: t}, 0.665, 2e-9, 3e-9)
+
+
+class Netlist:
+    def __init__(self, folder, text):
+        self.netlist = Path(folder) / "cells.spice"
+        self.netlist.write_text(text)
+
+
+def test_the_pass_device_is_found_only_inside_the_vco(tmp_path):
+    inside = ".subckt vco vdd vss\nNpass vring vgp vdd vdd pmos_lvt l=40n nfin=96\n.ends\n"
+    elsewhere = ".subckt vco vdd vss\nNhead vring en vdd vdd pmos_lvt l=40n nfin=22\n.ends\n" \
+                ".subckt other vdd\nNpass a b vdd vdd pmos_lvt l=20n nfin=2\n.ends\n"
+    assert vco.has_pass_device(Netlist(tmp_path, inside))
+    assert not vco.has_pass_device(Netlist(tmp_path, elsewhere))
+
+
+def test_headroom_without_a_pass_device_fails_before_any_run(tmp_path):
+    bench = Netlist(tmp_path, ".subckt vco vdd vss\nNhead vring en vdd vdd pmos_lvt l=40n nfin=22\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="Npass"):
+        vco.regulator_headroom(bench, {})
+
+
+# loads
+
+def test_load_edges_are_gentle(tmp_path):
+    bench = Netlist(tmp_path, "".join(f".subckt {cell} vdd vss\n.ends\n" for cell in vco.LOAD_CELLS))
+    rstb = next(line for line in vco.loads(bench) if line.startswith("Vrstb"))
+    times = [float(value) for value in rstb.split("PWL(")[1].split()[0::2]]
+    assert times[-1] - times[-2] >= 100e-12
+    assert vco.EDGE >= 100e-12
+
+
+# drift schedule
+
+class Extreme:
+    def __init__(self, name):
+        self.extreme = name
+
+
+def ring(extreme_scale):
+    """A made-up ring: 13 % between bands, 16 %/V of fine tuning, scaled per extreme."""
+    def freq(extreme, code, vctrl):
+        return 8.0e9 * extreme_scale[extreme] / 1.13 ** code * (1 + 1.6 * (vctrl - vco.CALIBRATION_VCTRL))
+    return freq
+
+
+@pytest.mark.parametrize("spread", [1.0, 1.35])
+def test_drift_measures_only_the_codes_near_each_target(monkeypatch, spread):
+    names = [vco.extreme_name(vdd, temp) for vdd, temp in vco.EXTREMES]
+    scale = dict(zip(names, [1.0, spread, 1.0 / spread, 1.02]))
+    freq = ring(scale)
+    calls = []
+
+    def fake_point(ctx, name, code, vctrl, sink, curves):
+        calls.append((ctx.extreme, code, vctrl))
+        return freq(ctx.extreme, code, vctrl)
+
+    monkeypatch.setattr(vco, "at_extreme", lambda ctx, vdd, temp: Extreme(vco.extreme_name(vdd, temp)))
+    monkeypatch.setattr(vco, "ib_vco_sink", lambda ctx: 10e-6)
+    monkeypatch.setattr(vco, "point", fake_point)
+    nominal = {code: np.array([[v, freq(names[0], code, v), 0.0] for v in (0.2, 0.325, 0.45)])
+               for code in range(16)}
+
+    tables = vco.drift_tables(None, nominal)
+    assert len(calls) == len(set(calls))
+    for target in vco.TARGETS:
+        for name in names:
+            every = {code: np.array([[0.325, freq(name, code, 0.325), 0.0]]) for code in range(16)}
+            code = vco.calibrated_band(every, target)
+            assert vco.calibrated_band(tables[name], target) == code
+            for other in names:
+                assert {0.2, 0.45} <= set(tables[other][code][:, 0])
+    assert len(calls) < 16 * 3 * 4 / 2
+
+
+def test_alternating_cycles_do_not_count():
+    rises = fm_edges(5e9, [(10e6, 1e6)], 101e-9)
+    periods = np.diff(rises) * (1 + 0.003 * (-1.0) ** np.arange(rises.size - 1))
+    rises = np.concatenate(([rises[0]], rises[0] + np.cumsum(periods)))
+    middles, freq = vco.cycle_frequencies(rises)
+    _, (amplitude,), _ = vco.tone_fit(middles, freq, [10e6])
+    assert amplitude == pytest.approx(1e6, rel=0.01)
