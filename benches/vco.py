@@ -864,12 +864,12 @@ def main():
     spice.emit("supply_pushing_pct", max(scaled.values()))
     print(f"note: pushing done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
-    # A headroom that cannot be measured leaves its figure out, so its row
-    # fails, and the figures above still stand.
-    try:
+    # A ring without a pass device has no headroom to measure. Its figure is
+    # left out, so its row fails, and the figures above still stand.
+    if has_pass_device(ctx):
         spice.emit("regulator_headroom_mv", regulator_headroom(ctx, curves))
-    except spice.SimulationError as error:
-        print(f"failed: {error}", flush=True)
+    else:
+        print("FAILED regulator_headroom_mv: subckt vco has no pass device Npass", file=sys.stderr, flush=True)
     print(f"note: headroom done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
 if __name__ == "__main__":
