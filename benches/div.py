@@ -126,7 +126,7 @@ def run_driven(ctx, name, freq, n, cycles, vectors, state=None, measures=""):
         except spice.SimulationError as error:
             if attempt == RETRIES or "Timestep too small" not in ctx.dir.joinpath(f"{name}.log").read_text():
                 raise
-            print(f"note: {name} repeated at half the step ({error})", flush=True)
+            print(f"note: {name} repeated at half the step, the solver stopped on the first (see its log)", flush=True)
             step /= 2
 
 

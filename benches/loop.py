@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import math
 import re
 import sys
 import time
@@ -331,6 +332,8 @@ def main():
             print(f"model run failed: {model_problem}", file=sys.stderr, flush=True)
 
     def simulate(length):
+        # ngspice echoes the end time to six digits, so stop on a 10 ps grid
+        length = math.ceil(length / 10e-12) * 10e-12
         out = ctx.run(f"loop_{tag}", deck(ctx, code, vctrl, length, first_ref, args.tmax), tstop=length,
                       vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clk_out)", "i(vdd)"], netlist=netlist)
         return dict(judge(ctx, out), out=out)

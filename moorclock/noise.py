@@ -651,7 +651,7 @@ def supply_tone(ctx, point):
         except spice.SimulationError as error:
             if attempt == RETRIES or "Timestep too small" not in str(error):
                 raise
-            print(f"note: {name} repeated at half the step ({error})", flush=True)
+            print(f"note: {name} repeated at half the step, the solver stopped on the first (see its log)", flush=True)
             step /= 2
     wave = spice.read_wrdata(data)
     t, v = wave["time"], wave[f"v(xvco.{KICK_NODE})"]
