@@ -1,20 +1,47 @@
-PYTHON ?= python3
+# Python packages live in a virtual environment of the project's own, so a
+# distribution's externally managed python3 serves as well as any other
+HOST_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 BENCHES := vco div cp cp_mc mux bias model logic loop
 
-.PHONY: all results setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings drift swap $(addprefix bench-,$(BENCHES))
+.PHONY: all tools results cputime setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings drift swap $(addprefix bench-,$(BENCHES))
 
 all: test
 
-# Python packages, once per machine
-setup: build/.python-packages
+# every tool the build, the benches and the sign-off use, each with the feature they need
+PDK_ROOT ?= /opt/pdk
+PDK_MODELS := $(PDK_ROOT)/asap7/models/ngspice
 
-build/.python-packages: requirements.txt
-	mkdir -p build
+tools:
+	@for tool in ngspice openvaf verilator iverilog yosys g++ signoff $(HOST_PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "tools: $$tool is not on PATH"; exit 1; }; done
+	@ngspice --version | grep -q 'ngspice-45' || { echo "tools: ngspice is not version 45"; exit 1; }
+	@test -f "$$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen" || \
+	  { echo "tools: ngspice has no vlnggen script for d_cosim"; exit 1; }
+	@test -f "$$(dirname $$(command -v ngspice))/../lib/ngspice/xtradev.cm" || \
+	  { echo "tools: ngspice has no XSPICE code models"; exit 1; }
+	@yosys -q -p 'help read_slang' >/dev/null 2>&1 || { echo "tools: yosys has no read_slang"; exit 1; }
+	@$(HOST_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+	  { echo "tools: $(HOST_PYTHON) must be Python 3.11 or newer"; exit 1; }
+	@scratch=$$(mktemp -d) && $(HOST_PYTHON) -m venv $$scratch/venv && rm -rf $$scratch || \
+	  { echo "tools: $(HOST_PYTHON) cannot make a virtual environment (install python3-venv)"; exit 1; }
+	@for corner in TT SS FF; do test -f "$(PDK_MODELS)/7nm_$$corner.pm" || \
+	  { echo "tools: PDK_ROOT=$(PDK_ROOT) has no ASAP7 models, $(PDK_MODELS)/7nm_$$corner.pm is missing"; exit 1; }; done
+	@echo "tools: every tool found"
+
+# Python packages, once per virtual environment
+setup: $(VENV)/.packages
+
+$(VENV)/bin/python:
+	$(HOST_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+
+$(VENV)/.packages: requirements.txt $(VENV)/bin/python
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-tables:
+tables: setup
 	$(PYTHON) -m moorclock.tables
 
 # everything built from source: sizing tables, the compiled oscillator model, the logic library
@@ -59,25 +86,39 @@ $(LOGIC_BUILD)/moorclock_cosim.so: $(LOGIC_SOURCES)
 	  -GTOL=$(LOGIC_TOL) -GWAIT=$(LOGIC_WAIT) $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1 || true
 	@test -f $@ || { tail -20 $(@D)/vlnggen.log; echo "build-logic: $@ was not built, see $(@D)/vlnggen.log"; exit 1; }
 
+# the controller's Icarus testbench, failing on any failed case
+.PHONY: check-ctrl
+check-ctrl: setup
+	$(PYTHON) -m moorclock.rtl ctrl --dir build/rtl/ctrl
+
 # ---- end of build sections
 
-loop-behavioural:
+loop-behavioural: build
 	$(PYTHON) benches/loop.py --behavioural all --corner $(CORNER) --dir runs/loop_behavioural/$(CORNER)
 
 $(addprefix bench-,$(BENCHES)): bench-%: build
 	$(PYTHON) benches/$*.py --corner $(CORNER)
 
+bench-%:
+	@echo "bench-$*: no bench named $*, the benches are: $(BENCHES)"; exit 1
+
 test: build
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
 	signoff run signoff/moorclock.toml
 
 # results tables of the README and datasheet, from a sign-off run's figures
 RESULTS_VALUES ?= build/signoff/moorclock/spec/values.csv
-results:
+results: setup
 	test -n "$(RESULTS_RUN)" || { echo "name the run: make results RESULTS_RUN='...'"; exit 1; }
 	$(PYTHON) -m moorclock.results $(RESULTS_VALUES) --run "$(RESULTS_RUN)"
+
+# CPU time of every bench run of a sign-off run, into doc/cpu_time.rst
+SIGNOFF_DIR ?= build/signoff/moorclock
+cputime: setup
+	test -n "$(RESULTS_RUN)" || { echo "name the run: make cputime RESULTS_RUN='...'"; exit 1; }
+	$(PYTHON) -m moorclock.cputime $(SIGNOFF_DIR) --run "$(RESULTS_RUN)"
 
 # crossings: each block's bench once at the corners the CI set does not reach
 CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_fastpass ff_cold_slowpass
@@ -88,7 +129,7 @@ CROSSING_INPUTS := $(wildcard blocks/*.sp) moorclock/corners.py moorclock/spice.
 # The runs go through a sub-make held to two jobs, so a plain make runs two
 # benches at once and make -jN never runs more. A failed run leaves a figures
 # file that starts with "failed". It is removed first, so the run is tried again.
-crossings:
+crossings: setup
 	mkdir -p runs/crossings
 	for file in $(CROSSING_RUNS); do grep -qs '^failed' $$file && rm -f $$file; done; true
 	$(MAKE) -j2 crossing-runs
@@ -124,7 +165,7 @@ SWAP_STEPS := all \
   vco,div4 \
   vco
 
-swap:
+swap: build
 	@i=0; for step in $(SWAP_STEPS); do i=$$((i+1)); mkdir -p runs/swap/$$i; \
 	  $(PYTHON) benches/loop.py --corner $(CORNER) --behavioural $$step --dir runs/swap/$$i > runs/swap/$$i/stdout.txt 2>&1; \
 	  echo "step $$i behavioural [$$step]: $$(grep -E '^(locked|static_phase_error_ps|cpu_s) = ' runs/swap/$$i/stdout.txt | tr '\n' ' ')"; \
@@ -134,15 +175,42 @@ swap:
 loop: build
 	$(PYTHON) benches/loop.py --corner tt
 	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
-	  --out runs/loop/tt/lock_transient.png --title "moorclock loop on transistors, tt, N = 24"
+	  --out runs/loop/tt/lock_transient.png --title "loop bench, tt, schematic (runs/loop/tt): N = 24 from preset band and vctrl"
 
-# committed plots, drawn from the tt runs of the vco and loop benches
-plots:
-	test -f runs/vco/tt/tuning.csv || $(PYTHON) benches/vco.py --corner tt
-	test -f runs/loop/tt/vctrl_transistor.csv || $(PYTHON) benches/loop.py --corner tt
-	mkdir -p doc/plots
-	$(PYTHON) -m moorclock.plots tuning runs/vco/tt/tuning.csv --out doc/plots/tuning_tt.png \
-	  --title "vco bench, tt, schematic: frequency against vctrl for each band"
-	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
-	  --out doc/plots/lock_tt.png --title "loop bench, tt, schematic: N = 24 from preset band and vctrl"
-	cp runs/loop/tt/model_vs_transistor.png doc/plots/model_vs_transistor_tt.png
+# Committed plots, redrawn from the runs' CSV files. The run folders are the
+# ones make loop, make bench-vco and make bench-model write at tt; name others
+# with VCO_RUN, LOOP_RUN and MODEL_RUN.
+VCO_RUN ?= runs/vco/tt
+LOOP_RUN ?= runs/loop/tt
+MODEL_RUN ?= runs/model/tt
+NOISE_N ?= 16
+PLOTS_DIR ?= doc/plots
+PLOT_INPUTS := $(VCO_RUN)/tuning.csv $(LOOP_RUN)/vctrl_transistor.csv $(LOOP_RUN)/phase_error_transistor.csv \
+  $(LOOP_RUN)/phase_error_model.csv $(MODEL_RUN)/phase_noise_n$(NOISE_N).csv
+
+plots: setup
+	@for file in $(PLOT_INPUTS); do test -f $$file || { echo "plots: $$file is missing, run its bench" \
+	  "(make bench-vco, make loop, make bench-model) or name its run folder with VCO_RUN, LOOP_RUN or MODEL_RUN"; exit 1; }; done
+	mkdir -p $(PLOTS_DIR)
+	$(PYTHON) -m moorclock.plots tuning $(VCO_RUN)/tuning.csv --out $(PLOTS_DIR)/tuning_tt.png \
+	  --title "vco bench, tt, schematic ($(VCO_RUN)): frequency against vctrl in each band"
+	$(PYTHON) -m moorclock.plots lock $(LOOP_RUN)/vctrl_transistor.csv $(LOOP_RUN)/phase_error_transistor.csv \
+	  --out $(PLOTS_DIR)/lock_tt.png --title "loop bench, tt, schematic ($(LOOP_RUN)): N = 24 from preset band and vctrl"
+	$(PYTHON) -m moorclock.plots model $(LOOP_RUN)/phase_error_model.csv $(LOOP_RUN)/phase_error_transistor.csv \
+	  --out $(PLOTS_DIR)/model_vs_transistor_tt.png \
+	  --title "loop bench, tt ($(LOOP_RUN)): phase step of about 200 ps with fb leading at N = 24, model against schematic"
+	$(PYTHON) -m moorclock.plots noise $(MODEL_RUN)/phase_noise_n$(NOISE_N).csv --out $(PLOTS_DIR)/phase_noise_tt.png \
+	  --title "model bench, tt ($(MODEL_RUN)): phase noise by source at N = $(NOISE_N), model with schematic noise"
+
+# loop at every corner
+# The whole transistor loop at both step signs (about an hour of CPU a
+# corner), and the two-run form that sign-off uses where that takes too long.
+LOOP_LAGGING ?= whole
+
+.PHONY: loop-whole loop-two-run
+
+loop-whole: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --form whole --lagging $(LOOP_LAGGING) --dir runs/loop_whole/$(CORNER)
+
+loop-two-run: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --form two-run --dir runs/loop_two_run/$(CORNER)

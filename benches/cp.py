@@ -25,6 +25,15 @@ DELAYS = (-20 * PS, 0.0, 20 * PS)
 TIMING_VCTRL = 0.325
 TIMING_PULSE = 300 * PS
 SPUR_CYCLES = 3
+BAND_TRIES = 4
+
+# Detector gain, vctrl held at vmid. The slope near lock comes from +-1 ps,
+# the wide one from +-20 ps. Successive cycles at one delay repeat their
+# charge within 0.1 aC, so each delay gets one cycle.
+VMID = 0.325
+GAIN_NEAR = 1 * PS
+GAIN_FAR = 20 * PS
+GAIN_DELAYS = (-GAIN_FAR, -GAIN_NEAR, 0.0, GAIN_NEAR, GAIN_FAR)
 TARGET_HZ = 6e9
 
 # Time steps. Between edges the pump is quiet and the step may grow to 50 ps;
@@ -37,9 +46,16 @@ FINE_STEP = 1 * PS
 FINE_WINDOW = (-20 * PS, 160 * PS)
 FALL_WINDOW = (-20 * PS, 60 * PS)
 
+# The charge and timing runs place their rows 2 ps apart. Against rows 1 ps
+# apart the detector gain moved by less than 0.1 % and every edge time by
+# 0.03 ps at most (tt), and the runs took half to two thirds of the steps.
+ROW_STEP = 2 * PS
+
 # The spur run carries the running ring. At ff_cold its edges stopped the run
 # with "timestep too small" at 3.3 and 2 ps steps (50 and 83 a cycle), so the
-# step is capped at 1.5 ps, which ran to the end there.
+# step is capped at 1.5 ps, which ran to the end there. The cap already holds
+# the step short at every clock edge, so this run takes no breakpoint rows,
+# which had doubled its steps.
 RING_STEP = 1.5 * PS
 
 # Both PFD flip-flops start cleared. With both clocks low nothing sets their
@@ -111,18 +127,19 @@ def clock(rises, vdd):
     return pwl(points)
 
 
-def breakpoints(rises, falls=()):
+def breakpoints(rises, falls=(), step=FINE_STEP):
     rows = [(edge, FINE_WINDOW) for edge in rises] + [(edge, FALL_WINDOW) for edge in falls]
     times = sorted({round(edge + offset, 15) for edge, window in rows
-                    for offset in np.arange(window[0], window[1], FINE_STEP)})
+                    for offset in np.arange(window[0], window[1], step)})
     return "Vfine fine 0 PWL(0 0 " + pwl((t, 0.0) for t in times) + ")\nRfine fine 0 1meg"
 
 
-def pfd_pump_deck(ref_rises, fb_rises, vctrl, tstop, vdd, extra=""):
+def pfd_pump_deck(ref_rises, fb_rises, vctrl, tstop, vdd, extra="", step=FINE_STEP):
     """Bias, buffered ref and fb clocks, the PFD and the pump into a vctrl source, and the transient.
 
-    `vctrl` is the source's value, `extra` lines go ahead of the breakpoints. Both
-    flip-flops of the PFD start cleared.
+    `vctrl` is the source's value, `extra` lines go ahead of the breakpoints,
+    `step` is the spacing of the breakpoint rows. Both flip-flops of the PFD
+    start cleared.
     """
     return SUPPORT + bias() + f"""
 Vref refsrc 0 PWL({clock(ref_rises, vdd)})
@@ -138,7 +155,7 @@ Cup up 0 {{cwire}}
 Cupb upb 0 {{cwire}}
 Cdn dn 0 {{cwire}}
 Cdnb dnb 0 {{cwire}}
-{PFD_CLEARED}{extra}{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
+{PFD_CLEARED}{extra}{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises], step)}
 .tran 1p {tstop:.6e} 0 {MAX_STEP:.3g}
 """
 
@@ -186,18 +203,13 @@ Xdn vdd 0 lo hi hi lo lo ib_cp_d vctrl_d cp
     return vctrl, up, down, pct
 
 
-def offsets(ctx):
-    """Delay of fb after ref that gives zero net charge, at each control voltage.
+def charge_cycles(ctx, name, plan, vectors=()):
+    """Net charge into vctrl in each cycle of `plan`, a list of (vctrl, delay of fb after ref).
 
-    Each control voltage gets one settling cycle with fb aligned, then one
-    cycle per delay. Charge is counted from a quarter period before each
+    A delay of None marks a settling cycle with fb aligned, which starts every
+    control voltage. Charge is counted from a quarter period before each
     reference edge to the same point of the next cycle.
     """
-    vdd = ctx["vdd"]
-    plan = []
-    for vctrl in OFFSET_VCTRL:
-        plan.append((vctrl, None))
-        plan += [(vctrl, delay) for delay in DELAYS]
     ref_rises = [FIRST_EDGE + k * PERIOD for k in range(len(plan))]
     fb_rises = [rise + (delay or 0.0) for rise, (_, delay) in zip(ref_rises, plan)]
     windows = [(rise - PERIOD / 4, rise + 3 * PERIOD / 4) for rise in ref_rises]
@@ -208,9 +220,26 @@ def offsets(ctx):
         if delay is None and vctrl != level[-1][1]:
             level += [(start, level[-1][1]), (start + 100 * PS, vctrl)]
 
-    body = pfd_pump_deck(ref_rises, fb_rises, f"PWL({pwl(level)})", tstop, vdd)
-    out = ctx.run("offset", body, tstop=tstop, vectors=["i(vctrl)", "v(up)", "v(dn)"])
-    t, current = out["time"], out["i(vctrl)"]
+    source = f"PWL({pwl(level)})" if len(level) > 1 else level[0][1]
+    body = pfd_pump_deck(ref_rises, fb_rises, source, tstop, ctx["vdd"], step=ROW_STEP)
+    out = ctx.run(name, body, tstop=tstop, vectors=["i(vctrl)", *vectors])
+    charges = np.array([charge(out["time"], out["i(vctrl)"], *window) for window in windows])
+    return ref_rises, charges, out
+
+
+def offsets(ctx):
+    """Delay of fb after ref that gives zero net charge, at each control voltage.
+
+    The cycles at vmid are the detector gain's, and their delays and charges
+    are returned with the offsets and the UP/DOWN overlap.
+    """
+    vdd = ctx["vdd"]
+    plan = []
+    for vctrl in OFFSET_VCTRL:
+        plan.append((vctrl, None))
+        plan += [(vctrl, delay) for delay in (GAIN_DELAYS if vctrl == VMID else DELAYS)]
+    ref_rises, charges, out = charge_cycles(ctx, "offset", plan, ["v(up)", "v(dn)"])
+    t = out["time"]
 
     # overlap of UP and DOWN in the aligned settling cycles, after the first,
     # which starts from the operating point
@@ -223,18 +252,19 @@ def offsets(ctx):
 
     rows, zeros = [], []
     for vctrl in OFFSET_VCTRL:
-        charges = [charge(t, current, *window)
-                   for window, (v, delay) in zip(windows, plan) if v == vctrl and delay is not None]
-        for delay, q in zip(DELAYS, charges):
-            rows.append((vctrl, delay, q))
-        zeros.append(measure.zero_crossing(np.array(DELAYS), np.array(charges)))
+        cycles = [(delay, q) for (v, delay), q in zip(plan, charges) if v == vctrl and delay is not None]
+        rows += [(vctrl, delay, q) for delay, q in cycles]
+        delays, values = np.array(cycles).T
+        zeros.append(measure.zero_crossing(delays, values))
+        if vctrl == VMID:
+            at_vmid = (delays, values)
 
     with open(ctx.dir / "offset.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["vctrl", "delay_s", "charge_c"])
         for row in rows:
             writer.writerow([f"{row[0]:.4f}", f"{row[1]:.4e}", f"{row[2]:.6e}"])
-    return np.array(zeros), float(np.mean(overlap))
+    return np.array(zeros), float(np.mean(overlap)), at_vmid
 
 
 def timing(ctx, dc_current):
@@ -263,7 +293,7 @@ Cxu xu 0 {{cwire}}
 Cxbu xbu 0 {{cwire}}
 Cxd xd 0 {{cwire}}
 Cxbd xbd 0 {{cwire}}
-{breakpoints([start, stop])}
+{breakpoints([start, stop], step=ROW_STEP)}
 .tran 1p {tstop:.6e} 0 {MAX_STEP:.3g}
 """
     out = ctx.run("timing", body, tstop=tstop,
@@ -287,15 +317,103 @@ Cxbd xbd 0 {{cwire}}
     return edges
 
 
+def charge_slope(delays, charges, span):
+    """Least-squares slope of charge against delay over the cycles within +-span, in A.
+
+    The cycles must reach both ends of the span, so a short sweep cannot pass
+    for a narrow one.
+    """
+    delays = np.asarray(delays, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if delays.ndim != 1 or delays.shape != charges.shape:
+        raise ValueError("one charge is needed for every delay")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
+        raise ValueError("delays and charges must be finite")
+    if not (np.isfinite(span) and span > 0):
+        raise ValueError(f"span {span} must be positive")
+    inside = np.abs(delays) <= span * (1 + 1e-6)
+    near, q = delays[inside], charges[inside]
+    if near.size < 2 or near.min() > -span * (1 - 1e-6) or near.max() < span * (1 - 1e-6):
+        raise ValueError(f"the cycles do not reach both ends of +-{span / PS:g} ps")
+    return float(np.polyfit(near, q, 1)[0])
+
+
+def gain_figures(delays, charges, dc_current):
+    """Detector gain near lock and over +-20 ps, the pump's DC current and their ratio."""
+    dc = 0.5 * (dc_current["up"] + dc_current["dn"])
+    if not (np.isfinite(dc) and dc > 0):
+        raise ValueError(f"pump DC current {dc:.3g} A at vmid")
+    gain = charge_slope(delays, charges, GAIN_NEAR)
+    return {"gain_a": gain, "gain_20ps_a": charge_slope(delays, charges, GAIN_FAR),
+            "dc_a": dc, "ratio": gain / dc}
+
+
+def detector_gain(ctx, dc_current=None):
+    """Net charge per reference cycle against the lead of ref over fb, the real PFD driving the pump.
+
+    vctrl is held at vmid, and a positive gain puts charge into vctrl when
+    ref leads. `dc_current` holds the UP and DOWN DC currents at vmid when the
+    caller has them, otherwise the mismatch run gives them.
+    """
+    plan = [(VMID, None)] + [(VMID, delay) for delay in GAIN_DELAYS]
+    _, charges, _ = charge_cycles(ctx, "gain", plan)
+    if dc_current is None:
+        vctrl, up, down, _ = mismatch(ctx)
+        dc_current = {"up": float(np.interp(VMID, vctrl, up)), "dn": float(np.interp(VMID, vctrl, down))}
+    return gain_figures(np.array(GAIN_DELAYS), charges[1:], dc_current)
+
+
+def nearest_band(predicted, measure_codes, target):
+    """The band whose frequency at vmid is nearest `target`, measuring only codes around it.
+
+    `predicted` holds a rough frequency for every code, and measure_codes(codes)
+    returns the measured frequency of each. The frequency must change in one
+    direction with the code, so a band nearer the target than both of its
+    measured neighbours, or at an end of the bank, is the nearest of all.
+    """
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.ndim != 1 or predicted.size < 2 or not np.all(np.isfinite(predicted)):
+        raise ValueError("need a finite predicted frequency for every code")
+    last = predicted.size - 1
+    falling = predicted[-1] < predicted[0]
+    centre = int(np.argmin(np.abs(predicted - target)))
+    for _ in range(BAND_TRIES):
+        codes = [code for code in (centre - 1, centre, centre + 1) if 0 <= code <= last]
+        measured = measure_codes(codes)
+        freq = np.array([measured[code] for code in codes], dtype=float)
+        if not np.all(np.isfinite(freq)):
+            raise ValueError(f"codes {codes}: no finite frequency")
+        steps = np.diff(freq)
+        if np.any(steps >= 0 if falling else steps <= 0):
+            raise ValueError(f"codes {codes}: frequency does not change in one direction with the code")
+        best = codes[int(np.argmin(np.abs(freq - target)))]
+        if best == centre or best in (0, last):
+            return best
+        centre = best
+    raise ValueError(f"no nearest band after {BAND_TRIES} tries")
+
+
 def kvco_at_target(ctx):
-    """Band and vctrl giving 6 GHz at this corner, and the local gain there."""
+    """Band and vctrl giving 6 GHz at this corner, and the local gain there.
+
+    Periods at both ends of the bank come from the vco bench's probe and are
+    taken as linear in the code, which places 6 GHz to within a band. Only the
+    codes around that guess are then measured.
+    """
     path = Path(__file__).resolve().parent / "vco.py"
     spec = importlib.util.spec_from_file_location("vco_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
 
-    middle = [row for row in module.tuning(ctx, range(16), [0.325])]
-    code = min(middle, key=lambda row: abs(row[2] - TARGET_HZ))[0]
+    periods = module.probe(ctx, [0, 15], [VMID], module.ib_vco_sink(ctx))
+    share = np.arange(16) / 15
+    predicted = 1 / (periods[(0, VMID)] + share * (periods[(15, VMID)] - periods[(0, VMID)]))
+    try:
+        code = nearest_band(predicted, lambda codes: {row[0]: row[2] for row in module.tuning(ctx, codes, [VMID])},
+                            TARGET_HZ)
+    except ValueError as error:
+        raise spice.SimulationError(f"band search: {error}") from error
+
     vctrls = np.round(np.linspace(0.2, 0.45, 6), 4)
     rows = module.tuning(ctx, [code], vctrls)
     freq = np.array([row[2] for row in rows])
@@ -337,8 +455,7 @@ Cdn dn 0 {{cwire}}
 Cdnb dnb 0 {{cwire}}
 Cvctrl vctrl 0 {{cwire}}
 .ic v(vctrl)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f} v(xvco.a)=0
-{PFD_CLEARED}{breakpoints(ref_rises + fb_rises, [rise + PERIOD / 2 for rise in ref_rises])}
-.tran 1p {tstop:.6e} 0 {RING_STEP:.3g}
+{PFD_CLEARED}.tran 1p {tstop:.6e} 0 {RING_STEP:.3g}
 """
     out = ctx.run("spur", body, tstop=tstop, vectors=["v(vctrl)"])
     t, v = out["time"], out["v(vctrl)"]
@@ -364,6 +481,7 @@ def main():
     spice.emit("i_up_ua", float(np.mean(up)) * 1e6)
     spice.emit("i_dn_ua", float(np.mean(down)) * 1e6)
 
+    at_vmid = {"up": float(np.interp(VMID, vctrl, up)), "dn": float(np.interp(VMID, vctrl, down))}
     edges = timing(ctx, {"up": float(np.mean(up)), "dn": float(np.mean(down))})
     spice.emit("timing_mismatch_ps", max(abs(edges["up"][0] - edges["dn"][0]),
                                          abs(edges["up"][1] - edges["dn"][1])) / PS)
@@ -372,16 +490,23 @@ def main():
         spice.emit(f"{name}_turn_off_ps", edges[name][1] / PS)
         spice.emit(f"{name}_settle_90_ps", edges[name][2] / PS)
 
-    zeros, overlap = offsets(ctx)
+    zeros, overlap, cycles = offsets(ctx)
     spice.emit("phase_offset_ps", float(np.max(np.abs(zeros))) / PS)
     for v, zero in zip(OFFSET_VCTRL, zeros):
         spice.emit(f"phase_offset_{int(round(v * 1000))}mv_ps", zero / PS)
     spice.emit("overlap_ps", overlap / PS)
 
+    gain = gain_figures(*cycles, at_vmid)
+    spice.emit("detector_gain_ua", gain["gain_a"] * 1e6)
+    spice.emit("detector_gain_20ps_ua", gain["gain_20ps_a"] * 1e6)
+    spice.emit("detector_gain_ratio", gain["ratio"])
+    print(f"note: pump runs done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
+
     code, lock, kvco = kvco_at_target(ctx)
     spice.emit("band_6ghz", code)
     spice.emit("vctrl_6ghz", lock)
     spice.emit("kvco_ghz_per_v", kvco / 1e9)
+    print(f"note: band map done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
     delay = float(np.interp(lock, OFFSET_VCTRL, zeros))
     ripple, drift = spur(ctx, code, lock, delay)

@@ -32,8 +32,17 @@ COUNT_SLACK = 2.0
 VMID_LIMIT = 5e-3
 RUNT = 70e-12
 BYPASS_TIMEOUT = 16
-HOLD_CYCLES = 8
 SWITCH_CYCLES = 2
+
+# The detector flags the reference on the fifth fb edge after its last edge,
+# counting fb falling edges after a rising reference edge and rising ones after
+# a falling edge. Hold therefore rises more than 4 and at most 5 of those fb
+# cycles after the last reference edge, and the bound adds one cycle of margin.
+LOST_EDGES = 5
+HOLD_CYCLES = LOST_EDGES + 1
+# A reference half cycle must hold five fb edges of one kind to set the flag,
+# so a ring below 8 times the reference at the divider output never does.
+QUIET_RATIO = 2 * (LOST_EDGES - 1)
 
 # run lengths, in reference cycles
 COLD_CYCLES = 900
@@ -44,6 +53,8 @@ DRIFT_WATCH = 800
 DRIFT_FAST = 0.01
 PARKED_CYCLES = 300
 REF_GAP = 100
+MISSED_EDGES = 3
+GAP_WATCH = 400
 STOP_WATCH = 60
 TOO_SLOW_MARGIN = 0.10
 RESTART_ORDER_CYCLES = BYPASS_TIMEOUT + 4
@@ -115,6 +126,39 @@ def order_failures(events, slack=1e-12):
         if time_b < time_a - slack:
             failures.append(f"{name_b} at {time_b * 1e9:.3f} ns came before {name_a} at {time_a * 1e9:.3f} ns")
     return failures
+
+
+def edge_index(edges, time):
+    """Position of `time` among rising `edges`: the edges at or before it plus the fraction of the gap it is in."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise CheckError("edges must be two or more finite times in rising order")
+    if not edges[0] <= time <= edges[-1]:
+        raise CheckError(f"{time:.4g} s lies outside the edges")
+    k = min(int(np.searchsorted(edges, time, side="right")) - 1, edges.size - 2)
+    return k + (time - edges[k]) / (edges[k + 1] - edges[k])
+
+
+def cycles_between(edges, start, stop):
+    """Cycles of a clock, given by its edges, from `start` to `stop`, each cycle its own length."""
+    return edge_index(edges, stop) - edge_index(edges, start)
+
+
+def search_trials(counts):
+    """Codes the band search counts, in order, for the given counts at vmid, its last neighbour included."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.shape != (16,) or not np.all(np.isfinite(counts)):
+        raise CheckError("the search needs one finite count for each of the 16 codes")
+    code = 8
+    trials = []
+    for bit in (3, 2, 1, 0):
+        trials.append(code)
+        fast = counts[code] > TARGET
+        if bit:
+            code = (code if fast else code & ~(1 << bit)) | (1 << (bit - 1))
+    if not (fast and code == 15):
+        trials.append(code + 1 if fast else code - 1)
+    return trials
 
 
 def edge_ratio(edges_a, edges_b, start, stop):
@@ -320,12 +364,14 @@ class Bench:
         self.tolerance, self.wait = model.logic_build()
         self.lock_times = {}
         self.locked_bands = {}
+        self.hold_latencies = {}
+        self.fb_ratios = None
 
     def simulate(self, name, tstop, n, writes=(), reads=(), sources=None, output=False):
         merged = register_port(self.vdd, writes, reads)
         merged.update(sources or {})
         out = model.run(self.ctx, self.params, name, tstop, n=n, logic=True, sources=merged, output=output,
-                        initial={"vctrl": 0.0, "zero": 0.0, "age": 0.0}, saves=["v(vmid)", "v(byp)"])
+                        initial={"vctrl": 0.0, "zero": 0.0, "age": 0.0}, saves=["v(byp)"])
         return Trace(out, self.vdd)
 
     def case(self, name, group):
@@ -695,8 +741,12 @@ class Bench:
             hold = run.rise("hold", RELEASE + 10 * PERIOD)
             if not case.check(hold is not None, "hold never rose after the reference stopped"):
                 return
-            case.check(last <= hold <= last + HOLD_CYCLES * fb_period,
-                       f"hold rose {(hold - last) / fb_period:.1f} fb cycles after the last reference edge")
+            counted = run.edges("fb", "fall" if edges[-1][1] else "rise", RELEASE)
+            latency = cycles_between(counted, last, hold)
+            self.hold_latencies[name] = latency
+            case.check(LOST_EDGES - 1 < latency <= HOLD_CYCLES,
+                       f"hold rose {latency:.2f} fb cycles after the last reference edge, not after more than "
+                       f"{LOST_EDGES - 1} and at most {HOLD_CYCLES}")
             sel = run.rise("sel", RELEASE + 10 * PERIOD)
             case.check(sel is not None and abs(sel - hold) <= 0.1 * NS, "sel did not rise with hold")
             pd = run.rise("pd", hold)
@@ -727,10 +777,84 @@ class Bench:
             case.check(run.level("ref_lost", end) == 1, "STATUS did not show ref_lost")
             case.check(run.level("locked", end) == 0, "STATUS still showed locked")
             case.check(run.level("lock_lost", end) == 1, "STATUS did not show lock_lost")
-            print(f"note: {name}: hold {(hold - last) / fb_period:.1f} fb cycles after the last reference edge, "
+            print(f"note: {name}: hold {latency:.2f} fb cycles after the last reference edge, "
                   f"pd {(pd - hold) / fb_period if pd else float('nan'):.1f} fb cycles after hold, "
                   f"shortest clk_out pulse {width / model.PS:.1f} ps", flush=True)
         self.guarded(case, checks)
+
+    def ref_gap(self, n, missed=MISSED_EDGES):
+        """The reference misses `missed` rising edges on a locked loop, staying low, and comes back on time."""
+        case = self.case(f"ref_miss_{missed}_n{n}", "ref_gap")
+        stop = self.locked_at(n)
+        low = stop + PERIOD / 2
+        back = stop + (missed + 1) * PERIOD
+        tstop = back + GAP_WATCH * PERIOD
+        ref = edge_wave(clock_edges(model.REF_START, stop + PERIOD) + clock_edges(back, tstop), self.vdd)
+        run = self.simulate(case.name, tstop, n, self.start_writes(n), sources={"ref": ref})
+        band = self.kept_band(n)
+
+        def checks(case):
+            self.monitors(case, run)
+            case.check(run.level("locked", stop - PERIOD), "the loop was not locked before the gap")
+
+            # The rule flags the gap only if it holds five fb rising edges.
+            inside = int(np.count_nonzero((run.fb > low) & (run.fb < back)))
+            case.check(inside < LOST_EDGES, f"fb made {inside} rising edges in the gap, so the rule flags it")
+            for name in ("hold", "sel", "pd", "preset"):
+                high = run.first_high(name, stop)
+                case.check(high is None, f"{name} rose at {high / NS if high else 0:.2f} ns after the gap")
+            case.check(run.level("cal_done", run.end - PERIOD) == 1, "cal_done was cleared")
+            case.check(run.band(run.end - PERIOD) == band, f"band {run.band(run.end - PERIOD)} after the gap, "
+                       f"not {band}")
+
+            # The loop comes back by itself. Edges slipped across the gap move the
+            # lock detector's difference, and a move of two must drop lock.
+            before = stop - 10.5 * PERIOD
+            after = run.end - 10.5 * PERIOD
+            slipped = int(np.count_nonzero((run.fb > before) & (run.fb <= after))
+                          - np.count_nonzero((run.ref > before) & (run.ref <= after)))
+            settled, worst, count = run.settled(run.end - PERIOD)
+            case.check(settled, f"the loop had not settled at the end (worst phase error {worst / model.PS:.1f} "
+                       f"ps, {count} fb edges in {model.SETTLED_CYCLES} cycles)")
+            drop = run.first_low("locked", stop)
+            case.check(run.level("locked", run.end - PERIOD) == 1, "locked did not read 1 at the end")
+            if abs(slipped) >= 2:
+                case.check(drop is not None, f"locked never fell with {slipped} fb edges slipped")
+                case.check(run.level("lock_lost", run.end - PERIOD) == 1, "lock_lost was not set and held")
+            elif drop is None:
+                case.check(run.first_high("lock_lost", stop) is None, "lock_lost was set while locked read 1")
+            again = run.first_high("locked", drop + PERIOD) if drop is not None else None
+            vctrl = run.out["v(vctrl)"][(run.t > stop) & (run.t < back + 20 * PERIOD)]
+            if drop is None:
+                lock = "locked stayed 1"
+            elif again is None:
+                lock = f"locked fell {(drop - back) / PERIOD:.0f} cycles after the return and never rose again"
+            else:
+                lock = (f"locked fell {(drop - back) / PERIOD:.0f} cycles after the return and rose again "
+                        f"{(again - back) / PERIOD:.0f} cycles after it")
+            print(f"note: {case.name}: {inside} fb rising edges in the gap, vctrl down to {vctrl.min():.3f} V, "
+                  f"{slipped} fb edges slipped, {lock}", flush=True)
+
+            # no search trial and no point of the band map may reach the detector's limit
+            self.fb_ratios = self.ratios()
+            slowest, trial, fastest = self.fb_ratios
+            case.check(fastest < QUIET_RATIO, f"the ring can run {fastest:.2f} times the reference at N = 16")
+            print(f"note: fb runs {slowest:.2f} to {trial:.2f} times the reference in the search trials and at "
+                  f"most {fastest:.2f} times on the band map, against {QUIET_RATIO} for the detector", flush=True)
+        self.guarded(case, checks)
+
+    def ratios(self):
+        """fb over the reference in the search trials the bench drives, and at the ring's fastest."""
+        scales = {16: [1.0], 20: [1.0, *half_step_scales(expected_counts(self.params, 20))],
+                  24: [1.0, midway_scale(expected_counts(self.params, 24))[0], too_slow_scale(self.params, 24)]}
+        trials = []
+        for n, values in scales.items():
+            for scale in values:
+                counts = expected_counts(self.params, n, scale)
+                trials += [counts[code] / TARGET for code in search_trials(counts)]
+        largest = max(scales[20] + scales[24] + [drift_scale(self.params, self.kept_band(20), 20)])
+        fastest = largest * max(max(row) for row in self.params.band_map) / (min(model.RATIOS) * model.FREF)
+        return min(trials), max(trials), fastest
 
     def relock(self, n, auto):
         case = self.case(f"relock_{'auto' if auto else 'write'}_n{n}", "relock")
@@ -861,6 +985,7 @@ def main():
     bench.ref_stop("ref_stop_high_late_n16", 16, [(0.0, 1), (0.5, 0), (1.3, 1)])
     bench.ref_stop("ref_stop_low_short_n16", 16, [(0.0, 1), (0.2, 0)])
     bench.ref_stop("ref_stop_bypass_stopped_n16", 16, [(0.0, 1), (0.5, 0)], bypass_stop=20)
+    bench.ref_gap(16)
     bench.relock(20, auto=True)
     bench.relock(20, auto=False)
     bench.registers(20)
@@ -874,6 +999,11 @@ def main():
     spice.emit("failures", sum(groups.values()), "{:d}")
     spice.emit("cases", len(bench.cases), "{:d}")
     spice.emit("reset_unknowns", unknowns, "{:d}")
+    if bench.hold_latencies:
+        spice.emit("hold_fb_cycles_max", max(bench.hold_latencies.values()))
+    if bench.fb_ratios:
+        spice.emit("search_ratio_max", bench.fb_ratios[1])
+        spice.emit("ring_ratio_max", bench.fb_ratios[2])
     for group, count in groups.items():
         spice.emit(f"{group}_failures", count, "{:d}")
     spice.emit("blocks_cpu_s", blocks_cpu)

@@ -17,10 +17,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from moorclock import measure, plots, spice  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"]
+SETTLE_CELLS = ["bias", "pfd", "cp", "lpf"]
 BEHAVIOURAL = spice.ROOT / "model" / "behavioural"
 TOP = spice.BLOCKS / "pll.sp"
 
 FREF = 250e6
+PERIOD = 1 / FREF
 N = 24
 TARGET = N * FREF
 SETTLED_CYCLES = 16
@@ -31,6 +33,17 @@ SETTLED_CHANGE = 0.3e-12
 TMAX = 3.0
 RELEASE = 4e-9
 
+# Start of the step. Its fb edge is the first one CLEAR after pd falls, well
+# past the bias block's restart (under 0.8 ns at every corner), and hold
+# falls HOLD_LEAD before the earlier of its two edges. A reference that leads
+# runs from REF_START, after the supply ramp.
+CLEAR = 4e-9
+HOLD_LEAD = 1e-9
+REF_START = 1e-9
+REF_RAMP = 20e-12
+# the pump's bias voltage may still move by this much over 2 ns before the step
+BIAS_SETTLED = 2e-3
+
 # Run length from the model's settling, and the reruns that guard it. With
 # 15 % or 40 ns past the model's settling, the transistor runs at tt and
 # ss_hot read a third of the allowed change over their last 16 errors.
@@ -39,6 +52,33 @@ MARGIN = 0.15
 MARGIN_MIN = 40e-9
 RERUNS = 2
 RERUN_FACTOR = 1.5
+# the model is rerun on the transistor run's measured step when they differ by more
+STEP_MATCH = 0.05e-12
+
+# The settling run has no ring at 6 GHz to follow, yet its steps may not
+# pass 3 ps. From 10 ps up at tt, and at 5 ps at ff_cold, the transient stops
+# at the first reference or pd edge with a time step too small, with trap or
+# gear alike.
+SETTLE_TMAX = 3.0
+
+# Ten reference cycles on transistors from the settling run's lock point,
+# with fb leading by TEN_CYCLE_STEP.
+TEN_CYCLES = 10
+TEN_CYCLE_STEP = 50e-12
+# vctrl is read just before the first PFD pulse and this long after its later edge
+PULSE_READ = 0.3e-9
+
+# Form of the loop bench at each corner. The whole transistor loop took 1530,
+# 1831 and 1620 s of CPU at tt, ss_hot and ff_cold for one step, so at both
+# signs it takes over 30 minutes at every corner. At ss_hot and ff_cold the
+# two-run form serves. At tt the leading step still runs as the whole
+# transistor loop, which fits that corner's budget, and the lagging step
+# runs on the settling run.
+WHOLE_CPU = {"tt": 1530, "ss_hot": 1831, "ff_cold": 1620}
+WHOLE_LIMIT = 1800
+WHOLE_AT = ("tt",)
+# CPU seconds per simulated ns of the transistor loop, for the time estimates
+CPU_PER_NS = {"tt": 4.6, "ss_hot": 4.3, "ff_cold": 4.8}
 
 
 def options():
@@ -47,7 +87,15 @@ def options():
                         help="blocks to replace by their behavioural stand-ins (comma list or 'all')")
     parser.add_argument("--tstop", type=float, default=250.0, help="run length in ns")
     parser.add_argument("--phase-error", type=float, default=200.0,
-                        help="delay of the first reference edge after the first feedback edge, in ps")
+                        help="delay of the step's reference edge after its feedback edge, in ps "
+                             "(negative: the reference first)")
+    parser.add_argument("--form", choices=("auto", "whole", "two-run"), default="auto",
+                        help="whole transistor loop, or the settling and ten-cycle runs")
+    parser.add_argument("--lagging", choices=("auto", "settle", "whole", "none"), default="auto",
+                        help="in the whole form, the opposite step on the settling run, on the same loop, or not at "
+                             "all (auto: the settling run, or the same loop when blocks are behavioural)")
+    parser.add_argument("--params", default="",
+                        help="model parameters saved by an earlier run at this corner, instead of measuring them")
     parser.add_argument("--preset", default="",
                         help="band code and control voltage, as CODE,VOLTS, instead of a search")
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step in ps")
@@ -58,7 +106,18 @@ def options():
     unknown = set(args.behavioural) - set(CELLS)
     if unknown:
         parser.error(f"unknown blocks: {', '.join(sorted(unknown))}")
+    if args.phase_error == 0:
+        parser.error("the phase step must not be zero")
+    if args.lagging == "auto":
+        args.lagging = "whole" if args.behavioural else "settle"
     return args
+
+
+def form(corner, requested="auto", behavioural=()):
+    """The two-run form stands in for the transistor loop, so a loop with behavioural blocks runs whole."""
+    if requested != "auto":
+        return requested
+    return "whole" if corner in WHOLE_AT or behavioural else "two-run"
 
 
 def loop_netlist(ctx, behavioural, tag):
@@ -73,6 +132,17 @@ def loop_netlist(ctx, behavioural, tag):
     lines.append(f'.include "{TOP}"')
     path = ctx.dir / f"cells_{tag}.spice"
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def settle_netlist(ctx, params):
+    """Bias, PFD, pump and filter as transistors, the ring and dividers as the oscillator fitted at this corner."""
+    model = model_module()
+    top = ctx.dir / "pll_settle.sp"
+    top.write_text(model.settling_top(params, N))
+    lines = [f'.include "{spice.BLOCKS / name}.sp"' for name in SETTLE_CELLS] + [f'.include "{top}"']
+    path = ctx.dir / "cells_settle.spice"
+    path.write_text(f"* The cells of the settling run at {ctx.corner}\n" + "\n".join(lines) + "\n")
     return path
 
 
@@ -112,8 +182,16 @@ def driven(name, source):
             f"X{name}2 {name}_mid {name} bench 0 loop_inverter"]
 
 
-def deck(ctx, code, vctrl, tstop, first_ref=None, tmax=TMAX):
-    """The loop deck. Without `first_ref` the reference stays low (the alignment run)."""
+def reference_source(first):
+    """The reference source, its first rise centred on `first`."""
+    return f"PULSE(0 {{vdd}} {first - REF_RAMP / 2:.6g} {REF_RAMP:g} {REF_RAMP:g} {PERIOD / 2 - REF_RAMP:.6g} {PERIOD:g})"
+
+
+def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, saves=(), osdi=None):
+    """The loop deck. The reference source rises first at `ref_first`; hold stays high unless `release` is given.
+
+    `osdi` names a compiled model to load besides the kit's.
+    """
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = ctx["vdd"]
     statics = {"band3": bits[0], "band2": bits[1], "band1": bits[2], "band0": bits[3],
@@ -130,51 +208,166 @@ def deck(ctx, code, vctrl, tstop, first_ref=None, tmax=TMAX):
         lines.append(f"V{name} {name}_src 0 {vdd * level:.4g}")
         lines.append(f"R{name} {name}_src {name} 1k")
 
-    # start-up: pd parks the ring while the bias settles, hold keeps the pump off until the first reference edge
+    # start-up: pd parks the ring while the bias settles, hold keeps the pump off until just before the step
     lines += driven("pd", f"PWL(0 {{vdd}} {RELEASE - 20e-12:.6g} {{vdd}} {RELEASE:.6g} 0)")
-    if first_ref is None:
+    if release is None:
         lines += driven("hold", "{vdd}")
-        lines += driven("ref", "0")
     else:
-        release = first_ref - 200e-12
         lines += driven("hold", f"PWL(0 {{vdd}} {release - 20e-12:.6g} {{vdd}} {release:.6g} 0)")
-        lines += driven("ref", f"PULSE(0 {{vdd}} {first_ref:.6g} 20p 20p 1.98n 4n)")
+    lines += driven("ref", reference_source(ref_first))
 
+    vectors = " ".join(dict.fromkeys(["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", *saves]))
     lines += [
         "Xpll vdd 0 ref byp pd band3 band2 band1 band0 nsel1 nsel0 hold preset sel rstb clk_out fb on_byp pll",
         "Cload clk_out 0 50f",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.zero)={vctrl:.5f}",
         ".options method=trap reltol=1e-3",
-        ".save v(ref) v(fb) v(xpll.vctrl) v(clk_out) i(vdd)",
+        f".save {vectors}",
         f".tran 1p {tstop:.6g} 0 {tmax:g}p uic",
     ]
+    if osdi is not None:
+        lines += [".control", f"pre_osdi {osdi}", ".endc"]
     return "\n".join(lines)
-
-
-def first_feedback_edge(ctx, code, vctrl, netlist, tag, tmax=TMAX):
-    """Time of the first feedback edge after pd falls, from a short run with the reference held low.
-
-    The main run is the same deck up to that edge, so its first reference edge can be placed a
-    chosen phase error after it.
-    """
-    tstop = RELEASE + 8e-9
-    out = ctx.run(f"align_{tag}", deck(ctx, code, vctrl, tstop, tmax=tmax), tstop=tstop,
-                  vectors=["v(fb)"], netlist=netlist)
-    fb = edges(out["time"], out["v(fb)"], ctx["vdd"] / 2)
-    fb = fb[fb > RELEASE + 0.3e-9]
-    if fb.size == 0:
-        raise spice.SimulationError("no feedback edge within 8 ns of pd falling")
-    return float(fb[0])
 
 
 def edges(t, v, level):
     return measure.crossings(t, v, level, "rise")
 
 
-def judge(ctx, out):
+# ---- start of the step
+
+def step_edge(fb_edges, after):
+    """Index and time of the first feedback edge at or after `after`."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    later = np.nonzero(fb_edges >= after)[0]
+    if later.size == 0:
+        raise spice.SimulationError(f"no feedback edge after {after * 1e9:.2f} ns")
+    return int(later[0]), float(fb_edges[later[0]])
+
+
+def driver_delay(source_edges, pfd_edges):
+    """Delay of the reference driver, from each source edge to the edge at the PFD input after it."""
+    source_edges = np.asarray(source_edges, dtype=float)
+    pfd_edges = np.asarray(pfd_edges, dtype=float)
+    if source_edges.size == 0 or pfd_edges.size < source_edges.size:
+        raise spice.SimulationError(f"{source_edges.size} reference source edges, {pfd_edges.size} at the PFD")
+    pfd_edges = pfd_edges[:source_edges.size]
+    delays = pfd_edges - source_edges
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0) or np.any(delays > 200e-12):
+        raise spice.SimulationError("reference edges at the PFD do not follow their source edges")
+    if np.ptp(delays) > 1e-12:
+        raise spice.SimulationError(f"reference driver delay varies by {np.ptp(delays) * 1e12:.2f} ps")
+    return float(np.mean(delays))
+
+
+def plan_step(fb_edges, step, after, delay, ref_start=REF_START, lead=HOLD_LEAD, period=PERIOD):
+    """Reference source edges, the step's edges at the PFD and the hold release, from the feedback edges.
+
+    The step's reference edge lands `step` after the first feedback edge at
+    or after `after` (before it if `step` is negative). Edges of the leading
+    input before the step are harmless to the PFD as long as the cycle
+    before the step pairs its edges in the step's order. An edge of the
+    lagging input without its partner would leave a pulse standing when hold
+    falls, so a lagging reference starts at the first feedback edge, or
+    later where the ring's first cycles ran slow.
+    """
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError(f"the phase step {step} must be finite and not zero")
+    if not abs(step) + lead < 0.75 * period:
+        raise ValueError(f"a step of {step * 1e12:.0f} ps and a hold lead of {lead * 1e12:.0f} ps "
+                         "do not fit one reference cycle")
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    index, fb = step_edge(fb_edges, after)
+    ref = fb + step
+    planned = ref - period * np.arange(int(np.floor((ref - ref_start) / period)), -1, -1)
+    if step > 0:
+        planned = planned[planned > fb_edges[0]]
+    # the ring's first cycles may run slow, so check the order of every pair
+    if planned.size > 1 and fb_edges.size > 1:
+        order = np.sign(measure.phase_errors(planned[:-1], fb_edges))
+        wrong = np.nonzero(order != -np.sign(step))[0]
+        if wrong.size and (step < 0 or wrong[-1] == planned.size - 2):
+            raise ValueError("a pair of edges before the step comes in the opposite order to the step")
+        planned = planned[wrong[-1] + 1:] if wrong.size else planned
+    release = min(fb, ref) - lead
+    previous = max(fb_edges[index - 1] if index else -np.inf, ref - period)
+    if release <= previous:
+        raise ValueError("hold would fall before the PFD has reset from the cycle before the step")
+    return {"source_first": float(planned[0] - delay), "fb": fb, "ref": ref, "release": release,
+            "index": index}
+
+
+def starts_at_step(errors, step, run):
+    """Fail unless the first phase error is the step, so that cycle k means the same in both runs."""
+    if not (np.isfinite(step) and step != 0):
+        raise spice.SimulationError(f"{run} run: the step {step} must be finite and not zero")
+    if len(errors) == 0 or not abs(errors[0] + step) <= 0.25 * abs(step):
+        first = f"{errors[0] * 1e12:.1f} ps" if len(errors) else "no phase error"
+        raise spice.SimulationError(f"{run} run starts at {first}, not at the step of {-step * 1e12:.1f} ps")
+
+
+def from_step(ref_edges, step_ref, period=PERIOD):
+    """Mask of the reference edges from the step's own edge on."""
+    return np.asarray(ref_edges, dtype=float) > step_ref - period / 2
+
+
+def pfd_reset_at(t, up, dn, time, vdd):
+    """Fail unless both PFD outputs are low at `time`."""
+    if np.interp(time, t, up) > vdd / 2 or np.interp(time, t, dn) > vdd / 2:
+        raise spice.SimulationError(f"the PFD holds a pulse when hold falls at {time * 1e9:.3f} ns")
+
+
+def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_START):
+    """Feedback edges, the reference driver's delay and the bias settling, from a run with hold high."""
+    tstop = RELEASE + CLEAR + PERIOD + 0.5e-9
+    body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi)
+    out = ctx.run(name, body, tstop=tstop, vectors=["v(ref)", "v(fb)", "v(xpll.ib_cp)"], netlist=netlist)
+    t, vdd = out["time"], ctx["vdd"]
+    fb = edges(t, out["v(fb)"], vdd / 2)
+    fb = fb[fb > RELEASE]
+    sources = ref_first + PERIOD * np.arange(int((tstop - ref_first) / PERIOD) + 1)
+    ref = edges(t, out["v(ref)"], vdd / 2)
+    sources = sources[sources < ref[-1]] if ref.size else sources
+    delay = driver_delay(sources, ref)
+    _, first = step_edge(fb, RELEASE + CLEAR)
+    # over the 2 ns before the step's cycle, which holds no PFD edge of either sign's step
+    bias = np.interp([first - 2.5e-9, first - 0.5e-9], t, out["v(xpll.ib_cp)"])
+    moving = abs(float(bias[1] - bias[0]))
+    return {"fb": fb, "delay": delay, "bias_moving": moving}
+
+
+def start(ctx, code, vctrl, netlist, tag, step, tmax=TMAX, osdi=None):
+    """The plan of the step for one loop deck, from two align runs.
+
+    The pump switches charge a little into vctrl even in hold, by an amount
+    that depends on the PFD's pulse widths, so the feedback edges move with
+    the reference phase (by 36 ps at ss_hot between a reference of arbitrary
+    phase and the step's). The second align run has the main run's
+    reference, and the step is placed from its edges.
+    """
+    plan = None
+    for run in (1, 2):
+        found = align(ctx, code, vctrl, netlist, f"align{run}_{tag}", tmax, osdi,
+                      plan["source_first"] if plan else REF_START)
+        if found["bias_moving"] > BIAS_SETTLED:
+            raise spice.SimulationError(f"{tag}: the pump bias still moves by {found['bias_moving'] * 1e3:.2f} mV "
+                                        f"when hold falls")
+        previous = plan
+        plan = plan_step(found["fb"], step, RELEASE + CLEAR, found["delay"])
+    plan.update(delay=found["delay"], bias_moving=found["bias_moving"], moved=plan["fb"] - previous["fb"])
+    print(f"{tag}: step at the fb edge at {plan['fb'] * 1e9:.4f} ns ({plan['moved'] * 1e12:+.2f} ps with the "
+          f"step's reference), reference driver delay {found['delay'] * 1e12:.2f} ps, pump bias within "
+          f"{found['bias_moving'] * 1e3:.2f} mV, hold falls at {plan['release'] * 1e9:.3f} ns", flush=True)
+    return plan
+
+
+# ---- judging a run
+
+def judge(ctx, out, step_ref=0.0, ring="v(clk_out)", ring_edges=N):
     t = out["time"]
     vdd = ctx["vdd"]
     ref_edges = edges(t, out["v(ref)"], vdd / 2)
+    ref_edges = ref_edges[from_step(ref_edges, step_ref)]
     # A reference edge at the very end may have its feedback edge after the run.
     ref_edges = ref_edges[ref_edges < t[-1] - 1e-9]
     if ref_edges.size < SETTLED_CYCLES + 1:
@@ -185,7 +378,7 @@ def judge(ctx, out):
     start, stop = window[0], window[-1]
     tail = errors[-SETTLED_CYCLES:]
     fb_count = np.count_nonzero((fb_edges > start - 1e-9) & (fb_edges <= stop - 1e-9))
-    out_edges = edges(t, out["v(clk_out)"], vdd / 2)
+    out_edges = edges(t, out[ring], vdd / 2)
     out_count = np.count_nonzero((out_edges > start) & (out_edges <= stop))
     inside = (t >= start) & (t <= stop)
     vctrl = out["v(xpll.vctrl)"][inside]
@@ -194,7 +387,7 @@ def judge(ctx, out):
     spread = tail.max() - tail.min()
     change = measure.line_change(errors, SETTLED_CYCLES)
     settled = abs(change) < SETTLED_CHANGE
-    locked = (settled and fb_count == SETTLED_CYCLES and out_count == N * SETTLED_CYCLES
+    locked = (settled and fb_count == SETTLED_CYCLES and out_count == ring_edges * SETTLED_CYCLES
               and spread < SETTLED_SPREAD and drift < 2e-3)
     mean = float(np.mean(tail))
     return {
@@ -213,6 +406,44 @@ def judge(ctx, out):
     }
 
 
+def ten_cycle_judge(t, ref, fb, ck, vctrl, vdd, step_ref, cycles=TEN_CYCLES, ratio=N):
+    """Counts and the first correction of the ten-cycle run.
+
+    fb must make exactly one edge in each of `cycles` reference cycles from
+    the step, and the ring exactly `ratio` edges in each of the `cycles` fb
+    periods from the step's fb edge. The correction is right when vctrl
+    moves across the first PFD pulse in the sign of the phase error (fb
+    early, vctrl down). It is read from 10 ps before the pulse, not from
+    hold release, because vctrl still drifts while hold is high (0.7 mV over
+    the 4 ns before the step at ss_hot), by about the size of the pulse's own step.
+    """
+    ref_edges = edges(t, ref, vdd / 2)
+    ref_edges = ref_edges[from_step(ref_edges, step_ref)][:cycles]
+    if ref_edges.size < cycles:
+        raise spice.SimulationError(f"{ref_edges.size} reference edges from the step, not {cycles}")
+    fb_edges = edges(t, fb, vdd / 2)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    start = ref_edges[0] - PERIOD / 2
+    window = fb_edges[(fb_edges >= start) & (fb_edges < start + cycles * PERIOD)]
+    fb_ok = window.size == cycles
+    first = ref_edges[0] + errors[0]
+    later = fb_edges[fb_edges > first + PERIOD / 2]
+    if later.size < cycles:
+        raise spice.SimulationError(f"the run ends before fb edge {cycles} after the step")
+    ck_edges = edges(t, ck, vdd / 2)
+    bounds = np.concatenate(([first], later[:cycles]))
+    counts = np.histogram(ck_edges, bins=bounds)[0]
+    count_ok = bool(fb_ok and np.all(counts == ratio))
+    before, after = min(ref_edges[0], first) - 10e-12, max(ref_edges[0], first) + PULSE_READ
+    moved = float(np.interp(after, t, vctrl) - np.interp(before, t, vctrl))
+    correction_ok = bool(moved * errors[0] > 0)
+    return {"count_ok": count_ok, "correction_ok": correction_ok, "fb_count": int(window.size),
+            "ring_count": int(counts.sum()), "ring_counts": counts, "vctrl_move_mv": moved * 1e3,
+            "errors": errors}
+
+
+# ---- model
+
 def model_module():
     try:
         return importlib.import_module("moorclock.model")
@@ -222,10 +453,17 @@ def model_module():
         raise spice.SimulationError("model not built: moorclock/model.py is missing") from None
 
 
-def model_params(ctx):
+def model_params(ctx, saved=""):
     """The model's parameters measured at this corner, or why there are none."""
     try:
-        return model_module().measure_blocks(ctx), None
+        if saved:
+            params = model_module().Params.load(saved)
+            if params.corner != ctx.corner:
+                raise spice.SimulationError(f"{saved} holds parameters of {params.corner}, not {ctx.corner}")
+            print(f"note: model parameters from {saved}, not measured in this run", flush=True)
+            return params, None
+        # the 16 codes and the preset band's curve at vmid, the pump and detector, the divider at N
+        return model_module().measure_blocks(ctx, band_map=TARGET, ratios=(N,), settling=False), None
     except Exception as error:
         traceback.print_exc()
         problem = str(error) if isinstance(error, spice.SimulationError) else f"{type(error).__name__}: {error}"
@@ -233,10 +471,10 @@ def model_params(ctx):
         return None, problem
 
 
-def model_step(ctx, params, code, vctrl, step):
+def model_step(ctx, params, code, vctrl, step, name=None):
     """Reference edges and phase errors of the model after the same phase step."""
     model = model_module()
-    trace = model.phase_step(ctx, params, code, vctrl, N, step, MODEL_TSTOP)
+    trace = model.phase_step(ctx, params, code, vctrl, N, step, MODEL_TSTOP, name=name, hold_lead=HOLD_LEAD)
     ref_edges = np.asarray(trace["ref_edges"], dtype=float)
     errors = np.asarray(trace["errors"], dtype=float)
     if ref_edges.shape == errors.shape:
@@ -248,7 +486,7 @@ def model_step(ctx, params, code, vctrl, step):
     return ref_edges, errors
 
 
-def model_or_problem(ctx, params, code, vctrl, step):
+def model_or_problem(ctx, params, code, vctrl, step, name=None):
     """The model's trace, or why there is none.
 
     Any failure of the model, a slip in its code included, is kept and
@@ -256,7 +494,7 @@ def model_or_problem(ctx, params, code, vctrl, step):
     never lost to it.
     """
     try:
-        ref_edges, errors = model_step(ctx, params, code, vctrl, step)
+        ref_edges, errors = model_step(ctx, params, code, vctrl, step, name)
         starts_at_step(errors, step, "model")
     except Exception as error:
         traceback.print_exc()
@@ -266,15 +504,8 @@ def model_or_problem(ctx, params, code, vctrl, step):
     return ref_edges, errors, None
 
 
-def starts_at_step(errors, step, run):
-    """Fail unless the first phase error is the step, so that cycle k means the same in both runs."""
-    if abs(errors[0] + step) > 0.25 * step:
-        raise spice.SimulationError(f"{run} run starts at {errors[0] * 1e12:.1f} ps, "
-                                    f"not at the step of {-step * 1e12:.1f} ps")
-
-
 def run_length(first_ref, ref_edges, errors, minimum):
-    """Transistor run length from the time the model's phase error settles after the step."""
+    """Loop run length from the time the model's phase error settles after the step."""
     index = measure.settle_index(errors, SETTLED_CYCLES, SETTLED_CHANGE)
     if index is None:
         raise spice.SimulationError(f"model phase error still moving after {ref_edges[-1] * 1e9:.0f} ns")
@@ -298,91 +529,259 @@ def write_phase_errors(path, ref_edges, errors):
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
 
 
+def worst_model_error(errors):
+    """The larger of the leading and lagging model errors; both must be there."""
+    missing = [side for side in ("leading", "lagging") if errors.get(side) is None]
+    if missing:
+        raise spice.SimulationError(f"no model comparison for the {' and '.join(missing)} step")
+    return max(errors["leading"], errors["lagging"])
+
+
+# ---- runs
+
+# the settling run takes about this much less CPU per simulated ns than the transistor loop
+SETTLE_SPEEDUP = 4.0
+
+
+def estimate(ctx, simulated, settle=False):
+    per_ns = CPU_PER_NS.get(ctx.corner, max(CPU_PER_NS.values()))
+    if settle:
+        per_ns /= SETTLE_SPEEDUP
+    return simulated * 1e9 * per_ns
+
+
+class Loop:
+    """One loop run with the model on the same step, from its align run to its figures."""
+
+    def __init__(self, ctx, args, params, code, vctrl, netlist, tag, description, tmax, ring, ring_edges,
+                 settle=False):
+        self.ctx, self.args, self.params = ctx, args, params
+        self.code, self.vctrl, self.netlist, self.tag = code, vctrl, netlist, tag
+        self.description, self.tmax, self.ring, self.ring_edges = description, tmax, ring, ring_edges
+        self.settle = settle
+
+    def run(self, step):
+        ctx = self.ctx
+        before = spice.cpu_seconds()
+        osdi = model_module().OSDI if self.settle else None
+        plan = start(ctx, self.code, self.vctrl, self.netlist, self.tag, step, self.tmax, osdi)
+        cpu_align = spice.cpu_seconds() - before
+
+        # model on the planned step, for the run length
+        before = spice.cpu_seconds()
+        problem = None
+        model_edges = model_errors = None
+        if self.params is None:
+            problem = "no model parameters"
+        else:
+            model_edges, model_errors, problem = model_or_problem(ctx, self.params, self.code, self.vctrl, step,
+                                                                  f"model_{self.tag}")
+        model_cpu = spice.cpu_seconds() - before
+        tstop = self.args.tstop * 1e-9
+        model_settle = None
+        if problem is None:
+            try:
+                tstop, model_settle = run_length(plan["ref"], model_edges, model_errors, tstop)
+            except spice.SimulationError as error:
+                problem = str(error)
+                print(f"model run failed: {problem}", file=sys.stderr, flush=True)
+
+        def simulate(length):
+            # ngspice echoes the end time to six digits, so stop on a 10 ps grid
+            length = math.ceil(length / 10e-12) * 10e-12
+            print(f"run loop_{self.tag}: {self.description}, {length * 1e9:.0f} ns, about "
+                  f"{estimate(ctx, length, self.settle) / 60:.0f} min of CPU", flush=True)
+            body = deck(ctx, self.code, self.vctrl, length, plan["source_first"], plan["release"], self.tmax,
+                        saves=[self.ring, "v(xpll.up)", "v(xpll.dn)"], osdi=osdi)
+            out = ctx.run(f"loop_{self.tag}", body, tstop=length,
+                          vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", self.ring, "i(vdd)",
+                                   "v(xpll.up)", "v(xpll.dn)"], netlist=self.netlist)
+            pfd_reset_at(out["time"], out["v(xpll.up)"], out["v(xpll.dn)"], plan["release"], ctx["vdd"])
+            return dict(judge(ctx, out, plan["ref"], self.ring, self.ring_edges), out=out)
+
+        before = spice.cpu_seconds()
+        wall = time.monotonic()
+        result, runs, tstop = until_settled(simulate, tstop)
+        cpu = spice.cpu_seconds() - before + cpu_align
+        out = result["out"]
+        with open(ctx.dir / f"loop_{self.tag}.log", "a") as log:
+            log.write(f"\nloop cpu time {cpu:.1f} s on one thread over {runs} runs and the align run, "
+                      f"wall {time.monotonic() - wall:.1f} s\n")
+
+        # the model on the step that the PFD saw
+        measured = -float(result["errors"][0])
+        before = spice.cpu_seconds()
+        if problem is None:
+            try:
+                starts_at_step(result["errors"], step, self.tag)
+            except spice.SimulationError as error:
+                problem = str(error)
+        if problem is None and abs(measured - step) > STEP_MATCH:
+            print(f"the PFD saw a step of {measured * 1e12:.2f} ps, the model ran {step * 1e12:.2f} ps: "
+                  "model rerun on the measured step", flush=True)
+            model_edges, model_errors, problem = model_or_problem(ctx, self.params, self.code, self.vctrl,
+                                                                  measured, f"model_{self.tag}_measured")
+        model_cpu += spice.cpu_seconds() - before
+
+        write_phase_errors(ctx.dir / f"phase_error_{self.tag}.csv", result["ref_edges"], result["errors"])
+        grid = np.linspace(out["time"][0], out["time"][-1], 2001)
+        np.savetxt(ctx.dir / f"vctrl_{self.tag}.csv",
+                   np.column_stack([grid, np.interp(grid, out["time"], out["v(xpll.vctrl)"])]),
+                   delimiter=",", header="time_s,vctrl_v", comments="")
+        error_pct = None
+        if problem is None:
+            # the whole transistor run keeps the model trace's old name, which the committed plots read
+            model_csv = ctx.dir / ("phase_error_model.csv" if self.tag == "transistor"
+                                   else f"phase_error_model_{self.tag}.csv")
+            write_phase_errors(model_csv, model_edges, model_errors)
+            plots.model_against_loop(model_csv, ctx.dir / f"phase_error_{self.tag}.csv",
+                                     ctx.dir / f"model_vs_{self.tag}.png",
+                                     f"loop bench, {ctx.corner}: {step * 1e12:.0f} ps phase step, N = {N}",
+                                     self.description)
+            error_pct = measure.model_error_pct(model_errors, result["errors"], result["errors"][0])
+        result.update(cpu=cpu, model_cpu=model_cpu, runs=runs, tstop=tstop, model_settle=model_settle,
+                      problem=problem, model_error_pct=error_pct, measured_step=measured, plan=plan,
+                      run_name=f"loop_{self.tag}", what=self.description)
+        return result
+
+
+def ten_cycle(ctx, code, vctrl, netlist, tmax=TMAX, step=TEN_CYCLE_STEP):
+    """Ten reference cycles on transistors from a lock point, the first edge `step` off."""
+    before = spice.cpu_seconds()
+    plan = start(ctx, code, vctrl, netlist, "ten_cycle", step, tmax)
+    tstop = plan["fb"] + (TEN_CYCLES + 0.5) * PERIOD
+    tstop = math.ceil(tstop / 10e-12) * 10e-12
+    print(f"run loop_ten_cycle: every block as transistors from the lock point, {tstop * 1e9:.0f} ns, about "
+          f"{estimate(ctx, tstop) / 60:.0f} min of CPU", flush=True)
+    vectors = ["v(ref)", "v(fb)", "v(xpll.ck)", "v(xpll.vctrl)", "v(xpll.up)", "v(xpll.dn)"]
+    out = ctx.run("loop_ten_cycle", deck(ctx, code, vctrl, tstop, plan["source_first"], plan["release"], tmax,
+                                         saves=vectors),
+                  tstop=tstop, vectors=vectors, netlist=netlist)
+    t, vdd = out["time"], ctx["vdd"]
+    pfd_reset_at(t, out["v(xpll.up)"], out["v(xpll.dn)"], plan["release"], vdd)
+    result = ten_cycle_judge(t, out["v(ref)"], out["v(fb)"], out["v(xpll.ck)"], out["v(xpll.vctrl)"], vdd,
+                             plan["ref"])
+    result["cpu"] = spice.cpu_seconds() - before
+    return result
+
+
+def emit_run(result, figures, run, what):
+    """Figures of one run, each after a note naming the run."""
+    for name in figures:
+        print(f"note: {name} from run {run} ({what})", flush=True)
+        spice.emit(name, result[name])
+
+
 def main():
     args = options()
     ctx = spice.Context("loop", CELLS)
-    tag = "transistor" if not args.behavioural else "with_" + "_".join(args.behavioural)
-    netlist = loop_netlist(ctx, args.behavioural, tag)
     step = args.phase_error * 1e-12
+    leading, lagging = abs(step), -abs(step)
+    chosen = form(ctx.corner, args.form, args.behavioural)
+    print(f"loop form at {ctx.corner}: {chosen} (whole transistor loop at one step: "
+          f"{WHOLE_CPU.get(ctx.corner, 'not measured')} s of CPU, limit {WHOLE_LIMIT} s)", flush=True)
 
-    # model first, for the preset and the run length
+    # model parameters and the preset
+    if not args.params:
+        print(f"measuring the model's block parameters at {ctx.corner} (vco, cp, div and bias runs), "
+              "about 4 min of CPU", flush=True)
     before = spice.cpu_seconds()
-    params, model_problem = model_params(ctx)
+    params, params_problem = model_params(ctx, args.params)
+    params_cpu = spice.cpu_seconds() - before
     if args.preset:
         code, vctrl = int(args.preset.split(",")[0]), float(args.preset.split(",")[1])
     else:
         code, vctrl = preset(ctx, args.behavioural, params)
     print(f"preset band {code}, vctrl {vctrl:.4f} V", flush=True)
-    model_edges = model_errors = None
-    if model_problem is None:
-        model_edges, model_errors, model_problem = model_or_problem(ctx, params, code, vctrl, step)
-    model_cpu = spice.cpu_seconds() - before
-
-    # transistor loop
-    before = spice.cpu_seconds()
-    wall = time.monotonic()
-    first_ref = first_feedback_edge(ctx, code, vctrl, netlist, tag, args.tmax) + step
-    tstop = args.tstop * 1e-9
-    model_settle = None
-    if model_problem is None:
-        try:
-            tstop, model_settle = run_length(first_ref, model_edges, model_errors, tstop)
-        except spice.SimulationError as error:
-            model_problem = str(error)
-            print(f"model run failed: {model_problem}", file=sys.stderr, flush=True)
-
-    def simulate(length):
-        # ngspice echoes the end time to six digits, so stop on a 10 ps grid
-        length = math.ceil(length / 10e-12) * 10e-12
-        out = ctx.run(f"loop_{tag}", deck(ctx, code, vctrl, length, first_ref, args.tmax), tstop=length,
-                      vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clk_out)", "i(vdd)"], netlist=netlist)
-        return dict(judge(ctx, out), out=out)
-
-    result, runs, tstop = until_settled(simulate, tstop)
-    out = result["out"]
-    cpu = spice.cpu_seconds() - before
-
-    # traces and plot
-    write_phase_errors(ctx.dir / f"phase_error_{tag}.csv", result["ref_edges"], result["errors"])
-    grid = np.linspace(out["time"][0], out["time"][-1], 2001)
-    np.savetxt(ctx.dir / f"vctrl_{tag}.csv",
-               np.column_stack([grid, np.interp(grid, out["time"], out["v(xpll.vctrl)"])]),
-               delimiter=",", header="time_s,vctrl_v", comments="")
-    with open(ctx.dir / f"loop_{tag}.log", "a") as log:
-        log.write(f"\nloop cpu time {cpu:.1f} s on one thread over {runs} runs, "
-                  f"wall {time.monotonic() - wall:.1f} s\n")
-    if model_problem is None:
-        try:
-            starts_at_step(result["errors"], step, "loop")
-        except spice.SimulationError as error:
-            model_problem = str(error)
-    if model_problem is None:
-        write_phase_errors(ctx.dir / "phase_error_model.csv", model_edges, model_errors)
-        loop_label = "transistors (schematic)"
-        if args.behavioural:
-            loop_label = "behavioural " + ", ".join(args.behavioural)
-        plots.model_against_loop(ctx.dir / "phase_error_model.csv", ctx.dir / f"phase_error_{tag}.csv",
-                                 ctx.dir / f"model_vs_{tag}.png",
-                                 f"loop bench, {ctx.corner}: {step * 1e12:.0f} ps phase step, N = {N}",
-                                 loop_label)
-    print(f"cpu time {cpu:.1f} s for the loop, {model_cpu:.1f} s for the model", flush=True)
-
-    # figures
     spice.emit("band", code)
     spice.emit("preset_vctrl_v", vctrl)
-    spice.emit("cpu_s", cpu)
+
+    tag = "transistor" if not args.behavioural else "with_" + "_".join(args.behavioural)
+    whole = Loop(ctx, args, params, code, vctrl, loop_netlist(ctx, args.behavioural, tag), tag,
+                 "transistors (schematic)" if not args.behavioural else "behavioural " + ", ".join(args.behavioural),
+                 args.tmax, "v(clk_out)", N)
+    settle = None
+    if params is not None and (chosen == "two-run" or args.lagging == "settle"):
+        settle = Loop(ctx, args, params, code, vctrl, settle_netlist(ctx, params), "settle",
+                      "transistor PFD, pump, filter and bias, behavioural oscillator and dividers",
+                      SETTLE_TMAX, "v(xpll.ck)", N, settle=True)
+    if settle is None and (chosen == "two-run" or args.lagging == "settle"):
+        raise spice.SimulationError(f"no settling run without the model parameters: {params_problem}")
+
+    runs = {}
+    if chosen == "whole":
+        runs["leading"] = whole.run(leading)
+        if args.lagging == "whole":
+            whole.tag = f"{tag}_lagging"
+            runs["lagging"] = whole.run(lagging)
+        elif args.lagging == "settle":
+            settle.tag = "settle_lagging"
+            runs["lagging"] = settle.run(lagging)
+    else:
+        settle.tag = "settle_leading"
+        runs["leading"] = settle.run(leading)
+        settle.tag = "settle_lagging"
+        runs["lagging"] = settle.run(lagging)
+
+    # figures
+    cpu = {side: result["cpu"] for side, result in runs.items()}
+    model_cpu = params_cpu + sum(result["model_cpu"] for result in runs.values())
+    spice.emit("params_cpu_s", params_cpu)
     spice.emit("model_cpu_s", model_cpu)
-    spice.emit("tstop_ns", tstop * 1e9)
-    spice.emit("runs", runs)
-    for name in ("locked", "settled", "static_phase_error_ps", "static_phase_error_signed_ps",
-                 "phase_error_change_ps", "power_mw", "phase_error_spread_ps",
-                 "initial_phase_error_ps", "vctrl_v", "vctrl_drift_mv", "fout_ghz"):
-        spice.emit(name, result[name])
-    if model_problem is not None:
-        raise spice.SimulationError(model_problem)
-    spice.emit("model_settle_ns", model_settle * 1e9)
-    spice.emit("model_error_pct", measure.model_error_pct(model_errors, result["errors"],
-                                                          result["errors"][0]))
+    for side, result in runs.items():
+        spice.emit(f"cpu_{side}_s", cpu[side])
+        spice.emit(f"tstop_{side}_ns", result["tstop"] * 1e9)
+        spice.emit(f"step_{side}_ps", result["measured_step"] * 1e12)
+        emit_run({f"locked_{side}": result["locked"],
+                  f"static_phase_error_{side}_ps": result["static_phase_error_ps"],
+                  f"static_phase_error_signed_{side}_ps": result["static_phase_error_signed_ps"],
+                  f"phase_error_change_{side}_ps": result["phase_error_change_ps"],
+                  f"vctrl_{side}_v": result["vctrl_v"]},
+                 [f"locked_{side}", f"static_phase_error_{side}_ps", f"static_phase_error_signed_{side}_ps",
+                  f"phase_error_change_{side}_ps", f"vctrl_{side}_v"], result["run_name"], result["what"])
+
+    lead = runs["leading"]
+    if chosen == "whole":
+        spice.emit("cpu_s", sum(cpu.values()))
+        emit_run(lead, ["locked", "settled", "static_phase_error_ps", "power_mw", "fout_ghz", "vctrl_drift_mv"],
+                 lead["run_name"], lead["what"])
+    else:
+        ten = ten_cycle(ctx, code, lead["vctrl_v"], whole.netlist, args.tmax)
+        spice.emit("cpu_s", sum(cpu.values()) + ten["cpu"])
+        print(f"note: ten-cycle run from band {code}, vctrl {lead['vctrl_v']:.4f} V (the lock point of run "
+              f"{lead['run_name']}), fb {TEN_CYCLE_STEP * 1e12:.0f} ps early at the first reference edge", flush=True)
+        spice.emit("ten_cycle_cpu_s", ten["cpu"])
+        emit_run({"ten_cycle_count_ok": float(ten["count_ok"]), "ten_cycle_correction_ok": float(ten["correction_ok"]),
+                  "ten_cycle_fb_edges": ten["fb_count"], "ten_cycle_ring_edges": ten["ring_count"],
+                  "ten_cycle_vctrl_move_mv": ten["vctrl_move_mv"],
+                  "ten_cycle_first_error_ps": ten["errors"][0] * 1e12,
+                  "ten_cycle_last_error_ps": ten["errors"][-1] * 1e12},
+                 ["ten_cycle_count_ok", "ten_cycle_correction_ok", "ten_cycle_fb_edges", "ten_cycle_ring_edges",
+                  "ten_cycle_vctrl_move_mv", "ten_cycle_first_error_ps", "ten_cycle_last_error_ps"],
+                 "loop_ten_cycle", "every block as transistors, started in lock")
+        locked = all(result["locked"] for result in runs.values()) and ten["count_ok"] and ten["correction_ok"]
+        worst = max(runs.values(), key=lambda result: result["static_phase_error_ps"])
+        print("note: locked from runs " + ", ".join(r["run_name"] for r in runs.values())
+              + " and loop_ten_cycle, all of which must pass", flush=True)
+        spice.emit("locked", float(locked))
+        emit_run(worst, ["static_phase_error_ps"], worst["run_name"], worst["what"])
+
+    problems = {side: result["problem"] for side, result in runs.items() if result["problem"]}
+    if params_problem:
+        problems["parameters"] = params_problem
+    errors = {}
+    for side, result in runs.items():
+        if result["model_error_pct"] is not None:
+            print(f"note: model_error_{side}_pct compares the model with run {result['run_name']} "
+                  f"({result['what']}) on a {result['measured_step'] * 1e12:.1f} ps step", flush=True)
+            spice.emit(f"model_error_{side}_pct", result["model_error_pct"])
+            errors[side] = result["model_error_pct"]
+    if problems:
+        raise spice.SimulationError("; ".join(f"{side}: {problem}" for side, problem in problems.items()))
+    if "lagging" not in runs:
+        print("note: model_error_pct is the worse of both steps, and the lagging step was not run", flush=True)
+        return
+    spice.emit("model_error_pct", worst_model_error(errors))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,11 @@ CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"
 
 
 def loop_table(params, tolerance):
-    """Crossover and margin at the lock point of every band the search can keep, at every N."""
+    """Crossover and margin at the lock point of every band the search can keep, at every N.
+
+    The loop gain takes the detector's small-signal gain at the lock point
+    (the DC current there times the measured ratio), not the DC current.
+    """
     rows = [(code, vctrl, freq) for code in range(16) for vctrl, freq in zip(params.vctrl, params.band_map[code])]
     table = []
     for n in model.RATIOS:
@@ -23,8 +27,9 @@ def loop_table(params, tolerance):
             if abs(count - model.WINDOW) > tolerance:
                 continue
             icp = float(params.icp(point["vctrl"]))
-            unity, margin = loopgain.crossover(icp, point["kvco_hz_per_v"], n, params.r1, params.c1, params.c2)
-            table.append(dict(point, n=n, count=count, icp=icp, unity_hz=unity, margin_deg=margin))
+            gain = float(params.gain(point["vctrl"]))
+            unity, margin = loopgain.crossover(gain, point["kvco_hz_per_v"], n, params.r1, params.c1, params.c2)
+            table.append(dict(point, n=n, count=count, icp=icp, gain=gain, unity_hz=unity, margin_deg=margin))
     return table
 
 
@@ -84,7 +89,8 @@ def main():
     else:
         for row in table:
             print(f"note: N = {row['n']} band {row['band']}: lock at {row['vctrl']:.3f} V, count "
-                  f"{row['count']:.1f}, Kvco {row['kvco_hz_per_v'] / 1e9:.2f} GHz/V, Icp {row['icp'] * 1e6:.1f} uA, "
+                  f"{row['count']:.1f}, Kvco {row['kvco_hz_per_v'] / 1e9:.2f} GHz/V, detector gain {row['gain'] * 1e6:.1f} uA "
+                  f"(DC {row['icp'] * 1e6:.1f} uA), "
                   f"unity gain {row['unity_hz'] / 1e6:.2f} MHz, margin {row['margin_deg']:.1f} deg", flush=True)
         missing = [n for n in model.RATIOS if not any(row["n"] == n for row in table)]
         if missing:

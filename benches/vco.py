@@ -57,6 +57,7 @@ STEP_SETTLE = 0.0
 # long enough for the slowest band at the slow corner.
 PROBE_SETTLE = 5e-9
 PROBE_WINDOW = (5.0e-9, 1.5e-9)
+PROBE_STEP_SETTLE = 1e-9
 PROBE_SETTLED = 0.05
 
 
@@ -244,20 +245,23 @@ def run_settled(ctx, name, schedule, sink, settled=SETTLED):
             scale *= 2
 
 
-def serial(points, cycles, scale=1.0):
-    """Lay points of (code, vctrl, slow period) end to end; returns steps and stop time."""
+def serial(points, cycles, scale=1.0, step_settle=STEP_SETTLE, code_settle=CODE_SETTLE):
+    """Lay points of (code, vctrl, slow period[, own period]) end to end; returns steps and stop time.
+
+    Settling goes by the slow period and the window by the point's own, where given.
+    """
     steps = []
     t = 0.0
     previous = None
-    for code, vctrl, period in points:
+    for code, vctrl, period, *own in points:
         if previous is None:
             settle = max(START_CYCLES * period, START_SETTLE)
         elif code != previous:
-            settle = max(CODE_CYCLES * period, CODE_SETTLE)
+            settle = max(CODE_CYCLES * period, code_settle)
         else:
-            settle = max(STEP_CYCLES * period, STEP_SETTLE)
+            settle = max(STEP_CYCLES * period, step_settle)
         settle *= scale
-        window = cycles(period)
+        window = cycles(own[0] if own else period)
         steps.append({"code": code, "vctrl": vctrl, "start": t,
                       "window": t + settle, "stop": t + settle + window})
         t += settle + window
@@ -265,28 +269,55 @@ def serial(points, cycles, scale=1.0):
     return steps, t
 
 
-def probe(ctx, codes, vctrls, sink):
-    """Periods at the four corners of the sweep, to size the schedule.
+def probe_points(codes, vctrls):
+    """Corners of the sweep in the order the probe visits them, each once.
 
-    Each corner is a run of its own from its operating point. After a step
-    from the fastest corner to the slowest, vring falls only as fast as the
-    ring discharges its capacitor, and the probe read 25 % fast after 15 ns.
+    The probe starts at the fastest code and slowest control, then adds the
+    whole bank, raises vctrl and opens the bank again. A fall of vctrl is
+    never taken, because after a step from the fastest corner to the slowest
+    the ring still read 25 % fast 15 ns later.
     """
-    periods = {}
-    for code, window in zip((max(codes), min(codes)), PROBE_WINDOW):
-        for vctrl in (min(vctrls), max(vctrls)):
-            def schedule(scale, code=code, vctrl=vctrl, window=window):
-                settle = scale * PROBE_SETTLE
-                return [{"code": code, "vctrl": vctrl, "start": 0.0, "window": settle,
-                         "stop": settle + window}], settle + window, MAX_STEP
-
-            name = f"probe_{code}_{1000 * vctrl:.0f}mv"
-            (_, _, freq, _, _), = run_settled(ctx, name, schedule, sink, PROBE_SETTLED)
-            periods[(code, vctrl)] = 1.0 / freq
-    return periods
+    fast, slow = min(codes), max(codes)
+    low, high = min(vctrls), max(vctrls)
+    order = []
+    for point in ((fast, low), (slow, low), (slow, high), (fast, high)):
+        if point not in order:
+            order.append(point)
+    return order
 
 
-def sweep(ctx, codes, vctrls, name="tuning"):
+def probe_window(code):
+    """Probe window of a code, from the slowest band's at code 15 to the fastest's at code 0."""
+    slowest, fastest = PROBE_WINDOW
+    return fastest + (slowest - fastest) * code / 15
+
+
+def probe(ctx, codes, vctrls, sink):
+    """Periods at the corners of the sweep, to size the schedule, from one run."""
+    order = probe_points(codes, vctrls)
+
+    def schedule(scale):
+        steps, t, previous = [], 0.0, None
+        for code, vctrl in order:
+            if previous is None:
+                settle = PROBE_SETTLE
+            elif code != previous:
+                settle = CODE_SETTLE
+            else:
+                settle = PROBE_STEP_SETTLE
+            settle *= scale
+            window = probe_window(code)
+            steps.append({"code": code, "vctrl": vctrl, "start": t, "window": t + settle,
+                          "stop": t + settle + window})
+            t += settle + window
+            previous = code
+        return steps, t, MAX_STEP
+
+    rows = run_settled(ctx, "probe", schedule, sink, PROBE_SETTLED)
+    return {(code, vctrl): 1.0 / freq for code, vctrl, freq, _, _ in rows}
+
+
+def sweep(ctx, codes, vctrls, name="tuning", sink=None):
     """Frequency, supply power and duty cycle of the vco at every code and control voltage."""
     codes = sorted({int(code) for code in codes})
     vctrls = sorted({float(v) for v in vctrls})
@@ -296,14 +327,22 @@ def sweep(ctx, codes, vctrls, name="tuning"):
         raise ValueError(f"band codes must lie in 0..15: {codes}")
 
     # period of each code at both ends of the control range, linear in code
-    # because the band capacitance is
-    sink = ib_vco_sink(ctx)
+    # because the band capacitance is, and frequency linear in vctrl between
+    if sink is None:
+        sink = ib_vco_sink(ctx)
     periods = probe(ctx, codes, vctrls, sink)
     low, high = codes[0], codes[-1]
 
     def period(code, vctrl):
         share = 0.0 if high == low else (code - low) / (high - low)
         return periods[(low, vctrl)] + share * (periods[(high, vctrl)] - periods[(low, vctrl)])
+
+    def own_period(code, vctrl):
+        if vctrls[-1] == vctrls[0]:
+            return period(code, vctrls[0])
+        share = (vctrl - vctrls[0]) / (vctrls[-1] - vctrls[0])
+        slow, fast = 1.0 / period(code, vctrls[0]), 1.0 / period(code, vctrls[-1])
+        return 1.0 / (slow + share * (fast - slow))
 
     rows = []
     for first in range(0, len(codes), GROUP):
@@ -312,7 +351,7 @@ def sweep(ctx, codes, vctrls, name="tuning"):
         for index, code in enumerate(group):
             slow = period(code, vctrls[0])
             order = vctrls if index % 2 == 0 else vctrls[::-1]
-            points += [(code, vctrl, slow) for vctrl in order]
+            points += [(code, vctrl, slow, own_period(code, vctrl)) for vctrl in order]
         fastest = min(period(code, vctrls[-1]) for code in group)
 
         def schedule(scale, points=points, fastest=fastest):
@@ -428,16 +467,21 @@ EXTREMES = ((0.665, -40), (0.665, 125), (0.735, -40), (0.735, 125))
 DRIFT_VCTRL = (0.2, 0.45)
 DRIFT_ROUNDS = 8
 
-# Each point of the drift check is a run of its own from its own operating
-# point, so no step of vctrl or band has to settle. The window is split in
-# halves whose frequencies must agree.
-POINT_SETTLE = 5e-9
-POINT_WINDOW = 3e-9
-POINT_SETTLED = 0.001
+# Every round of the drift check is one transient at each extreme that still
+# needs points, laid out like the band map with vctrl rising within a code.
+# A step of vctrl or band gets a nanosecond, and every window must agree
+# with itself within 0.1 %. At tt the ring was within 0.04 % of its final
+# frequency 1 ns after a band change, against 0.5 % in the band map's
+# bank-settling failure, because these runs hold a code for only a few ns.
+DRIFT_STEP_SETTLE = 1e-9
+DRIFT_CODE_SETTLE = 1e-9
+DRIFT_SETTLED = 0.001
 
-# Step sizes at an extreme come from the corner's own band map, with room
-# for the drift between them.
+# Step sizes and windows at an extreme come from the corner's own band map,
+# with room for the drift between them, and once points have been taken
+# there, from the map scaled to them with room for the spread of the scale.
 DRIFT_SLOWER = 1.3
+DRIFT_SLACK = 1.1
 
 
 def extreme_header(ctx, vdd, temp):
@@ -500,112 +544,220 @@ def unmeasured_neighbours(table, target):
     return wanted - set(table)
 
 
-def drift_margins(tables, targets=TARGETS):
-    """(target, code, calibrated at, held at, margin) for each target and ordered pair of extremes.
+def mid_table(found):
+    """Band table at mid control from the points taken at one extreme."""
+    return {code: np.array([[CALIBRATION_VCTRL, freq, 0.0]])
+            for (code, vctrl), freq in sorted(found.items()) if vctrl == CALIBRATION_VCTRL}
 
-    The margin is how far the target lies inside the held band's range at the
-    other extreme, percent of the target, negative outside.
-    """
-    if len(tables) < 2:
-        raise ValueError("drift needs band tables at two extremes at least")
+
+def scaled_map(curves, found):
+    """The corner's band map scaled to one extreme by its mid-control points, to guess codes and ends."""
+    ratios = [freq / at_mid(curves[code]) for (code, vctrl), freq in found.items()
+              if vctrl == CALIBRATION_VCTRL and code in curves]
+    scale = float(np.median(ratios)) if ratios else 1.0
+    return {code: curve * np.array([1.0, scale, 1.0]) for code, curve in curves.items()}
+
+
+def calibration(found, target):
+    """The code calibrated for target at one extreme, or None while a code it needs is unmeasured."""
+    table = mid_table(found)
+    if not table or unmeasured_neighbours(table, target):
+        return None
+    return calibrated_band(table, target)
+
+
+# Only the end of the control range that can bind is run at a held extreme.
+# A ring that slows when hot and at low supply holds a band calibrated
+# elsewhere near the top of its range there, so the top end binds, and the
+# bottom end binds when cold and at high supply. The end is guessed from the
+# points already taken at that extreme, since frequency falls with code and
+# rises with vctrl, and the guess is then checked on the same data: a
+# negative margin at the end run binds outright, and otherwise any point of
+# a code no faster (no slower) at or below (above) the other end's vctrl
+# bounds that end's margin from below. Where that bound could still set the
+# least margin, the other end is run as well.
+
+def binding_end(found, code, target, guess):
+    """End of the control range expected to bind for code at one extreme; guess, a band map, decides ties."""
+    for (other, vctrl), freq in sorted(found.items()):
+        if other >= code and vctrl <= CALIBRATION_VCTRL and freq >= target:
+            return DRIFT_VCTRL[0]
+        if other <= code and vctrl >= CALIBRATION_VCTRL and freq <= target:
+            return DRIFT_VCTRL[1]
+    return DRIFT_VCTRL[0] if at_mid(guess[code]) >= target else DRIFT_VCTRL[1]
+
+
+def end_margin(freq, target, end):
+    """Margin of target inside a band whose frequency at one end of the control range is freq, percent."""
+    if end not in DRIFT_VCTRL or not (np.isfinite(freq) and freq > 0):
+        raise ValueError(f"no margin from {freq} Hz at {end} V")
+    low = end == DRIFT_VCTRL[0]
+    return 100.0 * (target - freq if low else freq - target) / target
+
+
+def other_end_bound(found, code, target, end):
+    """Least margin, percent, that the end other than `end` can have, from the points taken."""
+    if end == DRIFT_VCTRL[0]:
+        slower = [freq for (other, vctrl), freq in found.items() if other >= code and vctrl <= DRIFT_VCTRL[1]]
+        return 100.0 * (max(slower) - target) / target if slower else -np.inf
+    faster = [freq for (other, vctrl), freq in found.items() if other <= code and vctrl >= DRIFT_VCTRL[0]]
+    return 100.0 * (target - min(faster)) / target if faster else -np.inf
+
+
+def held_margin(found, code, target):
+    """(least, most) that the margin of target inside code's band can be, percent, from the points taken."""
+    margins = {end: end_margin(found[(code, end)], target, end) for end in DRIFT_VCTRL if (code, end) in found}
+    if not margins:
+        raise ValueError(f"band {code} has no end of its control range run")
+    most = min(margins.values())
+    if len(margins) == 2:
+        return most, most
+    (end, _), = margins.items()
+    return min(most, other_end_bound(found, code, target, end)), most
+
+
+def drift_cases(found, targets=TARGETS):
+    """(target, code, calibrated at, held at, least, most) for every case whose band has an end run where held."""
     cases = []
-    for calibrated, table in tables.items():
+    for calibrated, points in found.items():
         for target in targets:
-            code = calibrated_band(table, target)
-            for held, other in tables.items():
-                if held == calibrated:
-                    continue
-                if code not in other:
-                    raise ValueError(f"band {code}, calibrated at {calibrated}, is missing at {held}")
-                cases.append((target, code, calibrated, held, -shortfall_pct(other[code], target)))
+            code = calibration(points, target)
+            if code is None:
+                continue
+            for held, other in found.items():
+                if held != calibrated and any((code, end) in other for end in DRIFT_VCTRL):
+                    cases.append((target, code, calibrated, held, *held_margin(other, code, target)))
     return cases
 
 
-def point(ctx, name, code, vctrl, sink, curves):
-    """Frequency of one band and control voltage, from its own operating point."""
-    max_step = 1.0 / (DRIFT_SLOWER * curves[code][-1, 1]) / STEPS_A_CYCLE
+def drift_wanted(found, curves, targets=TARGETS):
+    """Points each extreme still needs: mid control to calibrate, then the ends that can bind.
 
-    def schedule(scale):
-        settle = scale * POINT_SETTLE
-        return [{"code": code, "vctrl": vctrl, "start": 0.0, "window": settle,
-                 "stop": settle + POINT_WINDOW}], settle + POINT_WINDOW, max_step
-
-    (_, _, freq, _, _), = run_settled(ctx, name, schedule, sink, POINT_SETTLED)
-    return freq
-
-
-def drift_tables(ctx, curves, targets=TARGETS):
-    """Band tables at each extreme: mid control for calibration, both ends for the calibrated codes."""
-    extremes = [at_extreme(ctx, vdd, temp) for vdd, temp in EXTREMES]
-    sinks = {other.extreme: ib_vco_sink(other) for other in extremes}
-    points = {other.extreme: {} for other in extremes}
-
-    def measure_points(wanted):
-        for other in extremes:
-            for code, vctrl in sorted(wanted[other.extreme]):
-                if (code, vctrl) not in points[other.extreme]:
-                    name = f"drift_{other.extreme}_{code}_{1000 * vctrl:.0f}mv"
-                    points[other.extreme][(code, vctrl)] = point(other, name, code, vctrl,
-                                                                 sinks[other.extreme], curves)
-
-    def tables(vctrls):
-        result = {}
-        for extreme, found in points.items():
-            table = {}
-            for (code, vctrl), freq in found.items():
-                if vctrl in vctrls:
-                    table.setdefault(code, []).append((vctrl, freq, 0.0))
-            result[extreme] = {code: np.array(sorted(rows)) for code, rows in table.items()}
-        return result
+    Until an extreme's calibration is bracketed, its code is guessed from the
+    band map scaled to the points taken there, and the ends that code needs
+    elsewhere are asked for in the same round. No end is asked for at an
+    extreme before it has points to guess from.
+    """
+    wanted = {extreme: set() for extreme in found}
+    guesses = {extreme: scaled_map(curves, points) for extreme, points in found.items()}
 
     # calibration codes at mid control, until the nearest code is bracketed
-    start = {(code, CALIBRATION_VCTRL) for target in targets for code in straddling(curves, target)}
-    wanted = {other.extreme: set(start) for other in extremes}
-    for round_ in range(DRIFT_ROUNDS):
-        measure_points(wanted)
-        more = {extreme: {(code, CALIBRATION_VCTRL) for target in targets
-                          for code in unmeasured_neighbours(table, target)}
-                for extreme, table in tables([CALIBRATION_VCTRL]).items()}
-        if not any(more.values()):
-            break
-        for extreme, codes in more.items():
-            wanted[extreme] |= codes
-    else:
-        raise spice.SimulationError(f"drift: calibration still needs codes {more} after {DRIFT_ROUNDS} rounds")
+    for extreme, points in found.items():
+        table = mid_table(points)
+        for target in targets:
+            if not table:
+                codes = set(straddling(curves, target))
+            else:
+                codes = unmeasured_neighbours(table, target)
+                if codes:
+                    codes |= set(straddling(guesses[extreme], target))
+            wanted[extreme] |= {(code, CALIBRATION_VCTRL) for code in codes}
 
-    # each calibrated code at both ends of the control range, everywhere
-    calibrated = {calibrated_band(table, target)
-                  for table in tables([CALIBRATION_VCTRL]).values() for target in targets}
-    ends = {(code, vctrl) for code in calibrated for vctrl in DRIFT_VCTRL}
-    measure_points({other.extreme: ends for other in extremes})
-    return tables([DRIFT_VCTRL[0], CALIBRATION_VCTRL, DRIFT_VCTRL[1]])
+    # each calibrated code at the end that can bind, everywhere else
+    for calibrated, points in found.items():
+        for target in targets:
+            code = calibration(points, target)
+            if code is None:
+                code = calibrated_band(guesses[calibrated], target)
+            for held, other in found.items():
+                if held != calibrated and other and not any((code, end) in other for end in DRIFT_VCTRL):
+                    wanted[held].add((code, binding_end(other, code, target, guesses[held])))
+
+    # both ends where the one run cannot be shown to bind and could set the least margin
+    cases = drift_cases(found, targets)
+    if cases:
+        floor = min(case[-1] for case in cases)
+        for target, code, _, held, least, most in cases:
+            if least < most and least < floor:
+                wanted[held] |= {(code, end) for end in DRIFT_VCTRL}
+
+    return {extreme: {key for key in keys if key not in found[extreme]} for extreme, keys in wanted.items()}
+
+
+def least_drift_margin(found, targets=TARGETS):
+    """The drift figure and its cases, once every case is run and its binding end known."""
+    cases = drift_cases(found, targets)
+    expected = len(found) * (len(found) - 1) * len(targets)
+    if len(found) < 2 or len(cases) != expected:
+        raise ValueError(f"drift: {len(cases)} of {expected} cases have been run")
+    figure = min(case[-1] for case in cases)
+    if min(case[-2] for case in cases) < figure:
+        raise ValueError("drift: an end not run could still set the least margin")
+    return figure, cases
+
+
+def drift_run(ctx, name, points, sink, guess, slack):
+    """Frequency at each (code, vctrl) at one extreme, from one transient.
+
+    guess is a band map of the extreme, and slack how much slower or faster
+    the ring may be than it, which sizes windows and steps.
+    """
+    order = []
+    for code in sorted({code for code, _ in points}):
+        order += [(code, vctrl) for vctrl in sorted(v for c, v in points if c == code)]
+    slow = [(code, vctrl, slack / float(np.interp(vctrl, guess[code][:, 0], guess[code][:, 1])))
+            for code, vctrl in order]
+    fastest = min(1.0 / (slack * guess[code][-1, 1]) for code, _ in order)
+
+    def schedule(scale):
+        steps, tstop = serial(slow, lambda period: WINDOW_CYCLES * period, scale, DRIFT_STEP_SETTLE,
+                              DRIFT_CODE_SETTLE)
+        return steps, tstop, fastest / STEPS_A_CYCLE
+
+    rows = run_settled(ctx, name, schedule, sink, DRIFT_SETTLED)
+    return {(code, vctrl): freq for code, vctrl, freq, _, _ in rows}
+
+
+def drift_points(ctx, curves, targets=TARGETS):
+    """Points taken at each extreme, round by round, until every case is known."""
+    extremes = {other.extreme: other for other in (at_extreme(ctx, vdd, temp) for vdd, temp in EXTREMES)}
+    sinks = {name: ib_vco_sink(other) for name, other in extremes.items()}
+    found = {name: {} for name in extremes}
+    for round_ in range(DRIFT_ROUNDS):
+        wanted = drift_wanted(found, curves, targets)
+        if not any(wanted.values()):
+            return found
+        for name, points in wanted.items():
+            if points:
+                slack = DRIFT_SLACK if found[name] else DRIFT_SLOWER
+                found[name].update(drift_run(extremes[name], f"drift_{name}_{round_}", points, sinks[name],
+                                             scaled_map(curves, found[name]), slack))
+    raise spice.SimulationError(f"drift: still wanted {wanted} after {DRIFT_ROUNDS} rounds")
 
 
 def drift_margin(ctx, curves):
     """Least margin of the drift check, with a note on every case."""
-    tables = drift_tables(ctx, curves)
-    cases = drift_margins(tables)
-    for target, code, calibrated, held, margin in cases:
+    found = drift_points(ctx, curves)
+    figure, cases = least_drift_margin(found)
+    for target, code, calibrated, held, least, most in cases:
         n = int(round(target / REFERENCE_HZ))
+        ends = [end for end in DRIFT_VCTRL if (code, end) in found[held]]
+        if len(ends) == 2:
+            where = "from both ends"
+        else:
+            bound = other_end_bound(found[held], code, target, ends[0])
+            where = f"at {ends[0]:g} V, the other end {bound:.2f} % at least"
         print(f"note: drift N = {n}, band {code} calibrated at {calibrated}, held at {held}: "
-              f"margin {margin:.2f} %", flush=True)
+              f"margin {most:.2f} % {where}", flush=True)
     with open(ctx.dir / "drift.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["extreme", "band", "vctrl", "freq_hz"])
-        for extreme, table in tables.items():
-            for code, curve in sorted(table.items()):
-                for vctrl, freq, _ in curve:
-                    writer.writerow([extreme, code, f"{vctrl:.4f}", f"{freq:.6e}"])
-    return min(case[-1] for case in cases)
+        for extreme, points in found.items():
+            for (code, vctrl), freq in sorted(points.items()):
+                writer.writerow([extreme, code, f"{vctrl:.4f}", f"{freq:.6e}"])
+    return figure
 
 
 # Supply pushing: a 10 mV tone on the vco's supply near the 5 GHz lock point.
-# 50 and 125 MHz share one run, whose supply then moves by 20 mV at most.
-# Each window is a whole period of its slowest tone and a nanosecond more,
-# so the cycles inside it still span the period.
+# The three tones share one run, whose supply then moves by 30 mV at most.
+# The fit holds each tone's harmonics and the sums and differences of each
+# pair, and none of those falls on another tone. The window is a whole period
+# of the slowest tone and a nanosecond more, so the cycles inside it still
+# span the period.
 PUSH_TARGET = 5.0e9
 TONE = 0.01
-TONE_RUNS = (((10e6,), 101e-9), ((50e6, 125e6), 41e-9))
+TONES = (10e6, 50e6, 125e6)
+PUSH_WINDOW = 101e-9
 TONE_REFERENCE = 10e6
 PUSH_SETTLE = 5e-9
 HARMONICS = 3
@@ -701,18 +853,16 @@ def pushing_run(ctx, name, code, vctrl, tones, window, sink, max_step):
     raise spice.SimulationError(f"{name}: carrier still settling after {settle / 2 * 1e9:g} ns")
 
 
-def supply_pushing(ctx, curves):
-    """Pushing at each tone, scaled to 10 MHz, and the worst of them."""
+def supply_pushing(ctx, curves, sink):
+    """Pushing at each tone, scaled to 10 MHz."""
     code, vctrl = lock_point(curves, PUSH_TARGET)
-    sink = ib_vco_sink(ctx)
     max_step = 1.0 / (DRIFT_SLOWER * curves[code][-1, 1]) / STEPS_A_CYCLE
+    carrier, pushing = pushing_run(ctx, "pushing", code, vctrl, TONES, PUSH_WINDOW, sink, max_step)
     scaled = {}
-    for index, (tones, window) in enumerate(TONE_RUNS):
-        carrier, pushing = pushing_run(ctx, f"pushing_{index}", code, vctrl, tones, window, sink, max_step)
-        for tone, value in zip(tones, pushing):
-            print(f"note: pushing band {code}, vctrl {vctrl:.4f} V, carrier {carrier / 1e9:.4f} GHz, "
-                  f"{tone / 1e6:g} MHz tone: {value:.5f} %", flush=True)
-            scaled[tone] = value * TONE_REFERENCE / tone
+    for tone, value in zip(TONES, pushing):
+        print(f"note: pushing band {code}, vctrl {vctrl:.4f} V, carrier {carrier / 1e9:.4f} GHz, "
+              f"{tone / 1e6:g} MHz tone: {value:.5f} %", flush=True)
+        scaled[tone] = value * TONE_REFERENCE / tone
     return scaled
 
 
@@ -818,7 +968,8 @@ def main():
     ctx = spice.Context("vco", CELLS)
     if not has_bias(ctx):
         print("note: no bias block in the netlist, ib_vco from a 10 uA bench sink", flush=True)
-    rows = sweep(ctx, CODES, VCTRL)
+    sink = ib_vco_sink(ctx)
+    rows = sweep(ctx, CODES, VCTRL, sink=sink)
 
     with open(ctx.dir / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -858,7 +1009,7 @@ def main():
     spice.emit("drift_margin_pct", drift_margin(ctx, curves))
     print(f"note: drift done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
-    scaled = supply_pushing(ctx, curves)
+    scaled = supply_pushing(ctx, curves, sink)
     spice.emit("supply_pushing_50mhz_scaled_pct", scaled[50e6])
     spice.emit("supply_pushing_125mhz_scaled_pct", scaled[125e6])
     spice.emit("supply_pushing_10mhz_pct", scaled[10e6])

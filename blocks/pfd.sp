@@ -5,7 +5,7 @@
 Npua1 ua1 rst vdd vdd pmos_lvt l=20n nfin=1 $ logic
 Npua2 ua ref ua1 vdd pmos_lvt l=20n nfin=1
 Nnua ua rst vss vss nmos_lvt l=20n nfin=1
-Npuk ua ub vdd vdd pmos_rvt l=20n nfin=1 $ weak keeper while the clock is high
+Npuk ua ub ua1 vdd pmos_rvt l=20n nfin=1 $ weak keeper while the clock is high, off in reset
 
 * UP flip-flop, evaluate stage
 Npub ub ua vdd vdd pmos_lvt l=20n nfin=2 $ logic
@@ -14,13 +14,13 @@ Nnub2 ub1 ua vss vss nmos_lvt l=20n nfin=2
 Nnuq uq ub vss vss nmos_lvt l=20n nfin=1
 Npuq uq ub vdd vdd pmos_lvt l=20n nfin=1
 Npukb ub uq vdd vdd pmos_rvt l=20n nfin=1 $ weak keeper
-Nnukb ub uq vss vss nmos_rvt l=20n nfin=1
+Nnukb ub uq ub1 vss nmos_rvt l=20n nfin=1 $ through Nnub2, off once ua falls
 
 * DOWN flip-flop, precharge stage, as UP
 Npda1 da1 rst vdd vdd pmos_lvt l=20n nfin=1
 Npda2 da fb da1 vdd pmos_lvt l=20n nfin=1
 Nnda da rst vss vss nmos_lvt l=20n nfin=1
-Npdk da db vdd vdd pmos_rvt l=20n nfin=1
+Npdk da db da1 vdd pmos_rvt l=20n nfin=1
 
 * DOWN flip-flop, evaluate stage
 Npdb db da vdd vdd pmos_lvt l=20n nfin=2
@@ -29,15 +29,23 @@ Nndb2 db1 da vss vss nmos_lvt l=20n nfin=2
 Nndq dq db vss vss nmos_lvt l=20n nfin=1
 Npdq dq db vdd vdd pmos_lvt l=20n nfin=1
 Npdkb db dq vdd vdd pmos_rvt l=20n nfin=1
-Nndkb db dq vss vss nmos_rvt l=20n nfin=1
+Nndkb db dq db1 vss nmos_rvt l=20n nfin=1
 
 * reset once both flip-flops are set
-* The NOR drives the reset directly. Its stacked pull-up into the four reset
-* gates is the reset delay, about 42 ps of UP/DOWN overlap at tt.
-Npr1 r1 ub vdd vdd pmos_lvt l=20n nfin=2 $ stacked pull-up, sets the overlap
-Npr2 rst db r1 vdd pmos_lvt l=20n nfin=2
-Nnr1 rst ub vss vss nmos_lvt l=20n nfin=1 $ NOR of the inverted outputs
-Nnr2 rst db vss vss nmos_lvt l=20n nfin=1
+* Each keeper hangs from a node that the reset cuts off (ua1, da1 and ub1,
+* db1), so the reset never fights a keeper. A flip-flop set just before the
+* reset then clears as fast as one set long before, and the net charge stays
+* linear in the phase difference through zero.
+* The single-fin stacked pull-up and the two inverters set the reset delay,
+* about 42 ps of UP/DOWN overlap at tt.
+Npr1 r1 ub vdd vdd pmos_lvt l=20n nfin=1 $ stacked pull-up, slow on purpose
+Npr2 rst0 db r1 vdd pmos_lvt l=20n nfin=1
+Nnr1 rst0 ub vss vss nmos_lvt l=20n nfin=1 $ NOR of the inverted outputs
+Nnr2 rst0 db vss vss nmos_lvt l=20n nfin=1
+Nnrd1 rstb rst0 vss vss nmos_lvt l=20n nfin=1 $ delay, sets the overlap
+Nprd1 rstb rst0 vdd vdd pmos_lvt l=20n nfin=1
+Nnrd2 rst rstb vss vss nmos_lvt l=20n nfin=1 $ drives the four reset gates
+Nprd2 rst rstb vdd vdd pmos_lvt l=20n nfin=1
 
 * UP outputs, a pass gate and an inverter against two inverters, so both edges line up
 Nnut uo vdd ub vss nmos_lvt l=20n nfin=2 $ pass gate, matches one inverter
@@ -83,6 +91,8 @@ Cdq dq vss {cwire}
 Cdo do vss {cwire}
 Cdi di vss {cwire}
 Cr1 r1 vss {cwire}
+Crst0 rst0 vss {cwire}
+Crstb rstb vss {cwire}
 Crst rst vss {cwire}
 
 .ends

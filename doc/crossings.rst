@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The CI corners do not reach every combination that the specification's ranges allow. Each block's bench was therefore run once by hand at four crossings, with ``make crossings`` (``python3 benches/NAME.py --corner X``, schematic). The loop bench was also run at ff_hot_low, where leakage on vctrl is worst.
+The CI corners do not reach every combination that the specification's ranges allow. Each block's bench was therefore run once by hand at four crossings, with ``make crossings`` (``build/venv/bin/python benches/NAME.py --corner X``, schematic). The loop bench was also run at ff_hot_low, where leakage on vctrl is worst.
 
 ==================  =======  ======  =====  ==============
 Crossing            Process  Supply  Temp   Passives
@@ -105,7 +105,7 @@ Results
 
 Every row that the benches measure holds at every crossing except bypass_switch_time, which misses at every corner for the reason given in the attempts note "bypass_switch_time". The divider headroom is the div bench's own search, which climbs until N = 16 miscounts. The ring in these runs is the header ring of that commit, with div4 and the outmux on its output. The five benches took 2974 s of CPU over the four crossings.
 
-The loop bench at ff_hot_low, where leakage on vctrl is worst, locked at 6 GHz in band 4 with a static phase error of 1.52 ps and a vctrl drift of 0.2 uV over its last cycles (``python3 benches/loop.py --corner ff_hot_low`` on the same commit, schematic, 1368 s of CPU), so leakage costs little. Its model agreement was 23.1 % against the 20 % row, which is listed in signoff/pending.
+The loop bench at ff_hot_low, where leakage on vctrl is worst, locked at 6 GHz in band 4 with a static phase error of 1.52 ps and a vctrl drift of 0.2 uV over its last cycles (``build/venv/bin/python benches/loop.py --corner ff_hot_low`` on the same commit, schematic, 1368 s of CPU), so leakage costs little. Its model agreement was 23.1 % against the 20 % row. The loop bench was run there again on commit c62e8d8, with the gated PFD, the detector gain in the model and the new start (``build/venv/bin/python benches/loop.py --corner ff_hot_low``, two-run form, 2,286 s of CPU by hand). It locked (10 fb edges and 240 ring edges in the ten-cycle run, with a correction of the right sign), the settling runs read a static phase error of 2.43 ps with fb leading and 2.46 ps with fb lagging, and the model agreed within 2.73 % (fb leading) and 3.60 % (fb lagging), so the row holds there. This fits the finding that the earlier error came mostly from how the bench started the step.
 
 Pump bench at ss_cold
 ---------------------
@@ -159,7 +159,7 @@ Every pump row holds at every crossing with the mend.
 Band drift over supply and temperature
 --------------------------------------
 
-The ring's current comes from vdd through its header, so its frequency follows supply and temperature, and a band chosen by the calibration at one extreme may not hold the target at the other. We ran the vco bench at two more crossings at the tt process with nominal passives: tt_hot_low (0.665 V, 125 C) and tt_cold_high (0.735 V, -40 C), each with ``python3 benches/vco.py --corner X --dir runs/benches/vco_X`` (schematic, ring loaded by div4 and the outmux). For each N the calibrated band is the one whose frequency at vctrl = 0.325 V is nearest the target at one crossing. The shortfall is how far the target lies outside that band's 0.2 to 0.45 V range at the other crossing, in % of the target. A negative figure would be margin left inside the band. ``python3 benches/vco.py --drift HOT/tuning.csv COLD/tuning.csv`` prints these figures from the two tuning tables.
+The ring's current comes from vdd through its header, so its frequency follows supply and temperature, and a band chosen by the calibration at one extreme may not hold the target at the other. We ran the vco bench at two more crossings at the tt process with nominal passives: tt_hot_low (0.665 V, 125 C) and tt_cold_high (0.735 V, -40 C), each with ``build/venv/bin/python benches/vco.py --corner X --dir runs/benches/vco_X`` (schematic, ring loaded by div4 and the outmux). For each N the calibrated band is the one whose frequency at vctrl = 0.325 V is nearest the target at one crossing. The shortfall is how far the target lies outside that band's 0.2 to 0.45 V range at the other crossing, in % of the target. A negative figure would be margin left inside the band. ``build/venv/bin/python benches/vco.py --drift HOT/tuning.csv COLD/tuning.csv`` prints these figures from the two tuning tables.
 
 .. list-table:: Band calibrated at one crossing and held at the other (vco bench, schematic)
    :header-rows: 1

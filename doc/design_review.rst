@@ -111,7 +111,7 @@ Two faults in the plan showed up once the blocks were simulated. They are record
 Review of the first loop
 ------------------------
 
-The first transistor loop was reviewed by reading its netlists, benches and waveforms and by short runs of single blocks. Figures named "by hand" come from ``python3 benches/NAME.py --corner X`` on the schematic.
+The first transistor loop was reviewed by reading its netlists, benches and waveforms and by short runs of single blocks. Figures named "by hand" come from ``build/venv/bin/python benches/NAME.py --corner X`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +235,68 @@ Five cases were raised by reading the plan after the first loop. Each was checke
      - Moderate
      - Fixed as R-5.
      - As R-5.
+
+Review of the regulated ring and the third landing
+--------------------------------------------------
+
+The record of the three regulated-ring attempts, a rebuild of the third one from its printed netlist with the real ring, the landed netlists and a clean-clone sign-off run were read, and held-out cases were run on the logic and the model. R-15 to R-18 and R-20 bear on the regulated ring, which is not in the vco block yet. The other findings were mended in the logic, the PFD, the loop bench, the set-up and the sign-off configuration. Figures named "sign-off run" come from the run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-15
+     - The third regulator passes 15 to 23 nV/rtHz to vring from 1 to 125 MHz at ss_hot, and its reference chain 32 nV/rtHz, against a budget line that split the vring noise wrongly.
+     - Serious
+     - Not built. One budget line of 5 nV/rtHz for all noise at vring waits for the regulated ring.
+     - Listed in signoff/pending (regulated_ring). The noise budget's header and V-to-I source is printed by the model bench at every CI corner today.
+   * - R-16
+     - Supply rejection of the third regulator fell to 35.7 dB at vctrl = 0.2 V at ss_hot, because its tail followed the reference.
+     - Serious
+     - Not built (regulated ring).
+     - Row supply_pushing (bench vco) at every CI corner, unmet and listed in signoff/pending.
+   * - R-17
+     - A 15 mV threshold shift on a single matched device moves vring by up to 32 mV against 57 mV of headroom.
+     - Serious
+     - Not built (regulated ring).
+     - Row regulator_headroom (bench vco), listed in signoff/pending.
+   * - R-18
+     - Tuning current fed into the amplifier makes Kvco a weak-inversion gm, spread 23 to 42 /V.
+     - Moderate
+     - Not built (regulated ring).
+     - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin (bench model) once the ring is regulated.
+   * - R-19
+     - The real PFD driving the real pump gave 65 uA of net charge per cycle over +-1 ps at tt against 40.6 uA DC, because the PFD's keepers fought its reset, so the model's loop gain read 60 % low.
+     - Serious
+     - Fixed. Every keeper hangs from a node that the reset cuts off, and a single-fin NOR pull-up with two inverters keeps the UP/DOWN overlap near 42 ps at tt. The pump bench measures the small-signal charge per cycle over +-1 ps and +-20 ps on the real PFD and pump, and the model scales its pump currents by the measured ratio and uses the measured gain for bandwidth and phase margin.
+     - The pump bench's detector_gain_ua, detector_gain_20ps_ua and detector_gain_ratio at every CI corner of the sign-off run, and rows loop_bandwidth_low, loop_bandwidth_high and phase_margin (bench model, which prints the gain it used).
+   * - R-20
+     - The revised regulator reached only 23.5 to 39 dB of rejection at 10 MHz, because the reference's PMOS mirrors from vdd pass the ripple.
+     - Serious
+     - Not built (regulated ring).
+     - Row supply_pushing (bench vco), listed in signoff/pending.
+   * - TL-1
+     - ref_stop_low_short_n16: hold rose 8.1 feedback cycles after the last reference edge against the bench's 8, and a reference that missed three or four edges was not flagged, so vctrl fell to 0.12 to 0.15 V.
+     - Serious
+     - The reference clears two fb-edge shift registers directly, and the fifth counted fb edge flags it lost, 4 to 5 fb cycles after its last edge. The bench's bound is 6 cycles, the rule plus one. A gap of three missed edges is not flagged by the rule, and the loop relocks by itself.
+     - Rows logic_bench, reference_stop and reference_gap (bench logic, tt) in the sign-off run, and the controller's Icarus testbench (make check-ctrl), which checks the fifth edge and gaps of three and five missed edges.
+   * - TL-2
+     - The loop bench released hold a fixed 200 ps before the first reference edge, the reference's driver delayed the transistor step by about 16 ps against the model, and a step with fb lagging always failed the start check, so model agreement measured the start, not the model.
+     - Moderate
+     - Both loops start the same way: hold is released 1 ns before the earlier of the two first edges, the step is placed 4 ns clear of pd, and the model's reference is taken at the transistor reference's measured edge at the PFD input. Steps of either sign are allowed, and model_error_pct is the worse of fb leading and fb lagging.
+     - Row model_agreement (bench loop) at every CI corner, with model_error_leading_pct and model_error_lagging_pct printed beside it.
+   * - TL-3
+     - On a distribution whose python3 is externally managed, make test stopped at pip install. A PDK_ROOT without the kit, an unknown bench and an unknown corner gave no clear message.
+     - Minor
+     - The Python packages live in a virtual environment under build/, made by the Makefile. make tools checks every tool and feature, and the benches stop at once naming PDK_ROOT and the missing folder, the known benches or the known corners.
+     - make tools in .ci/run, and tests/test_spice.py.
+   * - TL-4
+     - The whole sign-off took about 18,600 s of CPU, which does not fit CI's 120 minutes on a 2-core machine, and the vco bench once ran out of its 30 minutes on a loaded machine.
+     - Serious
+     - The vco bench takes only the binding control end in its drift check and one run for the three supply tones, the model, loop and logic benches measure only what they use, the loop runs in the two-run form at the corners where the whole transistor loop exceeds 30 minutes, and the planted faults aim at rows held at tt or at the controller's Icarus testbench.
+     - doc/cpu_time.rst, from the sign-off run.

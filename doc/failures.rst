@@ -10,10 +10,22 @@ Transistor loop did not start from a DC operating point
    The operating point failed (gmin and source stepping, then "timestep too small" at the reference driver). The ring and the TSPC dividers have no stable DC state, so the solver has nothing to converge to. Fix: the loop bench starts with ``uic``, ramps the supply over 0.5 ns, sets vctrl and the filter's capacitor node by ``.ic`` and holds pd high for the first 4 ns, so the bias settles and the ring starts from its parked state.
 
 Loop run too slow with a 2 ps step cap
-   At a 2 ps maximum step the transistor loop took 42 s of CPU for 10 ns, which projected to 28 minutes for 400 ns, close to the 30 minute limit. The cap, not the circuit, set the step. A 5 ps cap changed the 6.8 GHz period by only 0.1 %, but at ff_cold it stopped every run with "timestep too small" within 0.3 ns of pd falling, and 4 ps stopped 1.2 ns after it. Fix: a 3 ps cap, and a start that reaches lock sooner (next entry), so a run is 250 ns. The loop bench then took 1078 s of CPU at tt, 1077 s at ss_hot and 1091 s at ff_cold on one thread (``python3 benches/loop.py --corner X`` by hand, with other runs sharing the machine), so every corner runs the whole transistor loop and none needs the two-run form.
+   At a 2 ps maximum step the transistor loop took 42 s of CPU for 10 ns, which projected to 28 minutes for 400 ns, close to the 30 minute limit. The cap, not the circuit, set the step. A 5 ps cap changed the 6.8 GHz period by only 0.1 %, but at ff_cold it stopped every run with "timestep too small" within 0.3 ns of pd falling, and 4 ps stopped 1.2 ns after it. Fix: a 3 ps cap, and a start that reaches lock sooner (next entry), so a run is 250 ns. The loop bench then took 1078 s of CPU at tt, 1077 s at ss_hot and 1091 s at ff_cold on one thread (``build/venv/bin/python benches/loop.py --corner X`` by hand, with other runs sharing the machine), so every corner runs the whole transistor loop and none needs the two-run form.
 
 Large disturbance at the start of the loop run
    With the reference started 4 ns after pd fell, the PFD saw feedback edges alone and pulled vctrl down to 60 mV before the first reference edge, and settling took about 350 ns. Fix: a short alignment run finds the first feedback edge after pd falls, the main run puts the first reference edge 200 ps after it, and hold keeps the pump off until just before that edge. The loop then settles within about 200 ns.
+
+Model error set by the start, not the model
+   Hold was released a fixed 200 ps before the first reference edge, so with fb leading the transistor pump missed most of the first DOWN pulse that the model's pump delivered in full, and a step with fb lagging failed the start check. Fix: the reference runs with the pump held off, hold falls 1 ns before the earlier of the two first edges, the step is placed 4 ns clear of pd, and the model runs on the step the transistor PFD saw, measured at its input (the reference driver adds 6.4 ps at tt).
+
+Step placed 36 ps off at ss_hot
+   The align run had a reference of arbitrary phase, and the pump in hold still moved vctrl by an amount set by the PFD's pulse widths, so the main run's step differed from the aligned one by up to 36 ps. Fix: a second align run with the main run's own reference places the step.
+
+Settling run read a 70 ps static phase error
+   The model oscillator's fb edge took about 280 ps, and the transistor PFD switches well above vdd/2, so the fitted oscillator's fb read late. Fix: the settling run sharpens the oscillator's fb edge (sharpness 200).
+
+Settling run stopped at the first reference edge
+   With steps above 3 ps the settling run (transistor bias, PFD, pump and filter with the fitted oscillator) stopped with "timestep too small" at the first reference or pd edge, from 10 ps at tt and from 5 ps at ff_cold. Gear integration, other solver options and a grid of breakpoints did not help. Fix: a 3 ps step cap, which sets its CPU time at 1 to 2 s per simulated ns.
 
 Behavioural loop drifted away from the preset
    The behavioural filter named its capacitor node differently from the transistor filter, so the ``.ic`` on that node missed it and C1 started at 0 V. Fix: the same node name (zero) in both.
@@ -31,7 +43,7 @@ Pump and PFD
 ------------
 
 Pump bench stopped at the ss_cold crossing
-   The offset run stopped with "timestep too small" 0.63 ns in, and ngspice named the bias block's power-down node, which was only the first node of the matrix; pd is low and nothing switches before 1 ns. The cause was the PFD. With both clocks low nothing sets its flip-flops, and at ss_cold the operating point, reached by gmin stepping, left both keeper latches at mid-rail (0.32 to 0.33 V). They regenerate in a few ps, inside one 50 ps step, and the solver failed. Fix: every deck that drives the PFD from the pump bench's deck builder starts both flip-flops cleared by ``.ic``. No block changed. The pump rows then held at all four crossings (``python3 benches/cp.py`` at each crossing, by hand, on the committed ring of commit 85ee806).
+   The offset run stopped with "timestep too small" 0.63 ns in, and ngspice named the bias block's power-down node, which was only the first node of the matrix; pd is low and nothing switches before 1 ns. The cause was the PFD. With both clocks low nothing sets its flip-flops, and at ss_cold the operating point, reached by gmin stepping, left both keeper latches at mid-rail (0.32 to 0.33 V). They regenerate in a few ps, inside one 50 ps step, and the solver failed. Fix: every deck that drives the PFD from the pump bench's deck builder starts both flip-flops cleared by ``.ic``. No block changed. The pump rows then held at all four crossings (``build/venv/bin/python benches/cp.py`` at each crossing, by hand, on the committed ring of commit 85ee806).
 
 DOWN tail 8 % low
    The weak PMOS switches left the tail's drain far from its diode's. Fix: 12-fin slvt switches and cascoded tails and diodes.
@@ -51,8 +63,11 @@ PFD operating point gave NaN at ff_cold
 Pump bench stopped with "timestep too small" at the edges
    Fix: breakpoints 1 ps apart around each edge and a 50 ps step cap between them.
 
-Pump bench stops at the ss_cold crossing
-   The offset run stops with "timestep too small" at the bias block's power-down node 0.63 ns into the run. Not mended yet, and listed in signoff/pending.
+Detector gain 1.6 times the pump current
+   The PFD's keepers were fed from the rails and fought the reset pull-down, so a flip-flop set just before the reset cleared later than one set long before, and the leading pulse grew about 0.96 ps per ps of phase. Near lock the net charge per cycle was 65 uA against 40.6 uA DC at tt, and the model's loop gain read 60 % low. Fix: every keeper hangs from a node that the reset cuts off (pump bench, detector gain 37.9 uA near lock at tt, 0.93 times the DC current).
+
+Dead zone after the keepers were gated
+   The keeper fight had been part of the reset delay, so with the keepers gated the UP/DOWN overlap fell to 25 ps, shorter than the pump's turn-on at the slow corner. Fix: the reset goes through a single-fin NOR pull-up and two inverters, which brings the overlap back to 41.7 ps at tt and 57.0 ps at ss_hot.
 
 Mismatch run gave the same draw for every seed
    ngspice keeps the first ``.option seed`` it reads, and the corner header already sets one. Fix: the mismatch bench includes a copy of the header without that line and sets its own seed.
@@ -157,7 +172,10 @@ A stuck bypass side never let go
    If the bypass side is still enabled when its clock stops, the mux never reaches the ring. Fix: if on_byp stays high 64 cycles after sel falls, rstb is pulsed low for one cycle, which leaves room for bypass clocks down to 8 MHz.
 
 A one-bit reference beat aliased at half rate
-   A toggle as the reference beat reads as unchanged when fb runs at exactly half the reference. Fix: a two-bit Gray beat.
+   A toggle as the reference beat reads as unchanged when fb runs at exactly half the reference. Fix: a two-bit Gray beat, later replaced by the edge counters below.
+
+Loss of reference flagged too late
+   The fb domain watched a reference beat through two synchronizer flip-flops, a last-value register and four unchanged compares, about seven fb cycles. Hold rose 8.1 fb cycles after the last reference edge in ref_stop_low_short_n16, and a reference missing three or four edges was not flagged at all, so the pump ran DOWN and vctrl fell to about 0.15 V. Fix: the reference clears two fb-edge shift registers directly (one while it is high, one while it is low), and the fifth counted fb edge flags it, 4 to 5 fb cycles after its last edge, with no synchronizer latency in the count.
 
 Possible hang on a reference loss during a start
    Found by reading the logic, not by a test. A loss during the start, while the loss state was held clear, could leave the sequencer waiting. Fix: the clear is a two-cycle pulse, and a loss seen from the start's fifth cycle sends the sequencer to its stop state.

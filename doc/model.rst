@@ -52,6 +52,18 @@ is therefore set by the same charges as the transistor pump's. For example,
 with 40 uA each way, 40 ps of overlap and UP turning on 4 ps later than DOWN,
 the loop settles with fb 4 ps late (``test_loop_settles_at_the_charge_balance``).
 
+The transistor PFD delivers more charge per unit of phase near lock than its
+DC current suggests, because the pulse of the input that leads widens by more
+than the lead itself. We measure this small-signal gain with the pump bench's
+``detector_gain()``: the real PFD drives the real pump into vctrl held at vmid,
+fb is stepped by +-1 ps and +-20 ps around ref over several cycles, and the gain
+is the slope of the net charge per cycle against the phase difference, in A.
+Its ratio to the mean DC current at vmid scales both of the model's current
+tables, so the model's PFD has the measured gain. A common factor leaves the
+charge balance as it was, and with it the static phase error. For example,
+with a ratio of 1.6 a 100 ps lead moves vctrl 1.6 times as far in the first
+cycle as it does at the DC current (``test_first_cycle_charge_follows_the_detector_gain``).
+
 Every XSPICE delay is given explicitly, because the defaults are 1 ns. Note
 that ``d_dff`` adds its own rise and fall delays to its clock and reset delays.
 
@@ -114,16 +126,43 @@ band map              vco bench ``tuning()``, 16 bands by        ``probe``, ``tu
                       six control voltages
 UP and DOWN current   cp bench ``mismatch()``, DC sweep of       ``mismatch``
                       vctrl from 0.2 to 0.45 V
+detector gain         cp bench ``detector_gain()``, PFD          ``gain``
+                      driving the pump, fb stepped around ref
 turn-on, turn-off     cp bench ``timing()``, each side alone,    ``timing``
                       widened to the pulse's charge
 overlap               PFD driving the pump, ref and fb aligned,  ``overlap``
-                      three cycles
+                      three cycles, every PFD node saved
 divider delay         div bench ``run_driven()`` at each N and   ``divdelay_n16``, ``_n20``, ``_n24``
-                      its own target frequency
-vmid settling         bias bench ``startup()``, preset closed    ``startup``
-                      on a discharged filter
+                      its own target frequency, every node saved
+vmid settling         the bias bench's start-up deck, pd         ``startup``
+                      falling once, preset closed on a
+                      discharged filter, 400 ns
 R1, C1, C2            ``blocks/lpf.sp``, with rscale and cscale  none
 ====================  =========================================  ==================================
+
+What each caller measures
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band map is the costly part, so ``measure_blocks`` measures only what its
+caller uses. With ``band_map`` set to a frequency it sweeps the 16 codes at
+vmid and the whole curve of the band nearest that frequency there. The other
+bands are then flat at their vmid frequency, so the model's search reads
+them right, and a loop closed on one of them does not lock. Without the
+settling run, vmid is the bias block's operating point (run ``vmid``) and
+stands settled from time zero. Without the detector gain the model's pump
+runs at its DC current. A deck at an N whose divider delay was not measured
+fails.
+
+============  ==============================================================  ===========================================
+Caller        Uses                                                            Call
+============  ==============================================================  ===========================================
+model bench   every band over vctrl, N = 16, 20, 24, detector gain, vmid      ``measure_blocks(ctx)``
+              settling from power-up
+loop bench    the preset band's curve, the 16 codes at vmid, the pump and     ``measure_blocks(ctx, band_map=6e9,``
+              its gain, N = 24, vmid                                          ``ratios=(24,), settling=False)``
+logic bench   searches and locks at every N from power-up, bands other than   ``measure_blocks(ctx)``
+              the search's choice, a shifted band map
+============  ==============================================================  ===========================================
 
 Model bench
 -----------
@@ -147,7 +186,7 @@ Figure                    Meaning
 A cold start begins at power-up with an empty filter and the bias off. N = 16
 is the reset value of nsel, and any other N is written to CTRL on the first
 reference edge after reset release, which restarts the sequence. The run
-lasts 6 us. A lock flag counts only if, over the 16 reference cycles before
+lasts 4.5 us, a little over the 4 us that the lock row allows. A lock flag counts only if, over the 16 reference cycles before
 it, every phase error at the PFD is within 5 ps and fb made exactly one edge
 a cycle. A missing flag, a flag before settling or cal_fail fails the bench.
 
@@ -156,8 +195,10 @@ Bandwidth and margin use ``crossover()`` and ``lock_points()`` of
 is, every band that reaches N times 250 MHz inside 0.2 to 0.45 V and whose
 count at vmid is within the logic library's tolerance (TOL, read from the
 ``build/logic/tolN_waitM`` folder that holds the same library) of 64. Kvco is
-the slope of the band map's segment that holds the lock point, and Icp is the
-mean of the UP and DOWN currents there.
+the slope of the band map's segment that holds the lock point. The loop gain
+takes the detector gain at the lock point, which is the mean of the UP and DOWN
+DC currents there times the measured ratio, and the bench prints both for
+every row.
 
 Runs for the loop bench
 -----------------------
@@ -192,29 +233,53 @@ integration              trap
 Results
 -------
 
-These figures are from the model, made by ``python3 benches/model.py --corner tt``
-(run folder ``runs/model/bench_tt``) with the logic library built with TOL = 8
-and WAIT = 75. The ss_hot column is three cold starts and the loop table from
-parameters that ``measure_blocks`` measured at ss_hot (``runs/model/ss_hot``),
-not a whole bench run.
+These figures are from the model, made by ``benches/model.py --corner C`` by
+hand on the shared working tree just after commit 1beae89 (the pump bench's detector gain and
+the PFD with its keepers gated by the reset, as committed in 75e891a and
+a0e51dd), run folders ``runs/model/final_tt``, ``final_ss_hot`` and
+``final_ff_cold``, with the logic library built with TOL = 8 and WAIT = 75.
 
-========================  ==================  ==================
-Figure                    tt                  ss_hot
-========================  ==================  ==================
-lock time, N = 16         2.486 us (band 7)   2.498 us (band 3)
-lock time, N = 20         2.494 us (band 5)   2.502 us (band 2)
-lock time, N = 24         2.494 us (band 3)   2.514 us (band 1)
-phase error at the flag   0.29 ps at most     1.55 ps at most
-unity-gain frequency      7.68 to 9.86 MHz    7.34 to 9.80 MHz
-phase margin              58.2 deg at least   57.6 deg at least
-bench CPU time            585 s               not run
-========================  ==================  ==================
+==========================  ==================  ==================  ==================
+Figure                      tt                  ss_hot              ff_cold
+==========================  ==================  ==================  ==================
+detector gain, +-1 ps       37.9 uA             37.4 uA             43.4 uA
+detector gain, +-20 ps      42.1 uA             38.9 uA             49.1 uA
+DC current at vmid          40.7 uA             38.0 uA             47.3 uA
+ratio                       0.930               0.985               0.917
+lock time, N = 16           2.490 us (band 8)   2.494 us (band 3)   2.174 us (band 15)
+lock time, N = 20           2.494 us (band 5)   2.502 us (band 2)   2.486 us (band 12)
+lock time, N = 24           2.494 us (band 3)   2.514 us (band 1)   2.494 us (band 9)
+phase error at the flag     0.29 ps at most     1.55 ps at most     2.44 ps at most
+unity-gain frequency        7.21 to 9.25 MHz    7.20 to 9.68 MHz    7.14 to 9.54 MHz
+phase margin                57.7 deg at least   57.7 deg at least   51.5 deg at least
+tolerance needed            5 counts            7 counts            8 counts
+jitter (estimate)           1.80 ps             2.34 ps             1.41 ps
+bench CPU time              768 s               891 s               661 s
+==========================  ==================  ==================  ==================
 
-cal_fail stayed low in every run. These by-hand runs were made before the
-oscillator sweep lost its time-step retries, when ``measure_blocks`` took
-about 500 s. In the sign-off run of commit c8d709c the whole model bench took
-448, 528 and 444 s at tt, ss_hot and ff_cold (doc/cpu_time.rst), and the
-results tables of the README and datasheet give its figures at each corner.
+cal_fail stayed low in every run. With the gated keepers the PFD's gain near
+lock is a little under the DC current, so the bandwidth moved down by about
+6 % from the figures taken with the DC current (7.68 to 9.85 MHz at tt). The
+earlier PFD gave 1.6 times the DC current, which would have put the
+bandwidth at about 11.6 to 15.7 MHz. Every row holds either way, and the
+filter was left as it is.
+
+With the planted fault (C2 entered as 11.2 pF, on a copy of the same tree at
+tt) the bench reads a phase margin of 21.8 deg and a bandwidth of 4.08 to
+4.87 MHz, and the lock flag rises before the loop settles at N = 16 and 20.
+
+CPU time
+~~~~~~~~
+
+The CPU times above were taken while five other engineers ran ngspice on the
+same eight cores, and read about twice what the same runs take on a quiet
+machine. The same bench before these changes took 1158 s at tt under the same
+load (``runs/model/base_tt``). Most of the cut comes from the shorter bias
+start-up (74 to 19 s), supply tone (94 to 33 s) and cold starts (95 to 45 s
+for three), and from the noise budget taking its PFD and divider edges from
+the overlap and divider-delay runs (39 s). The detector gain adds about 34 s.
+The band map (the vco bench's ``tuning()``, 425 s at tt) is now over half of
+the bench.
 
 Agreement with the transistors
 ------------------------------
@@ -227,6 +292,15 @@ reference cycle, over the cycles both runs have, as a percentage of the step.
 In the sign-off run of commit c8d709c it was 7.6 % at tt, 8.4 % at ss_hot and
 7.3 % at ff_cold (limit 20 %), and doc/plots/model_vs_transistor_tt.png shows
 both traces at tt.
+
+At the ff_hot_low crossing, where that figure read 23.1 % with the earlier
+PFD, the model bench on the current PFD (``runs/model/ff_hot_low``, by hand,
+schematic block runs) measures a detector gain of 58.9 uA against 57.6 uA
+DC (ratio 1.02), a bandwidth of 8.52 to 10.66 MHz and a margin of at least
+54.5 deg, and locks in 2.498 us at worst. The model's gain there is within
+2 % of the DC current that the earlier model used, so the gain alone does not
+explain the 23.1 %. The loop bench has not been rerun there with the new PFD
+and model.
 
 At tt the model settles with fb 0.50 ps late after a 200 ps step at N = 24,
 band 3 (a 1.2 us ``phase_step`` run from the tt parameters), against a

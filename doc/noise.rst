@@ -22,8 +22,9 @@ Sources and their paths
 
 Each source gives a single-sided PSD at its own point, which a transfer
 function of the loop at that N's lock point carries to the output phase. The
-loop is G = Icp/(2 pi) Z(s) 2 pi Kvco/(N s), with Icp and the local Kvco of the
-lock point (``loop_table`` in the model bench) and R1, C1 and C2 of the filter
+loop is G = Kd/(2 pi) Z(s) 2 pi Kvco/(N s), with the detector gain Kd and the
+local Kvco of the lock point (``loop_table`` in the model bench, see the model
+note on how Kd is measured) and R1, C1 and C2 of the filter
 at the corner's rscale and cscale. The lock point at each N is that of the
 band whose search count is nearest 64, which is the band the search keeps.
 
@@ -49,7 +50,7 @@ band whose search count is nearest 64, which is the band the search keeps.
    * - Pump, and the bias block behind it
      - ``jitter_pump_ps``, ``jitter_bias_ps``
      - ``.noise`` of the current into vctrl, held at the lock point, both switches on, times the overlap's share of a reference cycle
-     - 2 pi/Icp N G/(1+G), low pass
+     - 2 pi/Kd N G/(1+G), low pass
    * - R1
      - ``jitter_filter_ps``
      - 4kT R1 at the corner's temperature
@@ -122,8 +123,10 @@ the measured overlap over the reference period, about 1 %, which holds for
 white noise and is taken for flicker as well.
 
 For the dividers and the PFD we estimate the jitter of one edge. A transient
-(``edge_div_n24``, and ``edge_pfd`` with the pump as load) gives every node of
-the block at the instant the output crosses half the supply. With every node
+gives every node of the block at the instant the output crosses half the
+supply. We take it from runs that ``measure_blocks`` makes anyway and that
+save every node of the block: ``divdelay_n24`` for the dividers and
+``overlap`` (the PFD driving the pump with aligned inputs) for the PFD. With every node
 held there, ``.noise`` gives the white noise current into the output and the
 operating point its drive current. The charge of that noise over the
 transition (supply over slope) divided by the drive is the edge's jitter.
@@ -137,7 +140,8 @@ Supply ripple
 Supply ripple is deterministic and is kept apart from the random figure. A
 transient (``tone_n24``) puts a 10 mV tone at 10 MHz on the vco block's
 supply, at the N = 24 lock point, and fits a tone to the ring's frequency over
-the second tone period. ``ring_tone_deviation_pct`` is the peak deviation over
+one whole tone period after 10 ns, since the header-fed ring follows its
+supply within a few ns. ``ring_tone_deviation_pct`` is the peak deviation over
 the mean frequency. ``jitter_supply_det_ps`` is the rms of the resulting
 phase at each N, through the loop's high pass at 10 MHz, worst N. For
 example, 0.03 % at 6 GHz is 1.8 MHz peak, 0.18 rad peak and about 3.4 ps rms
@@ -195,6 +199,10 @@ same run). N = 16 is the worst N at every corner.
      - 197
      - 194
 
+With the loop on the measured detector gain (model note, run folders
+``runs/model/final_*``) the totals read 1.80, 2.34 and 1.41 ps at tt, ss_hot
+and ff_cold, and N = 16 stays the worst.
+
 The ring's ISF on that ring has Gamma_rms of 1.03 to 1.10 and Gamma_dc of
 0.52 to 0.55 at tt. The large dc term comes from its slow rising edge, but the
 80 nm devices keep the flicker small. The supply term is the 1.6 to 1.7 % per
@@ -218,6 +226,9 @@ the header.
 CPU time
 --------
 
-The budget adds about 145 s (tt), 148 s (ss_hot) and 184 s (ff_cold) of CPU to
-the model bench (``model.noise_cpu_s``), mostly the three ISF runs and the
-supply tone.
+The budget added 158 s (tt), 168 s (ss_hot) and 189 s (ff_cold) of CPU to the
+model bench (``model.noise_cpu_s``, run folders ``runs/model/final_*`` of the
+model note, with the machine shared), mostly the three ISF runs (32 to 39 s
+each at tt) and the supply tone (33 s). The same budget took 296 s at tt
+under the same load before the tone was cut to one period and the edge
+estimates took their transients from the model's own runs.

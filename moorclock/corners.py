@@ -9,6 +9,38 @@ LIMITS = ROOT / "signoff" / "moorclock.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+PROCESSES = ("tt", "ss", "ff")
+
+
+class UnknownCorner(KeyError):
+    # A KeyError prints its message as a repr, in quotes, so this one prints it as given.
+    def __str__(self):
+        return str(self.args[0])
+
+
+class MissingKit(ValueError):
+    pass
+
+
+def kit_files(root):
+    models = root / "asap7" / "models" / "ngspice"
+    return [models / f"7nm_{process.upper()}.pm" for process in PROCESSES] + [
+        root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"]
+
+
+def check_kit(root=None):
+    """Fail, naming PDK_ROOT and the first missing folder or file, unless every model of the kit is there."""
+    root = Path(root) if root is not None else PDK_ROOT
+    setting = f"PDK_ROOT={root}" + ("" if "PDK_ROOT" in os.environ else " (the default)")
+    for path in kit_files(root):
+        if path.is_file():
+            continue
+        missing = path
+        while not missing.parent.exists() and missing.parent != missing:
+            missing = missing.parent
+        what = "folder" if missing != path else "file"
+        raise MissingKit(f"{setting} does not hold the ASAP7 models: {what} {missing} is missing "
+                         f"(set PDK_ROOT to the folder that contains asap7/models)")
 
 # Crossings run outside CI: the extremes the specification's ranges allow
 # that the three CI corners do not reach.
@@ -47,8 +79,11 @@ def corner(name):
             params = dict(base)
             params.update(entry["params"])
             return dict(entry, params=params)
-    known = [entry["name"] for entry in ci] + [entry["name"] for entry in CROSSINGS]
-    raise KeyError(f"unknown corner {name!r}; known corners: {', '.join(known)}")
+    raise UnknownCorner(f"unknown corner {name}; the corners are {', '.join(names())}")
+
+
+def names():
+    return [entry["name"] for entry in ci_corners()] + [entry["name"] for entry in CROSSINGS]
 
 
 def header(name, seed=1):

@@ -30,21 +30,21 @@ def _positive(**values):
             raise ValueError(f"{name} must be positive and finite, not {value!r}")
 
 
-def open_loop(freq_hz, icp_a, kvco_hz_per_v, n, r1_ohm, c1_f, c2_f):
-    """G(j 2 pi f) = Icp/(2 pi) * Z * 2 pi Kvco / (N s)."""
-    _positive(freq_hz=freq_hz, icp_a=icp_a, kvco_hz_per_v=kvco_hz_per_v, n=n,
+def open_loop(freq_hz, gain_a, kvco_hz_per_v, n, r1_ohm, c1_f, c2_f):
+    """G(j 2 pi f) = Kd/(2 pi) * Z * 2 pi Kvco / (N s), with Kd the detector gain in A (charge per cycle per cycle of phase)."""
+    _positive(freq_hz=freq_hz, gain_a=gain_a, kvco_hz_per_v=kvco_hz_per_v, n=n,
               r1_ohm=r1_ohm, c1_f=c1_f, c2_f=c2_f)
     s = 2j * math.pi * freq_hz
     zero = r1_ohm * c1_f
     pole = r1_ohm * c1_f * c2_f / (c1_f + c2_f)
     impedance = (1 + s * zero) / (s * (c1_f + c2_f) * (1 + s * pole))
-    return icp_a / (2 * math.pi) * impedance * 2 * math.pi * kvco_hz_per_v / (n * s)
+    return gain_a / (2 * math.pi) * impedance * 2 * math.pi * kvco_hz_per_v / (n * s)
 
 
-def crossover(icp_a, kvco_hz_per_v, n, r1_ohm, c1_f, c2_f):
+def crossover(gain_a, kvco_hz_per_v, n, r1_ohm, c1_f, c2_f):
     """Unity-gain frequency in Hz and phase margin in degrees."""
-    _positive(icp_a=icp_a, kvco_hz_per_v=kvco_hz_per_v, n=n, r1_ohm=r1_ohm, c1_f=c1_f, c2_f=c2_f)
-    gain = icp_a * kvco_hz_per_v / n
+    _positive(gain_a=gain_a, kvco_hz_per_v=kvco_hz_per_v, n=n, r1_ohm=r1_ohm, c1_f=c1_f, c2_f=c2_f)
+    gain = gain_a * kvco_hz_per_v / n
     total = c1_f + c2_f
     zero = r1_ohm * c1_f
     pole = zero * c2_f / total
@@ -199,7 +199,7 @@ def read_filter(path=LPF):
     return values["R1"], values["C1"], values["C2"]
 
 
-def corner_table(rows, icp_a, rscale, cscale, filter_values, ratios=RATIOS, fref=FREF, vmid=VMID):
+def corner_table(rows, gain_a, rscale, cscale, filter_values, ratios=RATIOS, fref=FREF, vmid=VMID):
     """Crossover and margin for every N and every band that reaches N fref.
 
     `searched` marks the bands that the search can end on (the pair around
@@ -211,7 +211,7 @@ def corner_table(rows, icp_a, rscale, cscale, filter_values, ratios=RATIOS, fref
         target = n * fref
         pair = set(bracket(rows, target, vmid)) - {None}
         for point in lock_points(rows, target):
-            unity, margin = crossover(icp_a, point["kvco_hz_per_v"], n, r1 * rscale, c1 * cscale, c2 * cscale)
+            unity, margin = crossover(gain_a, point["kvco_hz_per_v"], n, r1 * rscale, c1 * cscale, c2 * cscale)
             table.append(dict(point, n=n, searched=point["band"] in pair,
                               count=search_count(rows, point["band"], target, vmid),
                               unity_hz=unity, margin_deg=margin))
@@ -230,7 +230,8 @@ def extremes(table, searched_only=True):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="loopgain")
     parser.add_argument("--tuning", required=True, help="tuning.csv of the vco bench")
-    parser.add_argument("--icp-ua", type=float, required=True, help="pump current at this corner")
+    parser.add_argument("--gain-ua", type=float, required=True,
+                        help="detector gain at this corner (cp bench detector_gain), not the DC current")
     parser.add_argument("--corner", required=True, help="corner of both runs, for rscale and cscale")
     parser.add_argument("--filter", default=str(LPF), help="filter netlist")
     parser.add_argument("--vmid", type=float, default=None, help="search level, 0.4643 vdd by default")
@@ -240,9 +241,9 @@ def main(argv=None):
     params = corner["params"]
     vmid = args.vmid if args.vmid is not None else VMID_RATIO * corner["vdd"]
     rows = read_tuning(args.tuning)
-    table = corner_table(rows, args.icp_ua * 1e-6, params["rscale"], params["cscale"], read_filter(args.filter),
+    table = corner_table(rows, args.gain_ua * 1e-6, params["rscale"], params["cscale"], read_filter(args.filter),
                          vmid=vmid)
-    print(f"search at vmid = {vmid:.4f} V")
+    print(f"search at vmid = {vmid:.4f} V, detector gain {args.gain_ua:.1f} uA")
     print(f"{'N':>3} {'band':>4} {'vctrl':>6} {'kvco_ghz_v':>10} {'count':>6} {'search':>6} "
           f"{'unity_mhz':>9} {'margin_deg':>10}")
     for row in table:

@@ -55,7 +55,8 @@ PRESET_OHMS = 1e3
 DIV_START_CYCLES = 16
 OVERLAP_CYCLES = 3
 OVERLAP_VCTRL = 0.325
-BIAS_WINDOW = 790e-9
+# vmid settles within 5 mV in about 50 ns at tt and by 210 ns to the microvolt
+BIAS_WINDOW = 400e-9
 BIAS_POINTS = 48
 CHARGE_TAIL = 300 * PS
 
@@ -81,6 +82,10 @@ class Params:
     c1: float
     c2: float
     sources: dict = dataclasses.field(default_factory=dict)
+    # cp bench detector_gain(): gain_a, gain_20ps_a, dc_a and ratio, or empty when not measured
+    detector: dict = dataclasses.field(default_factory=dict)
+    # codes with a whole curve; the others were measured at vmid alone and are flat
+    curves: list = dataclasses.field(default_factory=lambda: list(range(16)))
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
@@ -103,8 +108,27 @@ class Params:
         return float((freqs[k + 1] - freqs[k]) / (grid[k + 1] - grid[k]))
 
     def icp(self, vctrl):
-        """Mean of the UP and DOWN currents at vctrl."""
+        """Mean of the UP and DOWN DC currents at vctrl."""
         return 0.5 * (table(self.pump_vctrl, self.i_up, vctrl) + table(self.pump_vctrl, self.i_dn, vctrl))
+
+    def pump_scale(self):
+        """Factor on both pump currents in the deck, so the model's PFD has the measured small-signal gain.
+
+        A parameter set without the detector gain drives the pump at its DC
+        current, as an ideal PFD would.
+        """
+        if not self.detector:
+            return 1.0
+        ratio = float(self.detector["ratio"])
+        if not (np.isfinite(ratio) and 0.5 < ratio < 4):
+            raise ValueError(f"detector gain ratio {ratio} is not a plausible one")
+        return ratio
+
+    def gain(self, vctrl):
+        """Small-signal detector gain at vctrl in A, the DC current times the measured ratio."""
+        if not self.detector:
+            raise ValueError(f"no detector gain was measured at {self.corner}")
+        return self.icp(vctrl) * self.pump_scale()
 
     def vmid(self):
         return float(self.vmid_value[-1])
@@ -251,13 +275,43 @@ def charge_width(t, current, drive, vdd, tail=CHARGE_TAIL):
     return float(off[0] - on[0]), charge / full
 
 
+PFD_PORTS = ("vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb")
+
+
+def divider_nodes(ctx):
+    """Every node of the divider chain in the div bench's driven deck, ck and fb included.
+
+    The divider-delay runs save them all, because the noise budget takes the
+    divider's switching point from the run at N = 24.
+    """
+    from moorclock import noise
+
+    _, inner4 = noise.block_nodes(ctx.netlist, "div4", ["vdiv", "0", "ck", "ck4"])
+    _, inner6 = noise.block_nodes(ctx.netlist, "div456", ["vdiv", "0", "ck4", "nsel1", "nsel0", "fb"])
+    return ([f"xdiv4.{node}" for node in inner4] + [f"xdiv456.{node}" for node in inner6]
+            + ["ck", "ck4", "fb"])
+
+
+def pfd_nodes(ctx):
+    """Every node of the PFD in the pump bench's deck, its own and its ports."""
+    from moorclock import noise
+
+    _, inner = noise.block_nodes(ctx.netlist, "pfd", list(PFD_PORTS))
+    return [f"xpfd.{node}" for node in inner] + [port for port in PFD_PORTS[2:]]
+
+
 def pfd_overlap(ctx, cp):
-    """UP and DOWN overlap of the PFD driving the pump, with ref and fb aligned."""
+    """UP and DOWN overlap of the PFD driving the pump, with ref and fb aligned.
+
+    The run (overlap) saves every PFD node, because the noise budget takes
+    the PFD's switching point from it.
+    """
     vdd = ctx["vdd"]
     rises = [cp.FIRST_EDGE + k * PERIOD for k in range(OVERLAP_CYCLES)]
     tstop = rises[-1] + PERIOD / 2
     body = cp.pfd_pump_deck(rises, rises, OVERLAP_VCTRL, tstop, vdd)
-    out = ctx.run("overlap", body, tstop=tstop, vectors=["v(up)", "v(dn)"])
+    saves = ["v(up)", "v(dn)"] + [f"v({node})" for node in pfd_nodes(ctx) if node not in ("up", "dn")]
+    out = ctx.run("overlap", body, tstop=tstop, vectors=saves)
     t = out["time"]
     overlaps = []
     for rise in rises[1:]:
@@ -279,29 +333,148 @@ def vmid_settling(t, pd, vmid, vdd):
     return since, np.interp(start + since, t, vmid)
 
 
-def measure_blocks(ctx):
-    """Model parameters from short block runs at the context's corner."""
+FULL_MAP = "full"
+
+
+def vmid_point(ctx, bias):
+    """vmid from an operating point of the bias block with pd low, for callers that skip its settling."""
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vpdsrc pdsrc 0 0
+Vprsrc prsrc 0 {{vdd}}
+{bias.DRIVER}
+{bias.FILTER}
+{bias.SINKS}
+Xbias vdd 0 pd ib_cp ib_vco vmid bias
+.nodeset v(vmid)={{{bias.VMID_RATIO}*vdd}}
+.op
+"""
+    out = ctx.run("vmid", body, vectors=["v(vmid)"])
+    vmid = float(out["v(vmid)"][0])
+    if not 0.2 < vmid < 0.45:
+        raise spice.SimulationError(f"vmid operating point at {vmid:.4f} V, outside the control range")
+    return vmid
+
+
+def bias_startup(ctx, bias, window=BIAS_WINDOW):
+    """pd falling once with preset closed on a discharged filter, as the bias bench's start-up, `window` long."""
+    tstop = float(f"{bias.PD_FALL_1 + window + 10e-9:.6g}")
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vpdsrc pdsrc 0 PWL(0 {{vdd}} {bias.PD_FALL_1} {{vdd}} {bias.PD_FALL_1 + bias.EDGE} 0)
+Vprsrc prsrc 0 {{vdd}}
+{bias.DRIVER}
+{bias.FILTER}
+{bias.SINKS}
+Xbias vdd 0 pd ib_cp ib_vco vmid bias
+.ic v(vctrl)=0 v(xlpf.zero)=0
+.options method=trap
+.tran 10p {tstop} 0 50p
+"""
+    return ctx.run("startup", body, tstop=tstop, vectors=["v(pd)", "v(vmid)"])
+
+
+def nearest_band(frequencies, target):
+    """The code whose frequency is nearest `target`."""
+    return min(range(len(frequencies)), key=lambda code: abs(frequencies[code] - target))
+
+
+def band_map_rows(ctx, vco, vmid, band_map, tolerance=None):
+    """Band map rows, the codes with whole curves and the source note.
+
+    `band_map` is FULL_MAP for every code over the vco bench's grid, or a
+    frequency in Hz for every code at vmid and the whole curve of the code
+    nearest that frequency there. The codes with a curve of vmid alone are
+    flat at their vmid frequency, so the model's search reads them right and
+    a loop closed on one of them does not lock.
+    """
+    grid = [float(v) for v in vco.VCTRL]
+    if band_map == FULL_MAP:
+        rows = vco.tuning(ctx, range(16), grid)
+        curves = list(range(16))
+        note = "vco bench tuning() of every code over the grid, runs probe and tuning_*"
+    else:
+        target = float(band_map)
+        if not target > 0:
+            raise ValueError(f"band map target {band_map!r} is neither {FULL_MAP!r} nor a frequency")
+        middle = [0.0] * 16
+        for code, _, freq in vco.tuning(ctx, range(16), [round(vmid, 4)]):
+            middle[int(code)] = float(freq)
+        code = nearest_band(middle, target)
+        rows = [(other, vctrl, middle[other]) for other in range(16) if other != code for vctrl in grid]
+        rows += vco.tuning(ctx, [code], grid)
+        curves = [code]
+        note = (f"vco bench tuning() of every code at vmid ({vmid:.4f} V) and of band {code}, nearest "
+                f"{target / 1e9:g} GHz there, over the grid; the other bands are flat at their vmid frequency")
+    table = [[0.0] * len(grid) for _ in range(16)]
+    for code, vctrl, freq in rows:
+        table[int(code)][grid.index(float(vctrl))] = float(freq)
+    if any(freq <= 0 for row in table for freq in row):
+        raise spice.SimulationError("the band map has a missing point")
+    return grid, table, curves, note
+
+
+def measure_blocks(ctx, band_map=FULL_MAP, ratios=RATIOS, detector=True, settling=True):
+    """Model parameters from short block runs at the context's corner.
+
+    The defaults measure what the model bench uses. Other callers ask only
+    for what their runs use:
+
+    - model bench: every code over the grid, N = 16, 20 and 24, the detector
+      gain and vmid's settling (the defaults);
+    - loop bench (a phase step at N = 24 from a preset band):
+      ``measure_blocks(ctx, band_map=6e9, ratios=(24,), settling=False)``,
+      which sweeps the 16 codes at vmid and the curve of the band nearest
+      6 GHz there;
+    - logic bench (cold starts and searches at every N from power-up, bands
+      other than the search's choice, a shifted band map):
+      ``measure_blocks(ctx)``, since its cases reach any band at any N.
+
+    Without vmid's settling, vmid is an operating point and stands settled
+    from time zero. Without the detector gain the model's pump runs at its
+    DC current. The divider delay is measured at each N in `ratios`, and a
+    deck at any other N fails.
+    """
     vdd = ctx["vdd"]
+    ratios = tuple(sorted({int(n) for n in ratios}))
+    if not ratios or any(n not in NSEL for n in ratios):
+        raise ValueError(f"divider ratios must be among {sorted(NSEL)}, not {ratios}")
     sources = {}
+
+    # vmid after pd falls, with preset closed on a discharged filter
+    bias = bench_module("bias")
+    if settling:
+        wave = bias_startup(ctx, bias)
+        since, vmid = vmid_settling(wave["time"], wave["v(pd)"], wave["v(vmid)"], vdd)
+        sources["vmid"] = f"bias bench start-up deck, pd falling once, {BIAS_WINDOW * 1e9:.0f} ns, run startup"
+    else:
+        level = vmid_point(ctx, bias)
+        since, vmid = np.array([0.0, BIAS_WINDOW]), np.array([level, level])
+        sources["vmid"] = "bias block operating point with pd low, run vmid (settled from time zero)"
 
     # band map
     vco = bench_module("vco")
-    grid = [float(v) for v in vco.VCTRL]
-    rows = vco.tuning(ctx, range(16), grid)
-    band_map = [[0.0] * len(grid) for _ in range(16)]
-    for code, vctrl, freq in rows:
-        band_map[int(code)][grid.index(float(vctrl))] = float(freq)
-    if any(freq <= 0 for row in band_map for freq in row):
-        raise spice.SimulationError("the band map has a missing point")
-    sources["band_map"] = "vco bench tuning(), runs probe and tuning_*"
+    grid, table, curves, sources["band_map"] = band_map_rows(ctx, vco, float(vmid[-1]), band_map)
 
-    # pump current, edges and the PFD overlap
+    # pump current, edges, the PFD overlap and the detector gain
     cp = bench_module("cp")
     pump_vctrl, i_up, i_dn, _ = cp.mismatch(ctx)
     edges = {side: list(times) for side, times in
              cp.timing(ctx, {"up": float(np.mean(i_up)), "dn": float(np.mean(i_dn))}).items()}
     overlap = pfd_overlap(ctx, cp)
     sources["pump"] = "cp bench mismatch() and timing(), runs mismatch and timing"
+    gain = {}
+    if detector:
+        dc = {"up": float(np.interp(cp.VMID, pump_vctrl, i_up)), "dn": float(np.interp(cp.VMID, pump_vctrl, i_dn))}
+        gain = {key: float(value) for key, value in cp.detector_gain(ctx, dc_current=dc).items()}
+        missing = {"gain_a", "gain_20ps_a", "dc_a", "ratio"} - set(gain)
+        if missing:
+            raise spice.SimulationError(f"detector gain lacks {', '.join(sorted(missing))}")
+        if not all(np.isfinite(value) and value > 0 for value in gain.values()):
+            raise spice.SimulationError(f"detector gain is not positive and finite: {gain}")
+        sources["detector"] = "cp bench detector_gain(), the PFD driving the pump at vmid, run gain"
+    else:
+        sources["detector"] = "not measured, the pump runs at its DC current"
 
     # The pump's edges are not symmetric about their half-current points, so
     # each side's edges move apart (or together) by its excess charge width.
@@ -319,29 +492,24 @@ def measure_blocks(ctx):
     # divider delay at each N, on its own target frequency
     div = bench_module("div")
     delays = {}
-    for n in RATIOS:
+    for n in ratios:
         freq = n * FREF
-        out = div.run_driven(ctx, f"divdelay_n{n}", freq, n, DIV_START_CYCLES + 2 * n + 2, ["v(ck)", "v(fb)"])
+        out = div.run_driven(ctx, f"divdelay_n{n}", freq, n, DIV_START_CYCLES + 2 * n + 2,
+                             [f"v({node})" for node in divider_nodes(ctx)])
         start = out["time"] >= div.CLOCK_DELAY + DIV_START_CYCLES / freq
         delays[n] = divider_delay(out["time"][start], out["v(ck)"][start], out["v(fb)"][start], vdd / 2)
-    sources["divider_delay"] = "div bench run_driven(), runs divdelay_n16, divdelay_n20, divdelay_n24"
-
-    # vmid after pd falls, with preset closed on a discharged filter
-    bias = bench_module("bias")
-    wave = bias.startup(ctx)
-    since, vmid = vmid_settling(wave["time"], wave["v(pd)"], wave["v(vmid)"], vdd)
-    sources["vmid"] = "bias bench startup(), run startup"
+    sources["divider_delay"] = "div bench run_driven(), runs " + ", ".join(f"divdelay_n{n}" for n in ratios)
 
     values = filter_values(ctx.params)
     sources["filter"] = f"R1, C1 and C2 read from {LPF.relative_to(ROOT)}"
 
-    params = Params(corner=ctx.corner, vdd=vdd, vctrl=grid, band_map=band_map,
+    params = Params(corner=ctx.corner, vdd=vdd, vctrl=grid, band_map=table,
                     pump_vctrl=[float(v) for v in pump_vctrl], i_up=[float(i) for i in i_up],
                     i_dn=[float(i) for i in i_dn],
                     up_on=edges["up"][0], up_off=edges["up"][1], dn_on=edges["dn"][0], dn_off=edges["dn"][1],
                     overlap=overlap, divider_delay=delays,
                     vmid_time=[float(x) for x in since], vmid_value=[float(v) for v in vmid],
-                    sources=sources, **values)
+                    sources=sources, detector=gain, curves=curves, **values)
     params.save(ctx.dir / "model_params.json")
     return params
 
@@ -359,11 +527,17 @@ def print_params(params, run_dir):
     print(f"note: {params.sources['pump']}; {params.sources['overlap']}", flush=True)
     spice.emit("model_i_up_ua", float(np.mean(params.i_up)) * 1e6)
     spice.emit("model_i_dn_ua", float(np.mean(params.i_dn)) * 1e6)
+    print(f"note: {params.sources['detector']}; the model's pump currents are scaled by the ratio", flush=True)
+    if params.detector:
+        spice.emit("model_detector_gain_ua", params.detector["gain_a"] * 1e6)
+        spice.emit("model_detector_gain_20ps_ua", params.detector["gain_20ps_a"] * 1e6)
+        spice.emit("model_detector_dc_ua", params.detector["dc_a"] * 1e6)
+        spice.emit("model_detector_ratio", params.detector["ratio"], "{:.4g}")
     print(f"note: {params.sources['edge_charge']}", flush=True)
     for name in ("up_on", "up_off", "dn_on", "dn_off", "overlap"):
         spice.emit(f"model_{name}_ps", getattr(params, name) / PS)
     print(f"note: {params.sources['divider_delay']}", flush=True)
-    for n in RATIOS:
+    for n in sorted(params.divider_delay):
         spice.emit(f"model_div_delay_n{n}_ps", params.divider_delay[n] / PS)
     print(f"note: {params.sources['vmid']}", flush=True)
     spice.emit("model_vmid_v", params.vmid(), "{:.5g}")
@@ -514,6 +688,8 @@ def deck(params, tstop, n=24, logic=False, controls=None, sources=None, initial=
         raise ValueError(f"unknown sources: {', '.join(sorted(sources))}")
 
     # oscillator and divider
+    if n not in params.divider_delay:
+        raise ValueError(f"no divider delay measured at N = {n}")
     model = " ".join(oscillator_model(params))
     lines += ["Nvco vdd vctrl band3 band2 band1 band0 nsel1 nsel0 pd fscale ck fb vco_phase_model",
               f".model vco_phase_model vco_phase delay={params.divider_delay[n]:.6g} "
@@ -535,8 +711,13 @@ def deck(params, tstop, n=24, logic=False, controls=None, sources=None, initial=
     offsets = {"up_on": params.up_on, "up_off": params.up_off, "dn_on": params.dn_on, "dn_off": params.dn_off}
     base = min(offsets.values()) - CURRENT_RAMP / 2 - DIGITAL_DELAY
     delay = {name: value - base - CURRENT_RAMP / 2 for name, value in offsets.items()}
-    up_table = ", ".join(f"{v:.6g}, {i:.6g}" for v, i in zip(params.pump_vctrl, params.i_up))
-    dn_table = ", ".join(f"{v:.6g}, {i:.6g}" for v, i in zip(params.pump_vctrl, params.i_dn))
+
+    # The transistor PFD's pulses widen by more than the phase difference near
+    # lock, so both currents are scaled by the measured gain over the DC current.
+    # A common factor keeps the charge balance, and the static phase error with it.
+    scale = params.pump_scale()
+    up_table = ", ".join(f"{v:.6g}, {scale * i:.6g}" for v, i in zip(params.pump_vctrl, params.i_up))
+    dn_table = ", ".join(f"{v:.6g}, {scale * i:.6g}" for v, i in zip(params.pump_vctrl, params.i_dn))
     lines += ["Apump_hold d_hold d_run pump_invert",
               "Apump_up [d_up d_run] d_up_gated pump_gate",
               "Apump_dn [d_dn d_run] d_dn_gated pump_gate",
@@ -668,37 +849,101 @@ def rising_edges(t, v, vdd):
     return measure.crossings(t, v, vdd / 2, "rise")
 
 
-def first_feedback_edge(run_dir, params, name, body_args, tstop):
+def first_feedback_edge(run_dir, params, name, body_args, tstop, after=0.0):
+    """The first fb edge at or after `after`, and every fb edge of the run."""
     out = simulate(run_dir, name, deck(params, tstop, **body_args), tstop, ["v(fb)"])
     fb = rising_edges(out["time"], out["v(fb)"], params.vdd)
-    if fb.size == 0:
-        raise spice.SimulationError(f"{name}: no feedback edge within {tstop * 1e9:.1f} ns")
-    return float(fb[0])
+    later = fb[fb >= after]
+    if later.size == 0:
+        raise spice.SimulationError(f"{name}: no feedback edge between {after * 1e9:.1f} "
+                                    f"and {tstop * 1e9:.1f} ns")
+    return float(later[0]), fb
 
 
-def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, fscale=None):
-    """Loop from a preset band and vctrl, the first reference edge phase_error_s after the first fb edge.
+def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, fscale=None, hold_lead=1e-9):
+    """Loop from a preset band and vctrl, with a reference edge phase_error_s after an fb edge.
 
-    The controls come from sources (no logic). Returns the reference edges,
-    the phase errors at the PFD (fb minus ref, one per reference edge), the
-    vctrl trace and the feedback edges.
+    A negative phase_error_s puts the reference edge first. The reference
+    runs before the step with the pump held off, and hold falls `hold_lead`
+    before the earlier edge of the step, so the pump starts on the step's
+    own pulse with the PFD reset. The controls come from sources (no logic).
+    Returns the reference edges, the phase errors at the PFD (fb minus ref,
+    one per reference edge), both from the step's reference edge on, the
+    vctrl trace, the feedback edges and the hold release.
     """
     name = name or f"phase_step_n{n}_band{code}"
-    controls = control_levels(code, n, params.vdd)
+    vdd = params.vdd
+    step = phase_error_s
+    if not (np.isfinite(step) and step != 0 and abs(step) + hold_lead < 0.75 * PERIOD):
+        raise ValueError(f"a phase step of {step} s does not fit a reference cycle with hold")
+    controls = control_levels(code, n, vdd, hold=1)
     args = {"n": n, "controls": controls, "initial": {"vctrl": vctrl, "zero": vctrl}, "output": False}
-    first_fb = first_feedback_edge(ctx.dir, params, f"{name}_align", args, 2 * PERIOD)
-    first_ref = first_fb + phase_error_s
-    sources = {"ref": pwl(clock(first_ref, tstop_s, vdd=params.vdd))}
+
+    # The lagging input may not have an edge of its own before the step, or
+    # the PFD still holds that pulse when hold falls.
+    earliest = hold_lead + max(0.0, -step) + 0.2e-9
+    first_fb, fb_edges = first_feedback_edge(ctx.dir, params, f"{name}_align", args, earliest + 2 * PERIOD,
+                                             after=earliest)
+    step_ref = first_fb + step
+    paired = step_ref - PERIOD * np.arange(np.count_nonzero(fb_edges < first_fb - PERIOD / 2) + 1)[::-1]
+    first_ref = paired[0] if step > 0 else step_ref - PERIOD * np.floor((step_ref - REF_EDGE) / PERIOD)
+    if first_ref <= REF_EDGE:
+        raise spice.SimulationError(f"{name}: the reference would start before time zero")
+    release = min(first_fb, step_ref) - hold_lead
+    controls["hold"] = pwl(steps(vdd, [(release - CONTROL_EDGE / 2, 0.0)]))
+
+    sources = {"ref": pwl(clock(first_ref, tstop_s, vdd=vdd))}
     if fscale is not None:
         sources["fscale"] = fscale
     out = simulate(ctx.dir, name, deck(params, tstop_s, sources=sources, **args), tstop_s,
-                   ["v(ref)", "v(fb)", "v(vctrl)"])
+                   ["v(ref)", "v(fb)", "v(vctrl)", "v(pfd_up)", "v(pfd_dn)"])
     t = out["time"]
-    ref_edges = rising_edges(t, out["v(ref)"], params.vdd)
-    fb_edges = rising_edges(t, out["v(fb)"], params.vdd)
+    if levels(t, out["v(pfd_up)"], vdd, [release])[0] or levels(t, out["v(pfd_dn)"], vdd, [release])[0]:
+        raise spice.SimulationError(f"{name}: the PFD holds a pulse when hold falls at {release * 1e9:.3f} ns")
+    ref_edges = rising_edges(t, out["v(ref)"], vdd)
+    fb_edges = rising_edges(t, out["v(fb)"], vdd)
     errors = measure.phase_errors(ref_edges, fb_edges)
-    return {"ref_edges": ref_edges, "errors": errors, "fb_edges": fb_edges,
-            "time": t, "vctrl": out["v(vctrl)"], "first_fb": first_fb}
+    keep = ref_edges > step_ref - PERIOD / 2
+    return {"ref_edges": ref_edges[keep], "errors": errors[keep], "fb_edges": fb_edges,
+            "time": t, "vctrl": out["v(vctrl)"], "first_fb": first_fb, "release": release}
+
+
+def settling_top(params, n, top=spice.BLOCKS / "pll.sp", ring=spice.BLOCKS / "vco.sp", sharpness=200.0):
+    """The pll subcircuit with the ring, both dividers and the output path replaced by the compiled oscillator.
+
+    The oscillator takes its band table and divider delay from `params`. The
+    bias block keeps the ring's own diode on ib_vco, and the output ports,
+    left without a driver, are tied low through 1 Mohm. ck loses its wire
+    load, so its edges do not set the time step.
+    """
+    replaced = ("xvco", "xdiv4", "xdiv456", "xoutmux", "xoutbuf", "cw_ck", "cw_ck4", "cw_ckm")
+    lines, found = [], set()
+    for line in Path(top).read_text().splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word in replaced:
+            found.add(word)
+            continue
+        if word == ".ends":
+            diode = [text for text in Path(ring).read_text().splitlines() if text.split()[:1] == ["Nib"]]
+            if len(diode) != 1:
+                raise ValueError(f"{ring}: no single ib_vco diode Nib")
+            lines += ["",
+                      "* ring and dividers as the compiled oscillator",
+                      "Nring vdd vctrl band3 band2 band1 band0 nsel1 nsel0 pd fscale ck fb settle_ring",
+                      "Vfscale fscale vss 1",
+                      diode[0],
+                      "Rclk_out clk_out vss 1meg",
+                      "Ron_byp on_byp vss 1meg"]
+        lines.append(line)
+    missing = set(replaced) - found
+    if missing:
+        raise ValueError(f"{top}: no {', '.join(sorted(missing))} to replace")
+    # The transistor PFD switches well above vdd/2 on a slow edge, and fb at
+    # the model's own sharpness takes 280 ps from 10 to 90 %, which read as a
+    # 70 ps static phase error. At 200 the edge takes 7 ps, like the divider's.
+    lines.append(f".model settle_ring vco_phase delay={params.divider_delay[n]:.6g} edge_step={EDGE_STEP:.3g} "
+                 f"sharpness={sharpness:g} " + " ".join(oscillator_model(params)))
+    return "\n".join(lines) + "\n"
 
 
 # ---- general runs
@@ -793,7 +1038,8 @@ def band_at(out, vdd, time):
 
 # ---- cold start
 
-COLD_TSTOP = 6e-6
+# the lock row's 4 us and a little over, so a late lock still shows its time
+COLD_TSTOP = 4.5e-6
 SETTLED_CYCLES = 16
 SETTLED_ERROR = 5 * PS
 

@@ -54,7 +54,8 @@ SOURCE_SINK = 10e-6
 # supply tone
 TONE_VOLTS = 10e-3
 TONE_HZ = 10e6
-TONE_PERIODS = 2
+# the header ring follows its supply within a few ns, so one tone period after 10 ns is fitted
+TONE_SETTLE = 10e-9
 TONE_STEPS_A_CYCLE = 50
 TONE_MAX_STEP = 2.5e-12
 RETRIES = 2
@@ -69,8 +70,8 @@ REGULATOR_SECTIONS = re.compile(r"regulator|amplifier|pass|start-up", re.I)
 
 @dataclasses.dataclass
 class Loop:
-    """The charge-pump loop at one lock point: Icp in A, Kvco in Hz/V, R1, C1 and C2."""
-    icp: float
+    """The charge-pump loop at one lock point: detector gain in A, Kvco in Hz/V, R1, C1 and C2."""
+    detector_gain: float
     kvco: float
     n: int
     r1: float
@@ -78,7 +79,7 @@ class Loop:
     c2: float
 
     def __post_init__(self):
-        for name in ("icp", "kvco", "n", "r1", "c1", "c2"):
+        for name in ("detector_gain", "kvco", "n", "r1", "c1", "c2"):
             value = float(getattr(self, name))
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"loop {name} must be positive and finite, not {value}")
@@ -90,9 +91,9 @@ class Loop:
         return (1 + s * self.r1 * self.c1) / (s * total * (1 + s * pole))
 
     def gain(self, freq):
-        """G = Icp/(2 pi) Z 2 pi Kvco/(N s), at the divider output."""
+        """G = Kd/(2 pi) Z 2 pi Kvco/(N s), at the divider output."""
         s = 2j * np.pi * np.asarray(freq, dtype=float)
-        return self.icp / (2 * np.pi) * self.impedance(freq) * 2 * np.pi * self.kvco / (self.n * s)
+        return self.detector_gain / (2 * np.pi) * self.impedance(freq) * 2 * np.pi * self.kvco / (self.n * s)
 
     def low_pass(self, freq):
         """Output phase over phase at the PFD input, N G/(1+G)."""
@@ -104,8 +105,8 @@ class Loop:
         return 1 / (1 + self.gain(freq))
 
     def pump(self, freq):
-        """Output phase over pump current at vctrl, 2 pi/Icp N G/(1+G)."""
-        return 2 * np.pi / self.icp * self.low_pass(freq)
+        """Output phase over pump current at vctrl, 2 pi/Kd N G/(1+G)."""
+        return 2 * np.pi / self.detector_gain * self.low_pass(freq)
 
     def tuning(self, freq):
         """Output phase over a voltage at the ring's control input, (2 pi Kvco/s)/(1+G)."""
@@ -445,7 +446,7 @@ def operating_points(params, table):
         if not rows:
             raise ValueError(f"no lock point at N = {n}")
         row = min(rows, key=lambda row: abs(row["count"] - model.WINDOW))
-        loop = Loop(icp=row["icp"], kvco=row["kvco_hz_per_v"], n=n, r1=params.r1, c1=params.c1, c2=params.c2)
+        loop = Loop(detector_gain=row["gain"], kvco=row["kvco_hz_per_v"], n=n, r1=params.r1, c1=params.c1, c2=params.c2)
         points.append(Point(n=n, band=row["band"], vctrl=row["vctrl"], frequency=n * model.FREF, loop=loop))
     return points
 
@@ -631,7 +632,7 @@ def pump_noise(ctx, point, vctrl):
 def supply_tone(ctx, point):
     """Peak frequency deviation of the ring for a TONE_VOLTS tone at TONE_HZ on its supply."""
     period = 1.0 / point.frequency
-    tstop = TONE_PERIODS / TONE_HZ
+    tstop = TONE_SETTLE + 1 / TONE_HZ
     supply = f"SIN({{vdd}} {TONE_VOLTS:g} {TONE_HZ:g})"
     step = min(period / TONE_STEPS_A_CYCLE, TONE_MAX_STEP)
     name = f"tone_n{point.n}"
@@ -748,31 +749,46 @@ def edge_estimate(ctx, name, t, waves, body, clock, output, drive_source, vdd):
     return edge_jitter(white, transition, drive) * math.sqrt(max(stages, 1)), stages
 
 
+def saved_waves(path, nodes, absent, short):
+    """A run's saved vectors and the node waveforms an edge estimate needs; a missing run or node fails."""
+    if not path.exists():
+        raise spice.SimulationError(absent)
+    out = spice.read_wrdata(path)
+    missing = [node for node in nodes if f"v({node})" not in out]
+    if missing:
+        raise spice.SimulationError(f"{short} {', '.join(missing[:3])}")
+    return out, {node: out[f"v({node})"] for node in nodes}
+
+
 def divider_jitter(ctx, n=model.RATIOS[-1]):
-    """Edge jitter of the feedback divider's output, at N and its own target frequency."""
+    """Edge jitter of the feedback divider's output, at N and its own target frequency.
+
+    The waveforms come from the model's divider-delay run at N in the same
+    folder, which saves every node of the chain, so the deck is not run twice.
+    """
     div = model.bench_module("div")
     vdd = ctx["vdd"]
-    _, inner4 = block_nodes(ctx.netlist, "div4", ["vdiv", "0", "ck", "ck4"])
-    _, inner6 = block_nodes(ctx.netlist, "div456", ["vdiv", "0", "ck4", "nsel1", "nsel0", "fb"])
-    nodes = [f"xdiv4.{node}" for node in inner4] + [f"xdiv456.{node}" for node in inner6] + ["ck", "ck4", "fb"]
-    freq = n * model.FREF
-    out = div.run_driven(ctx, f"edge_div_n{n}", freq, n, div.START_CYCLES + 2 * n + 2, [f"v({node})" for node in nodes])
-    waves = {node: out[f"v({node})"] for node in nodes}
+    nodes = model.divider_nodes(ctx)
+    out, waves = saved_waves(ctx.dir / f"divdelay_n{n}.dat", nodes,
+                             f"no divider-delay run at N = {n} in {ctx.dir} to take the edge from",
+                             f"run divdelay_n{n} saved no")
     body = "\n".join(["Vdd vdd 0 {vdd}", "Vdiv vdiv 0 {vdd} ac 1", div.chain("vdiv"), div.selection(n)])
     return edge_estimate(ctx, f"edge_div_n{n}_noise", out["time"], waves, body, "ck", "fb", "vdiv", vdd)
 
 
 def pfd_jitter(ctx):
-    """Edge jitter of the PFD's UP output driving the pump, from a reference edge at lock."""
+    """Edge jitter of the PFD's UP output driving the pump, from a reference edge at lock.
+
+    The waveforms come from the model's overlap run in the same folder (the
+    PFD driving the pump with aligned inputs at 0.325 V), which saves every
+    PFD node, so the deck is not run twice.
+    """
     cp = model.bench_module("cp")
     vdd = ctx["vdd"]
-    _, inner = block_nodes(ctx.netlist, "pfd", ["vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb"])
-    nodes = [f"xpfd.{node}" for node in inner] + ["ref", "fb", "up", "upb", "dn", "dnb"]
-    rises = [cp.FIRST_EDGE + k * model.PERIOD for k in range(2)]
-    tstop = rises[-1] + model.PERIOD / 2
-    body = cp.pfd_pump_deck(rises, rises, 0.325, tstop, vdd)
-    out = ctx.run("edge_pfd", body, tstop=tstop, vectors=[f"v({node})" for node in nodes])
-    waves = {node: out[f"v({node})"] for node in nodes}
+    nodes = model.pfd_nodes(ctx)
+    out, waves = saved_waves(ctx.dir / "overlap.dat", nodes,
+                             f"no overlap run in {ctx.dir} to take the PFD's switching point from",
+                             "the overlap run saved no")
     static = cp.SUPPORT.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 {vdd} ac 1") + cp.bias() + "\n".join([
         "Vctrl vctrl 0 0.325", "Xpfd vdd 0 ref fb up upb dn dnb pfd", "Xcp vdd 0 up upb dn dnb lo ib_cp vctrl cp"])
     return edge_estimate(ctx, "edge_pfd_noise", out["time"], waves, static, "ref", "up", "vdd", vdd)
@@ -804,7 +820,7 @@ def budget(ctx, params, table):
     edge = math.sqrt(divider ** 2 + 2 * pfd ** 2)
     print(f"note: divider edge {divider / PS * 1e3:.1f} fs ({divider_stages} stages), PFD edge "
           f"{pfd / PS * 1e3:.1f} fs ({pfd_stages} stages), from .noise at each output's switching point with "
-          f"every node held, runs edge_div_n24 and edge_pfd", flush=True)
+          f"every node held, runs divdelay_n24 and overlap", flush=True)
 
     # supply tone on the ring at N = 24
     tone_point = points[-1]
@@ -828,7 +844,7 @@ def budget(ctx, params, table):
         determined = tone_jitter(deviation / mean * point.frequency, TONE_HZ, loop, point.frequency)
         results[point.n] = dict(point=point, psd=psd, jitter=jitter, total=total, supply=determined, figures=figures)
         print(f"note: N = {point.n}, band {point.band}, lock at {point.vctrl:.3f} V, Kvco "
-              f"{loop.kvco / 1e9:.2f} GHz/V, Icp {loop.icp * 1e6:.1f} uA: ISF Gamma_rms {figures['gamma_rms']:.3f}, "
+              f"{loop.kvco / 1e9:.2f} GHz/V, detector gain {loop.detector_gain * 1e6:.1f} uA: ISF Gamma_rms {figures['gamma_rms']:.3f}, "
               f"Gamma_dc {figures['gamma_dc']:.3f} (q_max {figures['q_max_fc']:.1f} fC, kick "
               f"{100 * figures['kick_share']:.1f} % of it, fit residual {figures['fit_residual_fs']:.1f} fs, "
               f"vring {figures['vring_v']:.3f} V), runs isf_n{point.n} and noise_n{point.n}", flush=True)

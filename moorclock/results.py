@@ -101,10 +101,20 @@ def met(row, value):
     return True
 
 
+# The loop bench runs the whole transistor loop at tt and the two-run form
+# at ss_hot and ff_cold (benches/loop.py, form()).
+LOOP_SOURCE = ("schematic at tt; at ss_hot and ff_cold the settling run (transistor bias, PFD, pump "
+               "and filter, fitted oscillator and dividers) and ten reference cycles on the schematic")
+MODEL_ERROR_SOURCE = ("model against the schematic for fb leading at tt, against the settling run "
+                      "for fb lagging at tt and for both signs at ss_hot and ff_cold")
+
+
 def source(row):
     bench = row["figure"].split(".")[0]
     if row["figure"] == "loop.model_error_pct":
-        return "model against schematic"
+        return MODEL_ERROR_SOURCE
+    if bench == "loop" and row.get("corners", list(CORNERS)) != ["tt"]:
+        return LOOP_SOURCE
     return SOURCES.get(bench, "schematic")
 
 

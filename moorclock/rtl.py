@@ -26,7 +26,7 @@ def sources(rtl=RTL):
 
 def simulate(testbench, folder, defines=(), rtl=RTL):
     """Compile `testbench` with the RTL in Icarus, run it in `folder`, return its output."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / (Path(testbench).stem + ".vvp")
     if binary.exists():
@@ -144,6 +144,12 @@ def main(argv=None):
             result = ctrl_bench(folder)
             for name in ("failures", "cases", "cold_start_cycles"):
                 print(f"{name} = {result[name]}")
+            if result["failures"]:
+                for line in result["log"].splitlines():
+                    if line.startswith("FAIL"):
+                        print(line, file=sys.stderr)
+                print(f"ctrl bench: {result['failures']} of {result['cases']} cases failed", file=sys.stderr)
+                return 1
         else:
             values = cosim_smoke(folder)
             for name, value in values.items():

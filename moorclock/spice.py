@@ -11,6 +11,8 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +21,9 @@ from moorclock import corners
 
 ROOT = corners.ROOT
 BLOCKS = ROOT / "blocks"
+PROGRESS_SECONDS = 60
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+REFERENCE = re.compile(rb"Reference value\s*:\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*\r")
 
 
 class SimulationError(RuntimeError):
@@ -28,6 +33,7 @@ class SimulationError(RuntimeError):
 class Context:
     def __init__(self, bench, cells, argv=None):
         self.bench = bench
+        corners.check_kit()
         if os.environ.get("SIGNOFF_HEADER"):
             self.dir = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -40,6 +46,7 @@ class Context:
             parser.add_argument("--dir", default=None)
             self.args, _ = parser.parse_known_args(argv)
             self.corner = self.args.corner
+            corners.corner(self.corner)
             self.dir = Path(self.args.dir or ROOT / "runs" / bench / self.corner).resolve()
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = self.dir / "header.spice"
@@ -80,12 +87,11 @@ class Context:
                       'echo "moorclock_tend = $&moorclock_tend"']
         lines += [".endc", ".end", ""]
         deck.write_text("\n".join(lines))
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir,
-                                capture_output=True, text=True)
-        log.write_text(result.stdout + result.stderr)
-        text = result.stdout + result.stderr
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+        returncode, stdout, stderr = run_ngspice(deck, self.dir, name, tstop or stop_time(body))
+        text = stdout + stderr
+        log.write_text(text)
+        if returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {returncode}, see {log}")
         fatal = [line for line in text.splitlines()
                  if re.search(r"^\s*(Error|error):|Timestep too small|"
                               r"simulation\(s\) aborted|doAnalyses: TRAN", line)]
@@ -116,6 +122,65 @@ class Context:
         out = self.dir / f"cells_{tag}.spice"
         out.write_text(flatten_with_mismatch(self.netlist))
         return out
+
+
+def run_ngspice(deck, folder, name, tstop=None, every=PROGRESS_SECONDS, command=("ngspice", "-b")):
+    """Run one deck in batch mode and return its exit code, stdout and stderr.
+
+    During a transient ngspice writes "Reference value : T" with a carriage
+    return to stdout several times a second. We read it as it comes and
+    print how far the run has got about every `every` seconds of wall time,
+    so a long transient shows progress and a short one prints nothing.
+    """
+    process = subprocess.Popen([*command, str(deck)], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    errors = []
+    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()), daemon=True)
+    reader.start()
+    chunks = []
+    tail = b""
+    start = last = time.monotonic()
+    try:
+        while chunk := process.stdout.read1(1 << 16):
+            chunks.append(chunk)
+            if tstop is None:
+                continue
+            tail = (tail + chunk)[-256:]
+            now = time.monotonic()
+            if now - last < every:
+                continue
+            reached = REFERENCE.findall(tail)
+            if reached:
+                print(progress(name, float(reached[-1]), tstop, now - start), flush=True)
+                last = now
+    except BaseException:
+        # an interrupted bench must not leave its simulator running
+        process.kill()
+        process.wait()
+        raise
+    returncode = process.wait()
+    reader.join()
+    return returncode, as_text(b"".join(chunks)), as_text(b"".join(errors))
+
+
+def as_text(data):
+    """Decoded output with every line end made a newline, as a text-mode pipe gives it."""
+    return data.decode("utf-8", errors="replace").replace("\r\n", "\n").replace("\r", "\n")
+
+
+def stop_time(body):
+    """Stop time of the deck's .tran line in seconds, or None if it has none that reads as a number."""
+    match = re.search(r"^\s*\.tran\s+\S+\s+([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)s?(?:\s|$)",
+                      body, re.M | re.I)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def progress(name, reached, tstop, seconds):
+    """One progress line, as 'loop_transistor: 120 of 336 ns after 9 min'."""
+    scale, unit = (1e9, "ns") if tstop < 10e-6 else (1e6, "us")
+    return f"{name}: {reached * scale:.0f} of {tstop * scale:.0f} {unit} after {seconds / 60:.0f} min"
 
 
 def read_params(text):
@@ -189,3 +254,6 @@ def main(function):
     except (SimulationError, ValueError, KeyError) as error:
         print(f"bench error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+    # whole bench, its simulators included, for the CPU record
+    emit("bench_cpu_s", cpu_seconds(), "{:.1f}")

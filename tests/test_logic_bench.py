@@ -115,6 +115,60 @@ def test_edge_ratio_counts_inside_the_window():
         logic.edge_ratio(fast, ref, 0.0, 3 * NS)
 
 
+# ---- cycles between edges
+
+def test_edge_index_counts_whole_edges_and_the_fraction():
+    edges = np.arange(11) * 1 * NS
+    assert logic.edge_index(edges, 2.5 * NS) == pytest.approx(2.5)
+    assert logic.edge_index(edges, 10 * NS) == pytest.approx(10.0)
+    assert logic.cycles_between(edges, 1.2 * NS, 6.2 * NS) == pytest.approx(5.0)
+    # a clock that slows counts its own cycles, not cycles of its first period
+    slowing = np.array([0.0, 1.0, 3.0, 6.0, 10.0]) * NS
+    assert logic.edge_index(slowing, 2.0 * NS) == pytest.approx(1.5)
+    assert logic.cycles_between(slowing, 0.5 * NS, 8.0 * NS) == pytest.approx(3.5 - 0.5)
+    assert logic.cycles_between(slowing, 8.0 * NS, 0.5 * NS) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("edges, time", [([1 * NS], 1 * NS), ([0.0, np.nan, 2 * NS], 1 * NS),
+                                         ([2 * NS, 1 * NS, 3 * NS], 2 * NS), ([0.0, 1 * NS], 1.5 * NS),
+                                         ([0.0, 1 * NS], -0.5 * NS)])
+def test_edge_index_rejects_garbled_edges_and_times_outside(edges, time):
+    with pytest.raises(logic.CheckError):
+        logic.edge_index(edges, time)
+
+
+# ---- band search
+
+def test_search_trials_follow_the_bits_and_count_the_neighbour():
+    # 153.6 / (1 + 0.1 b) counts: 64.0 at band 14, which is not above the target
+    counts = [153.6 / (1 + 0.1 * code) for code in range(16)]
+    assert logic.search_trials(counts) == [8, 12, 14, 13, 14]
+    assert logic.search_trials([70.0] * 16) == [8, 12, 14, 15]
+    assert logic.search_trials([60.0] * 16) == [8, 4, 2, 1, 0]
+    # above the target at 8, 10 and 11, not at 12
+    counts = [100.0 - 3 * code for code in range(16)]
+    assert logic.search_trials(counts) == [8, 12, 10, 11, 12]
+
+
+@pytest.mark.parametrize("counts", [[64.0] * 15, [64.0] * 15 + [np.nan]])
+def test_search_trials_reject_garbled_counts(counts):
+    with pytest.raises(logic.CheckError):
+        logic.search_trials(counts)
+
+
+def test_ratios_take_the_slowest_and_fastest_trial_and_the_map():
+    bench = object.__new__(logic.Bench)
+    bench.params = params()
+    bench.locked_bands = {}
+    slowest, trial, fastest = bench.ratios()
+    # the band kept at N = 20 is 9, so the drift scale is the largest the bench drives
+    drift = 1.01 * 5e9 / min(bench.params.band_map[9])
+    assert fastest == pytest.approx(drift * max(bench.params.band_map[0]) / 4e9)
+    # band 8 is the fastest trial at N = 16, and the slowest at N = 24 on the too-slow scale
+    assert trial == pytest.approx(9.6 / 1.8 / 4.0)
+    assert slowest == pytest.approx(9.6 / 1.8 / 6.0 * logic.too_slow_scale(bench.params, 24))
+
+
 # ---- codes and scales
 
 def test_kept_codes_pick_the_nearest_in_either_order():

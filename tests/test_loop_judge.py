@@ -167,10 +167,10 @@ def test_missing_model_parameters_are_the_problem(monkeypatch):
 
 
 def fake_model(count_edges, count_errors):
-    def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s):
-        assert (params, code, n, phase_error_s) == ("fitted", 3, 24, 200e-12)
+    def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, hold_lead=None):
+        assert (params, code, n, phase_error_s, hold_lead) == ("fitted", 3, 24, 200e-12, loop.HOLD_LEAD)
         return {"ref_edges": PERIOD * np.arange(count_edges), "errors": np.full(count_errors, -1e-12)}
-    return types.SimpleNamespace(measure_blocks=lambda ctx: "fitted", phase_step=phase_step)
+    return types.SimpleNamespace(measure_blocks=lambda ctx, **options: "fitted", phase_step=phase_step)
 
 
 def test_model_step_returns_the_model_trace(monkeypatch):
@@ -186,15 +186,23 @@ def test_model_step_rejects_a_garbled_trace(monkeypatch, count_edges, count_erro
         loop.model_step(CTX, "fitted", 3, 0.325, 200e-12)
 
 
-@pytest.mark.parametrize("first, good", [(-200e-12, True), (-180e-12, True),
-                                         (200e-12, False), (-100e-12, False)])
-def test_starts_at_step(first, good):
+@pytest.mark.parametrize("step, first, good", [
+    (200e-12, -200e-12, True), (200e-12, -180e-12, True), (200e-12, 200e-12, False), (200e-12, -100e-12, False),
+    (-200e-12, 200e-12, True), (-200e-12, 220e-12, True), (-200e-12, -200e-12, False), (-200e-12, 100e-12, False),
+])
+def test_starts_at_step(step, first, good):
     errors = np.array([first, 0.0])
     if good:
-        loop.starts_at_step(errors, 200e-12, "model")
+        loop.starts_at_step(errors, step, "model")
     else:
         with pytest.raises(spice.SimulationError):
-            loop.starts_at_step(errors, 200e-12, "model")
+            loop.starts_at_step(errors, step, "model")
+
+
+@pytest.mark.parametrize("errors, step", [([], 200e-12), ([0.0], 0.0), ([np.nan], 200e-12), ([-200e-12], np.nan)])
+def test_starts_at_step_fails_on_garbled_input(errors, step):
+    with pytest.raises(spice.SimulationError):
+        loop.starts_at_step(np.array(errors), step, "loop")
 
 
 # plot
@@ -244,3 +252,211 @@ def test_preset_from_the_measured_band_map():
     params.band_map = [[1e9, 2e9, 3e9]] * 16
     with pytest.raises(spice.SimulationError):
         loop.preset(CTX, [], params)
+
+
+# start of the step
+
+FB = 4.4e-9 + PERIOD * np.arange(4)
+
+
+@pytest.mark.parametrize("step", [200e-12, -200e-12, 30e-12, -1.5e-9])
+def test_plan_puts_the_reference_edge_a_step_from_the_feedback_edge(step):
+    plan = loop.plan_step(FB, step, 8e-9, 16e-12)
+    assert plan["index"] == 1 and plan["fb"] == FB[1]
+    assert plan["ref"] == pytest.approx(FB[1] + step)
+    assert plan["release"] == pytest.approx(min(FB[1], FB[1] + step) - loop.HOLD_LEAD)
+    # the source leads its PFD edge by the driver delay, on the reference grid
+    cycles = (plan["ref"] - (plan["source_first"] + 16e-12)) / PERIOD
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_a_lagging_reference_starts_after_the_first_feedback_edge():
+    plan = loop.plan_step(FB, 200e-12, 8e-9, 16e-12)
+    assert plan["source_first"] + 16e-12 == pytest.approx(FB[0] + 200e-12)
+
+
+def test_a_leading_reference_starts_early():
+    plan = loop.plan_step(FB, -200e-12, 8e-9, 16e-12)
+    first = plan["source_first"] + 16e-12
+    assert loop.REF_START <= first < loop.REF_START + PERIOD
+    assert first < FB[0]
+
+
+def test_a_lagging_reference_skips_cycles_where_the_ring_started_slow():
+    slow = FB + np.array([0.0, 150e-12, 0.0, 0.0])
+    plan = loop.plan_step(slow, 100e-12, 16e-9, 16e-12)
+    assert plan["source_first"] + 16e-12 == pytest.approx(FB[2] + 100e-12)
+    with pytest.raises(ValueError):
+        loop.plan_step(slow, 100e-12, 12e-9, 16e-12)
+
+
+def test_a_leading_reference_fails_when_a_feedback_edge_comes_first():
+    early = FB - np.array([150e-12, 0.0, 0.0, 0.0])
+    with pytest.raises(ValueError):
+        loop.plan_step(early, -100e-12, 8e-9, 16e-12)
+
+
+@pytest.mark.parametrize("step", [0.0, np.nan, 3.5e-9, -3.5e-9])
+def test_plan_rejects_a_step_that_does_not_fit(step):
+    with pytest.raises(ValueError):
+        loop.plan_step(FB, step, 8e-9, 16e-12)
+
+
+def test_plan_fails_without_a_feedback_edge_after_the_clear_time():
+    with pytest.raises(spice.SimulationError):
+        loop.plan_step(FB, 200e-12, 30e-9, 16e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.plan_step([], 200e-12, 8e-9, 16e-12)
+
+
+def test_plan_fails_when_hold_would_fall_inside_the_cycle_before():
+    crowded = np.array([4.4e-9, 8.0e-9, 8.5e-9])
+    with pytest.raises(ValueError):
+        loop.plan_step(crowded, 200e-12, 8.2e-9, 16e-12)
+
+
+def test_driver_delay_is_the_mean_delay():
+    sources = 1e-9 + PERIOD * np.arange(3)
+    assert loop.driver_delay(sources, sources + 16e-12) == pytest.approx(16e-12)
+    assert loop.driver_delay(sources, np.append(sources + 16e-12, 20e-9)) == pytest.approx(16e-12)
+
+
+@pytest.mark.parametrize("shift", [[-16e-12] * 3, [16e-12, 16e-12, 19e-12], [300e-12] * 3])
+def test_driver_delay_rejects_edges_that_do_not_follow(shift):
+    sources = 1e-9 + PERIOD * np.arange(3)
+    with pytest.raises(spice.SimulationError):
+        loop.driver_delay(sources, sources + np.array(shift))
+
+
+def test_driver_delay_needs_an_edge_for_every_source_edge():
+    sources = 1e-9 + PERIOD * np.arange(3)
+    with pytest.raises(spice.SimulationError):
+        loop.driver_delay(sources, sources[:2] + 16e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.driver_delay([], [])
+
+
+def test_pfd_reset_at_release():
+    t = np.array([0.0, 1e-9, 1.01e-9, 2e-9, 2.01e-9, 3e-9])
+    low, pulse = np.zeros(6), np.array([0, 0, VDD, VDD, 0, 0])
+    loop.pfd_reset_at(t, low, low, 2.5e-9, VDD)
+    for up, dn in ((pulse, low), (low, pulse)):
+        with pytest.raises(spice.SimulationError):
+            loop.pfd_reset_at(t, up, dn, 1.5e-9, VDD)
+
+
+def test_judge_starts_at_the_step_edge():
+    errors = np.concatenate([[30e-12] * 3, settling(1e-12)])
+    out = loop_run(np.pad(errors, (0, 0))[:CYCLES])
+    result = loop.judge(CTX, out, step_ref=FIRST_REF + 3 * PERIOD)
+    assert result["initial_phase_error_ps"] == pytest.approx(-199, abs=0.01)
+
+
+# ten-cycle run
+
+def ten_cycle_run(error, ring_edges=None, vctrl_move=1e-3):
+    """Waveforms of ten cycles whose fb edges sit `error` after the reference edges."""
+    ref = FIRST_REF + PERIOD * np.arange(12)
+    fb = ref + error
+    stop = ref[-1] + PERIOD / 2
+    out_period = PERIOD / loop.N
+    ck_rises = fb[0] - 30e-12 + out_period * np.arange(1, int((stop - fb[0]) / out_period))
+    if ring_edges is not None:
+        ck_rises = np.delete(ck_rises, ring_edges)
+    signals = [clock(ref, PERIOD / 2), clock(fb, PERIOD / 2), clock(ck_rises, out_period / 2)]
+    dense = np.arange(FIRST_REF - 2e-9, FIRST_REF + 1e-9, 5e-12)
+    grid = np.unique(np.concatenate([t for t, _ in signals] + [dense, [stop]]))
+    waves = [np.interp(grid, np.append(t, stop), np.append(v, v[-1])) for t, v in signals]
+    # vctrl moves the other way from hold release on, which the check must not read
+    kick = -2 * vctrl_move * (grid > FIRST_REF - loop.HOLD_LEAD)
+    vctrl = 0.3 + kick + vctrl_move * (grid > FIRST_REF + max(error, 0) + 0.1e-9)
+    return grid, waves, vctrl, None
+
+
+@pytest.mark.parametrize("error, move, right", [(-50e-12, -1e-3, True), (-50e-12, 1e-3, False),
+                                               (50e-12, 1e-3, True), (50e-12, -1e-3, False)])
+def test_ten_cycles_check_the_sign_of_the_correction(error, move, right):
+    t, (ref, fb, ck), vctrl, release = ten_cycle_run(error, vctrl_move=move)
+    result = loop.ten_cycle_judge(t, ref, fb, ck, vctrl, VDD, FIRST_REF)
+    assert result["count_ok"] and result["fb_count"] == 10 and result["ring_count"] == 240
+    assert result["correction_ok"] == right
+    assert result["vctrl_move_mv"] == pytest.approx(move * 1e3)
+    assert result["errors"][0] == pytest.approx(error)
+
+
+def test_ten_cycles_catch_a_missing_ring_edge():
+    t, (ref, fb, ck), vctrl, release = ten_cycle_run(-50e-12, ring_edges=[100])
+    result = loop.ten_cycle_judge(t, ref, fb, ck, vctrl, VDD, FIRST_REF)
+    assert not result["count_ok"] and result["ring_count"] == 239
+
+
+def test_ten_cycles_catch_a_missing_fb_edge():
+    t, (ref, fb, ck), vctrl, release = ten_cycle_run(-50e-12)
+    fb = np.where((t > FIRST_REF + 4.5 * PERIOD) & (t < FIRST_REF + 5.5 * PERIOD), 0.0, fb)
+    result = loop.ten_cycle_judge(t, ref, fb, ck, vctrl, VDD, FIRST_REF)
+    assert not result["count_ok"]
+
+
+def test_ten_cycles_need_the_whole_run():
+    t, (ref, fb, ck), vctrl, release = ten_cycle_run(-50e-12)
+    cut = t < FIRST_REF + 8 * PERIOD
+    with pytest.raises(spice.SimulationError):
+        loop.ten_cycle_judge(t[cut], ref[cut], fb[cut], ck[cut], vctrl[cut], VDD, FIRST_REF)
+
+
+# figures
+
+@pytest.mark.parametrize("errors, worst", [({"leading": 7.0, "lagging": 9.0}, 9.0),
+                                           ({"leading": 9.0, "lagging": 7.0}, 9.0)])
+def test_model_error_is_the_worse_step(errors, worst):
+    assert loop.worst_model_error(errors) == worst
+
+
+@pytest.mark.parametrize("errors", [{"leading": 7.0}, {"lagging": 7.0}, {"leading": None, "lagging": 3.0}, {}])
+def test_model_error_needs_both_steps(errors):
+    with pytest.raises(spice.SimulationError):
+        loop.worst_model_error(errors)
+
+
+@pytest.mark.parametrize("corner, requested, chosen", [("tt", "auto", "whole"), ("ss_hot", "auto", "two-run"),
+                                                       ("ff_cold", "auto", "two-run"), ("ss_hot", "whole", "whole")])
+def test_form_at_each_corner(corner, requested, chosen):
+    assert loop.form(corner, requested) == chosen
+
+
+# settling run netlist
+
+def fitted_params():
+    grid = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
+    band_map = [[(8.0 - 0.3 * code) * 1e9 + 8e9 * (v - 0.2) for v in grid] for code in range(16)]
+    return moorclock.model.Params(corner="tt", vdd=VDD, vctrl=grid, band_map=band_map, pump_vctrl=[0.2, 0.45],
+                                  i_up=[40e-6] * 2, i_dn=[40e-6] * 2, up_on=0, up_off=0, dn_on=0, dn_off=0,
+                                  overlap=40e-12, divider_delay={16: 60e-12, 20: 65e-12, 24: 71e-12},
+                                  vmid_time=[0.0, 1e-9], vmid_value=[0.3, 0.325], r1=8.5e3, c1=6.75e-12,
+                                  c2=0.56e-12)
+
+
+def test_settling_netlist_swaps_the_ring_and_dividers(tmp_path):
+    import moorclock.model  # noqa: F401
+    ctx = types.SimpleNamespace(dir=tmp_path, corner="tt")
+    cells = loop.settle_netlist(ctx, fitted_params()).read_text()
+    top = (tmp_path / "pll_settle.sp").read_text()
+    assert all(f'{name}.sp"' in cells for name in ("bias", "pfd", "cp", "lpf"))
+    assert not any(f'{name}.sp"' in cells for name in ("vco", "div4", "div456", "outmux", "outbuf"))
+    instances = [line.split()[0].lower() for line in top.splitlines() if line.startswith(("X", "N"))]
+    assert "xvco" not in instances and "xdiv456" not in instances and "xoutmux" not in instances
+    assert "nring" in instances and "nib" in instances
+    assert "delay=7.1e-11" in top and "f3_0=7.1e+09" in top
+
+
+def test_settling_netlist_fails_on_a_top_without_the_ring(tmp_path):
+    import moorclock.model
+    top = tmp_path / "pll.sp"
+    top.write_text("\n".join(line for line in (spice.BLOCKS / "pll.sp").read_text().splitlines()
+                             if not line.startswith("Xvco")) + "\n")
+    with pytest.raises(ValueError):
+        moorclock.model.settling_top(fitted_params(), 24, top=top)
+
+
+def test_a_behavioural_loop_runs_whole():
+    assert loop.form("ss_hot", "auto", ["vco"]) == "whole"

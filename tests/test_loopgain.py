@@ -6,7 +6,7 @@ from moorclock import loopgain
 
 # C1 = 8 C2 puts the pole 9 times above the zero. At w = 1 / sqrt(tz tp)
 # |G| = 3 Icp Kvco / (N (C1 + C2) w^2) and the margin is atan 3 - atan 1/3.
-HAND = dict(icp_a=84.375e-6, kvco_hz_per_v=1e9, n=20, r1_ohm=10e3, c1_f=8e-12, c2_f=1e-12)
+HAND = dict(gain_a=84.375e-6, kvco_hz_per_v=1e9, n=20, r1_ohm=10e3, c1_f=8e-12, c2_f=1e-12)
 HAND_UNITY = 3.75e7 / (2 * math.pi)
 HAND_MARGIN = math.degrees(math.atan(3) - math.atan(1 / 3))
 
@@ -27,11 +27,11 @@ def test_crossover_follows_pump_current():
     # zero and pole far apart, so |G| is Icp R1 Kvco / (N w) near 1 MHz
     wide = dict(kvco_hz_per_v=1e9, n=20, r1_ohm=10e3, c1_f=1000e-12, c2_f=1e-12)
     icp = 2 * math.pi * 1e6 * 20 / (10e3 * 1e9)
-    low, _ = loopgain.crossover(icp_a=icp, **wide)
-    high, _ = loopgain.crossover(icp_a=2 * icp, **wide)
+    low, _ = loopgain.crossover(gain_a=icp, **wide)
+    high, _ = loopgain.crossover(gain_a=2 * icp, **wide)
     assert low == pytest.approx(1e6, rel=0.01)
     assert high / low == pytest.approx(2.0, rel=0.01)
-    assert loopgain.crossover(**dict(wide, icp_a=icp, n=40))[0] == pytest.approx(low / 2, rel=0.01)
+    assert loopgain.crossover(**dict(wide, gain_a=icp, n=40))[0] == pytest.approx(low / 2, rel=0.01)
 
 
 def test_scaled_filter_keeps_margin_at_its_own_crossover():
@@ -42,7 +42,7 @@ def test_scaled_filter_keeps_margin_at_its_own_crossover():
     assert scaled[1] != pytest.approx(base[1], abs=1.0)
 
 
-@pytest.mark.parametrize("name,value", [("icp_a", 0.0), ("kvco_hz_per_v", -1e9), ("n", float("nan")),
+@pytest.mark.parametrize("name,value", [("gain_a", 0.0), ("kvco_hz_per_v", -1e9), ("n", float("nan")),
                                         ("r1_ohm", float("inf")), ("c2_f", "abc")])
 def test_crossover_rejects_bad_input(name, value):
     with pytest.raises(ValueError):

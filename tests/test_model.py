@@ -5,22 +5,24 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from moorclock import model, spice
+from moorclock import loopgain, model, spice
 
 PS = 1e-12
 VDD = 0.7
 GRID = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
 
 
-def params(i_up=40e-6, i_dn=40e-6, up_on=30 * PS, up_off=4 * PS, dn_on=30 * PS, dn_off=4 * PS):
+def params(i_up=40e-6, i_dn=40e-6, up_on=30 * PS, up_off=4 * PS, dn_on=30 * PS, dn_off=4 * PS, ratio=None):
     # band b runs at (8 - 0.3 b) GHz at 0.2 V and rises by 8 GHz/V
     band_map = [[(8.0 - 0.3 * code) * 1e9 + 8e9 * (v - 0.2) for v in GRID] for code in range(16)]
     pump = list(np.linspace(0.2, 0.45, 11))
+    dc = 0.5 * (i_up + i_dn)
+    detector = {} if ratio is None else {"gain_a": ratio * dc, "gain_20ps_a": ratio * dc, "dc_a": dc, "ratio": ratio}
     return model.Params(corner="test", vdd=VDD, vctrl=GRID, band_map=band_map, pump_vctrl=pump,
                         i_up=[i_up] * 11, i_dn=[i_dn] * 11, up_on=up_on, up_off=up_off, dn_on=dn_on,
                         dn_off=dn_off, overlap=40 * PS, divider_delay={16: 70 * PS, 20: 70 * PS, 24: 70 * PS},
                         vmid_time=[0.0, 50e-9, 100e-9], vmid_value=[0.0, 0.3, 0.325],
-                        r1=8.5e3, c1=6.75e-12, c2=0.56e-12)
+                        r1=8.5e3, c1=6.75e-12, c2=0.56e-12, detector=detector)
 
 
 # ---- tables and values
@@ -45,12 +47,39 @@ def test_params_frequency_and_local_gain():
     assert p.icp(0.3) == pytest.approx(40e-6)
 
 
+def test_detector_gain_scales_the_dc_current():
+    p = params(i_up=39e-6, i_dn=41e-6, ratio=1.6)
+    assert p.pump_scale() == pytest.approx(1.6)
+    assert p.gain(0.3) == pytest.approx(64e-6)
+    ideal = params()
+    assert ideal.pump_scale() == 1.0
+    with pytest.raises(ValueError):
+        ideal.gain(0.3)
+    for ratio in (0.0, -1.6, float("nan"), 16.0):
+        with pytest.raises(ValueError):
+            params(ratio=ratio).pump_scale()
+
+
+def test_deck_pump_carries_the_gain():
+    def currents(p):
+        line = next(line for line in model.deck(p, 1e-9, controls=model.control_levels(8, 24, VDD)).splitlines()
+                    if line.startswith("Bup"))
+        values = [float(x) for x in line.split("pwl(v(vctrl),")[1].rstrip(")").split(",")]
+        return values[1::2]
+
+    assert currents(params(ratio=1.6)) == pytest.approx([64e-6] * 11)
+    assert currents(params()) == pytest.approx([40e-6] * 11)
+
+
 def test_params_round_trip(tmp_path):
     p = params()
     p.save(tmp_path / "p.json")
     back = model.Params.load(tmp_path / "p.json")
     assert back.divider_delay[24] == pytest.approx(70 * PS)
     assert back.band_map == p.band_map
+    gained = params(ratio=1.6)
+    gained.save(tmp_path / "g.json")
+    assert model.Params.load(tmp_path / "g.json").gain(0.3) == pytest.approx(64e-6)
 
 
 def test_spice_values():
@@ -249,7 +278,8 @@ def expected_offset(p):
 
 
 @pytest.mark.parametrize("case", [dict(i_up=39e-6, i_dn=41e-6), dict(i_up=41e-6, i_dn=39e-6),
-                                  dict(up_on=34 * PS), dict(dn_off=8 * PS)])
+                                  dict(up_on=34 * PS), dict(dn_off=8 * PS),
+                                  dict(i_up=39e-6, i_dn=41e-6, ratio=1.6)])
 def test_loop_settles_at_the_charge_balance(tmp_path, case):
     p = params(**case)
     code = 8
@@ -308,3 +338,53 @@ def test_unfinished_deck_fails(tmp_path):
         model.simulate(tmp_path, "short", body, 10e-9, ["v(fb)"])
     with pytest.raises(spice.SimulationError):
         model.simulate(tmp_path, "garbled", body.replace("Nvco", "Xvco"), 5e-9, ["v(fb)"])
+
+
+def test_first_cycle_charge_follows_the_detector_gain(tmp_path):
+    # one cycle of the step moves vctrl by the charge over the filter, so the
+    # gained pump must move it 1.6 times as far
+    code = 8
+    target = 24 * model.FREF
+    moved = {}
+    for ratio in (None, 1.6):
+        p = params(ratio=ratio)
+        vctrl = 0.2 + (target - p.frequency(code, 0.2)) / 8e9
+        result = model.phase_step(run_dir(tmp_path / str(ratio)), p, code, vctrl, 24, -100 * PS, 30e-9)
+        first = result["ref_edges"][0]
+        at = first + 0.9 * model.PERIOD
+        moved[ratio] = float(np.interp(at, result["time"], result["vctrl"]) - vctrl)
+    assert moved[None] > 0
+    assert moved[1.6] / moved[None] == pytest.approx(1.6, rel=0.05)
+
+
+def test_vmid_only_band_map_is_flat_off_the_curve():
+    vco = SimpleNamespace(VCTRL=np.array(GRID), calls=[])
+
+    def tuning(ctx, codes, vctrls):
+        vco.calls.append((list(codes), list(vctrls)))
+        return [(code, v, (8.0 - 0.3 * code) * 1e9 + 8e9 * (v - 0.2)) for code in codes for v in vctrls]
+
+    vco.tuning = tuning
+    grid, table, curves, _ = model.band_map_rows(None, vco, 0.325, 6e9)
+    # 6 GHz sits nearest band 10 at 0.325 V (7 GHz - 3 GHz + 1 GHz = 5.0 + 1.0)
+    assert curves == [10]
+    assert table[10] == pytest.approx([(5.0e9 + 8e9 * (v - 0.2)) for v in GRID])
+    assert table[3] == pytest.approx([8.0e9 - 0.9e9 + 1.0e9] * len(GRID))
+    assert vco.calls == [(list(range(16)), [0.325]), ([10], GRID)]
+    with pytest.raises(ValueError):
+        model.band_map_rows(None, vco, 0.325, "half")
+
+
+def test_loop_table_uses_the_detector_gain():
+    bench = model.bench_module("model")
+    p = params(ratio=1.6)
+    rows = bench.loop_table(p, tolerance=8)
+    assert rows
+    for row in rows:
+        assert row["gain"] == pytest.approx(1.6 * row["icp"])
+        unity, _ = loopgain.crossover(row["gain"], row["kvco_hz_per_v"], row["n"], p.r1, p.c1, p.c2)
+        assert row["unity_hz"] == pytest.approx(unity)
+    dc = bench.loop_table(params(ratio=1.0), tolerance=8)
+    assert rows[0]["unity_hz"] > 1.3 * dc[0]["unity_hz"]
+    with pytest.raises(ValueError):
+        bench.loop_table(params(), tolerance=8)

@@ -9,7 +9,7 @@ import pytest
 from moorclock import loopgain, noise, spice
 
 CASES = Path(__file__).parent / "cases" / "noise"
-LOOP = dict(icp=40e-6, kvco=7e9, n=24, r1=4.25e3, c1=13.5e-12, c2=1.12e-12)
+LOOP = dict(detector_gain=40e-6, kvco=7e9, n=24, r1=4.25e3, c1=13.5e-12, c2=1.12e-12)
 
 
 # ---- transfer functions and integration
@@ -35,7 +35,7 @@ def test_loop_limits():
     assert divider == pytest.approx(1 / (2 * math.pi * freq * 4.25e3 * 1.12e-12), rel=1e-2)
 
 
-@pytest.mark.parametrize("name", ["icp", "kvco", "r1"])
+@pytest.mark.parametrize("name", ["detector_gain", "kvco", "r1"])
 def test_loop_rejects_bad_values(name):
     with pytest.raises(ValueError):
         noise.Loop(**dict(LOOP, **{name: 0.0}))
@@ -56,7 +56,7 @@ def test_white_noise_through_a_single_pole():
 
 def test_white_noise_through_the_loop_high_pass():
     # 1/(1+G) -> 1 far above the crossover, so a flat ring phase noise above 1 GHz integrates to S0 times the band
-    loop = noise.Loop(**dict(LOOP, icp=1e-9))
+    loop = noise.Loop(**dict(LOOP, detector_gain=1e-9))
     psd = 1e-15 * np.abs(loop.high_pass(noise.GRID)) ** 2
     assert noise.integrated(noise.GRID, psd) == pytest.approx(1e-15 * (125e6 - 1e6), rel=1e-3)
 
@@ -78,7 +78,7 @@ def test_sampled_edge_jitter_keeps_its_variance():
 
 def test_tone_jitter_far_above_the_loop():
     # 0.03 % of 6 GHz at 10 MHz: 0.18 rad peak, 3.38 ps rms when the loop passes it whole
-    loop = noise.Loop(**dict(LOOP, icp=1e-12))
+    loop = noise.Loop(**dict(LOOP, detector_gain=1e-12))
     jitter = noise.tone_jitter(1.8e6, 10e6, loop, 6e9)
     assert jitter == pytest.approx(0.18 / math.sqrt(2) / (2 * math.pi * 6e9), rel=1e-3)
 
@@ -219,3 +219,14 @@ def test_ring_nodes_must_exist(tmp_path):
     path.write_text(".subckt vco vdd vss\nNx x y vdd vdd pmos_lvt l=20n nfin=1\n.ends\n")
     with pytest.raises(spice.SimulationError):
         noise.ring_devices(noise.subckt_devices(path, "vco"))
+
+
+def test_saved_waves_reads_the_nodes_and_fails_on_a_missing_run_or_node(tmp_path):
+    path = tmp_path / "overlap.dat"
+    path.write_text("time v(a) v(b)\n0 0.1 0.2\n1e-12 0.3 0.4\n")
+    out, waves = noise.saved_waves(path, ["b", "a"], "no run", "saved no")
+    assert list(waves) == ["b", "a"] and waves["b"][1] == 0.4 and out["time"][1] == 1e-12
+    with pytest.raises(spice.SimulationError, match="saved no c"):
+        noise.saved_waves(path, ["a", "c"], "no run", "saved no")
+    with pytest.raises(spice.SimulationError, match="no run"):
+        noise.saved_waves(tmp_path / "none.dat", ["a"], "no run", "saved no")

@@ -38,3 +38,15 @@ def test_reference_edge_without_its_feedback_edge_pairs_the_previous_one():
     ref = np.arange(5) * 4e-9
     fb = ref[:-1] + 2e-12
     assert phase_errors(ref, fb)[-1] == pytest.approx(-4e-9 + 2e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("step", [200e-12, -200e-12])
+def test_a_reference_edge_a_step_after_feedback_reads_minus_the_step(step):
+    fb = 8.4e-9 + np.arange(5) * 4e-9
+    ref = fb + step
+    assert np.allclose(phase_errors(ref, fb), -step, atol=1e-18)
+
+
+def test_a_step_past_half_a_cycle_pairs_the_other_edge():
+    fb = 8.4e-9 + np.arange(5) * 4e-9
+    assert np.allclose(phase_errors(fb[1:4] + 2.5e-9, fb), 1.5e-9, rtol=0, atol=1e-18)

@@ -88,3 +88,12 @@ def test_markers_missing_fail(tmp_path):
 def test_project_rows_load():
     names = [row["name"] for row in results.load_rows()]
     assert "pump_offset" in names and "cold_start" in names
+
+
+def test_loop_rows_name_the_form_of_each_corner():
+    every = {"name": "lock_corners", "figure": "loop.locked"}
+    typical = {"name": "power", "figure": "loop.power_mw", "corners": ["tt"]}
+    agreement = {"name": "model_agreement", "figure": "loop.model_error_pct"}
+    assert "settling run" in results.source(every) and "ten reference cycles" in results.source(every)
+    assert results.source(typical) == "schematic"
+    assert "fb lagging" in results.source(agreement) and "settling run" in results.source(agreement)

@@ -62,3 +62,18 @@ def test_smoke_run_rejects_a_broken_library(tmp_path):
     broken.write_text("not a library")
     with pytest.raises(rtl.RtlError):
         rtl.cosim_smoke(tmp_path / "run", broken)
+
+
+def test_ctrl_command_fails_on_a_failed_case(tmp_path, monkeypatch, capsys):
+    result = {"failures": 2, "cases": 30, "cold_start_cycles": 600,
+              "log": "FAIL at 1.0 ns: 1 % drift: lock_lost not set\nfailures = 2\n"}
+    monkeypatch.setattr(rtl, "ctrl_bench", lambda folder: result)
+    assert rtl.main(["ctrl", "--dir", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "1 % drift: lock_lost not set" in error and "2 of 30 cases failed" in error
+
+
+def test_ctrl_command_passes_with_no_failure(tmp_path, monkeypatch):
+    result = {"failures": 0, "cases": 30, "cold_start_cycles": 600, "log": "failures = 0\n"}
+    monkeypatch.setattr(rtl, "ctrl_bench", lambda folder: result)
+    assert rtl.main(["ctrl", "--dir", str(tmp_path)]) == 0

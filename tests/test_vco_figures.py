@@ -57,6 +57,18 @@ def test_two_tones_keep_their_own_amplitudes_in_either_order(order):
     assert amplitudes == pytest.approx([deviation[tone] for tone in order], rel=0.02)
 
 
+@pytest.mark.parametrize("order", [(10e6, 50e6, 125e6), (125e6, 10e6, 50e6)])
+def test_the_three_tones_of_the_pushing_run_keep_their_own_amplitudes(order):
+    # unequal deviations on a drifting carrier, with a product of the 10 and 50 MHz tones
+    deviation = {10e6: 1.5e6, 50e6: 4e6, 125e6: 0.5e6}
+    tones = [(tone, deviation[tone]) for tone in order] + [(60e6, 0.2e6)]
+    rises = fm_edges(5e9, tones, vco.PUSH_WINDOW, drift=1e-3 / vco.PUSH_WINDOW)
+    middles, freq = vco.cycle_frequencies(rises)
+    _, amplitudes, residual = vco.tone_fit(middles, freq, list(order))
+    assert amplitudes == pytest.approx([deviation[tone] for tone in order], rel=0.02)
+    assert vco.bend(middles, residual) / 5e9 < vco.PUSH_SETTLED
+
+
 @pytest.mark.parametrize("harmonic", [2, 3])
 def test_harmonics_of_the_tone_do_not_count(harmonic):
     rises = fm_edges(5e9, [(10e6, 1e6), (harmonic * 10e6, 0.5e6)], 101e-9)
@@ -91,32 +103,107 @@ def band(low_hz, high_hz):
     return np.column_stack([VCTRL, [low_hz, 0.5 * (low_hz + high_hz), high_hz], np.zeros(3)])
 
 
-def test_margin_of_a_band_held_at_a_slower_extreme():
-    # calibrated where band 2 reads 5.1 GHz at mid control, held where it spans 4.5 to 5.05 GHz
-    tables = {"fast": {2: band(4.7e9, 5.5e9), 3: band(4.1e9, 4.8e9)},
-              "slow": {2: band(4.5e9, 5.05e9), 3: band(3.9e9, 4.5e9)}}
-    cases = vco.drift_margins(tables, [5e9])
-    assert [(calibrated, held, code) for _, code, calibrated, held, _ in cases] == [("fast", "slow", 2),
-                                                                                    ("slow", "fast", 2)]
-    margins = {case[2]: case[-1] for case in cases}
-    assert margins["fast"] == pytest.approx(100 * 0.05 / 5)
-    assert margins["slow"] == pytest.approx(100 * 0.3 / 5)
+def test_end_margins_have_their_own_signs():
+    assert vco.end_margin(4.8e9, 5e9, 0.2) == pytest.approx(4.0)
+    assert vco.end_margin(5.3e9, 5e9, 0.2) == pytest.approx(-6.0)
+    assert vco.end_margin(5.3e9, 5e9, 0.45) == pytest.approx(6.0)
+    assert vco.end_margin(4.8e9, 5e9, 0.45) == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("freq, end", [(float("nan"), 0.2), (-5e9, 0.45), (0.0, 0.2), (5e9, 0.325)])
+def test_end_margin_refuses_garbled_input(freq, end):
+    with pytest.raises(ValueError):
+        vco.end_margin(freq, 5e9, end)
+
+
+def test_an_end_outside_the_band_binds_outright():
+    # band 4 held where it spans 5.3 to 5.9 GHz: 5 GHz lies 6 % below it
+    found = {(4, 0.2): 5.3e9}
+    assert vco.held_margin(found, 4, 5e9) == pytest.approx((-6.0, -6.0))
+    found = {(4, 0.45): 4.7e9}
+    assert vco.held_margin(found, 4, 5e9) == pytest.approx((-6.0, -6.0))
+
+
+def test_the_other_end_is_bounded_by_slower_and_faster_codes():
+    # bottom end 2 % inside; band 5 (slower) reads 5.2 GHz at mid, so band 4's top is at least 4 % above
+    found = {(4, 0.2): 4.9e9, (5, 0.325): 5.2e9}
+    assert vco.other_end_bound(found, 4, 5e9, 0.2) == pytest.approx(4.0)
+    assert vco.held_margin(found, 4, 5e9) == pytest.approx((2.0, 2.0))
+    # top end 2 % inside; band 3 (faster) reads 4.8 GHz at mid, so band 4's bottom is at least 4 % below
+    found = {(4, 0.45): 5.1e9, (3, 0.325): 4.8e9}
+    assert vco.other_end_bound(found, 4, 5e9, 0.45) == pytest.approx(4.0)
+    assert vco.held_margin(found, 4, 5e9) == pytest.approx((2.0, 2.0))
+
+
+def test_a_faster_code_does_not_bound_the_top_nor_a_slower_the_bottom():
+    assert vco.other_end_bound({(4, 0.2): 4.9e9, (3, 0.325): 5.5e9}, 4, 5e9, 0.2) == pytest.approx(-2.0)
+    assert vco.other_end_bound({(4, 0.45): 5.1e9, (5, 0.325): 4.5e9}, 4, 5e9, 0.45) == pytest.approx(-2.0)
+    assert vco.other_end_bound({}, 4, 5e9, 0.45) == -np.inf
+
+
+def test_an_unproven_end_leaves_a_range_and_both_ends_give_the_least():
+    found = {(4, 0.2): 4.6e9, (4, 0.325): 5.1e9}
+    least, most = vco.held_margin(found, 4, 5e9)
+    assert (least, most) == pytest.approx((2.0, 8.0))
+    found[(4, 0.45)] = 5.15e9
+    assert vco.held_margin(found, 4, 5e9) == pytest.approx((3.0, 3.0))
+    with pytest.raises(ValueError):
+        vco.held_margin({(4, 0.325): 5.1e9}, 4, 5e9)
+
+
+def test_binding_end_from_the_points_taken():
+    # band 4 of the guess reads 5.51 GHz at mid, band 1 6.94 GHz
+    guess = {code: band(7e9 / 1.08 ** code, 8e9 / 1.08 ** code) for code in range(16)}
+    # a slower code at mid already above the target: the target lies low in band 4
+    assert vco.binding_end({(5, 0.325): 5.2e9}, 4, 5e9, guess) == 0.2
+    # a faster code at mid already below it: the target lies high in band 4
+    assert vco.binding_end({(3, 0.325): 4.8e9}, 4, 5e9, guess) == 0.45
+    # neither: the guessed band map decides
+    assert vco.binding_end({(3, 0.325): 5.2e9}, 4, 5e9, guess) == 0.2
+    assert vco.binding_end({}, 1, 7.2e9, guess) == 0.45
+
+
+def mid_points(freqs, **ends):
+    found = {(code, vco.CALIBRATION_VCTRL): f for code, f in freqs.items()}
+    found.update(ends)
+    return found
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_the_least_margin_is_the_outside_case_in_either_order(order):
-    tables = {"a": {4: band(5.6e9, 6.6e9)}, "b": {4: band(6.2e9, 7.2e9)}}
-    cases = vco.drift_margins({name: tables[name] for name in order}, [6e9])
-    least = min(case[-1] for case in cases)
-    assert least == pytest.approx(-100 * 0.2 / 6)
-    assert [case for case in cases if case[-1] == least][0][2] == "a"
+    # 6 GHz: band 4 at "a" (6.1 GHz at mid), band 3 at "b" (6.05 GHz at mid)
+    tables = {"a": mid_points({3: 6.7e9, 4: 6.1e9, 5: 5.5e9}),
+              "b": mid_points({2: 6.6e9, 3: 6.05e9, 4: 5.5e9})}
+    tables["a"][(3, 0.2)] = 6.3e9
+    tables["b"][(4, 0.45)] = 5.8e9
+    found = {name: tables[name] for name in order}
+    figure, cases = vco.least_drift_margin(found, [6e9])
+    assert figure == pytest.approx(-100 * 0.3 / 6)
+    worst = min(cases, key=lambda case: case[-1])
+    assert worst[1:4] == (3, "b", "a")
 
 
-def test_drift_fails_on_a_calibrated_band_missing_elsewhere():
+def test_the_drift_figure_fails_on_a_missing_case_or_an_unproven_end():
+    # 6 GHz: band 4 at "a", band 3 at "b"
+    tables = {"a": mid_points({3: 6.7e9, 4: 6.1e9, 5: 5.5e9}),
+              "b": mid_points({2: 6.6e9, 3: 6.05e9, 4: 5.5e9})}
+    tables["a"][(3, 0.2)] = 5.4e9
     with pytest.raises(ValueError):
-        vco.drift_margins({"a": {1: band(5e9, 6e9)}, "b": {2: band(5e9, 6e9)}}, [5.5e9])
+        vco.least_drift_margin(tables, [6e9])
+    # band 3 is 10 % inside at "a"; band 4's top is 10 % inside at "b", but its
+    # bottom is known only to lie below 5.5 GHz, 8.3 % inside, so it may bind
+    tables["b"][(4, 0.45)] = 6.6e9
     with pytest.raises(ValueError):
-        vco.drift_margins({"a": {1: band(5e9, 6e9)}}, [5.5e9])
+        vco.least_drift_margin(tables, [6e9])
+    tables["b"][(4, 0.2)] = 5.3e9
+    figure, _ = vco.least_drift_margin(tables, [6e9])
+    assert figure == pytest.approx(10.0)
+
+
+def test_calibration_waits_for_its_bracket():
+    assert vco.calibration(mid_points({3: 6.2e9}), 6e9) is None
+    assert vco.calibration(mid_points({3: 6.2e9, 4: 5.6e9}), 6e9) == 3
+    assert vco.calibration({(3, 0.2): 6.0e9}, 6e9) is None
 
 
 def test_straddling_codes_on_either_side():
@@ -212,40 +299,50 @@ class Extreme:
         self.extreme = name
 
 
-def ring(extreme_scale):
-    """A made-up ring: 13 % between bands, 16 %/V of fine tuning, scaled per extreme."""
+def ring(extreme_scale, bend=0.0):
+    """A made-up ring: 13 % between bands, 16 %/V of fine tuning with a bend, scaled per extreme."""
     def freq(extreme, code, vctrl):
-        return 8.0e9 * extreme_scale[extreme] / 1.13 ** code * (1 + 1.6 * (vctrl - vco.CALIBRATION_VCTRL))
+        offset = vctrl - vco.CALIBRATION_VCTRL
+        return 8.0e9 * extreme_scale[extreme] / 1.13 ** code * (1 + 1.6 * offset + bend * offset ** 2)
     return freq
 
 
-@pytest.mark.parametrize("spread", [1.0, 1.35])
-def test_drift_measures_only_the_codes_near_each_target(monkeypatch, spread):
+def full_figure(freq, names):
+    """The drift figure from every code at mid control and both ends, at every extreme."""
+    least = np.inf
+    for calibrated in names:
+        for target in vco.TARGETS:
+            table = {code: np.array([[vco.CALIBRATION_VCTRL, freq(calibrated, code, vco.CALIBRATION_VCTRL), 0]])
+                     for code in range(16)}
+            code = vco.calibrated_band(table, target)
+            for held in names:
+                if held != calibrated:
+                    ends = [freq(held, code, end) for end in vco.DRIFT_VCTRL]
+                    least = min(least, 100 * min(target - ends[0], ends[1] - target) / target)
+    return least
+
+
+@pytest.mark.parametrize("spread, bend", [(1.0, 0.0), (1.02, 3.0), (1.08, -3.0), (1.35, 0.0)])
+def test_drift_measures_few_points_and_gets_the_full_figure(monkeypatch, spread, bend):
     names = [vco.extreme_name(vdd, temp) for vdd, temp in vco.EXTREMES]
-    scale = dict(zip(names, [1.0, spread, 1.0 / spread, 1.02]))
-    freq = ring(scale)
+    scale = dict(zip(names, [1.0, 1.0 / spread, spread, 1.02]))
+    freq = ring(scale, bend)
     calls = []
 
-    def fake_point(ctx, name, code, vctrl, sink, curves):
-        calls.append((ctx.extreme, code, vctrl))
-        return freq(ctx.extreme, code, vctrl)
+    def fake_run(ctx, name, points, sink, guess, slack):
+        calls.extend((ctx.extreme, code, vctrl) for code, vctrl in points)
+        return {(code, vctrl): freq(ctx.extreme, code, vctrl) for code, vctrl in points}
 
     monkeypatch.setattr(vco, "at_extreme", lambda ctx, vdd, temp: Extreme(vco.extreme_name(vdd, temp)))
     monkeypatch.setattr(vco, "ib_vco_sink", lambda ctx: 10e-6)
-    monkeypatch.setattr(vco, "point", fake_point)
-    nominal = {code: np.array([[v, freq(names[0], code, v), 0.0] for v in (0.2, 0.325, 0.45)])
-               for code in range(16)}
+    monkeypatch.setattr(vco, "drift_run", fake_run)
+    nominal = {code: np.array([[v, freq(names[0], code, v), 0.0] for v in vco.VCTRL]) for code in range(16)}
 
-    tables = vco.drift_tables(None, nominal)
+    found = vco.drift_points(None, nominal)
+    figure, cases = vco.least_drift_margin(found)
+    assert figure == pytest.approx(full_figure(freq, names), abs=1e-9)
     assert len(calls) == len(set(calls))
-    for target in vco.TARGETS:
-        for name in names:
-            every = {code: np.array([[0.325, freq(name, code, 0.325), 0.0]]) for code in range(16)}
-            code = vco.calibrated_band(every, target)
-            assert vco.calibrated_band(tables[name], target) == code
-            for other in names:
-                assert {0.2, 0.45} <= set(tables[other][code][:, 0])
-    assert len(calls) < 16 * 3 * 4 / 2
+    assert len(calls) < 16 * 3 * 4 / 3
 
 
 def test_alternating_cycles_do_not_count():

@@ -132,3 +132,58 @@ def test_missing_sink_vector_fails(tmp_path):
     ctx = FakeContext(tmp_path)
     with pytest.raises(KeyError):
         vco.ib_vco_sink(ctx)
+
+
+# probe and schedule
+
+def test_the_probe_visits_each_corner_once_and_never_lowers_vctrl():
+    order = vco.probe_points(range(16), vco.VCTRL)
+    assert order == [(0, 0.2), (15, 0.2), (15, 0.45), (0, 0.45)]
+    assert vco.probe_points([3], vco.VCTRL) == [(3, 0.2), (3, 0.45)]
+    assert vco.probe_points(range(16), [0.325]) == [(0, 0.325), (15, 0.325)]
+    assert vco.probe_points([7], [0.325]) == [(7, 0.325)]
+    for codes, vctrls in ((range(16), vco.VCTRL), ([3, 9], [0.45, 0.2])):
+        order = vco.probe_points(codes, vctrls)
+        assert all(b[1] >= a[1] for a, b in zip(order, order[1:]))
+
+
+def test_probe_windows_run_from_the_fastest_to_the_slowest_band():
+    assert vco.probe_window(15) == pytest.approx(vco.PROBE_WINDOW[0])
+    assert vco.probe_window(0) == pytest.approx(vco.PROBE_WINDOW[1])
+    assert vco.probe_window(5) < vco.probe_window(10)
+
+
+def test_the_probe_reads_every_corner_from_one_run(tmp_path):
+    # code 0 runs at 8 GHz and code 15 at 2 GHz, whatever vctrl
+    order = vco.probe_points(range(16), [0.2, 0.45])
+    settles = [vco.PROBE_SETTLE, vco.CODE_SETTLE, vco.PROBE_STEP_SETTLE, vco.CODE_SETTLE]
+    waves, t = [], 0.0
+    for (code, _), settle in zip(order, settles):
+        stop = t + settle + vco.probe_window(code)
+        waves.append((t, stop, 8e9 if code == 0 else 2e9, 0.5))
+        t = stop
+    ctx = FakeContext(tmp_path, waves=waves)
+    periods = vco.probe(ctx, range(16), [0.2, 0.45], 10e-6)
+    assert len(ctx.steps) == 1
+    assert periods == pytest.approx({(0, 0.2): 125e-12, (15, 0.2): 500e-12, (15, 0.45): 500e-12,
+                                     (0, 0.45): 125e-12}, rel=1e-3)
+
+
+def test_windows_follow_each_point_and_settling_the_slow_period():
+    points = [(2, 0.2, 200e-12, 200e-12), (2, 0.45, 200e-12, 150e-12), (3, 0.45, 250e-12)]
+    steps, stop = vco.serial(points, lambda period: 4.5 * period)
+    windows = [step["stop"] - step["window"] for step in steps]
+    settles = [step["window"] - step["start"] for step in steps]
+    assert windows == pytest.approx([900e-12, 675e-12, 1125e-12])
+    assert settles == pytest.approx([vco.START_SETTLE, 200e-12, vco.CODE_SETTLE])
+    assert stop == pytest.approx(steps[-1]["stop"])
+    _, longer = vco.serial(points, lambda period: 4.5 * period, step_settle=1e-9)
+    assert longer - stop == pytest.approx(1e-9 - 200e-12)
+
+
+def test_a_band_change_settles_as_the_run_asks():
+    points = [(2, 0.2, 200e-12), (3, 0.2, 250e-12)]
+    steps, _ = vco.serial(points, lambda period: 4.5 * period, code_settle=1e-9)
+    assert steps[1]["window"] - steps[1]["start"] == pytest.approx(1e-9)
+    steps, _ = vco.serial(points, lambda period: 4.5 * period)
+    assert steps[1]["window"] - steps[1]["start"] == pytest.approx(vco.CODE_SETTLE)

@@ -91,7 +91,7 @@ vmid      out        0.4643 vdd, held at vss in power-down
 Results
 -------
 
-Schematic, from one run of ``python3 benches/bias.py`` at each corner. The
+Schematic, from one run of ``build/venv/bin/python benches/bias.py`` at each corner. The
 sink currents are measured with the pin held at vdd - 0.35 V, and their
 change over vdd - 0.25 to vdd - 0.5 V. All settling figures use a 5 mV band
 and the real filter block, with the ring's V-to-I gate on vctrl.

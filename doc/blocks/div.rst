@@ -117,7 +117,7 @@ with ``fmax_ghz``, ``fail_ghz`` (the lowest failure above fmax),
 Results
 -------
 
-Schematic, from ``python3 benches/div.py --corner tt`` with the search
+Schematic, from ``build/venv/bin/python benches/div.py --corner tt`` with the search
 above. The CPU time is that of ngspice for the whole bench, on one thread.
 
 ==========  ============  ===========  ===========  =============  ============  ========

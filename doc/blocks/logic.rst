@@ -191,13 +191,62 @@ cycles. ``lock_lost`` is sticky and is cleared through CLEAR.
 Loss of reference
 -----------------
 
-The ref domain runs a two-bit Gray counter on its falling edge, and the fb
-domain watches it through two flip-flops. Four fb cycles without a change set
-``ref_lost``. Two bits are used because a one-bit toggle is sampled at the same
-value every cycle by an fb of exactly half the reference. By construction the
-detector stays quiet from about 0.3 to 3 times the reference at the divider
-output, which covers the 0.5 to 1.6 that the ring reaches in search and
-acquisition. The testbench checks 0.45 to 2.0.
+The fb domain counts its own edges since the last edge of the reference, and
+the reference clears the count itself. While ``ref`` is high, a shift register
+of four flip-flops shifts in a one on every fb falling edge, and ``ref`` low
+holds it clear. While ``ref`` is low, a second one does the same on fb rising
+edges, and ``ref`` high holds it clear. The edge after the fourth sets
+``ref_lost``. The rule is:
+
+    The reference is declared lost on the fifth fb edge after its last edge,
+    counting fb falling edges after a rising reference edge and fb rising
+    edges after a falling one.
+
+Both edges of the reference count. There is no synchronizer in the count, so
+no latency is added to it, and ``ref_lost``, ``hold`` and ``sel`` rise on the
+fifth counted edge itself. That is more than four and at most five fb cycles
+after the last reference edge, that is once four whole fb cycles have passed
+without one. The cycles are the ring's own, which slows as soon as the pump
+runs DOWN in the gap. On a locked loop every reference edge lies half an fb
+cycle before the next edge counted, so hold rises 4.5 fb cycles after the last
+reference edge. A last edge at another phase moves that within the same cycle,
+and the four reference stops of the logic bench read 4.22 to 4.80.
+
+Five counted edges fit into one half cycle of the reference only when fb runs
+more than 8 times the reference, so below that the detector never fires on a
+running reference. The ring never comes near it. On the band map measured at
+tt, the search trials run fb at 0.64 to 1.35 times the reference. The fastest
+trial is band 4 at N = 16, since band 8 reads slow there, and the slowest is
+band 8 at N = 24. The trials on the scaled maps the logic bench drives go down
+to 0.35 (the ring too slow for any band). The fastest point of the map,
+9.84 GHz, gives 2.46 times at N = 16, and 3.03 times on the largest frequency
+scale the bench applies (1.23, in the drift case). The fastest ring of any
+corner in the oscillator note (12.47 GHz at ff_cold) gives 3.1 times. This covers the search,
+acquisition and the few cycles after an nsel write, when the old band may run
+at the new N. A slow ring only takes longer to flag a stop, and a stopped ring
+never flags one.
+
+A gap in the reference is flagged when it holds five counted fb edges. The
+pump runs DOWN through any gap, so the ring slows and fits fewer edges than at
+lock. A reference that misses three rising edges stays low for 3.5 cycles and
+is never flagged, and four missed edges (4.5 cycles) are not flagged either.
+The loop then slips and finds the reference again by itself, and the lock
+detector sees the slipped edges (see the results below). Five missed edges
+(5.5 cycles) are flagged as long as the ring's period grows by less than a
+quarter on average over the gap. In the bench case with three missed edges
+the third fb edge in the gap came 0.30 cycles late.
+
+The reference reaches the fb domain only as the asynchronous clear of the two
+shift registers. Asserting a clear needs no timing. On release, only the first
+flip-flop can meet its recovery window, and its D is already 1 while the D of
+every later flip-flop is still 0, so the first one has a whole fb cycle to
+settle before the second takes it. This is the two-flop reset synchronizer,
+and it replaces the falling-edge launch of the other crossings. The flag
+flip-flop takes the last stage, which the reference can clear at any moment.
+It can only be caught undecided when the reference comes back within a
+flip-flop's aperture of the fifth edge, and the pd timer and the launch into
+the ref domain take it half a cycle and a whole cycle later. A runt on ``ref``
+shorter than the flip-flops' minimum clear pulse is outside this argument.
 
 Once ``ref_lost`` is set, the fb domain asserts ``hold`` and ``sel`` at once,
 straight to the outputs. It asserts ``pd`` once ``on_byp`` shows that the
@@ -255,8 +304,9 @@ Crossings
 
 Every signal between the domains is launched on the sending clock's falling
 edge and taken through two flip-flops on the receiving clock's rising edge,
-except the two listed last. The flow must bound these paths and keep them out
-of hold checks.
+except the three listed last. The flow must bound these paths and keep them
+out of hold checks, and keep ``ref`` at the clear pins of the edge counts out
+of recovery and removal checks.
 
 .. list-table::
    :header-rows: 1
@@ -276,9 +326,6 @@ of hold checks.
    * - fb edge count (8 bits)
      - fb to ref
      - Gray code, falling-edge launch, two flip-flops
-   * - reference beat (2 bits)
-     - ref to fb
-     - Gray code, falling-edge launch, two flip-flops
    * - ``ref_lost``
      - fb to ref
      - falling-edge launch, two flip-flops
@@ -291,6 +338,10 @@ of hold checks.
    * - loss clear
      - ref to fb
      - falling-edge launch, asynchronous clear of the loss state
+   * - ``ref`` itself
+     - ref to fb
+     - asynchronous clear of the fb edge counts, released through two
+       flip-flops as in a reset synchronizer (see Loss of reference)
 
 The STATUS read path and the output gates that merge ``hold``, ``sel``, ``pd``
 and ``rstb`` from both domains end at ports, not at flip-flops.
@@ -306,8 +357,8 @@ logic against a behavioural ring whose frequency follows the band code, N and a
 fine tuning with a limited range, a loop stand-in that honours preset and hold,
 and the bypass side of the mux. When the stand-in reaches the target it puts
 the ring's edges exactly on the reference edges. Both run with ``make test``
-(``tests/test_rtl.py``), or by hand with ``python3 -m moorclock.rtl reset`` and
-``python3 -m moorclock.rtl ctrl``.
+(``tests/test_rtl.py``), or by hand with ``build/venv/bin/python -m moorclock.rtl reset`` and
+``build/venv/bin/python -m moorclock.rtl ctrl``.
 
 The cases are a cold start, an nsel write while locked, a reference stop and
 return with auto_relock, a 1 % frequency error after lock and from the start, a
@@ -315,11 +366,14 @@ stopped bypass clock at start-up, a bypass side left enabled with its clock
 stopped, band maps shifted by -25, -20, -3.5, +3.5, +20 and +25 % at N = 24, a
 ring too slow for any band, a dead ring, disable and enable, a reference stop
 without auto_relock with the bypass clock stopped, manual band, force_bypass,
-and a single band held at 0.45, 0.5, 0.55, 1.0, 1.6, 1.65 and 2.0 times the
-reference. Monitors check throughout that ``pd`` never rises while the ring
-drives the output, that the band moves during a search only with preset and
-hold asserted, that the output moves to the ring only when locked, and that no
-loss of reference is declared while the reference runs.
+a reference that misses three rising edges (not flagged, lock lost and found
+again) and five (flagged, then auto_relock), and a single band held at 0.45,
+0.5, 0.55, 1.0, 1.6, 1.65, 2.0, 3.2 and 7.0 times the reference. Monitors
+check throughout that ``pd`` never rises while the ring drives the output,
+that the band moves during a search only with preset and hold asserted, that
+the output moves to the ring only when locked, that no loss of reference is
+declared while the reference runs, and that ``ref_lost`` rises on exactly the
+fifth counted fb edge after the last reference edge.
 
 .. list-table:: Results (Icarus 13, behavioural ring)
    :header-rows: 1
@@ -329,7 +383,7 @@ loss of reference is declared while the reference runs.
    * - reset_tb
      - reset_unknowns = 0
    * - ctrl_tb
-     - 26 cases, 0 failures
+     - 30 cases, 0 failures
    * - cold start, reset release to locked
      - 650 reference cycles
    * - 1 % drift after lock, to lock_lost
@@ -342,11 +396,12 @@ The cold start is made of 3 cycles for the bypass (``on_byp`` was already high),
 take the change of the difference over each window instead of the running
 difference. With it, the 1 % drift after lock reads locked in all 4000 cycles
 watched and never sets ``lock_lost``, and single bands at 0.5 and 2.0 times the
-reference read locked.
+reference read locked. A copy of the detector that flags on the fourth counted
+edge fails 5 checks, among them the three missed edges.
 
 The logic is clean under ``verilator --lint-only -Wall`` and is read by Yosys
-through ``read_slang`` (``make lint``). Yosys's generic synthesis gives 832
-cells, 165 of them flip-flops.
+through ``read_slang`` (``make lint``). Yosys's generic synthesis gives 816
+cells, 164 of them flip-flops.
 
 Bench around the model
 ----------------------
@@ -412,9 +467,18 @@ first checks that the loop really was locked then.
    * - ref_stop
      - N = 16, reference stopping high on time and 0.3 cycles late, low after
        a pulse of 0.2 cycles, and low with the bypass clock stopped too
-     - hold and sel within 8 fb cycles of the last reference edge, on_byp
-       before pd (or rstb low before pd), clk_out following the bypass clock,
-       STATUS showing ref_lost and lock_lost without locked
+     - hold and sel more than 4 and at most 6 fb cycles after the last
+       reference edge, on_byp before pd (or rstb low before pd), clk_out
+       following the bypass clock, STATUS showing ref_lost and lock_lost
+       without locked
+   * - ref_gap
+     - N = 16, reference missing three rising edges while locked, low in the
+       gap
+     - fewer than five fb rising edges in the gap, so the rule does not flag
+       it, and hold, sel, pd and preset stay low, band and cal_done kept, the
+       loop settled and locked at the end; when two or more fb edges slipped
+       against the reference, locked falls and lock_lost is set. The search
+       trials and the band map stay under 8 times the reference
    * - relock
      - N = 20, reference gone for 100 cycles, auto_relock set and clear
      - relock by itself, or parked with pd high until a CTRL write and then
@@ -437,8 +501,11 @@ code within 2 counts of that one is accepted, because each count is off by
 less than one. The loop counts as settled when, over the 16 reference cycles
 before locked rises, every phase error is within 5 ps and fb makes exactly one
 edge a cycle. vctrl must be within 5 mV of vmid WAIT + 8 cycles after pd
-falls. The bound of 8 fb cycles for hold is 2 for the synchronizer, 4 missed
-beats, 1 for the flag and 1 for the phase of the last edge. With the bypass
+falls. Hold is timed in the fb cycles the detector counts, falling edges after
+a rising reference edge and rising edges after a falling one, each cycle its
+own length, since the ring slows once the pump runs DOWN. The rule puts hold
+more than 4 and at most 5 of them after the last reference edge, and the bound
+of 6 adds one cycle of margin. With the bypass
 clock stopped, rstb must fall 15 to 20 reference cycles after the start. No
 pulse on clk_out may be shorter than 70 ps. In the drift case locked must fall
 within 400 cycles of the end of the ramp, and it is watched for 800.
@@ -457,7 +524,7 @@ of the reference stop at N = 24 the ring's own pulses on clk_out read 65 to
 from the switch. The 70 ps row at 6 GHz belongs to the mux bench, on
 transistors.
 
-.. list-table:: Results (``python3 benches/logic.py``, model at tt, logic built with TOL = 8 and WAIT = 75)
+.. list-table:: Results (``benches/logic.py --corner tt --dir runs/logic/logic_tt``, by hand, model at tt, logic built with TOL = 8 and WAIT = 75, commit 5067f48)
    :header-rows: 1
 
    * - Figure
@@ -465,24 +532,35 @@ transistors.
    * - failures
      - 0
    * - cases
-     - 21
+     - 22
    * - reset_unknowns
      - 0
    * - failures in every case group
      - 0
    * - cold start, reset release to locked
-     - 622 to 624 reference cycles
+     - 623 to 625 reference cycles
    * - drift, end of the ramp to the fall of locked
      - 167 reference cycles
-   * - reference stop to hold
-     - 6.5 to 7.7 fb cycles
+   * - last reference edge to hold (rule: more than 4, at most 5; bound 6)
+     - 4.50 (stop high), 4.22 (high late), 4.80 (low short), 4.50 (bypass
+       stopped) counted fb cycles
+   * - three missed edges
+     - 3 fb rising edges in the gap, not flagged, vctrl 0.349 V down to
+       0.189 V, 2 fb edges slipped, locked fell 26 cycles after the return
+       and rose again 154 cycles after it, lock_lost set, output kept on the
+       ring, no restart
+   * - fb over the reference
+     - 0.35 to 1.35 in the search trials, at most 3.03 on the band map,
+       against 8 for the detector
    * - shortest clk_out pulse in the runt cases
-     - 105.1 ps
+     - 105.4 ps
    * - CPU time on one thread
-     - 566 s through ``signoff sim``, 314 s of it in measure_blocks (805 s and
-       530 s in a run by hand on a busier machine)
+     - 956 s, 562 s of it in measure_blocks (on a machine shared with five
+       other jobs)
 
 With ``tests/faults/lock_detect_clears_difference.patch`` applied to a copy of
-the project and the library rebuilt, the bench reports ``failures = 1``. In
-``drift_n20`` locked never falls with the ring 1 % fast. Every other case
-passes with the fault, because it hides only a slow drift after lock.
+the project and the library rebuilt, the bench reports ``failures = 1`` (run
+by hand on the bench of commit d40b99f, 1230 s of CPU). In ``drift_n20``
+locked never falls with the ring 1 % fast. Every other case passes with the
+fault, the three missed edges included, because it hides only a slow drift
+after lock.

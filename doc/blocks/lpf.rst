@@ -67,7 +67,7 @@ the target between 0.2 and 0.45 V is listed in the worst case too.
 
 For example, the command
 
-    python3 -m moorclock.loopgain --tuning runs/vco/tt/tuning.csv --icp-ua 40.7 --corner tt
+    build/venv/bin/python -m moorclock.loopgain --tuning runs/vco/tt/tuning.csv --icp-ua 40.7 --corner tt
 
 prints one line for every N and every band that reaches N times 250 MHz, then
 the band steps and the calibration tolerance.

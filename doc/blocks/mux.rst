@@ -125,7 +125,7 @@ Results
 -------
 
 All figures are from the schematic (cwire on every net, no layout). The tt row
-is from a rerun of ``python3 benches/mux.py --corner tt`` with the current
+is from a rerun of ``build/venv/bin/python benches/mux.py --corner tt`` with the current
 netlist, which gave the same figures as the first tt run. The other rows are
 from the first by-hand runs of the same mux netlist and bench, and have not
 been repeated.

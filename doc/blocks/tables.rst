@@ -1,7 +1,7 @@
 Sizing tables
 =============
 
-The blocks are sized from two kinds of table, both made from the ASAP7 BSIM-CMG models by ngspice at the three CI corners (tt, ss_hot and ff_cold). ``make tables`` runs ``python3 -m moorclock.tables``, which writes the CSV files into ``tables/`` and prints a short summary. Its decks and logs go to ``runs/tables/<corner>/``. The whole run takes about 25 s of CPU on one thread, one ngspice process at a time.
+The blocks are sized from two kinds of table, both made from the ASAP7 BSIM-CMG models by ngspice at the three CI corners (tt, ss_hot and ff_cold). ``make tables`` runs ``build/venv/bin/python -m moorclock.tables``, which writes the CSV files into ``tables/`` and prints a short summary. Its decks and logs go to ``runs/tables/<corner>/``. The whole run takes about 25 s of CPU on one thread, one ngspice process at a time.
 
 gm/ID tables
 ------------

@@ -54,31 +54,48 @@ first (see below), and a bias current rises with temperature where the
 offset has to fall. The diode stays because the bias block sinks 10 uA
 there, so there is no bias filter in the block and no start-up short to
 time. The header and the replica see the full supply, so the ring's
-frequency follows vdd closely. Supply pushing was not measured.
+frequency follows vdd closely (see "Supply and temperature" below).
 
 Results
 -------
 
-Schematic figures from ``python3 benches/vco.py --corner X`` (16 codes, six
-control voltages from 0.2 to 0.45 V, ck into div4 and the outmux, ib_vco sunk
-at the bias block's own current). CPU time is one thread, whole bench.
+Schematic figures from ``build/venv/bin/python benches/vco.py --corner X --dir runs/vco/X``
+at commit dda12d5 (16 codes, six control voltages from 0.2 to 0.45 V, ck into
+div4 and the outmux, ib_vco sunk at the bias block's own current). CPU time
+is one thread, band map only, on a shared machine.
 
 +--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 | Corner       | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
 +==============+=================+==================+============+============+==============+==================+=====================+=========+
-| tt           | 16.9            | 14.1             | 2.10       | 9.84       | 14.1         | 0.92 to 1.68     | 0.58                | 238     |
+| tt           | 16.8            | 14.1             | 2.10       | 9.86       | 14.2         | 0.96 to 1.67     | 0.58                | 408     |
 +--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+| ss_hot       | 12.0            | 8.9              | 1.30       | 7.65       | 13.8         | 0.90 to 1.61     | 0.40                | 376     |
++--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+| ff_cold      | 19.2            | 10.8             | 3.57       | 12.46      | 13.4         | 0.85 to 1.62     | 0.96                | 291     |
++--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+
+The crossings below come from the bench before commit dda12d5, with the
+same loads, and their CPU time is the whole bench, which then ran the band
+map alone.
+
++--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
+| Corner       | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
++==============+=================+==================+============+============+==============+==================+=====================+=========+
 | tt_hot_low   | 14.3            | 10.1             | 1.90       | 8.45       | 12.9         | 0.85 to 1.54     | 0.49                | 376     |
 +--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 | tt_cold_high | 17.5            | 13.8             | 2.44       | 11.59      | 14.3         | 0.94 to 1.74     | 0.79                | 473     |
 +--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
 
 The least overlap is between bands 0 and 1 in every run, where the binary
-step is largest. Against a run of the earlier bench at tt with 2 fF on ck
-and shorter windows (16.9 % overlap, 14.0 % reach, 0.59 mW), overlap, reach,
-range and power moved by less than 1 %, and the least local gain by 1.2 %. The drift of a calibrated band between tt_hot_low and
-tt_cold_high is given in the crossings note, under "Band drift over supply
-and temperature". The other corners have not been run with the real loads.
+step is largest. The bench before commit dda12d5 gave 16.80 % overlap and
+14.07 % reach at tt (runs/vco/base_tt), against 16.81 % and 14.06 % now,
+and the shorter windows at the fast end of each band moved the least local
+gain from 0.91 to 0.96 per volt. Against a run of an earlier bench at tt with
+2 fF on ck and shorter windows (16.9 % overlap, 14.0 % reach, 0.59 mW),
+overlap, reach, range and power moved by less than 1 %. The drift of a
+calibrated band between tt_hot_low and tt_cold_high is given in the
+crossings note, under "Band drift over supply and temperature". The
+crossings other than these two have not been run with the real loads.
 The earlier bench, with 2 fF on ck and before the bias block's last rework,
 gave these figures:
 
@@ -110,16 +127,49 @@ Supply and temperature
 
 Because the header and the V-to-I mirror feed vring straight from vdd, the
 ring follows the supply. The vco bench measures this at its corner in two
-ways. The drift check calibrates a band as the search would at each of the
-four extremes of supply (0.665, 0.735 V) and temperature (-40, 125 C) and
-holds it at the other three. At tt the worst target lies 16.4 % outside the
-held band's 0.2 to 0.45 V range, so a band chosen cold at the high supply
-cannot hold lock hot at the low supply. A 10 mV vdd tone at 10 MHz moves the
-ring by 1.73 % of its frequency, against 0.03 % asked. Both figures come from
-``python3 benches/vco.py --corner tt`` (schematic, by hand), and both rows
-stay listed in signoff/pending until the ring has a regulated supply of its
-own. The regulators tried so far are described in the attempts note
-"regulated_ring".
+ways.
+
+The drift check calibrates a band as the search would at each of the four
+extremes of supply (0.665, 0.735 V) and temperature (-40, 125 C), at the
+corner's process and passives, and holds it at the other three. A case is
+judged at the end of the 0.2 to 0.45 V range that binds. A ring that slows
+when hot and at low supply binds at the top end there, and at the bottom end
+when cold and at high supply. The bench runs only the end that the points
+already taken at the held extreme point to. It then shows from the same
+points that the other end cannot set the least margin, because frequency
+falls with code and rises with vctrl, and runs the other end too wherever
+it cannot. The figure fails if any case is left open. For example, at tt
+band 5, calibrated for 6 GHz cold at the high supply, is run only at its top
+end hot at the low supply, where it stops 16.3 % short of the target.
+
+Each round of points is one transient at each extreme, with a nanosecond of
+settling after a step of band or vctrl. In the tt run the ring was within
+0.04 % of its settled frequency 1 ns after a band change. The second round
+takes its codes from the band map scaled to the extreme's first points. Two
+rounds were enough at tt and ss_hot, and ff_cold took a short third round
+at three of the extremes.
+
+The pushing run puts 10 mV tones at 10, 50 and 125 MHz on the vco's supply
+at once, with the ring at 5 GHz. A fit over one 10 MHz period separates
+them, since it also holds each tone's harmonics and the sums and differences
+of each pair.
+
++---------+------------------+---------------------+------------------------+-------------------------+
+| Corner  | Drift margin (%) | Pushing, 10 MHz (%) | 50 MHz, scaled (%)     | 125 MHz, scaled (%)     |
++=========+==================+=====================+========================+=========================+
+| tt      | -16.33           | 1.730               | 0.347                  | 0.139                   |
++---------+------------------+---------------------+------------------------+-------------------------+
+| ss_hot  | -18.19           | 1.628               | 0.329                  | 0.131                   |
++---------+------------------+---------------------+------------------------+-------------------------+
+| ff_cold | -14.24           | 1.595               | 0.320                  | 0.128                   |
++---------+------------------+---------------------+------------------------+-------------------------+
+
+Both rows miss at every corner, against 0 % and 0.03 %, so both stay listed
+in signoff/pending until the ring has a regulated supply of its own. The
+regulators tried so far are described in the attempts note
+"regulated_ring". The figures come from ``build/venv/bin/python benches/vco.py --corner X
+--dir runs/vco/X`` at commit dda12d5 (schematic, by hand). The bench before
+it gave -16.4 % and 1.73 % at tt.
 
 Testbench
 ---------
@@ -137,8 +187,13 @@ The ring takes no current from ib_vco, so the transients sink the bias
 block's current there from a DC source, set from an operating point of the
 bias block and the vco together (10.1 uA at tt). The bias block would
 double the cost of every time step and change no figure.
-A short probe run at codes 0 and 15 sizes the settle times and windows in
-cycles of each code. Every window must hold at least three whole cycles, and
+One probe run sizes the settle times and windows. It visits codes 0 and 15
+at both ends of the control range and raises vctrl but never lowers it,
+because after a step from the fastest corner to the slowest the ring still
+read 25 % fast 15 ns later. Every window then holds 4.5 cycles of its own
+point, with frequency taken as linear in vctrl between the probe's ends, and
+settles for one cycle of the code's slowest point. Every window must hold at
+least three whole cycles, and
 its last two cycles must agree with its first two within 0.6 %, or the bench
 fails. Pairs are compared because div4's first stage loads alternate cycles
 differently, so neighbouring periods differ by up to 0.65 % (tt_cold_high)
@@ -148,6 +203,16 @@ second run takes the operating point with pd asserted for the power-down
 current. Other benches get the band map from ``tuning(ctx, codes, vctrls)``,
 so every bench that calls it needs div4 and outmux in its cells, and it
 fails without them.
+
+Every step is capped at 2.5 ps, so CPU time follows simulated time, at 2.5
+to 4.5 ms a time point on a shared machine. At tt (runs/vco/tt, 897 s of
+CPU in all) the band map took 408 s for 23 ns of probe and 179 ns in four
+groups, the drift check 299 s for 153 ns in eight runs, and the pushing run
+190 s for 106 ns. The bench before commit dda12d5 ran the probe as four
+runs of 33 ns in all, each drift point as a run of its own of 8 ns, and the
+tones in two runs of 152 ns, and took about 1,200 s at tt in the sign-off
+run. ss_hot took 764 s (runs/vco/ss_hot) and ff_cold 784 s
+(runs/vco/ff_cold).
 
 Design failures met
 -------------------

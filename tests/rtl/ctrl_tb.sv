@@ -188,6 +188,24 @@ module ctrl_tb;
         if (watch_loss && ref_on && $realtime - ref_started > 40000.0)
             check(1'b0, "reference declared lost while it runs");
 
+    // The flag rises on the fifth fb edge after the last reference edge, counting
+    // fb falling edges while ref is high and rising edges while it is low.
+    int fb_rises = 0;
+    int fb_falls = 0;
+    always @(ref_clk) begin
+        fb_rises = 0;
+        fb_falls = 0;
+    end
+    always @(posedge fb)
+        fb_rises++;
+    always @(negedge fb)
+        fb_falls++;
+    always @(posedge dut.lost) begin
+        #1;
+        check((ref_clk ? fb_falls : fb_rises) == 5,
+              $sformatf("reference declared lost after %0d fb edges, not 5", ref_clk ? fb_falls : fb_rises));
+    end
+
     // register port
     task automatic write(input logic [2:0] address, input logic [7:0] data);
         @(negedge ref_clk);
@@ -298,6 +316,31 @@ module ctrl_tb;
         check(status[4] === 1'b1, "reference return: lock_lost cleared");
         write(3'd3, 8'h10);
         check(status[4] === 1'b0, "CLEAR: lock_lost still set");
+
+        // Three missed reference edges leave 3.5 fb cycles, so nothing is flagged,
+        // and the count difference moves, so lock is lost and found again.
+        cases++;
+        @(posedge ref_clk);
+        ref_on = 1'b0;
+        #13000;
+        ref_on = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        check(!dut.lost && !hold && !sel && !pd && status[3] === 1'b0, "three missed edges: reference declared lost");
+        wait_status(4, 1'b1, 100, cycles);
+        check(status[4] === 1'b1, "three missed edges: lock_lost not set");
+        expect_lock("three missed edges", 3000, cycles);
+        check(!dut.lost, "three missed edges: reference declared lost after the return");
+        write(3'd3, 8'h10);
+
+        // five missed edges leave 5.5 fb cycles, and auto_relock restarts
+        cases++;
+        @(posedge ref_clk);
+        ref_on = 1'b0;
+        #21000;
+        check(dut.lost && hold && sel, "five missed edges: reference not declared lost");
+        ref_on = 1'b1;
+        expect_lock("five missed edges", 3000, cycles);
+        write(3'd3, 8'h10);
 
         // 1 % frequency error after lock
         cases++;
@@ -412,9 +455,9 @@ module ctrl_tb;
         check(!sel && !on_byp, "force_bypass: not back on the ring");
 
         // loss detector against the ring's whole range, one band, no tuning
-        for (int index = 0; index < 7; index++) begin
-            real ratios [7];
-            ratios = '{0.45, 0.5, 0.55, 1.0, 1.6, 1.65, 2.0};
+        for (int index = 0; index < 9; index++) begin
+            real ratios [9];
+            ratios = '{0.45, 0.5, 0.55, 1.0, 1.6, 1.65, 2.0, 3.2, 7.0};
             cases++;
             fine_limit = 0.0;
             shift = ratios[index] * 16.0 * REF_HZ / TOP_HZ;

@@ -1,0 +1,135 @@
+import matplotlib.colors
+import numpy as np
+import pytest
+
+from moorclock import plots
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def tuning_csv(path, bands=16, descending=False):
+    lines = ["band,vctrl,freq_hz,power_w,duty"]
+    steps = np.arange(0.20, 0.451, 0.05)
+    for code in range(bands):
+        for vctrl in (steps[::-1] if descending else steps):
+            lines.append(f"{code},{vctrl:.4f},{(8 - 0.4 * code + 4 * (vctrl - 0.2)) * 1e9:.6e},1e-4,0.5")
+    return write(path, "\n".join(lines) + "\n")
+
+
+def phase_csv(path, span_ns, start_ns=50.0):
+    edges = (start_ns + np.arange(0, span_ns + 1e-9, 4.0)) * 1e-9
+    errors = -200e-12 * np.exp(-(edges - edges[0]) / 40e-9)
+    np.savetxt(path, np.column_stack([edges, errors]), delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+    return path
+
+
+def noise_csv(path):
+    freq = np.geomspace(1e6, 1.25e8, 20)
+    sources = {"ring_thermal": -110 - 10 * np.log10(1 + (freq / 8e6) ** 2),
+               "pump": -113 - 10 * np.log10(1 + (freq / 1.2e7) ** 2)}
+    total = 10 * np.log10(sum(10 ** (values / 10) for values in sources.values()))
+    lines = ["# N = 16, band 5, vctrl 0.3300 V", "freq_hz," + ",".join(sources) + ",total"]
+    for k in range(freq.size):
+        lines.append(f"{freq[k]:.6e}," + ",".join(f"{values[k]:.2f}" for values in sources.values())
+                     + f",{total[k]:.2f}")
+    return write(path, "\n".join(lines) + "\n")
+
+
+# reading
+
+def test_read_csv_reads_columns_and_skips_comments(tmp_path):
+    data = plots.read_csv(write(tmp_path / "a.csv", "# run\nx,y\n1,2.5\n3,-4e-3\n"), ("x", "y"))
+    assert data["x"] == pytest.approx([1, 3])
+    assert data["y"] == pytest.approx([2.5, -4e-3])
+
+
+@pytest.mark.parametrize("text", ["", "x,y\n", "x,y\n1,a\n", "x,y\n1\n", "x,z\n1,2\n"])
+def test_read_csv_fails_on_empty_or_garbled_file(tmp_path, text):
+    with pytest.raises(ValueError):
+        plots.read_csv(write(tmp_path / "a.csv", text), ("x", "y"))
+
+
+def test_read_csv_fails_on_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        plots.read_csv(tmp_path / "absent.csv", ("x",))
+
+
+# tuning
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_tuning_has_one_colour_and_label_per_band(tmp_path, descending):
+    data = plots.read_csv(tuning_csv(tmp_path / "tuning.csv", descending=descending), ("band",))
+    fig = plots.tuning_figure(data, "test")
+    axis = fig.axes[0]
+    bands = [line for line in axis.get_lines() if line.get_label().startswith("band ")]
+    assert [line.get_label() for line in bands] == [f"band {code}" for code in range(16)]
+    assert len({matplotlib.colors.to_hex(line.get_color()) for line in bands}) == 16
+    band3 = bands[3]
+    assert list(band3.get_xdata()) == pytest.approx([0.20, 0.25, 0.30, 0.35, 0.40, 0.45])
+    assert band3.get_ydata()[0] == pytest.approx(8 - 1.2)
+    assert band3.get_ydata()[-1] == pytest.approx(8 - 1.2 + 1.0)
+    labels = {text.get_text(): text.xy[1] for text in axis.texts}
+    assert labels == {"4 GHz": 4.0, "5 GHz": 5.0, "6 GHz": 6.0}
+    plots.save(fig, tmp_path / "tuning.png")
+
+
+# model against the loop
+
+@pytest.mark.parametrize("model_ns, loop_ns", [(1500, 392), (200, 392)])
+def test_model_plot_is_clipped_to_the_loop_run(tmp_path, model_ns, loop_ns):
+    model = plots.read_csv(phase_csv(tmp_path / "model.csv", model_ns, start_ns=10), ("ref_edge_s",))
+    loop = plots.read_csv(phase_csv(tmp_path / "loop.csv", loop_ns), ("ref_edge_s",))
+    fig = plots.model_figure(model, loop, "test")
+    axis = fig.axes[0]
+    lines = {line.get_label(): line for line in axis.get_lines()}
+    assert max(lines["model"].get_xdata()) == pytest.approx(min(model_ns, loop_ns))
+    assert max(lines["transistors"].get_xdata()) == pytest.approx(loop_ns)
+    assert lines["model"].get_ydata()[0] == pytest.approx(-200)
+    assert axis.get_xlim() == pytest.approx((0, loop_ns))
+    plots.save(fig, tmp_path / "model.png")
+
+
+# phase noise
+
+def test_noise_plot_keeps_title_and_legend_clear_of_the_curves(tmp_path):
+    data = plots.read_csv(noise_csv(tmp_path / "noise.csv"), ("freq_hz", "total"))
+    fig = plots.noise_figure(data, "model bench, tt (runs/model/tt): phase noise by source at N = 16, "
+                                   "model with schematic noise")
+    axis = fig.axes[0]
+    fig.canvas.draw()
+    renderer = fig.canvas.get_renderer()
+    frame = axis.get_window_extent(renderer)
+    assert not axis.get_legend().get_window_extent(renderer).overlaps(frame)
+    assert axis.title.get_window_extent(renderer).y0 >= frame.y1
+    assert fig.get_size_inches()[0] >= 7
+    total = [line for line in axis.get_lines() if line.get_label() == "total"][0]
+    assert list(total.get_ydata()) == pytest.approx(list(data["total"]))
+    assert total.get_color() == "k"
+    assert axis.get_ylim()[1] > max(data["total"])
+    plots.save(fig, tmp_path / "noise.png")
+
+
+# command line
+
+def test_command_line_draws_every_kind(tmp_path):
+    tuning_csv(tmp_path / "tuning.csv")
+    phase_csv(tmp_path / "model.csv", 1500)
+    phase_csv(tmp_path / "loop.csv", 390)
+    np.savetxt(tmp_path / "vctrl.csv", np.column_stack([np.linspace(0, 4e-7, 50), np.full(50, 0.33)]),
+               delimiter=",", header="time_s,vctrl_v", comments="")
+    noise_csv(tmp_path / "noise.csv")
+    for kind, inputs in (("tuning", ["tuning.csv"]), ("lock", ["vctrl.csv", "loop.csv"]),
+                         ("model", ["model.csv", "loop.csv"]), ("noise", ["noise.csv"])):
+        target = tmp_path / f"{kind}.png"
+        assert plots.main([kind, *(str(tmp_path / name) for name in inputs), "--out", str(target)]) == 0
+        assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_command_line_fails_on_a_missing_run_file(tmp_path, capsys):
+    target = tmp_path / "noise.png"
+    assert plots.main(["noise", str(tmp_path / "phase_noise_n16.csv"), "--out", str(target)]) == 1
+    assert "phase_noise_n16.csv" in capsys.readouterr().err
+    assert not target.exists()
