@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 BENCHES := vco div cp cp_mc mux bias model logic loop
 
-.PHONY: all tools results cputime setup build build-tables build-model build-logic tables test signoff loop loop-behavioural plots crossings drift swap $(addprefix bench-,$(BENCHES))
+.PHONY: all tools results cputime setup build build-tables build-model build-logic tables test signoff loop loop-behavioural vco-whole-mux plots crossings drift swap $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -171,9 +171,16 @@ swap: build
 	  echo "step $$i behavioural [$$step]: $$(grep -E '^(locked|static_phase_error_ps|cpu_s) = ' runs/swap/$$i/stdout.txt | tr '\n' ' ')"; \
 	done
 
-# main job: the transistor loop at tt, its figures and its lock transient
+# the vco bench with the whole outmux on ck, against the bench's two
+# ring-clock inverters of it (doc/blocks/vco.rst)
+vco-whole-mux: build
+	$(PYTHON) benches/vco.py --corner $(CORNER) --whole-mux --dir runs/vco_whole_mux/$(CORNER)
+
+# main job: the whole transistor loop at tt (fb leading, the lagging step on
+# the settling run), its figures and its lock transient. Sign-off runs the
+# two-run form at every corner instead (doc/loop_corners.rst).
 loop: build
-	$(PYTHON) benches/loop.py --corner tt
+	$(PYTHON) benches/loop.py --corner tt --form whole
 	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
 	  --out runs/loop/tt/lock_transient.png --title "loop bench, tt, schematic (runs/loop/tt): N = 24 from preset band and vctrl"
 

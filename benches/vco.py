@@ -16,7 +16,7 @@ from moorclock import corners, measure, spice
 CELLS = ["vco", "bias", "div4", "outmux"]
 LOAD_CELLS = ("div4", "outmux")
 LOAD_RAMP = 100e-12
-RSTB_RELEASE = 300e-12
+WHOLE_MUX_RSTB = 300e-12
 CODES = range(16)
 VCTRL = np.round(np.linspace(0.2, 0.45, 6), 4)
 REFERENCE_HZ = 250e6
@@ -36,8 +36,9 @@ SETTLED = 0.006
 RETRIES = 2
 SETTLE_RETRIES = 2
 
-# Band, control and rstb edges. A 20 ps rstb edge stopped the regulated ring
-# with "timestep too small" at vrstb#branch, so every bench edge takes 100 ps.
+# Band and control edges. A 20 ps rstb edge stopped the regulated ring
+# with "timestep too small" at vrstb#branch when the mux was on ck, so every
+# bench edge takes 100 ps.
 EDGE = 100e-12
 
 # ck's edges into div4 and the outmux take 5 to 6.5 ps at tt. With a longer
@@ -69,8 +70,43 @@ def has_bias(ctx):
     return has_cell(ctx, "bias")
 
 
+# The outmux's ring side as ck sees it: the inverter whose gates are on ck
+# (making ckn) and the inverter that ckn drives into ckp, copied from the
+# outmux of the cell netlist, with ckp loaded by the flip-flop and gate inputs
+# that it drives in the mux (about 1 fF, as the outmux's sizing note gives).
+# Everything else of the mux sits behind these two inverters on the loads' own
+# supply. With the whole outmux on ck the band map at tt read the same within
+# 0.004 %, at 1 or 2 fF on ckp, for twice the CPU of every ring run.
+MUX_CKP_LOAD = 1e-15
+# `benches/vco.py --whole-mux` (make vco-whole-mux) puts the whole outmux on ck
+# instead, to check that the two inverters stand for it
+WHOLE_MUX = False
+
+
+def mux_ck_side(ctx):
+    """Subcircuit mux_ck_side(vdd, vss, ck): the outmux's first two ring-clock inverters and ckp's load."""
+    text = spice.flatten(ctx.netlist)
+    found = re.search(r"^\s*\.subckt\s+outmux\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    if not found:
+        raise spice.SimulationError("the netlist has no outmux subcircuit, the load on ck")
+    devices = {"ckn": [], "ckp": []}
+    for line in found.group(0).splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("n"):
+            continue
+        drain, gate = words[1], words[2]
+        if gate == "ck" and drain == "ckn":
+            devices["ckn"].append(" ".join(words))
+        elif gate == "ckn" and drain == "ckp":
+            devices["ckp"].append(" ".join(words))
+    if len(devices["ckn"]) != 2 or len(devices["ckp"]) != 2:
+        raise spice.SimulationError("outmux: no inverter pair from ck to ckn and from ckn to ckp")
+    return [".subckt mux_ck_side vdd vss ck", *devices["ckn"], *devices["ckp"],
+            f"Cckp ckp vss {MUX_CKP_LOAD:g}", ".ends"]
+
+
 def loads(ctx):
-    """div4 and the outmux's ring side on ck, powered up from a ramp with rstb released after it.
+    """div4 and the outmux's ring side on ck, powered up from a ramp.
 
     The loads have their own supply, so the vco's supply current stays its own.
     They start from a ramp because the divider's operating point is metastable.
@@ -78,15 +114,16 @@ def loads(ctx):
     missing = [cell for cell in LOAD_CELLS if not has_cell(ctx, cell)]
     if missing:
         raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}, the load on ck")
-    return [f"Vload vload 0 PWL(0 0 {LOAD_RAMP:.3g} {{vdd}})",
-            f"Vrstb rstb 0 PWL(0 0 {RSTB_RELEASE:.3g} 0 {RSTB_RELEASE + EDGE:.3g} {{vdd}})",
-            "Xdiv4 vload 0 ck ck4 div4",
-            "Xmux vload 0 ck 0 0 rstb ckm on_byp outmux",
-            "Cck ck 0 {cwire}",
-            "Cck4 ck4 0 {cwire}",
-            "Cckm ckm 0 {cwire}",
-            "Con_byp on_byp 0 {cwire}",
-            "Crstb rstb 0 {cwire}"]
+    lines = [f"Vload vload 0 PWL(0 0 {LOAD_RAMP:.3g} {{vdd}})",
+             "Xdiv4 vload 0 ck ck4 div4",
+             "Cck ck 0 {cwire}",
+             "Cck4 ck4 0 {cwire}"]
+    if WHOLE_MUX:
+        # rstb released after the ramp, sel low and byp quiet, so the mux passes the ring
+        return lines + [f"Vrstb rstb 0 PWL(0 0 {WHOLE_MUX_RSTB:.3g} 0 {WHOLE_MUX_RSTB + EDGE:.3g} {{vdd}})",
+                        "Xmux vload 0 ck 0 0 rstb ckm on_byp outmux",
+                        "Cckm ckm 0 {cwire}", "Con_byp on_byp 0 {cwire}", "Crstb rstb 0 {cwire}"]
+    return lines + [*mux_ck_side(ctx), "Xmux vload 0 ck mux_ck_side"]
 
 
 def pwl(points):
@@ -965,7 +1002,11 @@ def main():
         drift_main(paths)
         return
 
+    global WHOLE_MUX
+    WHOLE_MUX = "--whole-mux" in sys.argv
     ctx = spice.Context("vco", CELLS)
+    if WHOLE_MUX:
+        print("note: the whole outmux loads ck, not its two ring-clock inverters", flush=True)
     if not has_bias(ctx):
         print("note: no bias block in the netlist, ib_vco from a 10 uA bench sink", flush=True)
     sink = ib_vco_sink(ctx)

@@ -160,7 +160,7 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
    * - R-8
      - The ring's ck drove 2 fF instead of div4 and outmux, and the spur run loaded vctrl with one device.
      - Minor
-     - The vco bench loads ck with the real div4 and outmux, and the spur run drives the real vco at its 6 GHz lock point. By hand at tt the overlap stays 16.9 % and the spur moves from -82.0 to -87.9 dBc, which the doubled C2 explains.
+     - The vco bench loads ck with the real div4 and outmux, and the spur run drives the real vco at its 6 GHz lock point. By hand at tt the overlap stays 16.9 % and the spur moves from -82.0 to -87.9 dBc, which the doubled C2 explains. For the CI budget the ring's runs now carry the outmux as ck sees it: its two ring-clock inverters copied from the outmux's netlist, with ckp's 1 fF. The whole outmux read the same band map at tt within 0.004 % for twice the CPU (doc/blocks/vco.rst), and ``make vco-whole-mux`` repeats that check.
      - Rows band_overlap, band_reach and ref_spur at every CI corner. The block notes were brought up to date from runs of the current netlists.
    * - R-9
      - The pump bench's offset run stops with "timestep too small" at the ss_cold crossing.

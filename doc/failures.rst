@@ -25,7 +25,10 @@ Settling run read a 70 ps static phase error
    The model oscillator's fb edge took about 280 ps, and the transistor PFD switches well above vdd/2, so the fitted oscillator's fb read late. Fix: the settling run sharpens the oscillator's fb edge (sharpness 200).
 
 Settling run stopped at the first reference edge
-   With steps above 3 ps the settling run (transistor bias, PFD, pump and filter with the fitted oscillator) stopped with "timestep too small" at the first reference or pd edge, from 10 ps at tt and from 5 ps at ff_cold. Gear integration, other solver options and a grid of breakpoints did not help. Fix: a 3 ps step cap, which sets its CPU time at 1 to 2 s per simulated ns.
+   With steps above 3 ps the settling run (transistor bias, PFD, pump and filter with the fitted oscillator) stopped with "timestep too small" at the first reference or pd edge, from 10 ps at tt and from 5 ps at ff_cold. Gear integration, other solver options and a grid of breakpoints did not help. First fix: a 3 ps step cap, which set its CPU time at 1 to 2 s per simulated ns.
+
+Settling run too slow for the CI budget
+   With the 3 ps cap the two settling runs took 800 to 2,000 s of CPU a corner. Three causes lay under the earlier failure: the compiled oscillator bounded its steps only before fb's rising edges, so a 20 ps step struck its falling edge blind (ff_cold stopped at 6.05 ns, on an fb fall); the trapezoidal rule rang on the bench's sub-picosecond poles (a static control through 1 kOhm onto its wire load, and the middle node of the pd driver), which the solver named as the trouble node; and the default charge tolerance let steps grow across the PFD's pulses. Fix: the oscillator bounds its steps before both fb edges, the settling run drives its static controls straight from their sources, takes Gear's second order with a charge tolerance of 1e-16 C, and steps up to 20 ps, repeated at half the step if the solver still stops. At tt it read the same lock as before (static phase error 0.51 against 0.36 ps, model error 4.65 against 5.01 %) in a third of the CPU.
 
 Behavioural loop drifted away from the preset
    The behavioural filter named its capacitor node differently from the transistor filter, so the ``.ic`` on that node missed it and C1 started at 0 V. Fix: the same node name (zero) in both.

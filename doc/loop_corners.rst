@@ -21,7 +21,7 @@ A step of either sign passes the start check, which compares the first phase err
 Runs at each corner
 -------------------
 
-The specification allows two runs in place of the whole transistor loop where that loop takes over 30 minutes of CPU at a corner. With both step signs it does at every CI corner (1530, 1831 and 1620 s for one step at tt, ss_hot and ff_cold in the sign-off run of c8d709c). The budget for the loop bench is 2,500 s at tt and 400 s at each of ss_hot and ff_cold.
+The specification allows two runs in place of the whole transistor loop where that loop takes over 30 minutes of CPU at a corner. With both step signs it does at every CI corner (1530, 1831 and 1620 s for one step at tt, ss_hot and ff_cold in the sign-off run of c8d709c), so the bench takes the two-run form at every corner. The whole transistor loop at tt alone, one step, would take 1,500 to 2,400 s, a sixth to a quarter of the sign-off's 10,000 s, so it is not part of CI: ``make loop-whole CORNER=...`` runs it at both steps, and its results are recorded below.
 
 .. list-table:: Runs of the loop bench by corner
    :header-rows: 1
@@ -29,18 +29,15 @@ The specification allows two runs in place of the whole transistor loop where th
    * - Corner
      - Form
      - Runs
-   * - tt
-     - whole transistor loop, lagging step on the settling run
-     - ``loop_transistor`` (fb leading, every block as transistors), ``loop_settle_lagging``
-   * - ss_hot, ff_cold
+   * - tt, ss_hot, ff_cold
      - two-run
      - ``loop_settle_leading``, ``loop_settle_lagging``, ``loop_ten_cycle``
 
 The settling run keeps the bias block, PFD, pump and filter as transistors (blocks/pll.sp with the other instances removed) and replaces the ring and both dividers with the compiled oscillator (model/vco_phase.va). Its band table and divider delay come from the vco and div benches at the same corner, through ``measure_blocks(ctx, band_map=6e9, ratios=(24,), settling=False)``. The bias block keeps the ring's own diode on ib_vco. The oscillator's output edges are sharpened to about 7 ps (sharpness 200), because the transistor PFD switches well above vdd/2, and at the model's own sharpness fb took 280 ps from 10 to 90 % and read as a 70 ps static phase error at tt. The settling run gives locked, the static phase error (the worse of the two steps) and the model comparison at its corner.
 
-The ten-cycle run puts every block back as transistors and starts in lock: the band and vctrl are those of the settling run's lock point (fb leading run), the C1 node starts at the same voltage, and the reference is placed 50 ps after an fb edge. It runs ten reference cycles and checks that fb makes exactly 10 edges in them and the ring exactly 24 edges in each of the 10 fb periods from the step (240 in all), and that vctrl moves down across the first PFD pulse. vctrl is read from 10 ps before that pulse, not from hold release, because vctrl still drifts while hold is high (0.7 mV over the 4 ns before the step at ss_hot), which is about the size of the pulse's own step. ``loop.locked`` at a two-run corner is 1 only when both settling runs and the ten-cycle run pass.
+The ten-cycle run puts every block back as transistors and starts in lock: the band and vctrl are those of the settling run's lock point (fb leading run), the C1 node starts at the same voltage, and the reference is placed 100 ps after an fb edge from one align run (the check needs the sign of the error, not its size, and a reference of the align run's own phase moves fb by up to 36 ps). It runs ten reference cycles and checks that fb makes exactly 10 edges in them and the ring exactly 24 edges in each of the 10 fb periods from the step (240 in all), and that vctrl moves down across the first PFD pulse. vctrl is read from 10 ps before that pulse, not from hold release, because vctrl still drifts while hold is high (0.7 mV over the 4 ns before the step at ss_hot), which is about the size of the pulse's own step. ``loop.locked`` is 1 only when both settling runs and the ten-cycle run pass. The power row (tt, locked at 6 GHz) reads every block's supply power in the ten-cycle run, from its first to its tenth reference edge.
 
-The settling run cannot take steps longer than 5 ps. From 10 ps up, with trap or gear, the transient stops at the first reference or pd edge with a time step too small, and a grid of breakpoints that held 4 ps steps around every edge and allowed 50 ps between them stopped in the same way. It costs about 1 s of CPU a simulated ns at ss_hot, against 4.3 s for the whole transistor loop.
+The settling run steps up to 20 ps, with Gear's second order and a charge tolerance of 1e-16 C, and its static controls come straight from their sources (doc/failures.rst, "Settling run too slow for the CI budget"). If the solver still stops with a time step too small, the run is repeated at half the step, twice at most. At tt these settings read the same lock as trapezoidal steps of 3 ps (static phase error 0.51 against 0.36 ps, model error 4.65 against 5.01 %, fb leading) in a third of the CPU: 140 against 413 s for the run.
 
 ``make loop-whole CORNER=...`` runs the whole transistor loop at both steps at any corner (about an hour of CPU), and ``make loop-two-run CORNER=...`` runs the two-run form.
 

@@ -97,8 +97,9 @@ module vco_phase(vdd, vctrl, band3, band2, band1, band0, nsel1, nsel0, pd, fscal
 
         // the divider delay as a phase lag of the divided phase
         fbcycles = V(fbphase) - freq * delay / n;
+        // time to fb's next edge, rising at a whole cycle or falling at a half
         if (freq > 0.0) begin
-            ahead = (floor(fbcycles) + 1.0 - fbcycles) * n / freq;
+            ahead = 0.5 * (floor(2.0 * fbcycles) + 1.0 - 2.0 * fbcycles) * n / freq;
             $bound_step(max(edge_step, 0.3 * ahead));
         end
 

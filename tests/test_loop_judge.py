@@ -418,10 +418,26 @@ def test_model_error_needs_both_steps(errors):
         loop.worst_model_error(errors)
 
 
-@pytest.mark.parametrize("corner, requested, chosen", [("tt", "auto", "whole"), ("ss_hot", "auto", "two-run"),
-                                                       ("ff_cold", "auto", "two-run"), ("ss_hot", "whole", "whole")])
+@pytest.mark.parametrize("corner, requested, chosen", [("tt", "auto", "two-run"), ("ss_hot", "auto", "two-run"),
+                                                       ("ff_cold", "auto", "two-run"), ("ss_hot", "whole", "whole"),
+                                                       ("tt", "whole", "whole")])
 def test_form_at_each_corner(corner, requested, chosen):
     assert loop.form(corner, requested) == chosen
+
+
+def test_behavioural_blocks_run_the_whole_loop():
+    assert loop.form("tt", "auto", ["vco"]) == "whole"
+
+
+def test_settling_deck_drives_statics_straight_and_damps_stiff_nodes():
+    class Ctx(dict):
+        pass
+    ctx = Ctx(vdd=0.7)
+    settle = loop.deck(ctx, 3, 0.32, 10e-9, osdi="ring.osdi", options=loop.SETTLE_OPTIONS)
+    whole = loop.deck(ctx, 3, 0.32, 10e-9)
+    assert "Rpreset" not in settle and "Vpreset preset 0 0" in settle
+    assert "method=gear" in settle and "chgtol=1e-16" in settle
+    assert "Rpreset preset_src preset 1k" in whole and "method=trap" in whole
 
 
 # settling run netlist
@@ -460,3 +476,15 @@ def test_settling_netlist_fails_on_a_top_without_the_ring(tmp_path):
 
 def test_a_behavioural_loop_runs_whole():
     assert loop.form("ss_hot", "auto", ["vco"]) == "whole"
+
+
+def test_supply_power_is_the_mean_over_the_window():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -1e-3, -2e-3)
+    assert loop.supply_power(t, current, 0.7, 5e-9, 10e-9) == pytest.approx(1.4e-3, rel=1e-2)
+
+
+def test_supply_power_needs_a_window():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(spice.SimulationError):
+        loop.supply_power(t, -np.ones_like(t), 0.7, 20e-9, 30e-9)

@@ -284,10 +284,43 @@ def test_headroom_without_a_pass_device_fails_before_any_run(tmp_path):
 
 # loads
 
+MUX = (".subckt outmux vdd vss ck byp sel rstb ckm on_byp\n"
+       "Nckn_n ckn ck vss vss nmos_lvt l=20n nfin=2 $ light load\n"
+       "Nckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=2\n"
+       "Nckp_n ckp ckn vss vss nmos_lvt l=20n nfin=3\n"
+       "Nckp_p ckp ckn vdd vdd pmos_lvt l=20n nfin=3\n"
+       "Nr1_tm_p r1_m ckn req_r vdd pmos_lvt l=20n nfin=1\n"
+       "Nbypn_n bypn byp vss vss nmos_lvt l=20n nfin=2\n"
+       ".ends\n")
+
+
+def test_loads_carry_the_mux_clock_inverters_and_the_divider(tmp_path):
+    bench = Netlist(tmp_path, ".subckt div4 vdd vss ck ck4\n.ends\n" + MUX)
+    lines = vco.loads(bench)
+    assert "Xdiv4 vload 0 ck ck4 div4" in lines and "Xmux vload 0 ck mux_ck_side" in lines
+    side = lines[lines.index(".subckt mux_ck_side vdd vss ck"):lines.index(".ends") + 1]
+    devices = [line.split()[0] for line in side if line.startswith("N")]
+    assert devices == ["Nckn_n", "Nckn_p", "Nckp_n", "Nckp_p"]
+    assert any(line.startswith("Cckp ckp vss") for line in side)
+    assert not any("$" in line for line in side)
+
+
+def test_a_mux_without_the_clock_inverters_fails(tmp_path):
+    bench = Netlist(tmp_path, ".subckt div4 vdd vss ck ck4\n.ends\n"
+                    + MUX.replace("Nckp_p ckp ckn", "Nckp_p ckx ckn"))
+    with pytest.raises(spice.SimulationError, match="ckn to ckp"):
+        vco.loads(bench)
+
+
+def test_loads_need_the_divider(tmp_path):
+    with pytest.raises(spice.SimulationError, match="div4"):
+        vco.loads(Netlist(tmp_path, MUX))
+
+
 def test_load_edges_are_gentle(tmp_path):
-    bench = Netlist(tmp_path, "".join(f".subckt {cell} vdd vss\n.ends\n" for cell in vco.LOAD_CELLS))
-    rstb = next(line for line in vco.loads(bench) if line.startswith("Vrstb"))
-    times = [float(value) for value in rstb.split("PWL(")[1].split()[0::2]]
+    bench = Netlist(tmp_path, ".subckt div4 vdd vss ck ck4\n.ends\n" + MUX)
+    ramp = next(line for line in vco.loads(bench) if line.startswith("Vload"))
+    times = [float(value) for value in ramp.split("PWL(")[1].split()[0::2]]
     assert times[-1] - times[-2] >= 100e-12
     assert vco.EDGE >= 100e-12
 
@@ -352,3 +385,11 @@ def test_alternating_cycles_do_not_count():
     middles, freq = vco.cycle_frequencies(rises)
     _, (amplitude,), _ = vco.tone_fit(middles, freq, [10e6])
     assert amplitude == pytest.approx(1e6, rel=0.01)
+
+
+def test_whole_mux_loads_ck_with_the_outmux_itself(tmp_path, monkeypatch):
+    monkeypatch.setattr(vco, "WHOLE_MUX", True)
+    bench = Netlist(tmp_path, ".subckt div4 vdd vss ck ck4\n.ends\n" + MUX)
+    lines = vco.loads(bench)
+    assert "Xmux vload 0 ck 0 0 rstb ckm on_byp outmux" in lines
+    assert not any("mux_ck_side" in line for line in lines)

@@ -20,13 +20,19 @@ def square(t, freq, duty, start=0.0):
     return np.where(phase < duty, VDD, 0.0)
 
 
+# the outmux's ring-clock inverters, as the bench copies them onto ck
+MUX_CLOCK = ("Nckn_n ckn ck vss vss nmos_lvt l=20n nfin=2 $ first\nNckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=2\n"
+             "Nckp_n ckp ckn vss vss nmos_lvt l=20n nfin=3\nNckp_p ckp ckn vdd vdd pmos_lvt l=20n nfin=3\n")
+
+
 class FakeContext:
     """Stands in for spice.Context: records each deck and answers with a square wave on ck."""
 
     def __init__(self, folder, waves=None, failures=0, message="Timestep too small; time = 1e-09"):
         self.dir = Path(folder)
         self.netlist = self.dir / "cells.spice"
-        self.netlist.write_text("".join(f".subckt {cell} vdd vss\n.ends\n" for cell in vco.CELLS))
+        self.netlist.write_text("".join(f".subckt {cell} vdd vss\n{MUX_CLOCK if cell == 'outmux' else ''}.ends\n"
+                                        for cell in vco.CELLS))
         self.waves = waves or []
         self.failures = failures
         self.message = message

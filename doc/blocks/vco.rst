@@ -174,10 +174,19 @@ it gave -16.4 % and 1.73 % at tt.
 Testbench
 ---------
 
-The ring's output ``ck`` drives the real div4 and outmux, as in the loop.
-They sit on their own supply, so the vco's supply current stays its own, and
-they power up from a 100 ps ramp with ``rstb`` released at 0.3 ns, ``sel``
-low and ``byp`` quiet, so the mux passes the ring. Each group of four codes
+The ring's output ``ck`` drives the real div4 and the outmux's ring side as
+ck sees it: the outmux's inverter whose gates are on ck (making ckn) and the
+inverter that ckn drives into ckp, copied by the bench from the outmux in the
+cell netlist, with ckp loaded by 1 fF, the flip-flop and gate inputs it
+drives in the mux. The rest of the mux sits behind those two inverters on
+the loads' own supply. The whole outmux on ck (``rstb`` released at 0.3 ns,
+``sel`` low, ``byp`` quiet, so the mux passed the ring) read the same band
+map at tt within 0.004 %, with 1 or 2 fF on ckp (runs of the band map by
+hand, 2026-12-23), and took 2.1 times the CPU in every ring run: 246 against
+118 s for the band map, 572 against 238 s for the whole bench at tt, with
+every figure of the bench the same to four digits. The loads sit on their own
+supply, so the vco's supply current stays its own, and they power up from a
+100 ps ramp. Each group of four codes
 is one transient whose time step gives 50 steps to the fastest cycle in it,
 but never more than 2.5 ps. The edges of ck into the loads take 5 to 6.5 ps
 (tt), and with longer steps ngspice strode over one soon after start-up and
@@ -202,7 +211,8 @@ twice the windows and steps moved the figures by less than 0.1 % (tt). A
 second run takes the operating point with pd asserted for the power-down
 current. Other benches get the band map from ``tuning(ctx, codes, vctrls)``,
 so every bench that calls it needs div4 and outmux in its cells, and it
-fails without them.
+fails without them, or when the outmux has no inverter pair from ck to ckn
+and from ckn to ckp.
 
 Every step is capped at 2.5 ps, so CPU time follows simulated time, at 2.5
 to 4.5 ms a time point on a shared machine. At tt (runs/vco/tt, 897 s of
