@@ -56,17 +56,18 @@ RERUN_FACTOR = 1.5
 STEP_MATCH = 0.05e-12
 
 # The settling run has no ring at 6 GHz to follow, so its steps may reach
-# 20 ps. The trapezoidal rule rings on the bench's stiff nodes at such steps
+# 10 ps. The trapezoidal rule rings on the bench's stiff nodes at such steps
 # (a control through 1 kOhm onto its wire load, the middle node of a driver's
 # two inverters, poles under 1 ps) and stopped there with a time step too
 # small, so the settling run takes Gear's second order, which damps them,
 # and a charge tolerance of 1e-16 C, which keeps its steps short across the
 # PFD's pulses. At tt it read the same lock as trapezoidal steps of 3 ps
-# (static phase error 0.51 against 0.36 ps, model error 4.65 against 5.01 %)
-# in a third of the CPU.
-SETTLE_TMAX = 20.0
-SETTLE_RETRIES = 2
+# (static phase error 0.46 against 0.36 ps, model error 4.65 against 5.01 %)
+# in half the CPU. The solver still stops now and then, at 20 ps and at
+# 10 ps at ff_cold, so a stopped run is repeated at half the step.
+SETTLE_TMAX = 10.0
 SETTLE_OPTIONS = "method=gear maxord=2 chgtol=1e-16"
+SETTLE_RETRIES = 2
 
 # Ten reference cycles on transistors from the settling run's lock point,
 # with fb leading by TEN_CYCLE_STEP.
@@ -594,14 +595,14 @@ class Loop:
             try:
                 return self.run_at(step, tmax)
             except spice.SimulationError:
-                stopped = [log.name for log in self.ctx.dir.glob(f"*_{self.tag}.log")
-                           if "Timestep too small" in log.read_text()]
+                stopped = sorted(log for log in self.ctx.dir.glob(f"*_{self.tag}.log")
+                                 if "Timestep too small" in log.read_text())
                 if not self.settle or attempt == SETTLE_RETRIES or not stopped:
                     raise
                 # The stopped run's log keeps the solver's message under a new name. It is
                 # not printed, since signoff reads such a line in a bench's output as a failed run.
                 print(f"note: {self.tag} repeated at {tmax / 2:g} ps steps, the solver stopped at {tmax:g} ps "
-                      f"(see {', '.join(sorted(stopped))})", flush=True)
+                      f"(see {', '.join(log.name for log in stopped)})", flush=True)
                 for log in stopped:
                     log.rename(log.with_suffix(f".stopped_{tmax:g}ps"))
                 tmax /= 2

@@ -28,7 +28,10 @@ Settling run stopped at the first reference edge
    With steps above 3 ps the settling run (transistor bias, PFD, pump and filter with the fitted oscillator) stopped with "timestep too small" at the first reference or pd edge, from 10 ps at tt and from 5 ps at ff_cold. Gear integration, other solver options and a grid of breakpoints did not help. First fix: a 3 ps step cap, which set its CPU time at 1 to 2 s per simulated ns.
 
 Settling run too slow for the CI budget
-   With the 3 ps cap the two settling runs took 800 to 2,000 s of CPU a corner. Three causes lay under the earlier failure: the compiled oscillator bounded its steps only before fb's rising edges, so a 20 ps step struck its falling edge blind (ff_cold stopped at 6.05 ns, on an fb fall); the trapezoidal rule rang on the bench's sub-picosecond poles (a static control through 1 kOhm onto its wire load, and the middle node of the pd driver), which the solver named as the trouble node; and the default charge tolerance let steps grow across the PFD's pulses. Fix: the oscillator bounds its steps before both fb edges, the settling run drives its static controls straight from their sources, takes Gear's second order with a charge tolerance of 1e-16 C, and steps up to 20 ps, repeated at half the step if the solver still stops. At tt it read the same lock as before (static phase error 0.51 against 0.36 ps, model error 4.65 against 5.01 %) in a third of the CPU.
+   With the 3 ps cap the two settling runs took 800 to 2,000 s of CPU a corner. Three causes lay under the earlier failure: the compiled oscillator bounded its steps only before fb's rising edges, so a 20 ps step struck its falling edge blind (ff_cold stopped at 6.05 ns, on an fb fall); the trapezoidal rule rang on the bench's sub-picosecond poles (a static control through 1 kOhm onto its wire load, and the middle node of the pd driver), which the solver named as the trouble node; and the default charge tolerance let steps grow across the PFD's pulses. Fix: the oscillator bounds its steps before both fb edges, and the settling run drives its static controls straight from their sources and takes Gear's second order with a charge tolerance of 1e-16 C. At tt it read the same lock as before with steps of up to 20 ps (static phase error 0.51 against 0.36 ps, model error 4.65 against 5.01 %, in a third of the CPU) and of up to 10 ps (0.46 ps and 4.65 %, in half the CPU).
+
+Settling run stopped now and then at 20 and 10 ps
+   With those fixes the solver still stopped at ff_cold: in one run at 8.2 ns with 20 ps steps, in another at 60 ns with 20 ps and at 92 ns with 10 ps, each time naming the pd driver's middle node, and the same deck passed at 20 ps with a shorter stop time. No node-level change held (a capacitor on the drivers' middle nodes, pd and hold straight from their sources, a larger gmin). Fix: the settling run steps up to 10 ps, and a run that stops with a time step too small is repeated at half the step, twice at most; the stopped run's log is kept under a new name.
 
 Behavioural loop drifted away from the preset
    The behavioural filter named its capacitor node differently from the transistor filter, so the ``.ic`` on that node missed it and C1 started at 0 V. Fix: the same node name (zero) in both.

@@ -37,7 +37,7 @@ The settling run keeps the bias block, PFD, pump and filter as transistors (bloc
 
 The ten-cycle run puts every block back as transistors and starts in lock: the band and vctrl are those of the settling run's lock point (fb leading run), the C1 node starts at the same voltage, and the reference is placed 100 ps after an fb edge from one align run (the check needs the sign of the error, not its size, and a reference of the align run's own phase moves fb by up to 36 ps). It runs ten reference cycles and checks that fb makes exactly 10 edges in them and the ring exactly 24 edges in each of the 10 fb periods from the step (240 in all), and that vctrl moves down across the first PFD pulse. vctrl is read from 10 ps before that pulse, not from hold release, because vctrl still drifts while hold is high (0.7 mV over the 4 ns before the step at ss_hot), which is about the size of the pulse's own step. ``loop.locked`` is 1 only when both settling runs and the ten-cycle run pass. The power row (tt, locked at 6 GHz) reads every block's supply power in the ten-cycle run, from its first to its tenth reference edge.
 
-The settling run steps up to 20 ps, with Gear's second order and a charge tolerance of 1e-16 C, and its static controls come straight from their sources (doc/failures.rst, "Settling run too slow for the CI budget"). If the solver still stops with a time step too small, the run is repeated at half the step, twice at most. At tt these settings read the same lock as trapezoidal steps of 3 ps (static phase error 0.51 against 0.36 ps, model error 4.65 against 5.01 %, fb leading) in a third of the CPU: 140 against 413 s for the run.
+The settling run steps up to 10 ps, with Gear's second order and a charge tolerance of 1e-16 C, and its static controls come straight from their sources (doc/failures.rst, "Settling run too slow for the CI budget"). If the solver still stops with a time step too small, the run is repeated at half the step, twice at most, and the bench prints a note naming the stopped run's log. At tt these settings read the same lock as trapezoidal steps of 3 ps (static phase error 0.46 against 0.36 ps, model error 4.65 against 5.01 %, fb leading) in half the CPU: 194 against 413 s for the run, by hand.
 
 ``make loop-whole CORNER=...`` runs the whole transistor loop at both steps at any corner (about an hour of CPU), and ``make loop-two-run CORNER=...`` runs the two-run form.
 

@@ -1,6 +1,7 @@
 import importlib.util
 import sys
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -488,3 +489,58 @@ def test_supply_power_needs_a_window():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(spice.SimulationError):
         loop.supply_power(t, -np.ones_like(t), 0.7, 20e-9, 30e-9)
+
+
+# settling run retried at half the step
+
+class RetryContext:
+    def __init__(self, folder):
+        self.dir = Path(folder)
+
+
+def settling_loop(tmp_path, settle=True):
+    return loop.Loop(RetryContext(tmp_path), None, None, 3, 0.32, None, "settle_leading", "settle",
+                     loop.SETTLE_TMAX, "v(xpll.ck)", loop.N, settle=settle)
+
+
+def test_a_stopped_settling_run_is_repeated_at_half_the_step(tmp_path, monkeypatch):
+    steps = []
+
+    def run_at(self, step, tmax):
+        steps.append(tmax)
+        if len(steps) == 1:
+            (tmp_path / "loop_settle_leading.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 8e-09")
+            raise spice.SimulationError("loop_settle_leading: ngspice exited 1")
+        return {"tmax": tmax}
+
+    monkeypatch.setattr(loop.Loop, "run_at", run_at)
+    assert settling_loop(tmp_path).run(200e-12) == {"tmax": loop.SETTLE_TMAX / 2}
+    assert steps == [loop.SETTLE_TMAX, loop.SETTLE_TMAX / 2]
+    assert not (tmp_path / "loop_settle_leading.log").exists()
+    assert (tmp_path / f"loop_settle_leading.stopped_{loop.SETTLE_TMAX:g}ps").exists()
+
+
+def test_other_failures_and_transistor_runs_are_not_repeated(tmp_path, monkeypatch):
+    def run_at(self, step, tmax):
+        raise spice.SimulationError("no band reaches 6 GHz")
+
+    monkeypatch.setattr(loop.Loop, "run_at", run_at)
+    with pytest.raises(spice.SimulationError, match="6 GHz"):
+        settling_loop(tmp_path).run(200e-12)
+    (tmp_path / "loop_transistor.log").write_text("Timestep too small")
+    with pytest.raises(spice.SimulationError):
+        settling_loop(tmp_path, settle=False).run(200e-12)
+
+
+def test_the_retries_run_out(tmp_path, monkeypatch):
+    steps = []
+
+    def run_at(self, step, tmax):
+        steps.append(tmax)
+        (tmp_path / "loop_settle_leading.log").write_text("Timestep too small")
+        raise spice.SimulationError("stopped")
+
+    monkeypatch.setattr(loop.Loop, "run_at", run_at)
+    with pytest.raises(spice.SimulationError):
+        settling_loop(tmp_path).run(200e-12)
+    assert len(steps) == loop.SETTLE_RETRIES + 1

@@ -78,7 +78,9 @@ The main job runs the closed loop at the typical corner with every analog block 
 
     make loop
 
-It takes about 40 to 60 minutes on one core. In the sign-off run of commit c62e8d8, on a machine running eight benches at once, the loop bench took 3,503 s of CPU at tt: 2,415 s for the 336 ns transistor run, 781 s for the lagging step's settling run and 304 s for the model and its parameters. Most of that is one long transient, so while it runs the bench prints how far it has got about once a minute, for example `loop_transistor: 120 of 336 ns after 9 min`. Other transients that the benches run through moorclock/spice.py print the same line once they pass a minute. The figure comes from the progress value that ngspice writes to its output anyway, so it costs no simulation time and changes no result.
+It takes about 30 to 45 minutes on one core: in the sign-off run of commit c62e8d8, on a machine running eight benches at once, the 336 ns transistor run took 2,415 s of CPU. Most of that is one long transient, so while it runs the bench prints how far it has got about once a minute, for example `loop_transistor: 120 of 336 ns after 9 min`. Other transients that the benches run through moorclock/spice.py print the same line once they pass a minute. The figure comes from the progress value that ngspice writes to its output anyway, so it costs no simulation time and changes no result.
+
+Sign-off does not run that whole transistor loop. With both step signs it takes over 30 minutes at every corner, so the loop bench takes the specification's two-run form at each CI corner: a settling run on each step sign, and ten reference cycles with every block as transistors, started in lock (doc/loop_corners.rst). `make loop-whole CORNER=X` runs the whole transistor loop at both signs at any corner (about an hour of CPU), and `make loop-two-run CORNER=X` the form that sign-off uses (about 11 minutes at tt by hand).
 
 The tests (pytest, for the measurement code, the bench plumbing and the logic's Icarus reset and behavioural tests):
 
@@ -88,7 +90,7 @@ Both commands first do the set-up themselves (`make build`): the Python packages
 
     build/venv/bin/python benches/div.py --corner ss_hot --dir runs/mine/div_ss_hot
 
-`make bench-NAME CORNER=X` runs one bench (vco, div, cp, cp_mc, mux, bias, model, logic, loop) at one corner, `make lint` checks the logic, `make tables` regenerates the sizing tables, `make swap` repeats the bring-up from the behavioural loop, `make crossings` runs the block benches at the corner crossings, `make drift` measures a band's drift over supply and temperature, and `make results RESULTS_RUN='...'` writes the results tables of this file and the datasheet from a sign-off run.
+`make bench-NAME CORNER=X` runs one bench (vco, div, cp, cp_mc, mux, bias, model, logic, loop) at one corner, `make lint` checks the logic, `make tables` regenerates the sizing tables, `make swap` repeats the bring-up from the behavioural loop, `make crossings` runs the block benches at the corner crossings, `make drift` measures a band's drift over supply and temperature, `make vco-whole-mux CORNER=X` runs the vco bench with the whole outmux on ck in place of its two ring-clock inverters, and `make results RESULTS_RUN='...'` writes the results tables of this file and the datasheet from a sign-off run.
 
 The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moorclock/corners.py. A bench or the table generator stops at once with a one-line message and a non-zero exit when the corner is unknown (the message lists the corners) or when `$PDK_ROOT` does not hold the ASAP7 models (the message names PDK_ROOT and the folder or file that is missing). `make bench-NAME` with a name that is not a bench lists the benches.
 
