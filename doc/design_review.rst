@@ -298,5 +298,5 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - TL-4
      - The whole sign-off took about 18,600 s of CPU, which does not fit CI's 120 minutes on a 2-core machine, and the vco bench once ran out of its 30 minutes on a loaded machine.
      - Serious
-     - The vco bench takes only the binding control end in its drift check and one run for the three supply tones, the model, loop and logic benches measure only what they use, the loop runs in the two-run form at the corners where the whole transistor loop exceeds 30 minutes, and the planted faults aim at rows held at tt or at the controller's Icarus testbench.
-     - doc/cpu_time.rst, from the sign-off run.
+     - The vco bench takes only the binding control end in its drift check and one run for the three supply tones, the model, loop and logic benches measure only what they use, and the planted faults aim at rows held at tt or at the controller's Icarus testbench. The loop takes the two-run form at every corner, since the whole transistor loop at both step signs exceeds 30 minutes at each; its settling run steps up to 10 ps with Gear's second order, and its ten-cycle run places its step from one align run. Every ring run carries the outmux's two ring-clock inverters in place of the whole mux (the same band map within 0.004 %). Each bench's time-out is at least three times its CPU time in that run. The whole sign-off took 7,028 s of CPU in the sign-off run of commit 76cb652, in 31 minutes on 8 cores.
+     - doc/cpu_time.rst, every bench at every corner from the sign-off run of commit 76cb652; the whole transistor loop at every corner by ``make loop-whole`` (doc/loop_corners.rst).

@@ -44,91 +44,59 @@ The settling run steps up to 10 ps, with Gear's second order and a charge tolera
 Results
 -------
 
-The runs below were made by hand with ``build/venv/bin/python benches/loop.py --corner CORNER --dir runs/loop/CORNER_COMMIT`` at the commit named, with the PFD whose keepers hang from nodes the reset cuts off (a0e51dd) and the model that carries the detector gain (1beae89). The model's parameters were measured in the same run folder, except at ff_cold, where they come from ``runs/loop/ff_cold_f7a5b21`` (same netlists, measured 10 minutes earlier). Transistor figures are from the schematic, and a figure from a settling run comes from transistor bias, PFD, pump and filter with the behavioural oscillator and dividers.
+Sign-off
+~~~~~~~~
 
-.. list-table:: Loop bench figures, each with the run it comes from
+The figures below come from the sign-off run of commit 76cb652 (.ci/run on a clean clone, 2026-12-23), each from the run the bench names in its log. Transistor figures are from the schematic, and a figure from a settling run comes from transistor bias, PFD, pump and filter with the behavioural oscillator and dividers. No settling run stopped on a time step, so none was repeated.
+
+.. list-table:: Loop bench figures in the sign-off run of commit 76cb652
    :header-rows: 1
 
    * - Figure
-     - tt (3d1fec1)
-     - ss_hot (b84023b)
-     - ff_cold (92229ab)
-   * - locked
-     - 1 (loop_transistor)
-     - 1 (both settling runs and loop_ten_cycle)
-     - 1 (both settling runs and loop_ten_cycle)
-   * - static_phase_error_ps
-     - 0.66 (loop_transistor)
-     - 6.08 (loop_settle_lagging, the worse step)
-     - 0.22 (loop_settle_leading, the worse step)
-   * - power_mw
-     - 0.981 (loop_transistor)
-     -
-     -
-   * - model_error_leading_pct
-     - 3.66 (loop_transistor, 191.9 ps step)
-     - 4.46 (loop_settle_leading, 200.0 ps step)
-     - 5.01 (loop_settle_leading, 200.0 ps step)
-   * - model_error_lagging_pct
-     - 3.15 (loop_settle_lagging, -204.6 ps step)
-     - 2.92 (loop_settle_lagging, -199.8 ps step)
-     - 5.39 (loop_settle_lagging, -199.8 ps step)
-   * - model_error_pct
-     - 3.66
-     - 4.46
-     - 5.39
-   * - ten_cycle_count_ok, ten_cycle_correction_ok
-     -
-     - 1, 1 (first error -49.9 ps, last 1.7 ps, vctrl -1.31 mV across the first pulse)
-     - 1, 1 (first error -49.9 ps, last 6.4 ps, vctrl -2.40 mV across the first pulse)
-   * - bench CPU (s)
-     - 2362
-     - 1741
-     - 1734, and about 250 for the parameters in ``runs/loop/ff_cold_f7a5b21``
+     - tt
+     - ss_hot
+     - ff_cold
+   * - preset band, vctrl (V)
+     - 3, 0.3234
+     - 1, 0.3692
+     - 9, 0.3532
+   * - locked (both settling runs and loop_ten_cycle)
+     - 1
+     - 1
+     - 1
+   * - static phase error, fb leading / lagging (ps)
+     - 0.50 / 0.32
+     - 5.29 / 5.75
+     - 0.56 / 0.16
+   * - static_phase_error_ps (the worse step)
+     - 0.50
+     - 5.75
+     - 0.56
+   * - model error, fb leading / lagging (%)
+     - 4.57 / 3.50
+     - 4.35 / 2.86
+     - 5.17 / 5.66
+   * - model_error_pct (the worse step)
+     - 4.57
+     - 4.35
+     - 5.66
+   * - ten-cycle run: first and last error (ps), vctrl across the first pulse (mV)
+     - -95.6, 10.1, -3.31
+     - -82.1, 4.9, -2.18
+     - -97.0, 16.5, -4.63
+   * - power_mw (loop_ten_cycle, row at tt)
+     - 0.978
+     - 0.747
+     - 1.509
+   * - CPU (s): parameters and model / settling runs, leading and lagging, with their align runs / ten-cycle run / bench
+     - 122 / 234, 214 / 253 / 824
+     - 122 / 284, 291 / 242 / 940
+     - 131 / 234, 224 / 250 / 841
 
-The run at tt placed the step from one align run with a reference of arbitrary phase, so the PFD saw 191.9 and -204.6 ps. The model ran on the step the PFD saw in every case. An earlier run at ss_hot with one align run (3d1fec1, ``runs/loop/ss_hot_3d1fec1``) saw 164.4 and -235.6 ps and gave locked 1, static phase error 6.09 ps, model errors 5.16 and 2.47 %, both ten-cycle checks 1, in 1481 s. The settling runs at tt and ss_hot took 5 ps steps, and the one at ff_cold 3 ps.
-
-.. list-table:: CPU seconds by run
-   :header-rows: 1
-
-   * - Run
-     - tt (3d1fec1)
-     - ss_hot (b84023b)
-     - ff_cold (92229ab)
-   * - model parameters and model runs
-     - 237
-     - 246
-     - 6, and about 250 for the parameters
-   * - transistor loop, fb leading, with its align run
-     - 1760 (322 ns)
-     -
-     -
-   * - settling run, fb leading, with its align runs
-     -
-     - 503 (431 ns)
-     - 727 (358 ns)
-   * - settling run, fb lagging, with its align runs
-     - 363 (334 ns)
-     - 522 (459 ns)
-     - 610 (348 ns)
-   * - ten-cycle run with its align runs
-     -
-     - 467 (51 ns)
-     - 388 (51 ns)
-
-At tt the bench fits its 2,500 s. At ss_hot it takes 1741 s and at ff_cold about 1990 s, each against 400 s. The settling runs alone take over twice that budget, so the two-run form does not yet meet the CPU target at the hot and cold corners, though it costs less than the whole transistor loop at both steps there (over 3,600 s).
+Both settling runs at each corner ran long enough for the model's settling plus 15 % (326 and 334 ns at tt, 422 and 509 ns at ss_hot, 316 and 353 ns at ff_cold). The ten-cycle runs counted 10 fb edges and 240 ring edges at every corner, with a correction of the right sign.
 
 Whole-loop runs
----------------
+~~~~~~~~~~~~~~~
 
-.. list-table:: Whole transistor loop runs
-   :header-rows: 1
+``make loop-whole CORNER=X`` runs the whole transistor loop, every block on the schematic, at both step signs, each against the model on the same step. The runs below were made by hand at commit 641fcec, whose whole transistor loop, model and parameters are those of 76cb652, in runs/loop_whole/CORNER.
 
-   * - Corner, step
-     - Commit, run folder
-     - Result
-   * - tt, fb leading (191.9 ps seen)
-     - 3d1fec1, ``runs/loop/tt_3d1fec1``
-     - locked, static phase error 0.66 ps, 0.981 mW, model error 3.66 %, 1760 s of CPU for 322 ns
-
-A whole-loop run at tt with the earlier PFD was stopped at 150 ns when the PFD changed. No whole transistor loop has been run at ss_hot or ff_cold with the current design.

@@ -290,8 +290,12 @@ their phase errors at the PFD cycle by cycle from the step on. The figure
 model_error_pct is the largest difference between the two at the same
 reference cycle, over the cycles both runs have, as a percentage of the step.
 In the sign-off run of commit c8d709c it was 7.6 % at tt, 8.4 % at ss_hot and
-7.3 % at ff_cold (limit 20 %), and doc/plots/model_vs_transistor_tt.png shows
-both traces at tt.
+7.3 % at ff_cold (limit 20 %). With both loops started alike and both step
+signs, the sign-off run of commit 76cb652 read 4.57 % at tt, 4.35 % at ss_hot
+and 5.66 % at ff_cold against the settling run, and the whole transistor loop
+at tt (``make loop-whole``, commit 641fcec, by hand) 3.72 % with fb leading
+and 6.36 % with fb lagging; doc/plots/model_vs_transistor_tt.png shows the
+fb-leading traces of that whole-loop run.
 
 At the ff_hot_low crossing, where that figure read 23.1 % with the earlier
 PFD, the model bench on the current PFD (``runs/model/ff_hot_low``, by hand,

@@ -101,20 +101,22 @@ def met(row, value):
     return True
 
 
-# The loop bench runs the whole transistor loop at tt and the two-run form
-# at ss_hot and ff_cold (benches/loop.py, form()).
-LOOP_SOURCE = ("schematic at tt; at ss_hot and ff_cold the settling run (transistor bias, PFD, pump "
-               "and filter, fitted oscillator and dividers) and ten reference cycles on the schematic")
-MODEL_ERROR_SOURCE = ("model against the schematic for fb leading at tt, against the settling run "
-                      "for fb lagging at tt and for both signs at ss_hot and ff_cold")
+# The loop bench takes the two-run form at every corner (benches/loop.py,
+# form()): a settling run on each step sign and ten reference cycles on the
+# schematic, started in lock.
+SETTLING_RUN = "the settling run (transistor bias, PFD, pump and filter, fitted oscillator and dividers)"
+LOOP_SOURCES = {
+    "loop.locked": f"{SETTLING_RUN} at both step signs, and ten reference cycles on the schematic started in lock",
+    "loop.static_phase_error_ps": f"{SETTLING_RUN}, the worse step sign",
+    "loop.power_mw": "ten reference cycles on the schematic, started in lock at 6 GHz",
+    "loop.model_error_pct": f"model against {SETTLING_RUN}, the worse of fb leading and fb lagging",
+}
 
 
 def source(row):
     bench = row["figure"].split(".")[0]
-    if row["figure"] == "loop.model_error_pct":
-        return MODEL_ERROR_SOURCE
-    if bench == "loop" and row.get("corners", list(CORNERS)) != ["tt"]:
-        return LOOP_SOURCE
+    if row["figure"] in LOOP_SOURCES:
+        return LOOP_SOURCES[row["figure"]]
     return SOURCES.get(bench, "schematic")
 
 

@@ -94,6 +94,8 @@ def test_loop_rows_name_the_form_of_each_corner():
     every = {"name": "lock_corners", "figure": "loop.locked"}
     typical = {"name": "power", "figure": "loop.power_mw", "corners": ["tt"]}
     agreement = {"name": "model_agreement", "figure": "loop.model_error_pct"}
+    error = {"name": "static_phase_error", "figure": "loop.static_phase_error_ps"}
     assert "settling run" in results.source(every) and "ten reference cycles" in results.source(every)
-    assert results.source(typical) == "schematic"
+    assert "ten reference cycles" in results.source(typical) and "settling" not in results.source(typical)
     assert "fb lagging" in results.source(agreement) and "settling run" in results.source(agreement)
+    assert "settling run" in results.source(error) and "ten reference" not in results.source(error)

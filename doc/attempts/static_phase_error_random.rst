@@ -7,7 +7,11 @@ stretch limit is 8 ps.
 
 Best figure: 20.2 ps at tt, 33.0 ps at ss_hot and 18.3 ps at ff_cold
 (schematic, ``python3 benches/cp_mc.py --corner X``, one run at each CI
-corner, with the balance of each seed's own charges described below).
+corner, with the balance of each seed's own charges described below), with
+the PFD before its keepers were gated by the reset. With the gated PFD the
+sign-off runs read 27.3 ps at tt (cp_mc runs at tt alone there): the same
+charge out of balance turns into more phase, since the detector's gain fell
+from 1.6 to 0.93 times the pump current (doc/blocks/cp.rst).
 
 Attempt 1
 ---------

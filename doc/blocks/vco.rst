@@ -184,7 +184,11 @@ the loads' own supply. The whole outmux on ck (``rstb`` released at 0.3 ns,
 map at tt within 0.004 %, with 1 or 2 fF on ckp (runs of the band map by
 hand, 2026-12-23), and took 2.1 times the CPU in every ring run: 246 against
 118 s for the band map, 572 against 238 s for the whole bench at tt, with
-every figure of the bench the same to four digits. The loads sit on their own
+every figure of the bench the same to four digits. ``make vco-whole-mux
+CORNER=tt`` at commit 641fcec repeated the whole bench with the whole outmux:
+its band map lay within 0.0031 % of the sign-off run of commit 76cb652, every
+figure agreed to four digits, and it took 551 s of CPU against that run's 227 s.
+The loads sit on their own
 supply, so the vco's supply current stays its own, and they power up from a
 100 ps ramp. Each group of four codes
 is one transient whose time step gives 50 steps to the fastest cycle in it,
