@@ -100,3 +100,36 @@ Whole-loop runs
 
 ``make loop-whole CORNER=X`` runs the whole transistor loop, every block on the schematic, at both step signs, each against the model on the same step. The runs below were made by hand at commit 641fcec, whose whole transistor loop, model and parameters are those of 76cb652, in runs/loop_whole/CORNER.
 
+.. list-table:: Whole transistor loop at both step signs (make loop-whole, commit 641fcec, by hand)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - locked, fb leading / lagging
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - static phase error, fb leading / lagging (ps)
+     - 0.66 / 0.52
+     - 6.00 / 6.29
+     - 0.28 / 0.11
+   * - model error, fb leading / lagging (%)
+     - 3.72 / 6.36
+     - 5.22 / 7.69
+     - 6.24 / 10.12
+   * - power at lock, fb leading run (mW)
+     - 0.981
+     - 0.749
+     - 1.514
+   * - run length, fb leading / lagging (ns)
+     - 322 / 331
+     - 428 / 465
+     - 313 / 354
+   * - CPU (s): fb leading / lagging / bench
+     - 1441 / 1544 / 3093
+     - 1946 / 1958 / 4011
+     - 1460 / 1679 / 3258
+
+Every row that the loop bench judges holds in the whole transistor loop at every corner, at both step signs. Against the settling run of the sign-off, the whole loop reads a static phase error up to 0.7 ps larger at ss_hot (6.29 against 5.75 ps, both under the 8 ps row), and a model error up to 4.5 points larger at ff_cold with fb lagging (10.1 against 5.7 %, against the 20 % row): the settling run's fitted oscillator and dividers follow the model's own, so the model agrees with it more closely than with the transistor ring and dividers. The whole loop at both signs took 3,093 to 4,011 s of CPU a corner, which is why sign-off takes the two-run form.
