@@ -195,11 +195,12 @@ def reference_source(first):
     return f"PULSE(0 {{vdd}} {first - REF_RAMP / 2:.6g} {REF_RAMP:g} {REF_RAMP:g} {PERIOD / 2 - REF_RAMP:.6g} {PERIOD:g})"
 
 
-def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, saves=(), osdi=None, options=""):
+def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, saves=(), osdi=None):
     """The loop deck. The reference source rises first at `ref_first`; hold stays high unless `release` is given.
 
-    `osdi` names a compiled model to load besides the kit's, and `options`
-    adds to the solver's options.
+    `osdi` names a compiled model to load besides the kit's. A deck with it
+    is a settling run, which takes SETTLE_OPTIONS and its static controls
+    straight from their sources.
     """
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = ctx["vdd"]
@@ -236,7 +237,7 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
         "Xpll vdd 0 ref byp pd band3 band2 band1 band0 nsel1 nsel0 hold preset sel rstb clk_out fb on_byp pll",
         "Cload clk_out 0 50f",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.zero)={vctrl:.5f}",
-        f".options reltol=1e-3 {options or 'method=trap'}",
+        f".options reltol=1e-3 {'method=trap' if osdi is None else SETTLE_OPTIONS}",
         f".save {vectors}",
         f".tran 1p {tstop:.6g} 0 {tmax:g}p uic",
     ]
@@ -335,8 +336,7 @@ def pfd_reset_at(t, up, dn, time, vdd):
 def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_START):
     """Feedback edges, the reference driver's delay and the bias settling, from a run with hold high."""
     tstop = RELEASE + CLEAR + PERIOD + 0.5e-9
-    body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi,
-                options=SETTLE_OPTIONS if osdi else "")
+    body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi)
     out = ctx.run(name, body, tstop=tstop, vectors=["v(ref)", "v(fb)", "v(xpll.ib_cp)"], netlist=netlist)
     t, vdd = out["time"], ctx["vdd"]
     fb = edges(t, out["v(fb)"], vdd / 2)
@@ -639,8 +639,7 @@ class Loop:
             print(f"run loop_{self.tag}: {self.description}, {length * 1e9:.0f} ns, about "
                   f"{estimate(ctx, length, self.settle) / 60:.0f} min of CPU", flush=True)
             body = deck(ctx, self.code, self.vctrl, length, plan["source_first"], plan["release"], tmax,
-                        saves=[self.ring, "v(xpll.up)", "v(xpll.dn)"], osdi=osdi,
-                        options=SETTLE_OPTIONS if osdi else "")
+                        saves=[self.ring, "v(xpll.up)", "v(xpll.dn)"], osdi=osdi)
             out = ctx.run(f"loop_{self.tag}", body, tstop=length,
                           vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", self.ring, "i(vdd)",
                                    "v(xpll.up)", "v(xpll.dn)"], netlist=self.netlist)

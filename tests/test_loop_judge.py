@@ -434,7 +434,7 @@ def test_settling_deck_drives_statics_straight_and_damps_stiff_nodes():
     class Ctx(dict):
         pass
     ctx = Ctx(vdd=0.7)
-    settle = loop.deck(ctx, 3, 0.32, 10e-9, osdi="ring.osdi", options=loop.SETTLE_OPTIONS)
+    settle = loop.deck(ctx, 3, 0.32, 10e-9, osdi="ring.osdi")
     whole = loop.deck(ctx, 3, 0.32, 10e-9)
     assert "Rpreset" not in settle and "Vpreset preset 0 0" in settle
     assert "method=gear" in settle and "chgtol=1e-16" in settle
