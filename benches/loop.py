@@ -467,7 +467,7 @@ def ten_cycle_judge(t, ref, fb, ck, vctrl, vdd, step_ref, cycles=TEN_CYCLES, rat
     correction_ok = bool(moved * errors[0] > 0)
     return {"count_ok": count_ok, "correction_ok": correction_ok, "fb_count": int(window.size),
             "ring_count": int(counts.sum()), "ring_counts": counts, "vctrl_move_mv": moved * 1e3,
-            "errors": errors}
+            "errors": errors, "ref_edges": ref_edges}
 
 
 # ---- model
@@ -710,8 +710,7 @@ def ten_cycle(ctx, code, vctrl, netlist, tmax=TMAX, step=TEN_CYCLE_STEP):
     result = ten_cycle_judge(t, out["v(ref)"], out["v(fb)"], out["v(xpll.ck)"], out["v(xpll.vctrl)"], vdd,
                              plan["ref"])
     # every block's supply power in lock at 6 GHz, from the first to the tenth reference edge
-    ref_edges = edges(t, out["v(ref)"], vdd / 2)
-    ref_edges = ref_edges[from_step(ref_edges, plan["ref"])][:TEN_CYCLES]
+    ref_edges = result["ref_edges"]
     result["power_mw"] = supply_power(t, out["i(vdd)"], vdd, ref_edges[0], ref_edges[-1]) * 1e3
     result["cpu"] = spice.cpu_seconds() - before
     return result

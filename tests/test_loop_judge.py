@@ -383,6 +383,7 @@ def test_ten_cycles_check_the_sign_of_the_correction(error, move, right):
     assert result["correction_ok"] == right
     assert result["vctrl_move_mv"] == pytest.approx(move * 1e3)
     assert result["errors"][0] == pytest.approx(error)
+    assert len(result["ref_edges"]) == 10 and result["ref_edges"][0] == pytest.approx(FIRST_REF, abs=5e-12)
 
 
 def test_ten_cycles_catch_a_missing_ring_edge():
