@@ -102,6 +102,18 @@ vco bench could not settle on the regulated ring
 rstb edge stopped the regulated ring's runs
    A 20 ps rstb release edge in the ring's load made ngspice stop with "timestep too small" at the rstb source. Fix: the bench's rstb, band and vctrl edges take 100 ps.
 
+Fourth regulator's first stage on vring did not start
+   Run from vring, so that its loads would not follow vdd, the first stage had no current with vring at 0, the pass device stayed off and the operating point landed at vring = 0 even with vring set to 0.5 V as a starting guess. Fix: the first stage runs from vdd, and its supply ripple is now the largest open item of that attempt (doc/attempts/regulated_ring.rst).
+
+Fourth regulator's tail bias carried 6.5 % of the supply ripple
+   The tail nodes follow vdd through the first stage's loads, and with the tail gates behind 10 kOhm and 2 pF their Cgd carried the ripple onto the gates (ss_hot, 10 MHz). Fix: 1 kOhm and 20 pF, worth 1 to 2 dB of rejection.
+
+Fourth regulator started 12 to 22 mV low
+   While the reference filter was bypassed, the bias diode ran at nine times its current through a 16-fin PMOS switch that carried only about 0.24 mA, so vbn sat 36 mV low, and the filter then crept back with its 2 us time constant (vring 11.9 mV low at tt and 22.0 mV low at ss_hot 400 ns after pd fell). Fix: a 128-fin switch. vring now ends 0.3 to 2.9 mV from its operating point.
+
+Fourth regulator's loop gain read negative at low frequency
+   The first break was at the amplifier's input alone, while the reference's mirror still ran from vring, so its own loop through vref stayed closed with a gain near 9 and the bench read a loop with a right-half-plane pole. Fix: the reference runs from the vsense input too, so the break opens every path back from vring.
+
 Supply-pushing fit read a 20 MHz component as the tone
    Over one tone period a fit of a line and one sinusoid let the tone's second harmonic leak about 70 % into its amplitude, and the two-tone run's mixing products read as a carrier still settling. Fix: the fit carries the tone's harmonics, the sum and difference of the tones and a term that alternates from cycle to cycle (div4 loads alternate cycles differently).
 

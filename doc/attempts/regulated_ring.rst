@@ -4,8 +4,9 @@ regulated_ring
 Rows: band_drift (vco.drift_margin_pct, at least 0), supply_pushing
 (vco.supply_pushing_pct, at most 0.03 %, stretch 0.013 %) and
 regulator_headroom (vco.regulator_headroom_mv, at least 0), all rows of the
-project's own configuration, and the jitter budget's regulator line (at most
-3 nV/rtHz at vring from 1 to 125 MHz).
+project's own configuration, and the jitter budget's line for all noise at
+vring (about 5 nV/rtHz from 1 to 125 MHz, 3 nV/rtHz for the first three
+attempts).
 
 The vco block still has the header ring, whose current comes from vdd through
 a PMOS header and a V-to-I mirror. On it the vco bench gives a drift margin of
@@ -14,9 +15,9 @@ no pass device to measure. The figures of every CI corner are in signoff/pending
 
 The ring needs a supply of its own: a PMOS pass device from vdd to vring and
 an error amplifier that holds vring to a reference set by the V-to-I stage.
-Two such rings were built and simulated. Neither went into the block, because
-each left a row of the loop or the noise line far off, and the loop, pump and
-model benches had not been rerun on them.
+Four such regulators were built and simulated. None went into the block,
+because each left supply rejection or the noise line short, and the loop,
+pump and model benches have not been rerun on any of them.
 
 Attempt 1
 ---------
@@ -166,17 +167,110 @@ run in moderate inversion, so the pair's offset grew with the tail current and
 added to the tuning gain. Giving Nvn twice the fins of the chain and trimming
 the offset with the rvt input's fins restored it.
 
-Next
-----
+Attempt 4
+---------
 
-The reference should carry only a fixed part, filtered below 100 kHz as the
-jitter budget foresees, with the tuning current fed straight into the
-amplifier, so that only the V-to-I and the amplifier remain unfiltered. The
-amplifier's tail should not follow vref, so that ss_hot keeps its gm, or a
-second gain stage should take the loop gain at 10 MHz past 25 dB. vring needs a
-pull-down, so that its settling does not depend on the ring's own current. Then
-the ring goes on it, the loop filter is reset from its Kvco, and the pump,
-model, loop and logic benches are rerun at every CI corner.
+The fourth regulator follows the revised plan and is kept as its own
+subcircuit, blocks/vco_regulator.sp, with its own testbench
+(``make regulator CORNER=X``, benches/regulator.py). It is not in the vco
+block yet, and the ring has not been run on it.
+
+- The error amplifier has two stages on fixed tails from ib_vco. The first is
+  an NMOS pair whose loads are PMOS diodes carrying a quarter of each half,
+  beside fixed bleed sources and a cross-coupled pair, for a gain of about 8.
+  Its vring input is rvt and its vref input slvt, so it balances with vring
+  about 0.14 V above vref.
+- The second stage is an NMOS pair that steers its tail between two PMOS
+  diodes. The pass device (pmos_lvt, 4096 fins at l = 40 nm) mirrors one of
+  them 16 times, so its gate sits on a diode to vdd and the pair's tail
+  cancels the ripple on the drains. The 200 pF output capacitor sets the
+  dominant pole with no series resistor.
+- The reference is a replica of a ring stage at a quarter of its size, fed
+  twice the current of a PMOS diode that sums the V-to-I current and a fixed
+  current. The fixed current comes from the ib_vco bias through a 100 kOhm,
+  20 pF filter (80 kHz). The diode, the mirror and the V-to-I run from vring
+  (the block's vsense input), so no mirror from vdd feeds the reference.
+- The block has no preset input, so a timer bypasses the filter for about
+  200 ns after pd falls, and the bias diode runs at nine times its current
+  meanwhile so that the filter's capacitor reaches its final voltage.
+
+Figures from the regulator bench by hand on the schematic (vctrl at 0.2 and
+0.45 V, a 700 Ohm load for the ring, ib_vco from an ideal 10 uA sink; loop
+gain with the loop broken at vsense, which opens the amplifier input and the
+reference's supply together; worst of the two ends):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vring (V)
+     - Loop gain at 10 MHz (dB)
+     - Crossover (MHz)
+     - Phase margin (deg)
+     - Rejection at 1 / 10 / 50 / 125 MHz (dB)
+     - Headroom (mV)
+     - Noise at vring (nV/rtHz)
+     - Start-up (ns)
+     - Own current (uA)
+   * - tt
+     - 0.434 to 0.482
+     - 17.7
+     - 77.2
+     - 82.2
+     - 34.5 / 37.0 / 38.5 / 41.3
+     - 127.9
+     - 6.63
+     - 51.0
+     - 864
+   * - ss_hot
+     - 0.424 to 0.472
+     - 11.4
+     - 37.5
+     - 89.0
+     - 29.3 / 33.3 / 37.2 / 42.4
+     - 69.5
+     - 5.72
+     - 40.9
+     - 766
+   * - ff_cold
+     - 0.439 to 0.485
+     - 21.8
+     - 124.2
+     - 80.1
+     - 38.2 / 40.1 / 41.1 / 41.9
+     - 182.1
+     - 5.49
+     - 33.3
+     - 964
+
+Against the rows and review items:
+
+- Rejection at 10 MHz is 33.3 to 40.1 dB against the 46 to 48 dB that
+  0.03 % needs at the ring's measured 3.4 to 7.9 % per 10 mV of vring
+  (ring alone on an ideal vring, band 0 and band 5, 0.40 to 0.55 V). The
+  worst point is the top of the control range at ss_hot, where the rejection
+  at 1 MHz (29.3 dB) is below that at 10 MHz, so the ripple enters ahead of
+  the loop's gain and not through the pass device alone. Splitting the supply
+  at ss_hot and vctrl = 0.45 V: the pass device and its mirror alone give
+  43 dB, and everything but the first stage's loads and the bias gives
+  40.6 dB. Balancing the second stage at the nominal load, and cascoding the
+  first stage's inputs, each moved it by under 1 dB.
+- Loop gain at 10 MHz is 11.4 to 21.8 dB against at least 20 dB (R-16), met
+  at ff_cold only.
+- The noise at vring is 5.5 to 6.6 nV/rtHz against 5, led by the reference
+  mirror's diode and mirror and the fixed-current sink (at tt 3.6, 2.9 and
+  2.6 nV/rtHz). It is a flat average over 1 to 125 MHz from .noise, flicker
+  included, and has not been carried through the loop into jitter.
+- Headroom at ss_hot is 69.5 mV at 0.7 mA of load, with single matched
+  devices. R-17's repeated instances and three-sigma offset are not built.
+- vring spans 46 to 48 mV over the control range, about two thirds of the
+  header ring's tuning, so the filter could not keep its values.
+
+Next, the first stage needs a supply that does not follow vdd (it cannot run
+from vring, see doc/failures.rst), and the pass path about 8 dB more, from a
+longer pass device or more second-stage current. Then the ring goes on it,
+with R-17's repeated instances, and the pump, model, loop and logic benches
+are rerun at every CI corner.
 
 The netlist of attempt 3, between the band bank and the bias input of the vco
 block, replacing the header, the V-to-I and the offset:

@@ -171,6 +171,37 @@ regulators tried so far are described in the attempts note
 --dir runs/vco/X`` at commit dda12d5 (schematic, by hand). The bench before
 it gave -16.4 % and 1.73 % at tt.
 
+Regulator
+---------
+
+The ring's regulated supply is designed on its own bench first, as the
+subcircuit vco_regulator in blocks/vco_regulator.sp, and is not yet part of
+this block. Its vsense input carries every path back from vring (the
+amplifier's input and the reference's supply), so the bench breaks the loop
+there, and in the block vsense is tied to vring. ``make regulator CORNER=X``
+runs it at both ends of the control range with a 700 Ohm resistor for the
+ring and prints vring, loop gain at 10 MHz, crossover and phase margin,
+supply rejection at 1, 10, 50 and 125 MHz, the pass device's headroom, the
+noise at vring with its largest devices, and the start-up time from pd, in
+about 5 s of CPU.
+
+By hand on the fourth attempt (schematic, worst of the two ends):
+
++---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
+| Corner  | Loop gain, 10 MHz (dB)   | Phase margin (deg)      | Rejection, 10 MHz  | Headroom (mV) | Noise at vring (nV/rtHz)|
+|         |                          |                         | (dB)               |               |                         |
++=========+==========================+=========================+====================+===============+=========================+
+| tt      | 17.7                     | 82.2                    | 37.0               | 127.9         | 6.63                    |
++---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
+| ss_hot  | 11.4                     | 89.0                    | 33.3               | 69.5          | 5.72                    |
++---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
+| ff_cold | 21.8                     | 80.1                    | 40.1               | 182.1         | 5.49                    |
++---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
+
+The rejection falls 6 to 15 dB short of what the pushing row needs, so the
+ring has not been put on it. The attempts note "regulated_ring" has the
+design, every figure and what comes next.
+
 Testbench
 ---------
 

@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+"""Ring regulator testbench: output level, loop gain, supply rejection, headroom, noise and start-up."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from moorclock import measure, noise, spice
+
+CELL = "vco_regulator"
+VCTRL_ENDS = (0.2, 0.45)
+VCTRL_STARTUP = 0.325
+RING_LOAD_OHM = 700
+IB_VCO = 10e-6
+DEAD_VRING = 0.2
+
+# loop gain and supply rejection
+AC_SWEEP = "dec 20 1e5 1e10"
+LOOP_GAIN_AT = 10e6
+REJECTION_AT = (1e6, 10e6, 50e6, 125e6)
+SAME_OP = 1e-3
+SAME_GAIN_DB = 0.5
+
+# noise
+NOISE_BAND = (1e6, 125e6)
+# A dec sweep ends on its last point below the stop frequency, which is
+# 100 MHz for a stop of 125 MHz at 10 a decade. We stop at 130 MHz to get
+# the point at 126 MHz and interpolate the band edge.
+NOISE_SWEEP = "dec 10 1e6 130e6 1"
+NOISE_SUM = 0.02
+LARGEST = 5
+
+# start-up
+PD_FALL = 2e-9
+PD_EDGE = 100e-12
+PD_SOURCE_OHM = 1e3
+TSTOP = 600e-9
+MAX_STEP = 100e-12
+SETTLE_BAND = 0.01
+FINAL_WINDOW = 20e-9
+
+PASS = "@n.x1.npass"
+
+
+# ---- measurement helpers
+
+def _spectrum(freq, values, what, kind=float):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if freq.ndim != 1 or values.shape != freq.shape or freq.size < 2:
+        raise spice.SimulationError(f"{what}: frequency and values differ in shape or hold fewer than two points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise spice.SimulationError(f"{what}: a value is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise spice.SimulationError(f"{what}: frequencies must be positive and rising")
+    return freq, values
+
+
+def crossover(freq, loop):
+    """First frequency at which |T| falls through 0 dB, and the phase margin there in degrees."""
+    freq, loop = _spectrum(freq, loop, "loop gain", complex)
+    if np.any(loop == 0):
+        raise spice.SimulationError("loop gain: T is zero at some frequency")
+    gain = 20 * np.log10(np.abs(loop))
+    if gain[0] <= 0:
+        raise spice.SimulationError(f"loop gain: T is below 0 dB already at {freq[0]:.3g} Hz")
+    falls = np.nonzero((gain[:-1] > 0) & (gain[1:] <= 0))[0]
+    if falls.size == 0:
+        raise spice.SimulationError(f"loop gain: T stays above 0 dB up to {freq[-1]:.3g} Hz")
+
+    # T can start on the negative real axis, where np.angle gives +180 or
+    # -180 by the sign of a tiny imaginary part. The unwrapped phase is
+    # shifted to start in (-270, 90] degrees so that both read the same.
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.ceil((phase[0] - 90) / 360)
+
+    k = falls[0]
+    logf = np.log10(freq[k:k + 2])
+    share = gain[k] / (gain[k] - gain[k + 1])
+    log_cross = logf[0] + share * (logf[1] - logf[0])
+    phase_cross = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(10 ** log_cross), float(180 + phase_cross)
+
+
+def db_at(freq, response, at):
+    """Magnitude of a response in dB at `at`, interpolated in log frequency."""
+    freq, response = _spectrum(freq, response, "response", complex)
+    if not freq[0] <= at <= freq[-1]:
+        raise spice.SimulationError(f"response: {at:.3g} Hz is outside the sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise spice.SimulationError("response: magnitude is zero at some frequency")
+    return float(np.interp(np.log10(at), np.log10(freq), 20 * np.log10(magnitude)))
+
+
+def rms_density(freq, density, band=NOISE_BAND):
+    """Rms average of a noise density over `band`, in the density's own unit (V/rtHz)."""
+    freq, density = _spectrum(freq, density, "noise")
+    low, high = band
+    if not 0 < low < high:
+        raise spice.SimulationError(f"noise: band {low:.3g} to {high:.3g} Hz is empty")
+    if np.any(density < 0):
+        raise spice.SimulationError("noise: density is negative")
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise spice.SimulationError(f"noise: sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz does not cover the band")
+    inside = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[inside], [high]))
+    power = np.interp(np.log10(grid), np.log10(freq), density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid) / (high - low)))
+
+
+def settle_time(time, value, start, band=SETTLE_BAND, window=FINAL_WINDOW):
+    """Time after `start` at which `value` enters the band around its final value for good.
+
+    The final value is the time average over the last `window`, and the band
+    is `band` times its magnitude either side. Returns the time and the final value.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape or time.size < 2:
+        raise spice.SimulationError("settling: time and value differ in shape or hold fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise spice.SimulationError("settling: a value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise spice.SimulationError("settling: time does not rise")
+    end = time[-1]
+    if not time[0] <= start < end - window:
+        raise spice.SimulationError(f"settling: start {start * 1e9:.3g} ns leaves no room before the final window")
+
+    tail = time >= end - window
+    final = float(np.trapezoid(value[tail], time[tail]) / (end - time[tail][0]))
+    limit = band * abs(final)
+    if limit == 0:
+        raise spice.SimulationError("settling: final value is zero, so there is no band")
+
+    after = time >= start
+    t, v = time[after], value[after]
+    outside = np.abs(v - final) > limit
+    if np.any(outside[t >= end - window]):
+        raise spice.SimulationError(f"settling: the node leaves the {100 * band:g} % band in the last "
+                                    f"{window * 1e9:g} ns, so it never settles")
+    if not outside.any():
+        return 0.0, final
+    k = np.nonzero(outside)[0][-1]
+    edge = final + np.sign(v[k] - final) * limit
+    entry = t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return float(entry - start), final
+
+
+# ---- decks
+
+def vector(out, name, deck):
+    if name not in out:
+        raise spice.SimulationError(f"{deck}: no vector {name}")
+    values = np.asarray(out[name], dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"{deck}: vector {name} holds a value that is not finite")
+    return values
+
+
+def complex_vector(out, name, deck):
+    return vector(out, f"real({name})", deck) + 1j * vector(out, f"imag({name})", deck)
+
+
+def regulator(vctrl, sense="vring", supply="{vdd}"):
+    # The operating point can land at the dead state with vref and vring near
+    # 0, so the solver is steered to the live one. The start-up run covers the
+    # dead state.
+    return f"""
+Vdd vdd 0 {supply}
+Vctrl vctrl 0 {vctrl}
+Iib ib_vco 0 {IB_VCO:g}
+Vpd pd 0 0
+X1 vdd 0 pd vctrl ib_vco vring {sense} {CELL}
+Rload vring 0 {RING_LOAD_OHM}
+.nodeset v(x1.vref)=0.35 v(vring)=0.5
+"""
+
+
+def operating_point(ctx, vctrl, name):
+    body = regulator(vctrl) + f".save all {PASS}[vdssat] {PASS}[ids]\n.op\n"
+    out = ctx.run(f"op_{name}", body, vectors=["v(vring)", "i(vdd)", f"{PASS}[vdssat]", f"{PASS}[ids]"])
+    point = {key: float(vector(out, key, f"op_{name}")[0])
+             for key in ("v(vring)", "i(vdd)", f"{PASS}[vdssat]", f"{PASS}[ids]")}
+    if point["v(vring)"] < DEAD_VRING:
+        raise spice.SimulationError(f"op_{name}: vring is {point['v(vring)']:.3f} V at vctrl {vctrl} V, "
+                                    f"the dead state (below {DEAD_VRING} V)")
+    return point
+
+
+def check_same_op(out, point, deck):
+    current = vector(out, f"real({PASS}[ids])", deck)[0]
+    reference = point[f"{PASS}[ids]"]
+    if abs(current - reference) > SAME_OP * abs(reference):
+        raise spice.SimulationError(f"{deck}: Npass carries {current * 1e3:.4g} mA, not the "
+                                    f"{reference * 1e3:.4g} mA of the operating point run")
+
+
+def loop_gain(ctx, vctrl, name, point):
+    # vsense carries the amplifier's input and the reference's supply, so the
+    # break opens both paths back from vring. A T that is negative at low
+    # frequency means a path was left closed, and is printed.
+    body = regulator(vctrl, sense="vsense") + f"""
+Vbreak vsense vring 0 ac 1
+.save all {PASS}[ids]
+.ac {AC_SWEEP}
+"""
+    deck = f"loop_{name}"
+    out = ctx.run(deck, body, vectors=["real(v(vring))", "imag(v(vring))", "real(v(vsense))",
+                                       "imag(v(vsense))", f"real({PASS}[ids])"])
+    check_same_op(out, point, deck)
+    freq = vector(out, "frequency", deck)
+    loop = -complex_vector(out, "v(vring)", deck) / complex_vector(out, "v(vsense)", deck)
+    if loop[0].real < 0:
+        print(f"note: {deck}: T is negative at {freq[0]:.3g} Hz ({20 * np.log10(abs(loop[0])):.1f} dB), "
+              f"a path back from vring is still closed", flush=True)
+    return freq, loop
+
+
+def supply_response(ctx, vctrl, name, point):
+    body = regulator(vctrl, supply="{vdd} ac 1") + f".save all {PASS}[ids]\n.ac {AC_SWEEP}\n"
+    deck = f"rejection_{name}"
+    out = ctx.run(deck, body, vectors=["real(v(vring))", "imag(v(vring))", f"real({PASS}[ids])"])
+    check_same_op(out, point, deck)
+    return vector(out, "frequency", deck), complex_vector(out, "v(vring)", deck)
+
+
+def noise_sources(ctx):
+    """Names of every noisy device in the deck, as ngspice names its noise vectors."""
+    devices = noise.subckt_devices(ctx.netlist, CELL)
+    names = {f"n.x1.{device}": device for device in devices if device.startswith("n")}
+    names.update({f"r.x1.{device}": device for device in devices if device.startswith("r")})
+    names["rload"] = "rload"
+    return names
+
+
+def vring_noise(ctx, vctrl, name, sources, supply):
+    body = regulator(vctrl, supply="{vdd} ac 1") + f".noise v(vring) Vdd {NOISE_SWEEP}\n"
+    deck = f"noise_{name}"
+
+    # KLU must not be set for this deck, as it breaks .noise
+    wanted = ["onoise_spectrum", "inoise_spectrum"] + [f"onoise_{source}" for source in sources]
+    out = ctx.run(deck, body, vectors=[f"noise1.{vector_name}" for vector_name in wanted])
+    freq = vector(out, "frequency", deck)
+    total = vector(out, "noise1.onoise_spectrum", deck)
+    referred = vector(out, "noise1.inoise_spectrum", deck)
+
+    # same operating point as the supply run
+    if np.any(referred <= 0):
+        raise spice.SimulationError(f"{deck}: input-referred noise is zero")
+    expected = np.array([db_at(*supply, at) for at in freq])
+    if np.max(np.abs(20 * np.log10(total / referred) - expected)) > SAME_GAIN_DB:
+        raise spice.SimulationError(f"{deck}: the supply gain differs from rejection_{name}, "
+                                    f"so the noise run found another operating point")
+
+    parts = {local: vector(out, f"noise1.onoise_{source}", deck) for source, local in sources.items()}
+    summed = np.sqrt(sum(part ** 2 for part in parts.values()))
+    if np.any(np.abs(summed - total) > NOISE_SUM * total):
+        raise spice.SimulationError(f"{deck}: the devices' noise does not add up to onoise_spectrum")
+    return rms_density(freq, total), {local: rms_density(freq, part) for local, part in parts.items()}
+
+
+def startup(ctx, vdd):
+    pwl = f"0 {{vdd}} {PD_FALL:g} {{vdd}} {PD_FALL + PD_EDGE:g} 0"
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {VCTRL_STARTUP}
+Iib ib_vco 0 {IB_VCO:g}
+Vpdsrc pdsrc 0 PWL({pwl})
+Rpd pdsrc pd {PD_SOURCE_OHM:g}
+X1 vdd 0 pd vctrl ib_vco vring vring {CELL}
+Rload vring 0 {RING_LOAD_OHM}
+.tran 10p {TSTOP:g} 0 {MAX_STEP:g}
+"""
+    out = ctx.run("startup", body, tstop=TSTOP, vectors=["v(pd)", "v(vring)"])
+    time = vector(out, "time", "startup")
+    falls = measure.crossings(time, vector(out, "v(pd)", "startup"), 0.5 * vdd, "fall")
+    if falls.size != 1:
+        raise spice.SimulationError(f"startup: pd made {falls.size} falling edges, not 1")
+    settled, final = settle_time(time, vector(out, "v(vring)", "startup"), falls[0])
+    if final < DEAD_VRING:
+        raise spice.SimulationError(f"startup: vring ends at {final:.3f} V, the dead state (below {DEAD_VRING} V)")
+    return settled, final
+
+
+def main():
+    ctx = spice.Context("regulator", [CELL])
+    vdd = ctx["vdd"]
+    sources = noise_sources(ctx)
+
+    ends = {}
+    for vctrl in VCTRL_ENDS:
+        name = f"{int(round(vctrl * 1000))}mv"
+        point = operating_point(ctx, vctrl, name)
+        supply = supply_response(ctx, vctrl, name, point)
+        density, parts = vring_noise(ctx, vctrl, name, sources, supply)
+        ends[vctrl] = {"point": point, "loop": loop_gain(ctx, vctrl, name, point), "supply": supply,
+                       "noise": density, "parts": parts}
+
+    # level and tuning span
+    low, high = (ends[vctrl]["point"]["v(vring)"] for vctrl in VCTRL_ENDS)
+    spice.emit("vring_low_v", low, "{:.5g}")
+    spice.emit("vring_high_v", high, "{:.5g}")
+    spice.emit("vring_span_mv", 1e3 * (high - low))
+
+    # loop gain
+    gains, crossings, margins = [], [], []
+    for end in ends.values():
+        freq, loop = end["loop"]
+        gains.append(db_at(freq, loop, LOOP_GAIN_AT))
+        cross, margin = crossover(freq, loop)
+        crossings.append(cross)
+        margins.append(margin)
+    spice.emit("loop_gain_10mhz_db", min(gains))
+    spice.emit("crossover_mhz", min(crossings) / 1e6)
+    spice.emit("phase_margin_deg", min(margins))
+
+    # supply rejection
+    for at in REJECTION_AT:
+        worst = max(db_at(*end["supply"], at) for end in ends.values())
+        spice.emit(f"rejection_db_{at / 1e6:g}mhz", -worst)
+
+    # headroom and own current
+    headroom = min(vdd - end["point"]["v(vring)"] - abs(end["point"][f"{PASS}[vdssat]"]) for end in ends.values())
+    spice.emit("headroom_mv", 1e3 * headroom)
+    own = max(-end["point"]["i(vdd)"] - end["point"]["v(vring)"] / RING_LOAD_OHM for end in ends.values())
+    spice.emit("own_current_ua", 1e6 * own)
+
+    # noise
+    worse = max(VCTRL_ENDS, key=lambda vctrl: ends[vctrl]["noise"])
+    spice.emit("noise_vring_nv", 1e9 * ends[worse]["noise"])
+    parts = sorted(ends[worse]["parts"].items(), key=lambda item: item[1], reverse=True)[:LARGEST]
+    print(f"note: largest noise at vctrl {worse} V (nV/rtHz over the band): "
+          + ", ".join(f"{local} {1e9 * value:.3g}" for local, value in parts), flush=True)
+
+    # start-up
+    settled, final = startup(ctx, vdd)
+    spice.emit("startup_ns", 1e9 * settled)
+
+    # The final value is the mean of the last 20 ns, and vring can still be
+    # creeping then, so we print how far it is from the operating point.
+    target = operating_point(ctx, VCTRL_STARTUP, f"{int(round(VCTRL_STARTUP * 1000))}mv")["v(vring)"]
+    print(f"note: startup: vring ends at {final:.4f} V, {1e3 * (final - target):+.1f} mV from its "
+          f"operating point at vctrl {VCTRL_STARTUP} V", flush=True)
+
+
+if __name__ == "__main__":
+    spice.main(main)
