@@ -20,6 +20,7 @@ Ckg kg vss {cwire}
 
 * bias
 Nib ib_vco ib_vco vdd vdd pmos_lvt l=40n nfin=3 $ diode for the bias block's 10 uA sink
+Cib ib_vco vdd {1p*cscale} $ holds the mirror gates to vdd when the bypass branch switches off
 Nbp1 vbn ib_vco vdd vdd pmos_lvt l=40n nfin=24 $ 80 uA
 Nbn1 vbn vbn vss vss nmos_lvt l=80n nfin=16 $ diode, 5 uA a fin
 Cvbn vbn vss {cwire}
@@ -53,10 +54,11 @@ Cbypb bypb vss {cwire}
 Cbyp byp vss {cwire}
 
 * tail bias
-* 20 pF keeps the tail gates still against the tail nodes, which follow
-* vdd through the first stage's loads and reach the gates through Cgd.
-Rbt vbn vbt {1k*rscale}
+* The tails' gates sit behind a 400 kHz filter, which the timer bypasses
+* after pd, because the bias diode's current carries vdd through Nbp1.
+Rbt vbn vbt {20k*rscale}
 Cbt vbt vss {20p*cscale}
+Nbypt vbn byp vbt vss nmos_lvt l=20n nfin=8 $ bypass switch
 
 * first stage
 * The vring input is rvt and the vref input slvt, so the stage balances with
@@ -78,18 +80,34 @@ Co1b o1b vss {cwire}
 * A differential pair steers its tail between two PMOS diodes, and the pass
 * device mirrors one of them 16 times. The gate then sits on a diode to
 * vdd, so it follows vdd, and the pair's tail cancels the drains' ripple.
-Nt2 t2 vbt vss vss nmos_lvt l=160n nfin=64 $ about 150 uA, long for the common-mode rejection
-N21 gp o1a t2 vss nmos_slvt l=80n nfin=128
-N22 d3 o1b t2 vss nmos_slvt l=80n nfin=128
-Nd3 d3 d3 vdd vdd pmos_lvt l=40n nfin=256
-Nd4 gp gp vdd vdd pmos_lvt l=40n nfin=256
+* The pair's gates follow vdd with the first stage's loads, so the tail is
+* cascoded, or its current would follow them.
+Nt2 t2c vbt vss vss nmos_lvt l=160n nfin=64 $ about 150 uA
+Nt2c t2 vcb t2c vss nmos_slvt l=160n nfin=512 $ cascode, long and wide for gm ro near 30 in 0.12 V
+N21 gp o1a t2 vss nmos_slvt l=80n nfin=512 $ weak inversion, keeps t2 high enough for the cascode
+N22 d3 o1b t2 vss nmos_slvt l=80n nfin=512
+Nd3 d3 d3 vdd vdd pmos_lvt l=80n nfin=512
+Nd4 gp gp vdd vdd pmos_lvt l=80n nfin=512
 Ct2 t2 vss {cwire}
+Ct2c t2c vss {cwire}
 Cd3 d3 vss {cwire}
 
+* cascode bias
+* A replica of the tail branch whose cascode runs at a higher current
+* density, so that Nt2 keeps about 0.1 V of drain. Filtered like the tails.
+Npcb vcbd ib_vco vdd vdd pmos_lvt l=40n nfin=4 $ 13 uA
+Nrcb vcbd vcbd xcb vss nmos_slvt l=40n nfin=6
+Nrtb xcb vbt vss vss nmos_lvt l=160n nfin=6 $ Nt2's current density
+Rcb vcbd vcb {20k*rscale}
+Ccb vcb vss {20p*cscale}
+Nbypc vcbd byp vcb vss nmos_lvt l=20n nfin=4 $ bypass switch
+Cvcbd vcbd vss {cwire}
+Cxcb xcb vss {cwire}
+
 * pass device
-* l = 40 nm halves its output conductance against 20 nm. The output
-* capacitor sets the dominant pole, with no series resistor.
-Npass vring gp vdd vdd pmos_lvt l=40n nfin=4096 $ mirror of Nd4, 16 times
+* l = 80 nm for a low output conductance in the 0.12 to 0.2 V across it.
+* The output capacitor sets the dominant pole, with no series resistor.
+Npass vring gp vdd vdd pmos_lvt l=80n nfin=8192 $ mirror of Nd4, 16 times
 Cout vring vss {200p*cscale}
 
 * reference

@@ -103,13 +103,19 @@ rstb edge stopped the regulated ring's runs
    A 20 ps rstb release edge in the ring's load made ngspice stop with "timestep too small" at the rstb source. Fix: the bench's rstb, band and vctrl edges take 100 ps.
 
 Fourth regulator's first stage on vring did not start
-   Run from vring, so that its loads would not follow vdd, the first stage had no current with vring at 0, the pass device stayed off and the operating point landed at vring = 0 even with vring set to 0.5 V as a starting guess. Fix: the first stage runs from vdd, and its supply ripple is now the largest open item of that attempt (doc/attempts/regulated_ring.rst).
+   Run from vring, so that its loads would not follow vdd, the first stage had no current with vring at 0, the pass device stayed off and the operating point landed at vring = 0 even with vring set to 0.5 V as a starting guess. Fix: the first stage runs from vdd (next entry for its ripple).
+
+Fourth regulator's rejection stuck near 33 dB at ss_hot
+   The first stage's outputs follow vdd (0.88 V a volt at 10 MHz), so did the second stage's tail node, and the tail's own output conductance turned that into about 90 uA a volt of tail current, a third of which the pass device copied 16 times. More loop gain did not help, since the ripple entered ahead of it. With an ideal tail the rejection rose by 11 to 12 dB. Fix: a cascoded tail (a long, wide slvt cascode on a replica bias), wider pair devices so the tail node keeps room for it, and a 400 kHz filter on the tail and cascode gates, which the tails' Cgd no longer disturb (42.8 dB at ss_hot, top of the range).
 
 Fourth regulator's tail bias carried 6.5 % of the supply ripple
    The tail nodes follow vdd through the first stage's loads, and with the tail gates behind 10 kOhm and 2 pF their Cgd carried the ripple onto the gates (ss_hot, 10 MHz). Fix: 1 kOhm and 20 pF, worth 1 to 2 dB of rejection.
 
 Fourth regulator started 12 to 22 mV low
    While the reference filter was bypassed, the bias diode ran at nine times its current through a 16-fin PMOS switch that carried only about 0.24 mA, so vbn sat 36 mV low, and the filter then crept back with its 2 us time constant (vring 11.9 mV low at tt and 22.0 mV low at ss_hot 400 ns after pd fell). Fix: a 128-fin switch. vring now ends 0.3 to 2.9 mV from its operating point.
+
+Fourth regulator's start-up stopped at ib_vco
+   When the filter bypass ended, the 192-fin fast-charge mirror switched off and its Cgd kicked the mirror gate node ib_vco, which only a 3-fin diode holds, and ngspice stopped with "timestep too small" there at tt and ff_cold. Fix: 1 pF from ib_vco to vdd, which also holds the mirror gates to vdd at high frequency.
 
 Fourth regulator's loop gain read negative at low frequency
    The first break was at the amplifier's input alone, while the reference's mirror still ran from vring, so its own loop through vref stayed closed with a gain near 9 and the bench read a loop with a right-half-plane pole. Fix: the reference runs from the vsense input too, so the break opens every path back from vring.

@@ -173,7 +173,7 @@ Attempt 4
 The fourth regulator follows the revised plan and is kept as its own
 subcircuit, blocks/vco_regulator.sp, with its own testbench
 (``make regulator CORNER=X``, benches/regulator.py). It is not in the vco
-block yet, and the ring has not been run on it.
+block yet.
 
 - The error amplifier has two stages on fixed tails from ib_vco. The first is
   an NMOS pair whose loads are PMOS diodes carrying a quarter of each half,
@@ -181,23 +181,27 @@ block yet, and the ring has not been run on it.
   Its vring input is rvt and its vref input slvt, so it balances with vring
   about 0.14 V above vref.
 - The second stage is an NMOS pair that steers its tail between two PMOS
-  diodes. The pass device (pmos_lvt, 4096 fins at l = 40 nm) mirrors one of
+  diodes. The pass device (pmos_lvt, 8192 fins at l = 80 nm) mirrors one of
   them 16 times, so its gate sits on a diode to vdd and the pair's tail
-  cancels the ripple on the drains. The 200 pF output capacitor sets the
-  dominant pole with no series resistor.
+  cancels the ripple on the drains. The pair's gates follow vdd with the
+  first stage's loads, so the tail is cascoded (a long, wide slvt cascode on
+  a replica bias). The 200 pF output capacitor sets the dominant pole with no
+  series resistor.
 - The reference is a replica of a ring stage at a quarter of its size, fed
   twice the current of a PMOS diode that sums the V-to-I current and a fixed
   current. The fixed current comes from the ib_vco bias through a 100 kOhm,
   20 pF filter (80 kHz). The diode, the mirror and the V-to-I run from vring
   (the block's vsense input), so no mirror from vdd feeds the reference.
-- The block has no preset input, so a timer bypasses the filter for about
+- The tail and cascode gates sit behind 20 kOhm and 20 pF (400 kHz). The
+  block has no preset input, so a timer bypasses all three filters for about
   200 ns after pd falls, and the bias diode runs at nine times its current
-  meanwhile so that the filter's capacitor reaches its final voltage.
+  meanwhile so that the filters' capacitors reach their final voltages.
 
 Figures from the regulator bench by hand on the schematic (vctrl at 0.2 and
 0.45 V, a 700 Ohm load for the ring, ib_vco from an ideal 10 uA sink; loop
 gain with the loop broken at vsense, which opens the amplifier input and the
-reference's supply together; worst of the two ends):
+reference's supply together; worst of the two ends; about 5 s of CPU a
+corner):
 
 .. list-table::
    :header-rows: 1
@@ -213,64 +217,123 @@ reference's supply together; worst of the two ends):
      - Start-up (ns)
      - Own current (uA)
    * - tt
-     - 0.434 to 0.482
-     - 17.7
-     - 77.2
-     - 82.2
-     - 34.5 / 37.0 / 38.5 / 41.3
-     - 127.9
-     - 6.63
-     - 51.0
-     - 864
+     - 0.433 to 0.481
+     - 19.9
+     - 98.1
+     - 67.8
+     - 45.9 / 48.3 / 44.9 / 40.9
+     - 126.9
+     - 7.11
+     - 58.8
+     - 870
    * - ss_hot
-     - 0.424 to 0.472
-     - 11.4
-     - 37.5
-     - 89.0
-     - 29.3 / 33.3 / 37.2 / 42.4
-     - 69.5
-     - 5.72
-     - 40.9
-     - 766
+     - 0.422 to 0.471
+     - 13.2
+     - 45.6
+     - 83.4
+     - 40.4 / 42.8 / 41.9 / 41.5
+     - 68.5
+     - 6.45
+     - 38.8
+     - 772
    * - ff_cold
-     - 0.439 to 0.485
-     - 21.8
-     - 124.2
-     - 80.1
-     - 38.2 / 40.1 / 41.1 / 41.9
-     - 182.1
-     - 5.49
-     - 33.3
-     - 964
+     - 0.438 to 0.484
+     - 23.9
+     - 154.5
+     - 64.1
+     - 49.3 / 52.9 / 47.5 / 41.3
+     - 181.5
+     - 5.64
+     - 35.6
+     - 967
 
-Against the rows and review items:
+The rejection is least at the top of the control range, where the pass
+device has the least room. At the bottom it is 53 to 66 dB at 10 MHz.
 
-- Rejection at 10 MHz is 33.3 to 40.1 dB against the 46 to 48 dB that
-  0.03 % needs at the ring's measured 3.4 to 7.9 % per 10 mV of vring
-  (ring alone on an ideal vring, band 0 and band 5, 0.40 to 0.55 V). The
-  worst point is the top of the control range at ss_hot, where the rejection
-  at 1 MHz (29.3 dB) is below that at 10 MHz, so the ripple enters ahead of
-  the loop's gain and not through the pass device alone. Splitting the supply
-  at ss_hot and vctrl = 0.45 V: the pass device and its mirror alone give
-  43 dB, and everything but the first stage's loads and the bias gives
-  40.6 dB. Balancing the second stage at the nominal load, and cascoding the
-  first stage's inputs, each moved it by under 1 dB.
-- Loop gain at 10 MHz is 11.4 to 21.8 dB against at least 20 dB (R-16), met
-  at ff_cold only.
-- The noise at vring is 5.5 to 6.6 nV/rtHz against 5, led by the reference
-  mirror's diode and mirror and the fixed-current sink (at tt 3.6, 2.9 and
-  2.6 nV/rtHz). It is a flat average over 1 to 125 MHz from .noise, flicker
+The ring was then run on it by hand: a deck of this regulator feeding the
+vco block's ring, band bank and output buffer (cut from blocks/vco.sp, with
+the buffer on a clean supply and 2 fF on ck), ib_vco from an ideal 10 uA
+sink, and a 10 mV, 10 MHz tone on the regulator's supply, over 105 ns after
+20 ns of start. The same line-and-tone fit as the vco bench's gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - vctrl (V)
+     - Carrier (GHz)
+     - Pushing at 10 MHz (%)
+   * - tt
+     - 5
+     - 0.2
+     - 3.813
+     - 0.0041
+   * - tt
+     - 5
+     - 0.45
+     - 4.993
+     - 0.0179
+   * - tt
+     - 0
+     - 0.45
+     - 8.736
+     - 0.0158
+   * - ss_hot
+     - 5
+     - 0.2
+     - 2.892
+     - 0.0093
+   * - ss_hot
+     - 5
+     - 0.45
+     - 3.628
+     - 0.0165
+   * - ss_hot
+     - 0
+     - 0.45
+     - 7.235
+     - 0.0128
+   * - ff_cold
+     - 5
+     - 0.2
+     - 5.227
+     - 0.0039
+   * - ff_cold
+     - 5
+     - 0.45
+     - 6.929
+     - 0.0161
+   * - ff_cold
+     - 15
+     - 0.2
+     - 2.944
+     - 0.0039
+
+Every point is under the row's 0.03 %, and the stretch figure of 0.013 % is
+met at the bottom of the range only. The fastest band reaches 7.24 GHz at
+ss_hot and the slowest starts at 2.94 GHz at ff_cold, so the targets stay
+inside the bank. The 50 and 125 MHz tones were not run.
+
+Against the rest of the plan:
+
+- Loop gain at 10 MHz is 13.2 to 23.9 dB against at least 20 dB (R-16),
+  short at ss_hot and at the top of the range at tt.
+- The noise at vring is 5.6 to 7.1 nV/rtHz against 5, led by the reference
+  mirror's diode and mirror and the fixed-current sink (at tt 3.9, 3.1 and
+  2.8 nV/rtHz). It is a flat average over 1 to 125 MHz from .noise, flicker
   included, and has not been carried through the loop into jitter.
-- Headroom at ss_hot is 69.5 mV at 0.7 mA of load, with single matched
+- Headroom at ss_hot is 68.5 mV at 0.7 mA of load, with single matched
   devices. R-17's repeated instances and three-sigma offset are not built.
-- vring spans 46 to 48 mV over the control range, about two thirds of the
-  header ring's tuning, so the filter could not keep its values.
+- vring spans 46 to 49 mV over the control range. On the ring that is a
+  local gain near the header ring's, but the band map, the drift check and
+  the loop have not been run on it.
 
-Next, the first stage needs a supply that does not follow vdd (it cannot run
-from vring, see doc/failures.rst), and the pass path about 8 dB more, from a
-longer pass device or more second-stage current. Then the ring goes on it,
-with R-17's repeated instances, and the pump, model, loop and logic benches
-are rerun at every CI corner.
+Next, the regulator goes into the vco block with its matched devices
+repeated, the vco bench measures the band map, drift, pushing at both ends
+of the range and headroom on it, and the pump, model, loop and logic
+benches are rerun at every CI corner with the filter set from the new
+Kvco. The reference's noise wants its diode and mirror at a higher current.
 
 The netlist of attempt 3, between the band bank and the bias input of the vco
 block, replacing the header, the V-to-I and the offset:

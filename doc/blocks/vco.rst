@@ -191,16 +191,19 @@ By hand on the fourth attempt (schematic, worst of the two ends):
 | Corner  | Loop gain, 10 MHz (dB)   | Phase margin (deg)      | Rejection, 10 MHz  | Headroom (mV) | Noise at vring (nV/rtHz)|
 |         |                          |                         | (dB)               |               |                         |
 +=========+==========================+=========================+====================+===============+=========================+
-| tt      | 17.7                     | 82.2                    | 37.0               | 127.9         | 6.63                    |
+| tt      | 19.9                     | 67.8                    | 48.3               | 126.9         | 7.11                    |
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
-| ss_hot  | 11.4                     | 89.0                    | 33.3               | 69.5          | 5.72                    |
+| ss_hot  | 13.2                     | 83.4                    | 42.8               | 68.5          | 6.45                    |
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
-| ff_cold | 21.8                     | 80.1                    | 40.1               | 182.1         | 5.49                    |
+| ff_cold | 23.9                     | 64.1                    | 52.9               | 181.5         | 5.64                    |
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
 
-The rejection falls 6 to 15 dB short of what the pushing row needs, so the
-ring has not been put on it. The attempts note "regulated_ring" has the
-design, every figure and what comes next.
+Run by hand with the ring, band bank and buffer of this block on it and a
+10 mV tone at 10 MHz on its supply, the ring moved by 0.0039 to 0.0179 %
+over the three CI corners, bands 0, 5 and 15 and both ends of the control
+range, against the pushing row's 0.03 %. It is not yet part of this block,
+so the vco bench still measures the header ring. The attempts note
+"regulated_ring" has the design, every figure and what comes next.
 
 Testbench
 ---------
