@@ -4,9 +4,9 @@ HOST_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
-BENCHES := vco div cp cp_mc mux bias model logic loop
+BENCHES := vco regulator div cp cp_mc mux bias model logic loop
 
-.PHONY: all tools results cputime setup build build-tables build-model build-logic tables test signoff loop loop-behavioural vco-whole-mux regulator plots crossings drift swap $(addprefix bench-,$(BENCHES))
+.PHONY: all tools results cputime setup build build-tables build-model build-logic tables test signoff loop loop-behavioural vco-whole-mux plots crossings drift swap $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -175,10 +175,6 @@ swap: build
 # ring-clock inverters of it (doc/blocks/vco.rst)
 vco-whole-mux: build
 	$(PYTHON) benches/vco.py --corner $(CORNER) --whole-mux --dir runs/vco_whole_mux/$(CORNER)
-
-# the ring regulator candidate alone, with a resistor for the ring
-regulator: setup
-	$(PYTHON) benches/regulator.py --corner $(CORNER) --dir runs/regulator/$(CORNER)
 
 # main job: the whole transistor loop at tt (fb leading, the lagging step on
 # the settling run), its figures and its lock transient. Sign-off runs the

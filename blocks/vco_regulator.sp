@@ -32,7 +32,9 @@ Rbf vbn vbf {100k*rscale}
 Cbf vbf vss {20p*cscale}
 Nbyp vbn byp vbf vss nmos_lvt l=20n nfin=8 $ bypass switch
 Nbp2 vbq ib_vco vdd vdd pmos_lvt l=40n nfin=192 $ eight times Nbp1
-Nbq vbn bypb vbq vdd pmos_lvt l=20n nfin=128 $ switch, 10 mV drop at 0.64 mA
+Nbq vbn bypq vbq vdd pmos_lvt l=20n nfin=128 $ switch, 10 mV drop at 0.64 mA
+Rbq bypb bypq {20k*rscale}
+Cbq bypq vss {0.2p*cscale}
 Nbn2 vbs vbn vss vss nmos_lvt l=80n nfin=128 $ eight times Nbn1
 Nbs vbn byp vbs vss nmos_lvt l=20n nfin=64 $ switch in the drain, so the two diodes match
 Cvbf vbf vss {cwire}

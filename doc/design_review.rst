@@ -254,17 +254,17 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
      - The third regulator passes 15 to 23 nV/rtHz to vring from 1 to 125 MHz at ss_hot, and its reference chain 32 nV/rtHz, against a budget line that split the vring noise wrongly.
      - Serious
      - Not built into the vco block. One budget line of 5 nV/rtHz for all noise at vring waits for the regulated ring. The fourth regulator (blocks/vco_regulator.sp) gave 5.6 to 7.1 nV/rtHz at vring on its own bench.
-     - Listed in signoff/pending (regulated_ring). ``make regulator`` prints the noise at vring and its largest devices at each corner (by hand, doc/attempts/regulated_ring.rst). The noise budget's header and V-to-I source is printed by the model bench at every CI corner today.
+     - Listed in signoff/pending (regulated_ring). ``make bench-regulator`` prints the noise at vring and its largest devices at each corner (by hand, doc/attempts/regulated_ring.rst). The noise budget's header and V-to-I source is printed by the model bench at every CI corner today.
    * - R-16
      - Supply rejection of the third regulator fell to 35.7 dB at vctrl = 0.2 V at ss_hot, because its tail followed the reference.
      - Serious
      - Not built into the vco block. The fourth regulator has fixed tails and two stages, and kept 13.2 to 23.9 dB of loop gain at 10 MHz on its own bench.
-     - Row supply_pushing (bench vco) at every CI corner, unmet and listed in signoff/pending. ``make regulator`` prints loop gain, phase margin and rejection at both ends of the control range (by hand, doc/attempts/regulated_ring.rst).
+     - Row supply_pushing (bench vco) at every CI corner, unmet and listed in signoff/pending, and rows regulator_loop_gain (unmet, listed) and regulator_phase_margin (bench regulator, both ends of the control range, every CI corner).
    * - R-17
      - A 15 mV threshold shift on a single matched device moves vring by up to 32 mV against 57 mV of headroom.
      - Serious
      - Not built. The fourth regulator's matched devices are still single instances.
-     - Row regulator_headroom (bench vco), listed in signoff/pending.
+     - Row regulator_headroom (bench vco), listed in signoff/pending. Row regulator_pass_margin (bench regulator, every CI corner) holds the pass device's margin with a resistor for the ring, and the planted fault regulator_pass_typical aims at it.
    * - R-18
      - Tuning current fed into the amplifier makes Kvco a weak-inversion gm, spread 23 to 42 /V.
      - Moderate
@@ -279,7 +279,7 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
      - The revised regulator reached only 23.5 to 39 dB of rejection at 10 MHz, because the reference's PMOS mirrors from vdd pass the ripple.
      - Serious
      - Not built into the vco block. The fourth regulator's reference runs from vring and has no mirror from vdd, and reached 42.8 to 52.9 dB at 10 MHz on its own bench once the second stage's tail was cascoded; with the ring on it, by hand, the ring moved 0.0039 to 0.0179 % for 10 mV at 10 MHz.
-     - Row supply_pushing (bench vco), listed in signoff/pending, and ``make regulator`` (rejection at 1, 10, 50 and 125 MHz).
+     - Row supply_pushing (bench vco), listed in signoff/pending, and ``make bench-regulator`` (rejection at 1, 10, 50 and 125 MHz).
    * - TL-1
      - ref_stop_low_short_n16: hold rose 8.1 feedback cycles after the last reference edge against the bench's 8, and a reference that missed three or four edges was not flagged, so vctrl fell to 0.12 to 0.15 V.
      - Serious

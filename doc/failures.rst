@@ -115,7 +115,7 @@ Fourth regulator started 12 to 22 mV low
    While the reference filter was bypassed, the bias diode ran at nine times its current through a 16-fin PMOS switch that carried only about 0.24 mA, so vbn sat 36 mV low, and the filter then crept back with its 2 us time constant (vring 11.9 mV low at tt and 22.0 mV low at ss_hot 400 ns after pd fell). Fix: a 128-fin switch. vring now ends 0.3 to 2.9 mV from its operating point.
 
 Fourth regulator's start-up stopped at ib_vco
-   When the filter bypass ended, the 192-fin fast-charge mirror switched off and its Cgd kicked the mirror gate node ib_vco, which only a 3-fin diode holds, and ngspice stopped with "timestep too small" there at tt and ff_cold. Fix: 1 pF from ib_vco to vdd, which also holds the mirror gates to vdd at high frequency.
+   When the filter bypass ended, the 192-fin fast-charge mirror switched off and its Cgd kicked the mirror gate node ib_vco, which only a 3-fin diode holds, and ngspice stopped with "timestep too small" there at tt and ff_cold. A 1 pF capacitor from ib_vco to vdd cured it on the design, but the start-up still stopped at tt with the pass device of the planted fault, and 5 pF stopped it at ff_cold. Fix: 1 pF, and the switch's gate driven through 20 kOhm and 0.2 pF, so the branch turns off over a few nanoseconds.
 
 Fourth regulator's loop gain read negative at low frequency
    The first break was at the amplifier's input alone, while the reference's mirror still ran from vring, so its own loop through vref stayed closed with a gain near 9 and the bench read a loop with a right-half-plane pole. Fix: the reference runs from the vsense input too, so the break opens every path back from vring.

@@ -172,7 +172,7 @@ Attempt 4
 
 The fourth regulator follows the revised plan and is kept as its own
 subcircuit, blocks/vco_regulator.sp, with its own testbench
-(``make regulator CORNER=X``, benches/regulator.py). It is not in the vco
+(``make bench-regulator CORNER=X``, benches/regulator.py). It is not in the vco
 block yet.
 
 - The error amplifier has two stages on fixed tails from ib_vco. The first is
@@ -196,6 +196,14 @@ block yet.
   block has no preset input, so a timer bypasses all three filters for about
   200 ns after pd falls, and the bias diode runs at nine times its current
   meanwhile so that the filters' capacitors reach their final voltages.
+
+The bench is in the sign-off with four rows of the project's own
+configuration: regulator_pass_margin (at least 0 mV), regulator_loop_gain
+(at least 20 dB at 10 MHz, unmet and listed in signoff/pending),
+regulator_phase_margin (at least 45 deg) and regulator_start (at most
+200 ns). The planted fault regulator_pass_typical sizes the pass device at
+the typical corner only (1024 fins, 70 mV of margin at tt, -16.5 mV at
+ss_hot) and fails the first.
 
 Figures from the regulator bench by hand on the schematic (vctrl at 0.2 and
 0.45 V, a 700 Ohm load for the ring, ib_vco from an ideal 10 uA sink; loop

@@ -178,14 +178,16 @@ The ring's regulated supply is designed on its own bench first, as the
 subcircuit vco_regulator in blocks/vco_regulator.sp, and is not yet part of
 this block. Its vsense input carries every path back from vring (the
 amplifier's input and the reference's supply), so the bench breaks the loop
-there, and in the block vsense is tied to vring. ``make regulator CORNER=X``
+there, and in the block vsense is tied to vring. ``make bench-regulator CORNER=X``
 runs it at both ends of the control range with a 700 Ohm resistor for the
 ring and prints vring, loop gain at 10 MHz, crossover and phase margin,
 supply rejection at 1, 10, 50 and 125 MHz, the pass device's headroom, the
 noise at vring with its largest devices, and the start-up time from pd, in
 about 5 s of CPU.
 
-By hand on the fourth attempt (schematic, worst of the two ends):
+The sign-off runs the bench at every CI corner with four rows of its own
+(pass margin, loop gain, phase margin and start-up). By hand
+on the fourth attempt (schematic, worst of the two ends):
 
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
 | Corner  | Loop gain, 10 MHz (dB)   | Phase margin (deg)      | Rejection, 10 MHz  | Headroom (mV) | Noise at vring (nV/rtHz)|
