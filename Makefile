@@ -122,7 +122,7 @@ cputime: setup
 
 # crossings: each block's bench once at the corners the CI set does not reach
 CROSSING_CORNERS := ss_cold ff_hot_low ss_hot_fastpass ff_cold_slowpass
-CROSSING_BENCHES := vco div cp mux bias
+CROSSING_BENCHES := vco regulator div cp mux bias
 CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),runs/crossings/$(b)/$(c)/figures.txt))
 CROSSING_INPUTS := $(wildcard blocks/*.sp) moorclock/corners.py moorclock/spice.py moorclock/measure.py
 

@@ -156,6 +156,34 @@ The cause was the PFD. With both clocks low nothing sets its two flip-flops, and
 
 Every pump row holds at every crossing with the mend.
 
+Ring regulator
+--------------
+
+The ring's regulator (blocks/vco_regulator.sp, not yet in the vco block)
+was run at the four crossings with its own bench
+(``build/venv/bin/python benches/regulator.py --corner X``, schematic, a
+700 Ohm load for the ring, worst of vctrl = 0.2 and 0.45 V, about 5 s of CPU
+each), on the netlist of commit 698cfb7:
+
+==================  ==========  ==========  ==========  ============  ==========  ==========
+Crossing            Margin      Loop gain   Phase       Rejection at  Start-up    Noise
+                    (mV)        at 10 MHz   margin      10 MHz (dB)   (ns)        (nV/rtHz)
+                                (dB)        (deg)
+==================  ==========  ==========  ==========  ============  ==========  ==========
+ss_cold             85.7        20.2        59.6        35.4          94.4        6.42
+ff_hot_low          100.1       17.8        76.2        47.4          31.2        7.45
+ss_hot_fastpass     68.5        16.6        79.7        42.7          32.2        7.49
+ff_cold_slowpass    181.5       20.5        71.9        52.8          53.2        5.43
+==================  ==========  ==========  ==========  ============  ==========  ==========
+
+The rows regulator_pass_margin, regulator_phase_margin and regulator_start
+hold at every crossing. regulator_loop_gain misses at ff_hot_low and
+ss_hot_fastpass as it does at tt and ss_hot, and is listed in
+signoff/pending. The rejection is least at ss_cold (35.4 dB, flat from 1 to
+125 MHz), where the ring was not run, so whether the pushing row holds there
+is not known yet. The vco bench has not been run at the crossings on this
+regulator, since the ring is not on it.
+
 Band drift over supply and temperature
 --------------------------------------
 
