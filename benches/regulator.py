@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring regulator testbench: output level, loop gain, supply rejection, headroom, noise and start-up."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -41,6 +42,10 @@ TSTOP = 600e-9
 MAX_STEP = 100e-12
 SETTLE_BAND = 0.01
 FINAL_WINDOW = 20e-9
+
+# mismatch, at the top of the control range where the pass device has least room
+SEEDS = range(1, 21)
+MC_VCTRL = 0.45
 
 PASS = "@n.x1.npass"
 
@@ -180,9 +185,12 @@ Rload vring 0 {RING_LOAD_OHM}
 """
 
 
-def operating_point(ctx, vctrl, name):
+def operating_point(ctx, vctrl, name, netlist=None, seed=None):
     body = regulator(vctrl) + f".save all {PASS}[vdssat] {PASS}[ids]\n.op\n"
-    out = ctx.run(f"op_{name}", body, vectors=["v(vring)", "i(vdd)", f"{PASS}[vdssat]", f"{PASS}[ids]"])
+    if seed is not None:
+        body = f".option seed={seed}\n" + body
+    out = ctx.run(f"op_{name}", body, vectors=["v(vring)", "i(vdd)", f"{PASS}[vdssat]", f"{PASS}[ids]"],
+                  netlist=netlist)
     point = {key: float(vector(out, key, f"op_{name}")[0])
              for key in ("v(vring)", "i(vdd)", f"{PASS}[vdssat]", f"{PASS}[ids]")}
     if point["v(vring)"] < DEAD_VRING:
@@ -345,6 +353,33 @@ def main():
     target = operating_point(ctx, VCTRL_STARTUP, f"{int(round(VCTRL_STARTUP * 1000))}mv")["v(vring)"]
     print(f"note: startup: vring ends at {final:.4f} V, {1e3 * (final - target):+.1f} mV from its "
           f"operating point at vctrl {VCTRL_STARTUP} V", flush=True)
+
+    # mismatch, last, since it runs from a header without the seed
+    shifts, margins = mismatch(ctx, vdd)
+    spice.emit("vring_mc_sigma_mv", 1e3 * np.std(shifts, ddof=1))
+    spice.emit("vring_mc_worst_mv", 1e3 * shifts[np.argmax(np.abs(shifts))])
+    spice.emit("headroom_mc_worst_mv", 1e3 * margins.min())
+
+
+def mismatch(ctx, vdd):
+    """vring's shift from its nominal and the pass device's margin over the seeds, in V."""
+    nominal = operating_point(ctx, MC_VCTRL, "mc_nominal")
+    netlist = ctx.mismatch_netlist()
+
+    # ngspice keeps the first seed option it reads, so the header's own seed
+    # would override the one each deck sets; run from a copy without it
+    header = ctx.dir / "header_mc.spice"
+    header.write_text(re.sub(r"^\s*\.options?\s+seed\s*=.*$", "", ctx.header.read_text(), flags=re.M | re.I))
+    ctx.header = header
+
+    shifts, margins = [], []
+    for seed in SEEDS:
+        point = operating_point(ctx, MC_VCTRL, f"mc_seed{seed}", netlist=netlist, seed=seed)
+        shifts.append(point["v(vring)"] - nominal["v(vring)"])
+        margins.append(vdd - point["v(vring)"] - abs(point[f"{PASS}[vdssat]"]))
+    if len(set(shifts)) < 2:
+        raise spice.SimulationError("mismatch: every seed gave the same vring; the seed does not reach agauss")
+    return np.array(shifts), np.array(margins)
 
 
 if __name__ == "__main__":

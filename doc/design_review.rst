@@ -263,7 +263,7 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - R-17
      - A 15 mV threshold shift on a single matched device moves vring by up to 32 mV against 57 mV of headroom.
      - Serious
-     - Not built. The fourth regulator's matched devices are still single instances.
+     - Not built. The fourth regulator's matched devices are still single instances, and its bench's mismatch run moves vring by 47 to 59 mV one sigma.
      - Row regulator_headroom (bench vco), listed in signoff/pending. Row regulator_pass_margin (bench regulator, every CI corner) holds the pass device's margin with a resistor for the ring, and the planted fault regulator_pass_typical aims at it.
    * - R-18
      - Tuning current fed into the amplifier makes Kvco a weak-inversion gm, spread 23 to 42 /V.

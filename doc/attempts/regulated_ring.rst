@@ -332,7 +332,12 @@ Against the rest of the plan:
   2.8 nV/rtHz). It is a flat average over 1 to 125 MHz from .noise, flicker
   included, and has not been carried through the loop into jitter.
 - Headroom at ss_hot is 68.5 mV at 0.7 mA of load, with single matched
-  devices. R-17's repeated instances and three-sigma offset are not built.
+  devices. The bench's mismatch run (20 fixed seeds, a 15 mV threshold
+  offset on every device, operating point at vctrl = 0.45 V) moved vring by
+  50.4, 46.9 and 59.3 mV one sigma at tt, ss_hot and ff_cold, and at tt one
+  seed of the 20 landed at 0.31 V, 175 mV low, with the amplifier near its
+  rail. R-17's repeated instances are not built, and three sigma of that
+  offset is about twice the pass device's margin.
 - vring spans 46 to 49 mV over the control range. On the ring that is a
   local gain near the header ring's, but the band map, the drift check and
   the loop have not been run on it.
