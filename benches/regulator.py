@@ -294,9 +294,19 @@ Rload vring 0 {RING_LOAD_OHM}
     return settled, final
 
 
+def mismatch_main(ctx, vdd):
+    shifts, margins = mismatch(ctx, vdd)
+    spice.emit("vring_mc_sigma_mv", 1e3 * np.std(shifts, ddof=1))
+    spice.emit("vring_mc_worst_mv", 1e3 * shifts[np.argmax(np.abs(shifts))])
+    spice.emit("headroom_mc_worst_mv", 1e3 * margins.min())
+
+
 def main():
     ctx = spice.Context("regulator", [CELL])
     vdd = ctx["vdd"]
+    if "--mismatch" in sys.argv:
+        mismatch_main(ctx, vdd)
+        return
     sources = noise_sources(ctx)
 
     ends = {}
@@ -353,12 +363,6 @@ def main():
     target = operating_point(ctx, VCTRL_STARTUP, f"{int(round(VCTRL_STARTUP * 1000))}mv")["v(vring)"]
     print(f"note: startup: vring ends at {final:.4f} V, {1e3 * (final - target):+.1f} mV from its "
           f"operating point at vctrl {VCTRL_STARTUP} V", flush=True)
-
-    # mismatch, last, since it runs from a header without the seed
-    shifts, margins = mismatch(ctx, vdd)
-    spice.emit("vring_mc_sigma_mv", 1e3 * np.std(shifts, ddof=1))
-    spice.emit("vring_mc_worst_mv", 1e3 * shifts[np.argmax(np.abs(shifts))])
-    spice.emit("headroom_mc_worst_mv", 1e3 * margins.min())
 
 
 def mismatch(ctx, vdd):

@@ -201,7 +201,10 @@ The bench is in the sign-off with four rows of the project's own
 configuration: regulator_pass_margin (at least 0 mV), regulator_loop_gain
 (at least 20 dB at 10 MHz, unmet and listed in signoff/pending),
 regulator_phase_margin (at least 45 deg) and regulator_start (at most
-200 ns). The planted fault regulator_pass_typical sizes the pass device at
+200 ns). A second sign-off bench, regulator_mc (the same bench with
+``--mismatch``), runs the mismatch below and holds the least margin over its
+seeds at 0 mV or more (row regulator_mc_margin). The planted fault
+regulator_pass_typical sizes the pass device at
 the typical corner only (1024 fins, 70 mV of margin at tt, -16.5 mV at
 ss_hot) and fails the first.
 
@@ -336,7 +339,7 @@ Against the rest of the plan:
   offset on every device, operating point at vctrl = 0.45 V) moved vring by
   50.4, 46.9 and 59.3 mV one sigma at tt, ss_hot and ff_cold, and at tt one
   seed of the 20 landed at 0.31 V, 175 mV low, with the amplifier near its
-  rail. R-17's repeated instances are not built, and three sigma of that
+  rail. The least margin over the seeds was 59.7, 4.0 and 112.2 mV. R-17's repeated instances are not built, and three sigma of that
   offset is about twice the pass device's margin.
 - vring spans 46 to 49 mV over the control range. On the ring that is a
   local gain near the header ring's, but the band map, the drift check and
