@@ -12,7 +12,7 @@ import numpy as np
 
 from moorclock import measure, spice
 
-CELLS = ["cp", "bias", "pfd", "lpf", "vco", "div4", "outmux"]
+CELLS = ["cp", "bias", "pfd", "lpf", "vco", "vco_regulator", "div4", "outmux"]
 FREF = 250e6
 PERIOD = 1 / FREF
 ICP = 40e-6

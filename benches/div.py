@@ -12,7 +12,7 @@ import numpy as np
 
 from moorclock import measure, spice
 
-CELLS = ["div4", "div456", "vco", "bias"]
+CELLS = ["div4", "div456", "vco", "vco_regulator", "bias"]
 
 # nsel1, nsel0 for each overall ratio
 SELECT = {16: ("0", "0"), 20: ("0", "vdd"), 24: ("vdd", "0")}

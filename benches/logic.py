@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from moorclock import measure, model, rtl, spice  # noqa: E402
 
-CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"]
+CELLS = ["bias", "pfd", "cp", "lpf", "vco", "vco_regulator", "div4", "div456", "outmux", "outbuf"]
 
 PERIOD = model.PERIOD
 NS = 1e-9

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from moorclock import measure, plots, spice  # noqa: E402
 
-CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"]
+CELLS = ["bias", "pfd", "cp", "lpf", "vco", "vco_regulator", "div4", "div456", "outmux", "outbuf"]
 SETTLE_CELLS = ["bias", "pfd", "cp", "lpf"]
 BEHAVIOURAL = spice.ROOT / "model" / "behavioural"
 TOP = spice.BLOCKS / "pll.sp"
@@ -109,7 +109,8 @@ def options():
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step in ps")
     args, _ = parser.parse_known_args()
     if args.behavioural == "all":
-        args.behavioural = ",".join(CELLS)
+        # the regulator has no stand-in of its own; the vco's stands in for both
+        args.behavioural = ",".join(cell for cell in CELLS if (BEHAVIOURAL / f"{cell}.sp").exists())
     args.behavioural = [name for name in args.behavioural.split(",") if name]
     unknown = set(args.behavioural) - set(CELLS)
     if unknown:
@@ -195,12 +196,47 @@ def reference_source(first):
     return f"PULSE(0 {{vdd}} {first - REF_RAMP / 2:.6g} {REF_RAMP:g} {REF_RAMP:g} {PERIOD / 2 - REF_RAMP:.6g} {PERIOD:g})"
 
 
-def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, saves=(), osdi=None):
+# nodes of the ring's regulator behind its slow filters and its output capacitor
+REGULATOR_NODES = ("vring", "xreg.vbn", "xreg.vbf", "xreg.vbt", "xreg.vcbd", "xreg.vcb")
+_regulator_states = {}
+
+
+def regulated(netlist):
+    """True when the vco subckt of the netlist holds the ring's regulator (instance Xreg)."""
+    body = re.search(r"^\s*\.subckt\s+vco\s.*?^\s*\.ends", spice.flatten(netlist), re.I | re.M | re.S)
+    return body is not None and re.search(r"^\s*xreg\s", body.group(0), re.I | re.M) is not None
+
+
+def regulator_state(ctx, code, vctrl):
+    """Voltages of REGULATOR_NODES at the vco's operating point for this band and vctrl."""
+    key = (str(ctx.dir), code, round(vctrl, 6))
+    if key not in _regulator_states:
+        import vco as vco_bench
+        sink = vco_bench.ib_vco_sink(ctx)
+        bits = [(code >> bit) & 1 for bit in range(4)]
+        body = "\n".join(["Vdd vdd 0 {vdd}", "Vpd pd 0 0", f"Vctrl vctrl 0 {vctrl:.6g}",
+                          *[f"Vband{bit} band{bit} 0 {ctx['vdd'] * bits[bit]:.4g}" for bit in range(4)],
+                          f"Iib ib_vco 0 {sink:.6g}",
+                          "Xvco vdd 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco",
+                          "Cck ck 0 {cwire}", ".op"])
+        vectors = [f"v(xvco.{node})" for node in REGULATOR_NODES]
+        out = ctx.run("regulator_state", body, vectors=vectors)
+        state = {node: float(out[vector][0]) for node, vector in zip(REGULATOR_NODES, vectors)}
+        if not all(np.isfinite(value) for value in state.values()) or not 0.2 < state["vring"] < ctx["vdd"]:
+            raise spice.SimulationError(f"regulator operating point out of range: {state}")
+        _regulator_states[key] = state
+    return _regulator_states[key]
+
+
+def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, saves=(), osdi=None,
+         netlist=None):
     """The loop deck. The reference source rises first at `ref_first`; hold stays high unless `release` is given.
 
     `osdi` names a compiled model to load besides the kit's. A deck with it
     is a settling run, which takes SETTLE_OPTIONS and its static controls
-    straight from their sources.
+    straight from their sources. A `netlist` whose ring has its regulator
+    keeps pd low from the start, with the regulator's slow nodes at their
+    operating point.
     """
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = ctx["vdd"]
@@ -225,7 +261,17 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
             lines.append(f"V{name} {name} 0 {vdd * level:.4g}")
 
     # start-up: pd parks the ring while the bias settles, hold keeps the pump off until just before the step
-    lines += driven("pd", f"PWL(0 {{vdd}} {RELEASE - 20e-12:.6g} {{vdd}} {RELEASE:.6g} 0)")
+    # The regulator starts in 40 to 60 ns from pd, and its filters' bypass then
+    # holds for 200 ns, where a run has a few ns before its step. So pd stays
+    # low and the regulator's capacitors start at their operating point.
+    ring_start = []
+    if osdi is None and netlist is not None and regulated(netlist):
+        state = regulator_state(ctx, code, vctrl)
+        lines += driven("pd", "0")
+        ring_start = [".ic " + " ".join(f"v(xpll.xvco.{node})={value:.5f}" for node, value in state.items())
+                      + f" v(xpll.xvco.xreg.bypq)={vdd:.4g}"]
+    else:
+        lines += driven("pd", f"PWL(0 {{vdd}} {RELEASE - 20e-12:.6g} {{vdd}} {RELEASE:.6g} 0)")
     if release is None:
         lines += driven("hold", "{vdd}")
     else:
@@ -237,6 +283,7 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
         "Xpll vdd 0 ref byp pd band3 band2 band1 band0 nsel1 nsel0 hold preset sel rstb clk_out fb on_byp pll",
         "Cload clk_out 0 50f",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.zero)={vctrl:.5f}",
+        *ring_start,
         f".options reltol=1e-3 {'method=trap' if osdi is None else SETTLE_OPTIONS}",
         f".save {vectors}",
         f".tran 1p {tstop:.6g} 0 {tmax:g}p uic",
@@ -336,7 +383,7 @@ def pfd_reset_at(t, up, dn, time, vdd):
 def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_START):
     """Feedback edges, the reference driver's delay and the bias settling, from a run with hold high."""
     tstop = RELEASE + CLEAR + PERIOD + 0.5e-9
-    body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi)
+    body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi, netlist=netlist)
     out = ctx.run(name, body, tstop=tstop, vectors=["v(ref)", "v(fb)", "v(xpll.ib_cp)"], netlist=netlist)
     t, vdd = out["time"], ctx["vdd"]
     fb = edges(t, out["v(fb)"], vdd / 2)
@@ -639,7 +686,7 @@ class Loop:
             print(f"run loop_{self.tag}: {self.description}, {length * 1e9:.0f} ns, about "
                   f"{estimate(ctx, length, self.settle) / 60:.0f} min of CPU", flush=True)
             body = deck(ctx, self.code, self.vctrl, length, plan["source_first"], plan["release"], tmax,
-                        saves=[self.ring, "v(xpll.up)", "v(xpll.dn)"], osdi=osdi)
+                        saves=[self.ring, "v(xpll.up)", "v(xpll.dn)"], osdi=osdi, netlist=self.netlist)
             out = ctx.run(f"loop_{self.tag}", body, tstop=length,
                           vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", self.ring, "i(vdd)",
                                    "v(xpll.up)", "v(xpll.dn)"], netlist=self.netlist)
@@ -703,7 +750,7 @@ def ten_cycle(ctx, code, vctrl, netlist, tmax=TMAX, step=TEN_CYCLE_STEP):
           f"{estimate(ctx, tstop) / 60:.0f} min of CPU", flush=True)
     vectors = ["v(ref)", "v(fb)", "v(xpll.ck)", "v(xpll.vctrl)", "v(xpll.up)", "v(xpll.dn)", "i(vdd)"]
     out = ctx.run("loop_ten_cycle", deck(ctx, code, vctrl, tstop, plan["source_first"], plan["release"], tmax,
-                                         saves=vectors),
+                                         saves=vectors, netlist=netlist),
                   tstop=tstop, vectors=vectors, netlist=netlist)
     t, vdd = out["time"], ctx["vdd"]
     pfd_reset_at(t, out["v(xpll.up)"], out["v(xpll.dn)"], plan["release"], vdd)

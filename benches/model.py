@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from moorclock import loopgain, model, noise, spice
 
-CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div4", "div456", "outmux", "outbuf"]
+CELLS = ["bias", "pfd", "cp", "lpf", "vco", "vco_regulator", "div4", "div456", "outmux", "outbuf"]
 
 
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from moorclock import corners, measure, spice
 
-CELLS = ["vco", "bias", "div4", "outmux"]
+CELLS = ["vco", "vco_regulator", "bias", "div4", "outmux"]
 LOAD_CELLS = ("div4", "outmux")
 LOAD_RAMP = 100e-12
 WHOLE_MUX_RSTB = 300e-12
@@ -24,14 +24,14 @@ TARGETS = (4.0e9, 5.0e9, 6.0e9)
 CALIBRATION_VCTRL = 0.325
 POWER_AT = 6.0e9
 
-# Schedule, in cycles of the slowest point of a code. Every group of codes is
-# one transient whose time step gives 50 steps to the fastest cycle in it.
+# Schedule, in cycles of the slowest point of a code. Every run of control
+# levels with up to 32 points is one transient whose time step gives 50 steps
+# to the fastest cycle in it.
 START_CYCLES = 12
 CODE_CYCLES = 3
 STEP_CYCLES = 1.0
 WINDOW_CYCLES = 4.5
 STEPS_A_CYCLE = 50
-GROUP = 4
 SETTLED = 0.006
 RETRIES = 2
 SETTLE_RETRIES = 2
@@ -47,18 +47,24 @@ EDGE = 100e-12
 MAX_STEP = 2.5e-12
 
 # The bank's floating switch nodes take about a nanosecond to settle after a
-# band change, and a few from the operating point, whatever the frequency.
-# Every window is still judged, and a run that moved is repeated with its
-# settling doubled.
+# band change. vring follows a step of vctrl at the regulator's closed-loop
+# bandwidth: at ss_hot (45 MHz crossover) a 0.05 V step left the ring 0.9 %
+# short 5 ns later and 0.2 % short 10 ns later, and the regulator's start
+# from the operating point took 20 ns to come within 0.02 %. A band change at
+# one vctrl moves the ring's current little, so the sweep holds vctrl and
+# steps the band, and takes the long settling only when vctrl moves. Every
+# window is still judged, and a run that moved is repeated with its settling
+# doubled.
 CODE_SETTLE = 2e-9
-START_SETTLE = 5e-9
-STEP_SETTLE = 0.0
+START_SETTLE = 20e-9
+STEP_SETTLE = 12e-9
+POINTS_A_RUN = 32
 
 # The probe runs before the band map is known, so its windows are fixed and
 # long enough for the slowest band at the slow corner.
-PROBE_SETTLE = 5e-9
+PROBE_SETTLE = START_SETTLE
 PROBE_WINDOW = (5.0e-9, 1.5e-9)
-PROBE_STEP_SETTLE = 1e-9
+PROBE_STEP_SETTLE = 20e-9
 PROBE_SETTLED = 0.05
 
 
@@ -286,23 +292,24 @@ def serial(points, cycles, scale=1.0, step_settle=STEP_SETTLE, code_settle=CODE_
     """Lay points of (code, vctrl, slow period[, own period]) end to end; returns steps and stop time.
 
     Settling goes by the slow period and the window by the point's own, where given.
+    A point whose vctrl moved takes the step's settling, whether or not its band moved too.
     """
     steps = []
     t = 0.0
-    previous = None
+    previous = level = None
     for code, vctrl, period, *own in points:
         if previous is None:
             settle = max(START_CYCLES * period, START_SETTLE)
-        elif code != previous:
-            settle = max(CODE_CYCLES * period, code_settle)
+        elif vctrl != level:
+            settle = max(STEP_CYCLES * period, step_settle, code_settle if code != previous else 0.0)
         else:
-            settle = max(STEP_CYCLES * period, step_settle)
+            settle = max(CODE_CYCLES * period, code_settle)
         settle *= scale
         window = cycles(own[0] if own else period)
         steps.append({"code": code, "vctrl": vctrl, "start": t,
                       "window": t + settle, "stop": t + settle + window})
         t += settle + window
-        previous = code
+        previous, level = code, vctrl
     return steps, t
 
 
@@ -382,20 +389,20 @@ def sweep(ctx, codes, vctrls, name="tuning", sink=None):
         return 1.0 / (slow + share * (fast - slow))
 
     rows = []
-    for first in range(0, len(codes), GROUP):
-        group = codes[first:first + GROUP]
+    levels_a_run = max(1, POINTS_A_RUN // len(codes))
+    for first in range(0, len(vctrls), levels_a_run):
+        levels = vctrls[first:first + levels_a_run]
         points = []
-        for index, code in enumerate(group):
-            slow = period(code, vctrls[0])
-            order = vctrls if index % 2 == 0 else vctrls[::-1]
-            points += [(code, vctrl, slow, own_period(code, vctrl)) for vctrl in order]
-        fastest = min(period(code, vctrls[-1]) for code in group)
+        for index, vctrl in enumerate(levels):
+            order = codes if index % 2 == 0 else codes[::-1]
+            points += [(code, vctrl, period(code, vctrls[0]), own_period(code, vctrl)) for code in order]
+        fastest = min(own_period(code, vctrl) for code in codes for vctrl in levels)
 
         def schedule(scale, points=points, fastest=fastest):
             steps, tstop = serial(points, lambda slow: WINDOW_CYCLES * slow, scale)
             return steps, tstop, fastest / STEPS_A_CYCLE
 
-        rows += run_settled(ctx, f"{name}_{first // GROUP}", schedule, sink)
+        rows += run_settled(ctx, f"{name}_{first // levels_a_run}", schedule, sink)
     return sorted(rows)
 
 
@@ -505,12 +512,12 @@ DRIFT_VCTRL = (0.2, 0.45)
 DRIFT_ROUNDS = 8
 
 # Every round of the drift check is one transient at each extreme that still
-# needs points, laid out like the band map with vctrl rising within a code.
-# A step of vctrl or band gets a nanosecond, and every window must agree
-# with itself within 0.1 %. At tt the ring was within 0.04 % of its final
-# frequency 1 ns after a band change, against 0.5 % in the band map's
-# bank-settling failure, because these runs hold a code for only a few ns.
-DRIFT_STEP_SETTLE = 1e-9
+# needs points, laid out like the band map, with the band stepped at each
+# control level. A band change gets a nanosecond and a step of vctrl the
+# band map's settling, and every window must agree with itself within
+# 0.1 %. At ss_hot the regulated ring was within 0.04 % of its final
+# frequency 1 ns after a band change.
+DRIFT_STEP_SETTLE = STEP_SETTLE
 DRIFT_CODE_SETTLE = 1e-9
 DRIFT_SETTLED = 0.001
 
@@ -730,8 +737,8 @@ def drift_run(ctx, name, points, sink, guess, slack):
     the ring may be than it, which sizes windows and steps.
     """
     order = []
-    for code in sorted({code for code, _ in points}):
-        order += [(code, vctrl) for vctrl in sorted(v for c, v in points if c == code)]
+    for index, vctrl in enumerate(sorted({vctrl for _, vctrl in points})):
+        order += sorted(((code, v) for code, v in points if v == vctrl), reverse=index % 2 == 1)
     slow = [(code, vctrl, slack / float(np.interp(vctrl, guess[code][:, 0], guess[code][:, 1])))
             for code, vctrl in order]
     fastest = min(1.0 / (slack * guess[code][-1, 1]) for code, _ in order)
@@ -785,7 +792,8 @@ def drift_margin(ctx, curves):
     return figure
 
 
-# Supply pushing: a 10 mV tone on the vco's supply near the 5 GHz lock point.
+# Supply pushing: a 10 mV tone on the vco's supply, in the band that holds
+# 5 GHz best, at both ends of the control range.
 # The three tones share one run, whose supply then moves by 30 mV at most.
 # The fit holds each tone's harmonics and the sums and differences of each
 # pair, and none of those falls on another tone. The window is a whole period
@@ -796,7 +804,8 @@ TONE = 0.01
 TONES = (10e6, 50e6, 125e6)
 PUSH_WINDOW = 101e-9
 TONE_REFERENCE = 10e6
-PUSH_SETTLE = 5e-9
+PUSH_VCTRL = (0.2, 0.45)
+PUSH_SETTLE = START_SETTLE
 HARMONICS = 3
 
 # Carrier drift that the straight line leaves over the window, as a share of
@@ -891,16 +900,22 @@ def pushing_run(ctx, name, code, vctrl, tones, window, sink, max_step):
 
 
 def supply_pushing(ctx, curves, sink):
-    """Pushing at each tone, scaled to 10 MHz."""
-    code, vctrl = lock_point(curves, PUSH_TARGET)
+    """Pushing at each tone, scaled to 10 MHz, at both ends of the control range in the band nearest the target.
+
+    Returns {end vctrl: {tone: scaled %}}.
+    """
+    code, _ = lock_point(curves, PUSH_TARGET)
     max_step = 1.0 / (DRIFT_SLOWER * curves[code][-1, 1]) / STEPS_A_CYCLE
-    carrier, pushing = pushing_run(ctx, "pushing", code, vctrl, TONES, PUSH_WINDOW, sink, max_step)
-    scaled = {}
-    for tone, value in zip(TONES, pushing):
-        print(f"note: pushing band {code}, vctrl {vctrl:.4f} V, carrier {carrier / 1e9:.4f} GHz, "
-              f"{tone / 1e6:g} MHz tone: {value:.5f} %", flush=True)
-        scaled[tone] = value * TONE_REFERENCE / tone
-    return scaled
+    found = {}
+    for end in PUSH_VCTRL:
+        name = f"pushing_{1000 * end:.0f}mv"
+        carrier, pushing = pushing_run(ctx, name, code, end, TONES, PUSH_WINDOW, sink, max_step)
+        found[end] = {}
+        for tone, value in zip(TONES, pushing):
+            print(f"note: pushing band {code}, vctrl {end:g} V, carrier {carrier / 1e9:.4f} GHz, "
+                  f"{tone / 1e6:g} MHz tone: {value:.5f} % (run {name})", flush=True)
+            found[end][tone] = value * TONE_REFERENCE / tone
+    return found
 
 
 # Pass device headroom at the worst point: low supply, hot, top of the
@@ -913,25 +928,46 @@ HEADROOM_SETTLE = 20e-9
 HEADROOM_CYCLES = 16
 HEADROOM_SETTLED = 0.002
 VRING = "v(xvco.vring)"
-VDSAT = f"@n.xvco.{PASS}[vdssat]"
+VDSAT = f"@n.xvco.xreg.{PASS}[vdssat]"
+
+
+def subckt_body(text, name):
+    body = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    return body.group(0) if body else None
+
+
+def pass_device(ctx):
+    """Path of the pass device, in the vco subckt or one level down in a subckt it instantiates, or None."""
+    text = spice.flatten(ctx.netlist)
+    body = subckt_body(text, "vco")
+    if body is None:
+        return None
+    if re.search(rf"^\s*{PASS}\s", body, re.I | re.M):
+        return f"xvco.{PASS}"
+    for line in body.splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        inner = subckt_body(text, fields[-1])
+        if inner is not None and re.search(rf"^\s*{PASS}\s", inner, re.I | re.M):
+            return f"xvco.{fields[0].lower()}.{PASS}"
+    return None
 
 
 def has_pass_device(ctx):
-    text = spice.flatten(ctx.netlist)
-    body = re.search(r"^\s*\.subckt\s+vco\s.*?^\s*\.ends", text, re.I | re.M | re.S)
-    return body is not None and re.search(rf"^\s*{PASS}\s", body.group(0), re.I | re.M) is not None
+    return pass_device(ctx) is not None
 
 
-def headroom_mv(out, vdd, start, stop):
-    """Mean of |Vds| - |Vdsat| of the pass device over start..stop, in mV."""
-    for key in ("time", VRING, VDSAT):
+def headroom_mv(out, vdd, start, stop, vdsat=VDSAT):
+    """Mean of |Vds| - |Vdsat| of the pass device (saved as `vdsat`) over start..stop, in mV."""
+    for key in ("time", VRING, vdsat):
         if key not in out:
             raise spice.SimulationError(f"headroom: the run saved no {key}")
     t = np.asarray(out["time"], dtype=float)
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
         raise spice.SimulationError(f"headroom: no samples between {start} and {stop} s")
-    margin = vdd - np.asarray(out[VRING], dtype=float)[inside] - np.abs(np.asarray(out[VDSAT], dtype=float)[inside])
+    margin = vdd - np.asarray(out[VRING], dtype=float)[inside] - np.abs(np.asarray(out[vdsat], dtype=float)[inside])
     if not np.all(np.isfinite(margin)):
         raise spice.SimulationError("headroom: a saved value is not finite")
     return 1e3 * float(np.trapezoid(margin, t[inside]) / (t[inside][-1] - t[inside][0]))
@@ -939,9 +975,11 @@ def headroom_mv(out, vdd, start, stop):
 
 def regulator_headroom(ctx, curves):
     """The pass device's margin to saturation at the worst point, in mV."""
-    if not has_pass_device(ctx):
+    device = pass_device(ctx)
+    if device is None:
         raise spice.SimulationError("regulator_headroom_mv: subckt vco has no pass device Npass, "
                                     "so the regulator's headroom cannot be measured")
+    vdsat = f"@n.{device}[vdssat]"
     hot = at_extreme(ctx, *HEADROOM_AT)
     vdd = hot["vdd"]
     sink = ib_vco_sink(hot)
@@ -952,8 +990,8 @@ def regulator_headroom(ctx, curves):
         tstop = on_grid(settle + HEADROOM_CYCLES * DRIFT_SLOWER * period)
         steps = [{"code": HEADROOM_CODE, "vctrl": HEADROOM_VCTRL, "start": 0.0, "window": settle, "stop": tstop}]
         out = transient(hot, "headroom", lambda step: deck(hot, steps, tstop, step, sink,
-                                                           saves=("v(ck)", "i(vvco)", VRING, VDSAT)),
-                        tstop, max_step, ["v(ck)", VRING, VDSAT])
+                                                           saves=("v(ck)", "i(vvco)", VRING, vdsat)),
+                        tstop, max_step, ["v(ck)", VRING, vdsat])
         t, ck = out["time"], out["v(ck)"]
         rises = measure.crossings(t, ck, vdd / 2, "rise")
         rises = rises[rises >= settle]
@@ -961,9 +999,9 @@ def regulator_headroom(ctx, curves):
             raise spice.SimulationError(f"headroom: the ring made {rises.size} rising edges in its window")
         moved = window_drift(rises)
         middle = rises[rises.size // 2]
-        halves = [headroom_mv(out, vdd, rises[0], middle), headroom_mv(out, vdd, middle, rises[-1])]
+        halves = [headroom_mv(out, vdd, rises[0], middle, vdsat), headroom_mv(out, vdd, middle, rises[-1], vdsat)]
         if abs(moved) <= HEADROOM_SETTLED and abs(halves[1] - halves[0]) <= 2.0:
-            value = headroom_mv(out, vdd, rises[0], rises[-1])
+            value = headroom_mv(out, vdd, rises[0], rises[-1], vdsat)
             print(f"note: headroom at {hot.extreme}, band {HEADROOM_CODE}, vctrl {HEADROOM_VCTRL} V, "
                   f"ring {(rises.size - 1) / (rises[-1] - rises[0]) / 1e9:.3f} GHz: {value:.1f} mV", flush=True)
             return value
@@ -1050,11 +1088,13 @@ def main():
     spice.emit("drift_margin_pct", drift_margin(ctx, curves))
     print(f"note: drift done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
-    scaled = supply_pushing(ctx, curves, sink)
-    spice.emit("supply_pushing_50mhz_scaled_pct", scaled[50e6])
-    spice.emit("supply_pushing_125mhz_scaled_pct", scaled[125e6])
-    spice.emit("supply_pushing_10mhz_pct", scaled[10e6])
-    spice.emit("supply_pushing_pct", max(scaled.values()))
+    found = supply_pushing(ctx, curves, sink)
+    for end, scaled in found.items():
+        spice.emit(f"supply_pushing_{1000 * end:.0f}mv_pct", max(scaled.values()))
+    spice.emit("supply_pushing_50mhz_scaled_pct", max(scaled[50e6] for scaled in found.values()))
+    spice.emit("supply_pushing_125mhz_scaled_pct", max(scaled[125e6] for scaled in found.values()))
+    spice.emit("supply_pushing_10mhz_pct", max(scaled[10e6] for scaled in found.values()))
+    spice.emit("supply_pushing_pct", max(max(scaled.values()) for scaled in found.values()))
     print(f"note: pushing done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
     # A ring without a pass device has no headroom to measure. Its figure is

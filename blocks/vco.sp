@@ -1,16 +1,10 @@
-* vco: three-stage starved ring, 4-bit band bank, V-to-I fine tuning
+* vco: three-stage ring on a regulated supply, 4-bit band bank, tuned through vring
 .subckt vco vdd vss pd vctrl ib_vco band3 band2 band1 band0 ck
 
-* power-down
-Npdbn pdb pd vss vss nmos_lvt l=20n nfin=2 $ logic, drives three gates
-Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=2
-Nenn en pdb vss vss nmos_lvt l=20n nfin=4 $ holds the header and replica gates at vss
-Nenp en pdb vdd vdd pmos_lvt l=20n nfin=2 $ turns header and replica off in power-down
-Cpdb pdb vss {cwire}
-Cen en vss {cwire}
-
-* header
-Nhead vring en vdd vdd pmos_lvt l=40n nfin=22 $ about 190 uA at 0.22 V drop, 60 % of the ring current at mid range
+* regulated supply
+* vring comes from the regulator (blocks/vco_regulator.sp), whose reference
+* carries the V-to-I tuning current, so vctrl tunes the ring through vring.
+Xreg vdd vss pd vctrl ib_vco vring vring vco_regulator
 Cvring vring vss {cwire}
 
 * ring
@@ -26,32 +20,33 @@ Cc c vss {cwire}
 Nstop a pd vss vss nmos_lvt l=20n nfin=4 $ parks the ring in power-down
 
 * band bank
-* A unit is 8.4 fF on each node, about 0.17 of the device load, so the
-* bank spans 2.1 to 9.8 GHz at tt with a 13 % step between bands 0 and 1.
-Cband0a a sw0a {8.4f*cscale}
-Cband0b b sw0b {8.4f*cscale}
-Cband0c c sw0c {8.4f*cscale}
-Cband1a a sw1a {16.8f*cscale}
-Cband1b b sw1b {16.8f*cscale}
-Cband1c c sw1c {16.8f*cscale}
-Cband2a a sw2a {33.6f*cscale}
-Cband2b b sw2b {33.6f*cscale}
-Cband2c c sw2c {33.6f*cscale}
-Cband3a a sw3a {67.2f*cscale}
-Cband3b b sw3b {67.2f*cscale}
-Cband3c c sw3c {67.2f*cscale}
-Nsw0a sw0a band0 vss vss nmos_lvt l=20n nfin=12 $ 12 fins a unit, omega R C about 0.2 at 10 GHz
-Nsw0b sw0b band0 vss vss nmos_lvt l=20n nfin=12
-Nsw0c sw0c band0 vss vss nmos_lvt l=20n nfin=12
-Nsw1a sw1a band1 vss vss nmos_lvt l=20n nfin=24
-Nsw1b sw1b band1 vss vss nmos_lvt l=20n nfin=24
-Nsw1c sw1c band1 vss vss nmos_lvt l=20n nfin=24
-Nsw2a sw2a band2 vss vss nmos_lvt l=20n nfin=48
-Nsw2b sw2b band2 vss vss nmos_lvt l=20n nfin=48
-Nsw2c sw2c band2 vss vss nmos_lvt l=20n nfin=48
-Nsw3a sw3a band3 vss vss nmos_lvt l=20n nfin=96
-Nsw3b sw3b band3 vss vss nmos_lvt l=20n nfin=96
-Nsw3c sw3c band3 vss vss nmos_lvt l=20n nfin=96
+* A unit is 6.3 fF on each node. On the regulated supply each band tunes
+* by 21 to 28 %, so the step between bands 0 and 1 (17.8 % at ss_hot with
+* 8.4 fF) must stay well below that. Band 15 still reaches 4 GHz at ff_cold.
+Cband0a a sw0a {6.3f*cscale}
+Cband0b b sw0b {6.3f*cscale}
+Cband0c c sw0c {6.3f*cscale}
+Cband1a a sw1a {12.6f*cscale}
+Cband1b b sw1b {12.6f*cscale}
+Cband1c c sw1c {12.6f*cscale}
+Cband2a a sw2a {25.2f*cscale}
+Cband2b b sw2b {25.2f*cscale}
+Cband2c c sw2c {25.2f*cscale}
+Cband3a a sw3a {50.4f*cscale}
+Cband3b b sw3b {50.4f*cscale}
+Cband3c c sw3c {50.4f*cscale}
+Nsw0a sw0a band0 vss vss nmos_lvt l=20n nfin=9 $ 9 fins a unit, omega R C about 0.2 at 10 GHz
+Nsw0b sw0b band0 vss vss nmos_lvt l=20n nfin=9
+Nsw0c sw0c band0 vss vss nmos_lvt l=20n nfin=9
+Nsw1a sw1a band1 vss vss nmos_lvt l=20n nfin=18
+Nsw1b sw1b band1 vss vss nmos_lvt l=20n nfin=18
+Nsw1c sw1c band1 vss vss nmos_lvt l=20n nfin=18
+Nsw2a sw2a band2 vss vss nmos_lvt l=20n nfin=36
+Nsw2b sw2b band2 vss vss nmos_lvt l=20n nfin=36
+Nsw2c sw2c band2 vss vss nmos_lvt l=20n nfin=36
+Nsw3a sw3a band3 vss vss nmos_lvt l=20n nfin=72
+Nsw3b sw3b band3 vss vss nmos_lvt l=20n nfin=72
+Nsw3c sw3c band3 vss vss nmos_lvt l=20n nfin=72
 Csw0a sw0a vss {cwire}
 Csw0b sw0b vss {cwire}
 Csw0c sw0c vss {cwire}
@@ -64,33 +59,6 @@ Csw2c sw2c vss {cwire}
 Csw3a sw3a vss {cwire}
 Csw3b sw3b vss {cwire}
 Csw3c sw3c vss {cwire}
-
-* V-to-I
-* The NMOS and PMOS gm move in opposite directions over 0.2 to 0.45 V, so
-* their sum varies by less than 2x at every corner. The diode current is
-* offset + In - Ip and must stay positive at vctrl = 0.2 V.
-Nvn na vctrl tn vss nmos_slvt l=40n nfin=8 $ gm/ID 28 to 6 over the range, 0.6 to 16 uA a fin
-Nvnen tn pdb vss vss nmos_lvt l=20n nfin=32 $ switch, under 10 mV drop
-Nvp na vctrl vdd vdd pmos_lvt l=40n nfin=4 $ gm/ID 6 to 27 over the range, half the NMOS fins
-Nd1 na na vdd vdd pmos_lvt l=80n nfin=128 $ diode, 0.1 to 0.6 uA a fin keeps the mirror saturated at 0.13 V
-Nmir vring na vdd vdd pmos_lvt l=80n nfin=384 $ mirror, gain 3, 30 to 240 uA into the ring at tt
-Nnaoff na pdb vdd vdd pmos_lvt l=20n nfin=2 $ switch
-Cna na vss {cwire}
-Ctn tn vss {cwire}
-
-* offset
-* A replica of the tuning PMOS at full drive sets the offset, so it tracks
-* the PMOS current it has to cover. A bias current from ib_vco rises with
-* temperature instead and cut the tuning range at 125 C by a third.
-Nrep nr en vdd vdd pmos_lvt l=40n nfin=4 $ replica of the tuning PMOS at full drive, 22 uA a fin
-Nrd nr nr vss vss nmos_lvt l=40n nfin=24 $ diode, 3.7 uA a fin
-Nrs na nr vss vss nmos_lvt l=40n nfin=14 $ mirror, 0.58 of the replica current
-Cnr nr vss {cwire}
-
-* bias input
-* The ring takes no current from ib_vco. The diode keeps the bias block's
-* sink in its compliance range.
-Nib ib_vco ib_vco vdd vdd pmos_lvt l=40n nfin=3 $ diode, 3.3 uA a fin, pin at 0.33 V
 
 * output buffer
 * The ring swings from vss to vring (0.42 to 0.55 V). The first stage has

@@ -1,4 +1,4 @@
-* vco_regulator: supply of the ring (fourth attempt, not yet in the vco block)
+* vco_regulator: supply of the ring, inside the vco block (fourth attempt)
 .subckt vco_regulator vdd vss pd vctrl ib_vco vring vsense
 
 * power-down

@@ -123,6 +123,15 @@ Fourth regulator's loop gain read negative at low frequency
 Supply-pushing fit read a 20 MHz component as the tone
    Over one tone period a fit of a line and one sinusoid let the tone's second harmonic leak about 70 % into its amplitude, and the two-tone run's mixing products read as a carrier still settling. Fix: the fit carries the tone's harmonics, the sum and difference of the tones and a term that alternates from cycle to cycle (div4 loads alternate cycles differently).
 
+Band map still moving with the regulator in the block
+   The vco bench gave each step of vctrl one ring cycle, which suited the header ring, but vring follows a step of its reference at the regulator's closed-loop bandwidth. At ss_hot a 0.05 V step left the ring 0.9 % short 5 ns later and 0.2 % short 10 ns later, and every run stopped with "frequency still moving". Fix: the sweep holds vctrl and steps the band, whose load change the regulator takes in about a nanosecond, and settles 12 ns after each step of vctrl and 20 ns at the start of a run.
+
+Drift run judged a step of vctrl with a band's settling
+   With the band stepped at each control level, a drift run's first point at a new level could change band and vctrl together. The schedule took it as a band change and gave it 1 ns, so at 0.665 V and -40 C the ring was still 2.2 % off across its window, and the run failed after two doublings. Fix: any point whose vctrl moved takes the step's settling.
+
+Band overlap of 2.7 % at ss_hot with the regulated ring
+   The regulator spans 46 to 49 mV of vring over the control range, so each band tunes by 21 to 28 % (ss_hot), where the bank's step between bands 0 and 1 was 17.8 %. Widening vring's span by taking current from the fixed share and giving it to the V-to-I pushed the reference's inputs and the first stage's tail towards triode at the bottom of the range (20 dB of rejection and 32 deg of phase margin at ff_cold). Fix: a bank unit of 6.3 fF in place of 8.4 fF, with switches scaled to match, which gave 6.7 % at ss_hot. The slowest band still reaches 4 GHz at ff_cold.
+
 Gain fell to 0.6 of its peak at vctrl = 0.45 V (ss_hot)
    The V-to-I mirror left saturation. Fix: a longer (80 nm) and larger diode and mirror.
 
@@ -242,6 +251,9 @@ Ring thermal noise read four times too high
 
 ISF fits drifted on the regulated ring
    Its regulator rang at about 25 MHz with 3 mV on vring, so the period drifted between kicks and the fits left 25 to 1300 fs of residual. Fix: a parabola before and after each kick, 1 fC kicks, and kicks with outlying residuals dropped, at least 20 kept.
+
+The regulator's devices left out of the vring source
+   With the regulator a subcircuit inside the vco block, its devices are two levels deep in the noise output (n.xvco.xreg.npass), and the budget read only one level, so the regulator and reference sources would have read zero. Fix: the budget reads the vco block and the subcircuits it instantiates, maps every heading to a source or fails, and fails on a device in the noise output that the netlist does not have.
 
 Supply-tone run stopped at the ring's power-down inverter
    The tone sat on the vco's supply, which also feeds its pd inverter, and the run stopped with "timestep too small" there. Fix: a 2.5 ps step cap, and a retry at half the step.

@@ -908,7 +908,7 @@ def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, f
             "time": t, "vctrl": out["v(vctrl)"], "first_fb": first_fb, "release": release}
 
 
-def settling_top(params, n, top=spice.BLOCKS / "pll.sp", ring=spice.BLOCKS / "vco.sp", sharpness=200.0):
+def settling_top(params, n, top=spice.BLOCKS / "pll.sp", ring=spice.BLOCKS / "vco_regulator.sp", sharpness=200.0):
     """The pll subcircuit with the ring, both dividers and the output path replaced by the compiled oscillator.
 
     The oscillator takes its band table and divider delay from `params`. The

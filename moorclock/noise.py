@@ -63,7 +63,27 @@ RETRIES = 2
 # dividers and PFD
 EDGE_STEPS = 4
 
-REGULATOR_SECTIONS = re.compile(r"regulator|amplifier|pass|start-up", re.I)
+# noise source of each heading outside the ring, on the text before any comma
+SUPPLY_SOURCES = {
+    "first stage": "regulator",
+    "second stage": "regulator",
+    "tail bias": "regulator",
+    "cascode bias": "regulator",
+    "pass device": "regulator",
+    "start-up": "regulator",
+    "power-down": "regulator",
+    "bypass timer": "regulator",
+    "reference": "reference",
+    "v-to-i": "reference",
+    "fixed-reference filter": "reference",
+    "bias": "reference",
+    # The buffer runs from vdd and its input is held at each instant, so
+    # nothing of it reaches vring. ring_sources checks that it stays so.
+    "output buffer": None,
+}
+# a left-out heading may carry at most this share of the vring noise
+LEFT_OUT_SHARE = 0.01
+CONTRIBUTORS = 5
 
 
 # ---- loop transfer functions
@@ -346,15 +366,15 @@ def device_spectra(vectors):
 
 # ---- netlist
 
-def subckt_devices(netlist, name):
-    """Devices of a subcircuit: {instance: (nodes, section)}, where the section is the heading above it."""
-    text = spice.flatten(netlist)
-    body = re.search(rf"^\s*\.subckt\s+{name}\b.*?$(.*?)^\s*\.ends", text, re.I | re.M | re.S)
-    if not body:
-        raise spice.SimulationError(f"{netlist}: no {name} subcircuit")
-    devices = {}
+def parse_subckt(text, name):
+    """Ports, devices {instance: (nodes, section)} and X lines [(instance, nodes, subckt)] of one subcircuit."""
+    match = re.search(rf"^\s*\.subckt\s+{name}\b(.*?)$(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not match:
+        return None
+    ports = [port.lower() for port in match.group(1).split() if "=" not in port and port.lower() != "params:"]
+    devices, instances = {}, []
     section, fresh = "", True
-    for line in body.group(1).splitlines():
+    for line in match.group(2).splitlines():
         line = line.strip()
         if not line:
             fresh = True
@@ -369,7 +389,51 @@ def subckt_devices(netlist, name):
                 devices[fields[0].lower()] = ([node.lower() for node in fields[1:5]], section)
             elif fields[0][0] in "RrCc":
                 devices[fields[0].lower()] = ([node.lower() for node in fields[1:3]], section)
+            elif fields[0][0] in "Xx":
+                words = [word.lower() for word in fields[1:] if "=" not in word and word.lower() != "params:"]
+                instances.append((fields[0].lower(), words[:-1], words[-1]))
+    return ports, devices, instances
+
+
+def subckt_devices(netlist, name):
+    """Devices of a subcircuit: {instance: (nodes, section)}, where the section is the heading above it."""
+    parsed = parse_subckt(spice.flatten(netlist), name)
+    if parsed is None:
+        raise spice.SimulationError(f"{netlist}: no {name} subcircuit")
+    return parsed[1]
+
+
+def block_devices(netlist, name):
+    """Devices of a subcircuit and of the subcircuits it instantiates, one level down.
+
+    A nested device is named by its path (xreg.npass) and keeps the heading
+    of its own subcircuit. Its ports take the instance's nodes and its inner
+    nodes the instance's prefix, so no inner node can pass for a ring node.
+    """
+    text = spice.flatten(netlist)
+    parsed = parse_subckt(text, name)
+    if parsed is None:
+        raise spice.SimulationError(f"{netlist}: no {name} subcircuit")
+    _, devices, instances = parsed
+    devices = dict(devices)
+    for instance, nodes, subckt in instances:
+        inner = parse_subckt(text, subckt)
+        if inner is None:
+            raise spice.SimulationError(f"{netlist}: {name} instantiates {subckt} ({instance}), which it lacks")
+        ports, children, _ = inner
+        if len(ports) != len(nodes):
+            raise spice.SimulationError(f"{netlist}: {instance} gives {len(nodes)} nodes to {subckt}'s "
+                                        f"{len(ports)} ports")
+        mapping = {"0": "0", **dict(zip(ports, nodes))}
+        for device, (child_nodes, section) in children.items():
+            devices[f"{instance}.{device}"] = ([mapping.get(node, f"{instance}.{node}") for node in child_nodes],
+                                               section)
     return devices
+
+
+def device_kind(device):
+    """The SPICE letter of a device, nested or not (xreg.npass gives n)."""
+    return device.rsplit(".", 1)[-1][0]
 
 
 def ring_devices(devices):
@@ -379,20 +443,38 @@ def ring_devices(devices):
         raise spice.SimulationError(f"the vco block has no ring node {', '.join(missing)}")
     banked = set(RING_NODES)
     for device, (nodes, _) in devices.items():
-        if device.startswith("c") and set(nodes) & set(RING_NODES):
+        if device_kind(device) == "c" and set(nodes) & set(RING_NODES):
             banked |= set(nodes) - {"vss", "0"}
     return {device for device, (nodes, _) in devices.items()
-            if device.startswith("n") and (nodes[0] in banked or nodes[2] in banked)}
+            if device_kind(device) == "n" and (nodes[0] in banked or nodes[2] in banked)}
 
 
 def local_name(device, instance="xvco"):
-    """The subcircuit's own name of a flattened device (n.xvco.nrpa gives nrpa), or None outside it."""
+    """A flattened device's path inside the instance (n.xvco.xreg.npass gives xreg.npass), or None outside it."""
     parts = device.split(".")
-    return parts[-1] if len(parts) == 3 and parts[1] == instance else None
+    return ".".join(parts[2:]) if len(parts) >= 3 and parts[1] == instance else None
+
+
+def known_device(device, devices, instance="xvco"):
+    """local_name of a device in a .noise plot; one inside the instance that the netlist lacks fails."""
+    local = local_name(device, instance)
+    if local is not None and local not in devices:
+        raise spice.SimulationError(f"the .noise output has {device}, which the parse of the {instance} "
+                                    f"block does not know")
+    return local
 
 
 def supply_group(section):
-    return "regulator" if REGULATOR_SECTIONS.search(section) else "reference"
+    """The noise source a heading outside the ring belongs to, or None for one left out."""
+    key = section.split(",")[0].strip().lower()
+    if key not in SUPPLY_SOURCES:
+        raise spice.SimulationError(f"the heading {section!r} is in neither the regulator nor the reference "
+                                    f"source, add it to SUPPLY_SOURCES")
+    return SUPPLY_SOURCES[key]
+
+
+def noisy(device):
+    return device_kind(device) in "nr"
 
 
 # ---- runs
@@ -564,7 +646,11 @@ def on_grid(freq, values, grid=GRID):
 
 
 def ring_sources(ctx, point, devices):
-    """Ring thermal and flicker, regulator and reference phase PSDs at the output, and the ISF figures."""
+    """Ring thermal and flicker, regulator and reference phase PSDs at the output, and the ISF figures.
+
+    The third result holds each vring device's own phase PSD at the output,
+    for the list of the largest contributors.
+    """
     run = ring_kicks(ctx, point)
     phases, values, period, residuals = isf_samples(run["edges"], run["kicks"], KICK_CHARGE)
     capacitance = node_capacitance(run, period)
@@ -579,34 +665,46 @@ def ring_sources(ctx, point, devices):
     plots = frozen_noise(ctx, point, voltages)
     ring = ring_devices(devices)
     white, flicker = {}, {}
-    supply = {}
+    referred = {}
     for k, (node, rail) in enumerate(plots):
         freq = node["frequency"]
         for device, (total, slow) in device_spectra(node).items():
             # the supply's noise reaches the node through the ring's devices too, and counts at vring
-            if local_name(device) not in ring:
+            if known_device(device, devices) not in ring:
                 continue
             white.setdefault(device, np.zeros(INSTANTS))[k] = on_grid(freq, np.maximum(total - slow, 0))[-1]
             flicker.setdefault(device, np.zeros((INSTANTS, GRID.size)))[k] = on_grid(freq, slow)
         gain = rail["onoise_spectrum"][0] / rail["inoise_spectrum"][0]
         for device, (total, _) in device_spectra(rail).items():
-            local = local_name(device)
+            local = known_device(device, devices)
             if local is None or local in ring:
                 continue
-            group = supply_group(devices[local][1])
-            referred = on_grid(rail["frequency"], total) / gain / INSTANTS
-            supply.setdefault(group, np.zeros(GRID.size))
-            supply[group] += referred
+            referred.setdefault(local, np.zeros(GRID.size))
+            referred[local] += on_grid(rail["frequency"], total) / gain / INSTANTS
     thermal, slow = ring_phase_psd(GRID, phases, values, instant_phases, white, flicker)
     high = np.abs(point.loop.high_pass(GRID)) ** 2
     tuning = np.abs(point.loop.tuning(GRID)) ** 2
     psd = {"ring_thermal": thermal * high, "ring_flicker": slow * high}
-    for group, referred in supply.items():
-        psd[group] = referred * tuning
+    contributors, left_out = {}, {}
+    for local, spectrum in referred.items():
+        group = supply_group(devices[local][1])
+        if group is None:
+            left_out[local] = spectrum
+            continue
+        contributors[local] = spectrum * tuning
+        psd[group] = psd.get(group, 0) + contributors[local]
+
+    # a left-out heading that starts to load vring must fail rather than vanish
+    vring_power = integrated(GRID, sum(referred.values())) if referred else 0.0
+    if left_out and integrated(GRID, sum(left_out.values())) > LEFT_OUT_SHARE * vring_power:
+        largest = max(left_out, key=lambda local: integrated(GRID, left_out[local]))
+        raise spice.SimulationError(f"N = {point.n}: devices under a left-out heading carry over "
+                                    f"{100 * LEFT_OUT_SHARE:g} % of the vring noise (largest {largest}, "
+                                    f"under {devices[largest][1]!r})")
     figures = {"gamma_rms": rms, "gamma_dc": dc, "q_max_fc": q_max * 1e15, "kick_share": KICK_CHARGE / q_max,
                "fit_residual_fs": float(np.median(residuals)) * 1e15, "period_ps": period / PS,
                "vring_v": float(np.mean(voltages["vring"]))}
-    return psd, figures
+    return psd, figures, contributors
 
 
 def pump_noise(ctx, point, vctrl):
@@ -802,15 +900,18 @@ SOURCES = ("ring_thermal", "ring_flicker", "regulator", "reference", "pump", "bi
 def budget(ctx, params, table):
     """Output jitter by source at every N; emits the worst N's figures. Returns the spectra by N."""
     start = spice.cpu_seconds()
-    devices = subckt_devices(ctx.netlist, "vco")
+    devices = block_devices(ctx.netlist, "vco")
     if not any("vring" in nodes for nodes, _ in devices.values()):
         raise spice.SimulationError("the vco block has no vring node (xvco.vring), which the regulator and "
                                     "reference sources are read at")
     ring = ring_devices(devices)
-    if "npass" in devices and not any(supply_group(section) == "regulator"
-                                      for device, (_, section) in devices.items() if device not in ring):
-        raise spice.SimulationError("the vco block has Npass but no device under a regulator, amplifier, "
-                                    "pass or start-up heading")
+
+    # every heading outside the ring is checked here, before the long runs
+    groups = {device: supply_group(section) for device, (_, section) in devices.items()
+              if noisy(device) and device not in ring}
+    if any(device.rsplit(".", 1)[-1] == "npass" for device in devices) and "regulator" not in groups.values():
+        headings = ", ".join(key for key, group in SUPPLY_SOURCES.items() if group == "regulator")
+        raise spice.SimulationError(f"the vco block has Npass but no device under a regulator heading ({headings})")
     points = operating_points(params, table)
     kelvin = ctx["temp"] + 273.15
 
@@ -832,7 +933,7 @@ def budget(ctx, params, table):
     results = {}
     for point in points:
         loop = point.loop
-        psd, figures = ring_sources(ctx, point, devices)
+        psd, figures, contributors = ring_sources(ctx, point, devices)
         pump = pump_noise(ctx, point, point.vctrl)
         duty = params.overlap / model.PERIOD
         for group in ("pump", "bias"):
@@ -842,7 +943,8 @@ def budget(ctx, params, table):
         jitter = {source: jitter_seconds(GRID, psd[source], point.frequency) for source in psd}
         total = jitter_seconds(GRID, sum(psd.values()), point.frequency)
         determined = tone_jitter(deviation / mean * point.frequency, TONE_HZ, loop, point.frequency)
-        results[point.n] = dict(point=point, psd=psd, jitter=jitter, total=total, supply=determined, figures=figures)
+        results[point.n] = dict(point=point, psd=psd, jitter=jitter, total=total, supply=determined, figures=figures,
+                                contributors=contributors)
         print(f"note: N = {point.n}, band {point.band}, lock at {point.vctrl:.3f} V, Kvco "
               f"{loop.kvco / 1e9:.2f} GHz/V, detector gain {loop.detector_gain * 1e6:.1f} uA: ISF Gamma_rms {figures['gamma_rms']:.3f}, "
               f"Gamma_dc {figures['gamma_dc']:.3f} (q_max {figures['q_max_fc']:.1f} fC, kick "
@@ -863,12 +965,28 @@ def budget(ctx, params, table):
         else:
             print(f"note: no {source} source in this design", flush=True)
     spice.emit("jitter_rms_ps", results[worst]["total"] / PS, "{:.4g}")
+    print_contributors(results[worst])
     print("note: supply ripple is deterministic jitter, apart from the random figure, from a transient with the "
           "tone on the ring's supply", flush=True)
     spice.emit("ring_tone_deviation_pct", pushing, "{:.4g}")
     spice.emit("jitter_supply_det_ps", max(result["supply"] for result in results.values()) / PS, "{:.4g}")
     spice.emit("noise_cpu_s", spice.cpu_seconds() - start, "{:.0f}")
     return results
+
+
+def print_contributors(result, count=CONTRIBUTORS):
+    """The devices that load vring most at one N, with their jitter and share of the vring sources' variance."""
+    contributors = result["contributors"]
+    power = {local: integrated(GRID, spectrum) for local, spectrum in contributors.items()}
+    total = sum(power.values())
+    if total <= 0:
+        return
+    point = result["point"]
+    largest = sorted(power, key=power.get, reverse=True)[:count]
+    parts = [f"{local} {jitter_seconds(GRID, contributors[local], point.frequency) / PS:.3f} ps "
+             f"({100 * power[local] / total:.1f} %)" for local in largest]
+    print(f"note: N = {point.n} largest vring contributors, by jitter and share of the regulator and reference "
+          f"variance: " + ", ".join(parts), flush=True)
 
 
 def write_spectra(path, psd, point):

@@ -201,17 +201,104 @@ def test_subckt_sections_and_ring(tmp_path):
     path.write_text(".subckt vco vdd vss vctrl ck\n\n* ring\n* long devices\nNrpa b a vring vdd pmos_lvt l=80n nfin=1\n"
                     "Nrna b a vss vss nmos_lvt l=80n nfin=1\nNrpb c b vring vdd pmos_lvt l=80n nfin=1\n"
                     "Nrpc a c vring vdd pmos_lvt l=80n nfin=1\n\n* band bank\nCband0a a sw0a 8f\n"
-                    "Nsw0a sw0a band0 vss vss nmos_lvt l=20n nfin=12\n\n* error amplifier\n"
+                    "Nsw0a sw0a band0 vss vss nmos_lvt l=20n nfin=12\n\n* first stage\n"
                     "Nina d1 vring tail vss nmos_lvt l=80n nfin=1\n\n* pass device\n"
                     "Npass vring vgp vdd vdd pmos_lvt l=20n nfin=8\nCring vring vss 1p\n.ends\n")
     devices = noise.subckt_devices(path, "vco")
     assert devices["nrpa"] == (["b", "a", "vring", "vdd"], "ring")
-    assert devices["nina"][1] == "error amplifier"
+    assert devices["nina"][1] == "first stage"
     assert noise.ring_devices(devices) == {"nrpa", "nrna", "nrpb", "nrpc", "nsw0a"}
     assert noise.local_name("n.xvco.nrpa") == "nrpa"
     assert noise.local_name("n.xcp.nptl1") is None
     assert noise.supply_group(devices["npass"][1]) == "regulator"
     assert noise.supply_group("reference") == "reference"
+
+
+NESTED = """* vco with its regulator one level down
+.subckt vco vdd vss pd vctrl ck
+
+* regulated supply
+Xsupply vdd vss pd vctrl vring vring ldo
+Cvring vring vss 1f
+
+* ring
+Nrpa b a vring vdd pmos_lvt l=80n nfin=4
+Nrna b a vss vss nmos_lvt l=80n nfin=4
+Nrpb c b vring vdd pmos_lvt l=80n nfin=4
+Nrnb c b vss vss nmos_lvt l=80n nfin=4
+Nrpc a c vring vdd pmos_lvt l=80n nfin=4
+Nrnc a c vss vss nmos_lvt l=80n nfin=4
+
+* output buffer
+Nbn ck c vss vss nmos_lvt l=20n nfin=2
+.ends
+
+.subckt ldo vdd vss pd vctrl vring vsense
+* {pass_heading}
+Npass vring gp vdd vdd pmos_lvt l=80n nfin=64
+
+* first stage
+Ni1 gp vsense t1 vss nmos_lvt l=80n nfin=8
+Ni2 d2 vref t1 vss nmos_lvt l=80n nfin=8
+
+* fixed-reference filter, 80 kHz
+Rbf vbn vbf 100k
+
+* reference
+* Node a here is the regulator's own, not the ring's.
+Nvn a vctrl vss vss nmos_slvt l=40n nfin=4
+Nmir vref a vsense vdd pmos_lvt l=40n nfin=8
+.ends
+"""
+
+
+def nested_netlist(tmp_path, pass_heading="pass device"):
+    path = tmp_path / "vco.sp"
+    path.write_text(NESTED.replace("{pass_heading}", pass_heading))
+    return path
+
+
+def test_nested_devices_keep_their_headings(tmp_path):
+    devices = noise.block_devices(nested_netlist(tmp_path), "vco")
+    assert devices["xsupply.npass"] == (["vring", "xsupply.gp", "vdd", "vdd"], "pass device")
+    assert devices["xsupply.ni1"] == (["xsupply.gp", "vring", "xsupply.t1", "vss"], "first stage")
+    assert devices["xsupply.rbf"][1] == "fixed-reference filter, 80 kHz"
+    assert devices["nrpa"] == (["b", "a", "vring", "vdd"], "ring")
+
+    # the regulator's inner node a must not pull Nvn into the ring
+    ring = noise.ring_devices(devices)
+    assert ring == {"nrpa", "nrna", "nrpb", "nrnb", "nrpc", "nrnc"}
+
+    groups = {device: noise.supply_group(section) for device, (_, section) in devices.items()
+              if noise.noisy(device) and device not in ring}
+    assert groups == {"xsupply.npass": "regulator", "xsupply.ni1": "regulator", "xsupply.ni2": "regulator",
+                      "xsupply.rbf": "reference", "xsupply.nvn": "reference", "xsupply.nmir": "reference",
+                      "nbn": None}
+
+
+def test_unknown_heading_raises(tmp_path):
+    devices = noise.block_devices(nested_netlist(tmp_path, "pass transistor"), "vco")
+    with pytest.raises(spice.SimulationError, match="pass transistor"):
+        noise.supply_group(devices["xsupply.npass"][1])
+
+
+def test_local_names_of_nested_devices(tmp_path):
+    devices = noise.block_devices(nested_netlist(tmp_path), "vco")
+    assert noise.local_name("n.xvco.xreg.npass") == "xreg.npass"
+    assert noise.local_name("n.xvco.nrpa") == "nrpa"
+    assert noise.local_name("n.xcp.nptl1") is None
+    assert noise.local_name("rload") is None
+    assert noise.known_device("n.xvco.xsupply.npass", devices) == "xsupply.npass"
+    assert noise.known_device("r.xbias.r1", devices) is None
+    with pytest.raises(spice.SimulationError, match="n.xvco.xsupply.nextra"):
+        noise.known_device("n.xvco.xsupply.nextra", devices)
+
+
+def test_missing_nested_subckt_raises(tmp_path):
+    path = tmp_path / "vco.sp"
+    path.write_text(NESTED.split(".subckt ldo")[0])
+    with pytest.raises(spice.SimulationError, match="ldo"):
+        noise.block_devices(path, "vco")
 
 
 def test_ring_nodes_must_exist(tmp_path):
