@@ -4,7 +4,7 @@ HOST_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
-BENCHES := vco regulator div cp cp_mc mux bias model logic loop
+BENCHES := vco regulator div cp cp_mc lpf mux bias model logic loop
 
 .PHONY: all tools results cputime setup build build-tables build-model build-logic tables test signoff loop loop-behavioural vco-whole-mux plots crossings drift swap $(addprefix bench-,$(BENCHES))
 

@@ -49,15 +49,18 @@ MAX_STEP = 2.5e-12
 # The bank's floating switch nodes take about a nanosecond to settle after a
 # band change. vring follows a step of vctrl at the regulator's closed-loop
 # bandwidth: at ss_hot (45 MHz crossover) a 0.05 V step left the ring 0.9 %
-# short 5 ns later and 0.2 % short 10 ns later, and the regulator's start
-# from the operating point took 20 ns to come within 0.02 %. A band change at
-# one vctrl moves the ring's current little, so the sweep holds vctrl and
-# steps the band, and takes the long settling only when vctrl moves. Every
-# window is still judged, and a run that moved is repeated with its settling
-# doubled.
-CODE_SETTLE = 2e-9
-START_SETTLE = 20e-9
+# short 5 ns later and 0.2 % short 10 ns later, and from the operating point
+# the ring came within 0.05 % in 12 ns. A band change at one vctrl moves the
+# ring's current little, so the sweep holds vctrl and steps the band, and
+# takes the long settling only when vctrl moves, longer for a larger step by
+# the regulator's time constant times the log of the step's ratio to 0.05 V.
+# Every window is still judged, and a run that moved is repeated with its
+# settling doubled.
+CODE_SETTLE = 1e-9
+START_SETTLE = 12e-9
 STEP_SETTLE = 12e-9
+STEP_UNIT = 0.05
+STEP_TAU = 3.5e-9
 POINTS_A_RUN = 32
 
 # The probe runs before the band map is known, so its windows are fixed and
@@ -301,7 +304,8 @@ def serial(points, cycles, scale=1.0, step_settle=STEP_SETTLE, code_settle=CODE_
         if previous is None:
             settle = max(START_CYCLES * period, START_SETTLE)
         elif vctrl != level:
-            settle = max(STEP_CYCLES * period, step_settle, code_settle if code != previous else 0.0)
+            longer = STEP_TAU * np.log(max(abs(vctrl - level) / STEP_UNIT, 1.0)) if step_settle > 0 else 0.0
+            settle = max(STEP_CYCLES * period, step_settle + longer, code_settle if code != previous else 0.0)
         else:
             settle = max(CODE_CYCLES * period, code_settle)
         settle *= scale
@@ -805,7 +809,8 @@ TONES = (10e6, 50e6, 125e6)
 PUSH_WINDOW = 101e-9
 TONE_REFERENCE = 10e6
 PUSH_VCTRL = (0.2, 0.45)
-PUSH_SETTLE = START_SETTLE
+# with a 12 ns start the pushing at ss_hot read 0.0161 %, against 0.0141 % with 20 ns
+PUSH_SETTLE = 20e-9
 HARMONICS = 3
 
 # Carrier drift that the straight line leaves over the window, as a share of

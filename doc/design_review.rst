@@ -135,13 +135,13 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
    * - R-3
      - A band calibrated at one extreme of supply and temperature misses the target at the other, because the ring's current comes through a header from vdd.
      - Serious
-     - Not fixed in the vco block. A regulated ring reached a drift margin of +13.5 % at tt by hand but missed the supply-pushing row and the noise line, so it was not put into the block (doc/attempts/regulated_ring.rst).
-     - Row band_drift (bench vco, drift_margin_pct, calibration at each of the four supply and temperature extremes, held at every other) at every CI corner. It is unmet on the header ring and listed in signoff/pending with its figure.
+     - Partly fixed. The ring is on its regulator inside the vco block, so the supply no longer moves a calibrated band (9 to 14 % of margin between 0.665 and 0.735 V at one temperature), but vring falls by 20 to 39 mV from -40 to 125 C and the margin is -7.1, -8.7 and -7.6 % at tt, ss_hot and ff_cold (vco bench by hand, runs/v2/vco_tt, runs/v2/vco_ss_hot, runs/exp/bank/vco_ff_cold; doc/attempts/band_drift_1.rst).
+     - Row band_drift (bench vco, drift_margin_pct, calibration at each of the four supply and temperature extremes, held at every other) at every CI corner of the sign-off run. It is unmet and listed in signoff/pending with its figure.
    * - R-4
      - 10 mV of supply ripple at 10 MHz gives about 120 to 190 ps rms of jitter in the loop.
      - Serious
-     - Not fixed in the vco block (R-3).
-     - Row supply_pushing (bench vco, 10 mV vdd tone at 10, 50 and 125 MHz) at every CI corner, unmet on the header ring and listed in signoff/pending, and the model bench's jitter_supply_det_ps, printed apart from the random jitter at every CI corner.
+     - Fixed by the regulated ring. By hand a 10 mV tone moves the ring by 0.0074 to 0.0172 % at 10 MHz (or scaled to it) over the CI corners, both ends of the control range and all three tones (runs/v2/vco_tt, runs/v2/vco_ss_hot, runs/exp/bank/vco_ff_cold), and the model bench puts 0.70 to 0.87 ps of deterministic jitter on it (runs/v2/model_X, runs/h_noise/model_tt).
+     - Row supply_pushing (bench vco, 10 mV vdd tone at 10, 50 and 125 MHz, vctrl = 0.2 and 0.45 V) at every CI corner of the sign-off run, and the model bench's jitter_supply_det_ps, printed apart from the random jitter at every CI corner.
    * - R-5
      - A calibration tolerance of 4 counts rejected bands that lock (ss with capacitors +20 %, band 1 reads 69.1 counts).
      - Moderate
@@ -188,8 +188,8 @@ Review of the revised plan
    * - R-11, R-12, R-13
      - The supply rejection was set at the wrong node, cascoded sources do not fit at 0.665 V, and the regulator's own noise was unbudgeted.
      - Serious
-     - Not fixed in the vco block (R-3). The regulated ring of doc/attempts/regulated_ring.rst keeps its pass device saturated with 37 to 39 mV of margin at 0.665 V and 125 C without cascodes, but its reference puts about 66 nV/rtHz on vring against 3 nV/rtHz.
-     - Rows supply_pushing (R-11) and regulator_headroom (R-12, bench vco) at every CI corner, both listed in signoff/pending; the regulator's noise (R-13) is a source of the noise budget that is empty while the ring has no regulator.
+     - Fixed in the vco block. Rejection is set at vring by the regulator's loop, the pass device keeps 72 to 88 mV of margin at 0.665 V and 125 C with the ring at band 0 and vctrl = 0.45 V without cascodes at vring (runs/v2/vco_tt, runs/v2/vco_ss_hot, runs/exp/bank/vco_ff_cold), and the regulator's and reference's devices are sources of the noise budget (1.05 to 1.57 and 2.12 to 2.71 ps, runs/v2/model_X).
+     - Rows supply_pushing (R-11) and regulator_headroom (R-12, bench vco) at every CI corner, and the model bench's jitter_regulator_ps and jitter_reference_ps under row jitter (R-13), in the sign-off run.
    * - R-14
      - With the difference allowed to move by one over two windows, a ring 1 % fast reads locked most of the time.
      - Serious
@@ -213,13 +213,13 @@ Five cases were raised by reading the plan after the first loop. Each was checke
    * - SR-1
      - A band chosen at 0.665 V cannot hold lock when the supply rises to 0.735 V, and temperature adds to it. Each CI corner calibrates at its own point, so every row passes.
      - Serious
-     - Held. By hand at the tt process a band calibrated at one extreme misses the target at the other by 5.8 to 16.4 %, against a fine range of about +-14 %. The fix is the ring's regulated supply (R-3).
+     - Held for temperature, fixed for supply (R-3).
      - Row band_drift at every CI corner, listed in signoff/pending with its figure.
    * - SR-2
      - A bias filter on the ring's reference cannot settle before the band search, and the model's cold start omits it.
      - Moderate
-     - Held for the loop filter, which now settles within 81 ns at the worst corner against a 300 ns wait, and the model's vmid follows the bias bench's measured settling. Today's ring takes no current from the bias block, so the ring's reference has no filter yet. The regulated ring's reference comes next, with its filter bypassed while pd or preset is high.
-     - Row filter_settle and cold_start in the model bench. The ring's reference is open in signoff/pending.
+     - Held for the loop filter, which now settles within 81 ns at the worst corner against a 300 ns wait, and the model's vmid follows the bias bench's measured settling. The regulated ring's reference has an 80 kHz filter on its fixed current, which a timer bypasses for about 200 ns after pd falls (start-up 36 to 59 ns by hand on the regulator bench).
+     - Row filter_settle and cold_start in the model bench, and row regulator_start (bench regulator), in the sign-off run.
    * - SR-3
      - A lock detector that restarts its counts every window reads locked forever with a steady 1 % error.
      - Serious
@@ -239,7 +239,7 @@ Five cases were raised by reading the plan after the first loop. Each was checke
 Review of the regulated ring and the third landing
 --------------------------------------------------
 
-The record of the three regulated-ring attempts, a rebuild of the third one from its printed netlist with the real ring, the landed netlists and a clean-clone sign-off run were read, and held-out cases were run on the logic and the model. R-15 to R-18 and R-20 bear on the regulated ring, which is not in the vco block yet. The other findings were mended in the logic, the PFD, the loop bench, the set-up and the sign-off configuration. Figures named "sign-off run" come from the run named in the README's results table.
+The record of the three regulated-ring attempts, a rebuild of the third one from its printed netlist with the real ring, the landed netlists and a clean-clone sign-off run were read, and held-out cases were run on the logic and the model. R-15 to R-18 and R-20 bear on the regulated ring, which is now in the vco block. The other findings were mended in the logic, the PFD, the loop bench, the set-up and the sign-off configuration. Figures named "sign-off run" come from the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -253,23 +253,23 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - R-15
      - The third regulator passes 15 to 23 nV/rtHz to vring from 1 to 125 MHz at ss_hot, and its reference chain 32 nV/rtHz, against a budget line that split the vring noise wrongly.
      - Serious
-     - Not built into the vco block. One budget line of 5 nV/rtHz for all noise at vring waits for the regulated ring. The fourth regulator (blocks/vco_regulator.sp) gave 5.6 to 7.1 nV/rtHz at vring on its own bench.
-     - Listed in signoff/pending (regulated_ring). ``make bench-regulator`` prints the noise at vring and its largest devices at each corner (by hand, doc/attempts/regulated_ring.rst). The noise budget's header and V-to-I source is printed by the model bench at every CI corner today.
+     - Fixed. The fourth regulator gave 5.6 to 7.1 nV/rtHz at vring on its own bench, and the noise budget integrates every device of the regulator through the loop, flicker included, at the lock points of N = 16, 20 and 24: 1.05 to 1.57 ps from the amplifier and pass device and 2.12 to 2.71 ps from the reference, within a total of 2.61 to 3.61 ps against 4 ps (runs/v2/model_X, by hand).
+     - Row jitter (bench model) with jitter_regulator_ps and jitter_reference_ps beside it, and ``make bench-regulator`` (noise at vring and its largest devices), in the sign-off run.
    * - R-16
      - Supply rejection of the third regulator fell to 35.7 dB at vctrl = 0.2 V at ss_hot, because its tail followed the reference.
      - Serious
-     - Not built into the vco block. The fourth regulator has fixed tails and two stages, and kept 13.2 to 23.9 dB of loop gain at 10 MHz on its own bench.
-     - Row supply_pushing (bench vco) at every CI corner, unmet and listed in signoff/pending, and rows regulator_loop_gain (unmet, listed) and regulator_phase_margin (bench regulator, both ends of the control range, every CI corner).
+     - Partly fixed. The fourth regulator has fixed tails and two stages and meets the pushing row in the block, but keeps only 13.2 to 23.9 dB of loop gain at 10 MHz on its own bench.
+     - Row supply_pushing (bench vco) at every CI corner, and rows regulator_loop_gain (unmet, listed in signoff/pending) and regulator_phase_margin (bench regulator, both ends of the control range), in the sign-off run.
    * - R-17
      - A 15 mV threshold shift on a single matched device moves vring by up to 32 mV against 57 mV of headroom.
      - Serious
-     - Not built. The fourth regulator's matched devices are still single instances, and its bench's mismatch run moves vring by 47 to 59 mV one sigma.
-     - Row regulator_headroom (bench vco), listed in signoff/pending. Row regulator_pass_margin (bench regulator, every CI corner) holds the pass device's margin with a resistor for the ring, and the planted fault regulator_pass_typical aims at it.
+     - Not built. The fourth regulator's matched devices are still single instances, and its bench's mismatch run moves vring by 47 to 59 mV one sigma, against 72 mV of headroom at the worst point.
+     - regulator_mismatch in signoff/pending. Rows regulator_headroom (bench vco), regulator_pass_margin and regulator_mc_margin (benches regulator and regulator_mc, the latter the least margin over 20 seeds) in the sign-off run, and the planted fault regulator_pass_typical, which aims at regulator_pass_margin.
    * - R-18
      - Tuning current fed into the amplifier makes Kvco a weak-inversion gm, spread 23 to 42 /V.
      - Moderate
-     - Not built (regulated ring).
-     - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin (bench model) once the ring is regulated.
+     - Fixed. The tuning current enters the replica reference beside the fixed current, and the amplifier is a follower. The loop filter was scaled for the regulated ring's gain, and the model bench gives 7.5 to 10.5 MHz of bandwidth and 52.5 to 58.0 deg of phase margin over the CI corners (runs/v2/model_X, by hand).
+     - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin (bench model) at every CI corner of the sign-off run.
    * - R-19
      - The real PFD driving the real pump gave 65 uA of net charge per cycle over +-1 ps at tt against 40.6 uA DC, because the PFD's keepers fought its reset, so the model's loop gain read 60 % low.
      - Serious
@@ -278,8 +278,8 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - R-20
      - The revised regulator reached only 23.5 to 39 dB of rejection at 10 MHz, because the reference's PMOS mirrors from vdd pass the ripple.
      - Serious
-     - Not built into the vco block. The fourth regulator's reference runs from vring and has no mirror from vdd, and reached 42.8 to 52.9 dB at 10 MHz on its own bench once the second stage's tail was cascoded; with the ring on it, by hand, the ring moved 0.0039 to 0.0179 % for 10 mV at 10 MHz.
-     - Row supply_pushing (bench vco), listed in signoff/pending, and ``make bench-regulator`` (rejection at 1, 10, 50 and 125 MHz).
+     - Fixed. The fourth regulator's reference runs from vring and has no mirror from vdd, and reached 42.8 to 52.9 dB at 10 MHz on its own bench; in the vco block the ring moves 0.0074 to 0.0172 % for 10 mV (R-4).
+     - Row supply_pushing (bench vco) and ``make bench-regulator`` (rejection at 1, 10, 50 and 125 MHz), in the sign-off run.
    * - TL-1
      - ref_stop_low_short_n16: hold rose 8.1 feedback cycles after the last reference edge against the bench's 8, and a reference that missed three or four edges was not flagged, so vctrl fell to 0.12 to 0.15 V.
      - Serious

@@ -181,7 +181,8 @@ def test_windows_follow_each_point_and_settling_the_slow_period():
     windows = [step["stop"] - step["window"] for step in steps]
     settles = [step["window"] - step["start"] for step in steps]
     assert windows == pytest.approx([900e-12, 675e-12, 1125e-12])
-    assert settles == pytest.approx([vco.START_SETTLE, max(200e-12, vco.STEP_SETTLE), vco.CODE_SETTLE])
+    assert settles == pytest.approx([vco.START_SETTLE, vco.STEP_SETTLE + vco.STEP_TAU * np.log(0.25 / vco.STEP_UNIT),
+                                    vco.CODE_SETTLE])
     assert stop == pytest.approx(steps[-1]["stop"])
     _, longer = vco.serial(points, lambda period: 4.5 * period, step_settle=vco.STEP_SETTLE + 1e-9)
     assert longer - stop == pytest.approx(1e-9)
@@ -199,4 +200,10 @@ def test_a_step_of_vctrl_with_a_band_change_takes_the_step_settling():
     points = [(2, 0.2, 200e-12), (3, 0.325, 250e-12), (4, 0.325, 250e-12)]
     steps, _ = vco.serial(points, lambda period: 4.5 * period, step_settle=10e-9, code_settle=1e-9)
     settles = [step["window"] - step["start"] for step in steps]
-    assert settles[1:] == pytest.approx([10e-9, 1e-9])
+    assert settles[1:] == pytest.approx([10e-9 + vco.STEP_TAU * np.log(0.125 / vco.STEP_UNIT), 1e-9])
+
+
+def test_a_unit_step_of_vctrl_takes_the_step_settling_alone():
+    points = [(2, 0.2, 200e-12), (2, 0.25, 200e-12), (2, 0.3, 200e-12)]
+    steps, _ = vco.serial(points, lambda period: 4.5 * period, step_settle=10e-9)
+    assert [step["window"] - step["start"] for step in steps[1:]] == pytest.approx([10e-9, 10e-9])

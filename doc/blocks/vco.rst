@@ -4,35 +4,34 @@ Oscillator
 Design
 ------
 
-The oscillator is a three-stage inverter ring on a starved supply node,
-vring. Two sources feed vring in parallel. A PMOS header with its gate at
-vss carries the fixed share, about 60 % of the ring current at mid range,
-and depends on no resistor or capacitor. A voltage-to-current stage driven
-by vctrl adds the tuning share through a PMOS mirror of gain 3. Every ring
-device is 192 fins at l = 80 nm, four times the minimum length, against
-flicker noise.
+The oscillator is a three-stage inverter ring on a regulated supply node,
+vring. The regulator (subcircuit vco_regulator in blocks/vco_regulator.sp,
+instance Xreg) holds vring to a reference, and vctrl tunes the ring by
+moving that reference. Every ring device is 192 fins at l = 80 nm, four
+times the minimum length, against flicker noise.
 
-The V-to-I stage sums an NMOS (slvt, gate at vctrl) and a PMOS (lvt, gate
-at vctrl) into one diode. Over 0.2 to 0.45 V the NMOS gm rises while the
-PMOS gm falls, so the local gain of the ring varies by about 1.5x at most
-over the range (1.54 at tt_cold_high), where an NMOS alone would vary by 3
-to 7x. The
-diode current is offset + In - Ip, and the offset comes from a replica of
-the tuning PMOS at full drive, mirrored at 0.58. It tracks the PMOS current
-it has to cover over process and temperature.
+The regulator has a PMOS pass device (8192 fins at l = 80 nm) from vdd to
+vring and 200 pF at vring with no series resistor. Its error amplifier has
+two stages on fixed tails from ib_vco, and the pass device mirrors the
+second stage's diode 16 times, so its gate follows vdd. The reference is a
+replica of a ring stage at a quarter of its size, fed twice the sum of a
+fixed current (from ib_vco through an 80 kHz filter) and the V-to-I current
+of vctrl (an NMOS and a PMOS whose gm move in opposite directions over the
+range). The reference and the V-to-I run from vring through the vsense
+input, so no mirror from vdd carries the supply's ripple into it. A timer
+bypasses the filters for about 200 ns after pd falls, since the block has
+no preset input. The attempts note "regulated_ring" gives the reasons for
+each choice.
 
-The band bank puts binary ideal capacitors (8.4 fF a unit, scaled by
-cscale) on each ring node through NMOS switches to vss, 12 fins a unit. The
+The band bank puts binary ideal capacitors (6.3 fF a unit, scaled by
+cscale) on each ring node through NMOS switches to vss, 9 fins a unit. The
 base load is mostly the ring's own devices, so the fastest band does not
 move with cscale and the ring reaches 6 GHz at the slow corner with margin.
-The unit is about 0.17 of the base load, which gives a step of 13 % between
-bands 0 and 1 at tt and mid control.
 
-The ring's high level is vring (0.42 to 0.55 V), so the first buffer stage
+The ring's high level is vring (0.42 to 0.49 V), so the first buffer stage
 has a weak rvt PMOS that stays off there and an NMOS four times its width.
-Two more inverters give ck full swing. pd turns the header, the replica and
-the V-to-I off, pulls the mirror gate to vdd and parks node a at vss. The
-ring restarts within a quarter of a nanosecond after pd falls.
+Two more inverters give ck full swing. pd turns the pass device off and
+parks node a at vss.
 
 +---------+--------------------------------------------------------+
 | Port    | Use                                                    |
@@ -41,153 +40,89 @@ ring restarts within a quarter of a nanosecond after pd falls.
 +---------+--------------------------------------------------------+
 | band3:0 | band code, 0 is the fastest, band0 is one unit         |
 +---------+--------------------------------------------------------+
-| pd      | 1 stops the ring, supply current below 1.2 uA          |
+| pd      | 1 stops the ring; 9 to 17 uA of leakage remains, most  |
+|         | of it the pass device's                                |
 +---------+--------------------------------------------------------+
-| ib_vco  | PMOS diode (3 fins) for the bias block's 10 uA sink    |
+| ib_vco  | PMOS diode (3 fins) for the bias block's 10 uA sink,   |
+|         | copied into the regulator's tails and fixed current    |
 +---------+--------------------------------------------------------+
-| ck      | full-swing output, duty cycle 47 to 55 %, into div4    |
+| ck      | full-swing output, duty cycle 46 to 56 %, into div4    |
 |         | and the outmux                                         |
 +---------+--------------------------------------------------------+
-
-The ring takes no current from ib_vco. We tried a bias-referenced offset
-first (see below), and a bias current rises with temperature where the
-offset has to fall. The diode stays because the bias block sinks 10 uA
-there, so there is no bias filter in the block and no start-up short to
-time. The header and the replica see the full supply, so the ring's
-frequency follows vdd closely (see "Supply and temperature" below).
 
 Results
 -------
 
-Schematic figures from ``build/venv/bin/python benches/vco.py --corner X --dir runs/vco/X``
-at commit dda12d5 (16 codes, six control voltages from 0.2 to 0.45 V, ck into
-div4 and the outmux, ib_vco sunk at the bias block's own current). CPU time
-is one thread, band map only, on a shared machine.
+Schematic figures by hand from ``build/venv/bin/python benches/vco.py --corner X``
+on the block as committed (runs/v2/vco_tt, runs/v2/vco_ss_hot and
+runs/exp/bank/vco_ff_cold, which ran the same block from a copy of its
+netlist; 16 codes, six control voltages from 0.2 to 0.45 V, ck into div4 and
+the outmux's ring inverters, ib_vco sunk at the bias block's own current).
+The sign-off run's figures are in the README.
 
-+--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| Corner       | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
-+==============+=================+==================+============+============+==============+==================+=====================+=========+
-| tt           | 16.8            | 14.1             | 2.10       | 9.86       | 14.2         | 0.96 to 1.67     | 0.58                | 408     |
-+--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| ss_hot       | 12.0            | 8.9              | 1.30       | 7.65       | 13.8         | 0.90 to 1.61     | 0.40                | 376     |
-+--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| ff_cold      | 19.2            | 10.8             | 3.57       | 12.46      | 13.4         | 0.85 to 1.62     | 0.96                | 291     |
-+--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
++---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
+| Corner  | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
++=========+=================+==================+============+============+==================+=====================+=========+
+| tt      | 12.3            | 11.4             | 2.40       | 8.83       | 0.73 to 1.32     | 0.92                | 819     |
++---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
+| ss_hot  | 6.7             | 7.2              | 1.69       | 7.28       | 0.69 to 1.09     | 0.73                | 741     |
++---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
+| ff_cold | 15.3            | 7.5              | 3.70       | 10.73      | 0.65 to 1.40     | 1.30                | 943     |
++---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
 
-The crossings below come from the bench before commit dda12d5, with the
-same loads, and their CPU time is the whole bench, which then ran the band
-map alone.
-
-+--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| Corner       | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
-+==============+=================+==================+============+============+==============+==================+=====================+=========+
-| tt_hot_low   | 14.3            | 10.1             | 1.90       | 8.45       | 12.9         | 0.85 to 1.54     | 0.49                | 376     |
-+--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| tt_cold_high | 17.5            | 13.8             | 2.44       | 11.59      | 14.3         | 0.94 to 1.74     | 0.79                | 473     |
-+--------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-
-The least overlap is between bands 0 and 1 in every run, where the binary
-step is largest. The bench before commit dda12d5 gave 16.80 % overlap and
-14.07 % reach at tt (runs/vco/base_tt), against 16.81 % and 14.06 % now,
-and the shorter windows at the fast end of each band moved the least local
-gain from 0.91 to 0.96 per volt. Against a run of an earlier bench at tt with
-2 fF on ck and shorter windows (16.9 % overlap, 14.0 % reach, 0.59 mW),
-overlap, reach, range and power moved by less than 1 %. The drift of a
-calibrated band between tt_hot_low and tt_cold_high is given in the
-crossings note, under "Band drift over supply and temperature". The
-crossings other than these two have not been run with the real loads.
-The earlier bench, with 2 fF on ck and before the bias block's last rework,
-gave these figures:
-
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| Corner           | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Tune min (%) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
-+==================+=================+==================+============+============+==============+==================+=====================+=========+
-| ss_hot           | 12.1            | 8.9              | 1.30       | 7.64       | 13.8         | 0.90 to 1.63     | 0.41                | 57      |
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| ff_cold          | 19.2            | 10.8             | 3.57       | 12.47      | 13.4         | 0.88 to 1.63     | 0.96                | 63      |
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| ss_cold          | 15.3            | 12.8             | 1.43       | 9.40       | 15.8         | 1.06 to 1.85     | 0.47                | 62      |
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| ff_hot_low       | 15.7            | 11.4             | 2.77       | 9.11       | 11.8         | 0.74 to 1.42     | 0.64                | 68      |
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| ss_hot_fastpass  | 16.6            | 11.1             | 1.77       | 7.64       | 13.8         | 0.90 to 1.57     | 0.38                | 72      |
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-| ff_cold_slowpass | 15.9            | 13.7             | 2.69       | 12.46      | 13.4         | 0.88 to 1.69     | 1.03                | 65      |
-+------------------+-----------------+------------------+------------+------------+--------------+------------------+---------------------+---------+
-
-In those runs the worst ratio of local gains in one band was 1.49
-(ss_cold). The local gain, df/dV over f, is above the 0.8 per volt of the
-loop plan. The hot corners and band 0 set the least tuning, and the cold
-corners and the slow bands tune about 1.3x more. At tt it is about 1.5 per
-volt near mid range in the bands used for 5 and 6 GHz, so the loop must be
-designed from the measured local gain (tuning.csv in the run folder).
+The least overlap is between bands 0 and 1 at every corner, where the
+binary step is largest (13.5 % at ss_hot). The power includes the
+regulator's own 0.77 to 0.97 mA. The crossings of this bench have not been
+run on the regulated ring (doc/crossings.rst).
 
 Supply and temperature
 ----------------------
 
-Because the header and the V-to-I mirror feed vring straight from vdd, the
-ring follows the supply. The vco bench measures this at its corner in two
-ways.
-
 The drift check calibrates a band as the search would at each of the four
 extremes of supply (0.665, 0.735 V) and temperature (-40, 125 C), at the
 corner's process and passives, and holds it at the other three. A case is
-judged at the end of the 0.2 to 0.45 V range that binds. A ring that slows
-when hot and at low supply binds at the top end there, and at the bottom end
-when cold and at high supply. The bench runs only the end that the points
-already taken at the held extreme point to. It then shows from the same
-points that the other end cannot set the least margin, because frequency
-falls with code and rises with vctrl, and runs the other end too wherever
-it cannot. The figure fails if any case is left open. For example, at tt
-band 5, calibrated for 6 GHz cold at the high supply, is run only at its top
-end hot at the low supply, where it stops 16.3 % short of the target.
+judged at the end of the 0.2 to 0.45 V range that binds, and the bench runs
+only the end that the points already taken at the held extreme point to,
+unless they cannot show that the other end does not bind. Each round of
+points is one transient at each extreme.
 
-Each round of points is one transient at each extreme, with a nanosecond of
-settling after a step of band or vctrl. In the tt run the ring was within
-0.04 % of its settled frequency 1 ns after a band change. The second round
-takes its codes from the band map scaled to the extreme's first points. Two
-rounds were enough at tt and ss_hot, and ff_cold took a short third round
-at three of the extremes.
+The pushing runs put 10 mV tones at 10, 50 and 125 MHz on the vco's supply
+at once, in the band that holds 5 GHz best, once at each end of the control
+range. A fit over one 10 MHz period separates them, since it also holds each
+tone's harmonics and the sums and differences of each pair. The headroom run
+reads the pass device's drain-source voltage less its saturation voltage at
+0.665 V, 125 C, band 0 and vctrl = 0.45 V, with the ring running.
 
-The pushing run puts 10 mV tones at 10, 50 and 125 MHz on the vco's supply
-at once, with the ring at 5 GHz. A fit over one 10 MHz period separates
-them, since it also holds each tone's harmonics and the sums and differences
-of each pair.
++---------+------------------+---------------------------+----------------------------+---------------+
+| Corner  | Drift margin (%) | Pushing, vctrl 0.2 V (%)  | Pushing, vctrl 0.45 V (%)  | Headroom (mV) |
++=========+==================+===========================+============================+===============+
+| tt      | -7.06            | 0.0089                    | 0.0172                     | 80.8          |
++---------+------------------+---------------------------+----------------------------+---------------+
+| ss_hot  | -8.70            | 0.0098                    | 0.0161                     | 72.2          |
++---------+------------------+---------------------------+----------------------------+---------------+
+| ff_cold | -7.63            | 0.0074                    | 0.0138                     | 87.7          |
++---------+------------------+---------------------------+----------------------------+---------------+
 
-+---------+------------------+---------------------+------------------------+-------------------------+
-| Corner  | Drift margin (%) | Pushing, 10 MHz (%) | 50 MHz, scaled (%)     | 125 MHz, scaled (%)     |
-+=========+==================+=====================+========================+=========================+
-| tt      | -16.33           | 1.730               | 0.347                  | 0.139                   |
-+---------+------------------+---------------------+------------------------+-------------------------+
-| ss_hot  | -18.19           | 1.628               | 0.329                  | 0.131                   |
-+---------+------------------+---------------------+------------------------+-------------------------+
-| ff_cold | -14.24           | 1.595               | 0.320                  | 0.128                   |
-+---------+------------------+---------------------+------------------------+-------------------------+
-
-Both rows miss at every corner, against 0 % and 0.03 %, so both stay listed
-in signoff/pending until the ring has a regulated supply of its own. The
-regulators tried so far are described in the attempts note
-"regulated_ring". The figures come from ``build/venv/bin/python benches/vco.py --corner X
---dir runs/vco/X`` at commit dda12d5 (schematic, by hand). The bench before
-it gave -16.4 % and 1.73 % at tt.
+Pushing is the worst of the three tones, each scaled to 10 MHz, and meets
+0.03 % at every corner (the header ring gave 1.6 to 1.7 %). The supply no
+longer moves a calibrated band: between 0.665 and 0.735 V at one
+temperature the margin is 9 to 14 %. Temperature still does, because vring
+falls by 20 to 39 mV from -40 to 125 C, so the drift row is unmet. The
+attempts note "band_drift_1" has the analysis and the trials so far.
 
 Regulator
 ---------
 
-The ring's regulated supply is designed on its own bench first, as the
-subcircuit vco_regulator in blocks/vco_regulator.sp, and is not yet part of
-this block. Its vsense input carries every path back from vring (the
-amplifier's input and the reference's supply), so the bench breaks the loop
-there, and in the block vsense is tied to vring. ``make bench-regulator CORNER=X``
-runs it at both ends of the control range with a 700 Ohm resistor for the
-ring and prints vring, loop gain at 10 MHz, crossover and phase margin,
-supply rejection at 1, 10, 50 and 125 MHz, the pass device's headroom, the
-noise at vring with its largest devices, and the start-up time from pd, in
-about 5 s of CPU.
-
-The sign-off runs the bench at every CI corner with four rows of its own
-(pass margin, loop gain, phase margin and start-up). By hand
-on the fourth attempt (schematic, worst of the two ends):
+``make bench-regulator CORNER=X`` runs the regulator on its own, at both ends
+of the control range with a 700 Ohm resistor for the ring, and prints vring,
+loop gain at 10 MHz, crossover and phase margin, supply rejection at 1, 10,
+50 and 125 MHz, the pass device's headroom, the noise at vring with its
+largest devices, and the start-up time from pd, in about 8 s of CPU. The
+vsense input carries every path back from vring (the amplifier's input and
+the reference's supply), so the bench breaks the loop there. The sign-off
+runs it at every CI corner with rows of its own, and a second bench
+(regulator_mc) runs 20 seeds of threshold mismatch. By hand (schematic,
+worst of the two ends):
 
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
 | Corner  | Loop gain, 10 MHz (dB)   | Phase margin (deg)      | Rejection, 10 MHz  | Headroom (mV) | Noise at vring (nV/rtHz)|
@@ -200,12 +135,10 @@ on the fourth attempt (schematic, worst of the two ends):
 | ff_cold | 23.9                     | 64.1                    | 52.9               | 181.5         | 5.64                    |
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
 
-Run by hand with the ring, band bank and buffer of this block on it and a
-10 mV tone at 10 MHz on its supply, the ring moved by 0.0039 to 0.0179 %
-over the three CI corners, bands 0, 5 and 15 and both ends of the control
-range, against the pushing row's 0.03 %. It is not yet part of this block,
-so the vco bench still measures the header ring. The attempts note
-"regulated_ring" has the design, every figure and what comes next.
+The loop gain at 10 MHz is short of 20 dB at tt and ss_hot, and every
+matched device is a single instance, so vring moves by 47 to 59 mV one sigma
+with mismatch. Both are listed in signoff/pending. The noise budget carries
+the regulator's and the reference's devices into jitter (doc/noise.rst).
 
 Testbench
 ---------
@@ -226,9 +159,14 @@ its band map lay within 0.0031 % of the sign-off run of commit 76cb652, every
 figure agreed to four digits, and it took 551 s of CPU against that run's 227 s.
 The loads sit on their own
 supply, so the vco's supply current stays its own, and they power up from a
-100 ps ramp. Each group of four codes
-is one transient whose time step gives 50 steps to the fastest cycle in it,
-but never more than 2.5 ps. The edges of ck into the loads take 5 to 6.5 ps
+100 ps ramp. The sweep holds vctrl and steps through the codes, up at one
+level and down at the next, because vring follows a step of vctrl only at
+the regulator's closed-loop bandwidth while a band change moves it little.
+Each run of control levels with up to 32 points is one transient whose time
+step gives 50 steps to the fastest cycle in it, but never more than 2.5 ps.
+A run settles 12 ns from its operating point, 1 ns after a band change and
+12 ns after a 0.05 V step of vctrl, plus 3.5 ns times the log of a larger
+step's ratio to 0.05 V. The edges of ck into the loads take 5 to 6.5 ps
 (tt), and with longer steps ngspice strode over one soon after start-up and
 stopped with "timestep too small". A run that still stops that way is
 repeated at half its step, twice at most, and the bench fails after that.
@@ -240,8 +178,8 @@ One probe run sizes the settle times and windows. It visits codes 0 and 15
 at both ends of the control range and raises vctrl but never lowers it,
 because after a step from the fastest corner to the slowest the ring still
 read 25 % fast 15 ns later. Every window then holds 4.5 cycles of its own
-point, with frequency taken as linear in vctrl between the probe's ends, and
-settles for one cycle of the code's slowest point. Every window must hold at
+point, with frequency taken as linear in vctrl between the probe's ends.
+Every window must hold at
 least three whole cycles, and
 its last two cycles must agree with its first two within 0.6 %, or the bench
 fails. Pairs are compared because div4's first stage loads alternate cycles
@@ -254,15 +192,13 @@ so every bench that calls it needs div4 and outmux in its cells, and it
 fails without them, or when the outmux has no inverter pair from ck to ckn
 and from ckn to ckp.
 
-Every step is capped at 2.5 ps, so CPU time follows simulated time, at 2.5
-to 4.5 ms a time point on a shared machine. At tt (runs/vco/tt, 897 s of
-CPU in all) the band map took 408 s for 23 ns of probe and 179 ns in four
-groups, the drift check 299 s for 153 ns in eight runs, and the pushing run
-190 s for 106 ns. The bench before commit dda12d5 ran the probe as four
-runs of 33 ns in all, each drift point as a run of its own of 8 ns, and the
-tones in two runs of 152 ns, and took about 1,200 s at tt in the sign-off
-run. ss_hot took 764 s (runs/vco/ss_hot) and ff_cold 784 s
-(runs/vco/ff_cold).
+Every step is capped at 2.5 ps, so CPU time follows simulated time. With
+the regulator in the block a time point costs about 1.5 times what it did
+with the header ring. At tt (runs/v2/vco_tt, 819 s of CPU in all, with the
+earlier 20 ns start and 2 ns band settling) the band map took 278 s, the
+drift check 369 s in eight runs (one repeated with its settling doubled),
+the pushing runs 154 s and the headroom run 18 s. At ss_hot with the
+settling above the whole bench took 741 s (runs/v2/vco_ss_hot).
 
 Design failures met
 -------------------
