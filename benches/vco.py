@@ -19,6 +19,9 @@ LOAD_RAMP = 100e-12
 WHOLE_MUX_RSTB = 300e-12
 CODES = range(16)
 VCTRL = np.round(np.linspace(0.2, 0.45, 6), 4)
+# The bench's own band map needs the ends for overlap and reach, and four
+# levels for the local gain, a third fewer points than six.
+MAP_VCTRL = np.round(np.linspace(0.2, 0.45, 4), 4)
 REFERENCE_HZ = 250e6
 TARGETS = (4.0e9, 5.0e9, 6.0e9)
 CALIBRATION_VCTRL = 0.325
@@ -1053,7 +1056,7 @@ def main():
     if not has_bias(ctx):
         print("note: no bias block in the netlist, ib_vco from a 10 uA bench sink", flush=True)
     sink = ib_vco_sink(ctx)
-    rows = sweep(ctx, CODES, VCTRL, sink=sink)
+    rows = sweep(ctx, CODES, MAP_VCTRL, sink=sink)
 
     with open(ctx.dir / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

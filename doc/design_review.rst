@@ -140,7 +140,7 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
    * - R-4
      - 10 mV of supply ripple at 10 MHz gives about 120 to 190 ps rms of jitter in the loop.
      - Serious
-     - Fixed by the regulated ring. By hand a 10 mV tone moves the ring by 0.0074 to 0.0172 % at 10 MHz (or scaled to it) over the CI corners, both ends of the control range and all three tones (runs/v2/vco_tt, runs/v2/vco_ss_hot, runs/exp/bank/vco_ff_cold), and the model bench puts 0.70 to 0.87 ps of deterministic jitter on it (runs/v2/model_X, runs/h_noise/model_tt).
+     - Fixed by the regulated ring. By hand a 10 mV tone moves the ring by 0.0074 to 0.0172 % at 10 MHz (or scaled to it) over the CI corners, both ends of the control range and all three tones (runs/v2/vco_tt, runs/v2/vco_ss_hot, runs/exp/bank/vco_ff_cold), and the model bench puts 0.59 to 0.86 ps of deterministic jitter on it in the sign-off run.
      - Row supply_pushing (bench vco, 10 mV vdd tone at 10, 50 and 125 MHz, vctrl = 0.2 and 0.45 V) at every CI corner of the sign-off run, and the model bench's jitter_supply_det_ps, printed apart from the random jitter at every CI corner.
    * - R-5
      - A calibration tolerance of 4 counts rejected bands that lock (ss with capacitors +20 %, band 1 reads 69.1 counts).
@@ -188,7 +188,7 @@ Review of the revised plan
    * - R-11, R-12, R-13
      - The supply rejection was set at the wrong node, cascoded sources do not fit at 0.665 V, and the regulator's own noise was unbudgeted.
      - Serious
-     - Fixed in the vco block. Rejection is set at vring by the regulator's loop, the pass device keeps 72 to 88 mV of margin at 0.665 V and 125 C with the ring at band 0 and vctrl = 0.45 V without cascodes at vring (runs/v2/vco_tt, runs/v2/vco_ss_hot, runs/exp/bank/vco_ff_cold), and the regulator's and reference's devices are sources of the noise budget (1.05 to 1.57 and 2.12 to 2.71 ps, runs/v2/model_X).
+     - Fixed in the vco block. Rejection is set at vring by the regulator's loop, the pass device keeps 72 to 88 mV of margin at 0.665 V and 125 C with the ring at band 0 and vctrl = 0.45 V without cascodes at vring (runs/v2/vco_tt, runs/v2/vco_ss_hot, runs/exp/bank/vco_ff_cold), and the regulator's and reference's devices are sources of the noise budget (0.91 to 1.27 and 1.83 to 2.20 ps in the sign-off run).
      - Rows supply_pushing (R-11) and regulator_headroom (R-12, bench vco) at every CI corner, and the model bench's jitter_regulator_ps and jitter_reference_ps under row jitter (R-13), in the sign-off run.
    * - R-14
      - With the difference allowed to move by one over two windows, a ring 1 % fast reads locked most of the time.
@@ -253,7 +253,7 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - R-15
      - The third regulator passes 15 to 23 nV/rtHz to vring from 1 to 125 MHz at ss_hot, and its reference chain 32 nV/rtHz, against a budget line that split the vring noise wrongly.
      - Serious
-     - Fixed. The fourth regulator gave 5.6 to 7.1 nV/rtHz at vring on its own bench, and the noise budget integrates every device of the regulator through the loop, flicker included, at the lock points of N = 16, 20 and 24: 1.05 to 1.57 ps from the amplifier and pass device and 2.12 to 2.71 ps from the reference, within a total of 2.61 to 3.61 ps against 4 ps (runs/v2/model_X, by hand).
+     - Fixed. The fourth regulator gave 5.6 to 7.1 nV/rtHz at vring on its own bench, and the noise budget integrates every device of the regulator through the loop, flicker included, at the lock points of N = 16, 20 and 24: 0.91 to 1.27 ps from the amplifier and pass device and 1.83 to 2.20 ps from the reference, within a total of 2.30 to 3.05 ps against 4 ps (sign-off run; doc/noise.rst).
      - Row jitter (bench model) with jitter_regulator_ps and jitter_reference_ps beside it, and ``make bench-regulator`` (noise at vring and its largest devices), in the sign-off run.
    * - R-16
      - Supply rejection of the third regulator fell to 35.7 dB at vctrl = 0.2 V at ss_hot, because its tail followed the reference.
@@ -268,7 +268,7 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - R-18
      - Tuning current fed into the amplifier makes Kvco a weak-inversion gm, spread 23 to 42 /V.
      - Moderate
-     - Fixed. The tuning current enters the replica reference beside the fixed current, and the amplifier is a follower. The loop filter was scaled for the regulated ring's gain, and the model bench gives 7.5 to 10.5 MHz of bandwidth and 52.5 to 58.0 deg of phase margin over the CI corners (runs/v2/model_X, by hand).
+     - Fixed. The tuning current enters the replica reference beside the fixed current, and the amplifier is a follower. The loop filter was scaled for the regulated ring's gain, and the model bench gives 9.7 to 13.8 MHz of bandwidth and 52.7 to 58.4 deg of phase margin over the CI corners in the sign-off run.
      - Rows loop_bandwidth_low, loop_bandwidth_high and phase_margin (bench model) at every CI corner of the sign-off run.
    * - R-19
      - The real PFD driving the real pump gave 65 uA of net charge per cycle over +-1 ps at tt against 40.6 uA DC, because the PFD's keepers fought its reset, so the model's loop gain read 60 % low.
@@ -298,5 +298,5 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - TL-4
      - The whole sign-off took about 18,600 s of CPU, which does not fit CI's 120 minutes on a 2-core machine, and the vco bench once ran out of its 30 minutes on a loaded machine.
      - Serious
-     - The vco bench takes only the binding control end in its drift check and one run for the three supply tones, the model, loop and logic benches measure only what they use, and the planted faults aim at rows held at tt or at the controller's Icarus testbench. The loop takes the two-run form at every corner, since the whole transistor loop at both step signs exceeds 30 minutes at each; its settling run steps up to 10 ps with Gear's second order, and its ten-cycle run places its step from one align run. Every ring run carries the outmux's two ring-clock inverters in place of the whole mux (the same band map within 0.004 %). Each bench's time-out is at least three times its CPU time in that run. The whole sign-off took 7,028 s of CPU in the sign-off run of commit 76cb652, in 31 minutes on 8 cores.
-     - doc/cpu_time.rst, every bench at every corner from the sign-off run of commit 76cb652; the whole transistor loop at every corner by ``make loop-whole`` (doc/loop_corners.rst).
+     - The vco bench takes only the binding control end in its drift check and one run for the three supply tones, the model, loop and logic benches measure only what they use, and the planted faults aim at rows held at tt or at the controller's Icarus testbench. The loop takes the two-run form at every corner, since the whole transistor loop at both step signs exceeds 30 minutes at each; its settling run steps up to 10 ps with Gear's second order, and its ten-cycle run places its step from one align run. Every ring run carries the outmux's two ring-clock inverters in place of the whole mux (the same band map within 0.004 %). Each bench's time-out is at least three times its CPU time in the sign-off run of commit 76cb652, where the whole sign-off took 7,028 s in 31 minutes on 8 cores. With the regulated ring it took 10,002 s in the run of commit ad18870, and each time-out is still at least three times the bench's CPU time there.
+     - doc/cpu_time.rst, every bench at every corner from the sign-off run of commit ad18870; the whole transistor loop at every corner by ``make loop-whole`` (doc/loop_corners.rst).

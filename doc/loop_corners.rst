@@ -47,9 +47,9 @@ Results
 Sign-off
 ~~~~~~~~
 
-The figures below come from the sign-off run of commit 76cb652 (.ci/run on a clean clone, 2026-12-23), each from the run the bench names in its log. Transistor figures are from the schematic, and a figure from a settling run comes from transistor bias, PFD, pump and filter with the behavioural oscillator and dividers. No settling run stopped on a time step, so none was repeated.
+The figures below come from the sign-off run of commit ad18870 (.ci/run on a clean clone, 2026-12-23), with the ring on its regulator, each from the run the bench names in its log. Transistor figures are from the schematic, and a figure from a settling run comes from transistor bias, PFD, pump and filter with the behavioural oscillator and dividers.
 
-.. list-table:: Loop bench figures in the sign-off run of commit 76cb652
+.. list-table:: Loop bench figures in the sign-off run of commit ad18870
    :header-rows: 1
 
    * - Figure
@@ -57,43 +57,43 @@ The figures below come from the sign-off run of commit 76cb652 (.ci/run on a cle
      - ss_hot
      - ff_cold
    * - preset band, vctrl (V)
-     - 3, 0.3234
-     - 1, 0.3692
-     - 9, 0.3532
+     - 3, 0.3389
+     - 1, 0.3645
+     - 8, 0.3510
    * - locked (both settling runs and loop_ten_cycle)
      - 1
      - 1
      - 1
    * - static phase error, fb leading / lagging (ps)
-     - 0.50 / 0.32
-     - 5.29 / 5.75
-     - 0.56 / 0.16
+     - 0.48 / 0.32
+     - 5.33 / 5.77
+     - 0.45 / 0.45
    * - static_phase_error_ps (the worse step)
-     - 0.50
-     - 5.75
-     - 0.56
+     - 0.48
+     - 5.77
+     - 0.45
    * - model error, fb leading / lagging (%)
-     - 4.57 / 3.50
-     - 4.35 / 2.86
-     - 5.17 / 5.66
+     - 5.25 / 3.05
+     - 4.78 / 2.83
+     - 4.79 / 5.61
    * - model_error_pct (the worse step)
-     - 4.57
-     - 4.35
-     - 5.66
+     - 5.25
+     - 4.78
+     - 5.61
    * - ten-cycle run: first and last error (ps), vctrl across the first pulse (mV)
-     - -95.6, 10.1, -3.31
-     - -82.1, 4.9, -2.18
-     - -97.0, 16.5, -4.63
+     - -93.4, 57.9, -7.22
+     - -65.4, -88.0, -3.54
+     - -99.7, 125.2, -10.81
    * - power_mw (loop_ten_cycle, row at tt)
-     - 0.978
-     - 0.747
-     - 1.509
+     - 1.218
+     - 0.991
+     - 1.674
    * - CPU (s): parameters and model / settling runs, leading and lagging, with their align runs / ten-cycle run / bench
-     - 122 / 234, 214 / 253 / 824
-     - 122 / 284, 291 / 242 / 940
-     - 131 / 234, 224 / 250 / 841
+     - 199 / 211, 222 / 311 / 944
+     - 208 / 240, 268 / 313 / 1031
+     - 224 / 436, 198 / 352 / 1212
 
-Both settling runs at each corner ran long enough for the model's settling plus 15 % (326 and 334 ns at tt, 422 and 509 ns at ss_hot, 316 and 353 ns at ff_cold). The ten-cycle runs counted 10 fb edges and 240 ring edges at every corner, with a correction of the right sign.
+The settling runs lasted 284 and 304 ns at tt, 349 and 417 ns at ss_hot and 375 and 304 ns at ff_cold. At ff_cold the fb-leading run was still moving by 0.32 ps after 250 ns and was repeated 1.5 times longer. The ten-cycle runs counted 10 fb edges and 240 ring edges at every corner, with a correction of the right sign. Their last errors (58, -88 and 125 ps) are far larger than with the header ring (5 to 17 ps): the run starts the regulator from its operating point with pd low, about 9 ns before the step, and the ring is not yet at its band map's frequency then, so the loop is still pulling in when the ten cycles end. The run judges counts and the sign of the first correction, which hold. The power now includes the regulator's own 0.77 to 0.97 mA.
 
 Whole-loop runs
 ~~~~~~~~~~~~~~~

@@ -108,11 +108,18 @@ input, so each device's noise at vring comes with the gain from vctrl to
 vring. Dividing by that gain at 1 kHz refers the noise to vctrl, where the
 measured Kvco applies. Devices with a drain or source on a ring node, or on a
 node that a bank capacitor ties to one, are counted with the ring and left
-out here. The other vco devices are grouped by the heading they sit under in
-``blocks/vco.sp``: error amplifier, pass device, start-up and regulator make
-the regulator, and every other heading the reference and V-to-I. The budget
-fails if the vco block has no vring node, or has Npass but no device under a
-regulator heading.
+out here. The budget reads the vco block and the subcircuits it instantiates
+(the regulator, Xreg in ``blocks/vco.sp``), and groups every device by the
+heading it sits under. The amplifier's stages, tail and cascode bias, the
+pass device, the start-up, the power-down and the bypass timer make the
+regulator source. The reference, the V-to-I, the fixed-reference filter and
+the bias make the reference source. The output buffer is left out, and the
+run fails if it ever carries more than 1 % of the noise at vring. A heading
+in neither list, a device in the noise output that the netlist does not
+have, or an Npass with no device under a regulator heading fails the budget.
+At the worst N the model bench prints the five devices that add most to the
+two sources (at tt the reference mirror's diode and mirror, the fixed-current
+source, the replica's NMOS and the V-to-I's NMOS, in runs/h_noise/model_tt).
 
 Pump, filter, dividers and PFD
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -140,8 +147,7 @@ Supply ripple
 Supply ripple is deterministic and is kept apart from the random figure. A
 transient (``tone_n24``) puts a 10 mV tone at 10 MHz on the vco block's
 supply, at the N = 24 lock point, and fits a tone to the ring's frequency over
-one whole tone period after 10 ns, since the header-fed ring follows its
-supply within a few ns. ``ring_tone_deviation_pct`` is the peak deviation over
+one whole tone period after 10 ns. ``ring_tone_deviation_pct`` is the peak deviation over
 the mean frequency. ``jitter_supply_det_ps`` is the rms of the resulting
 phase at each N, through the loop's high pass at 10 MHz, worst N. For
 example, 0.03 % at 6 GHz is 1.8 MHz peak, 0.18 rad peak and about 3.4 ps rms
@@ -150,10 +156,9 @@ when the loop passes it whole.
 Results
 -------
 
-The committed ring (header and V-to-I, no regulator) was run by hand at each
-CI corner (``runs/h3/old_ring_*``, committed ring of 85ee806 with every other
-block as in the working tree, schematic, block parameters measured in the
-same run). N = 16 is the worst N at every corner.
+From the sign-off run of commit ad18870 (.ci/run on a clean clone, model
+bench at each CI corner, schematic noise in the model, ring on its
+regulator). N = 16 is the worst N at every corner.
 
 .. list-table:: Jitter in ps rms, 1 to 125 MHz, worst N, model with schematic noise
    :header-rows: 1
@@ -163,72 +168,68 @@ same run). N = 16 is the worst N at every corner.
      - ss_hot
      - ff_cold
    * - Ring, thermal
-     - 0.65
-     - 1.06
-     - 0.41
+     - 0.87
+     - 1.26
+     - 0.69
    * - Ring, flicker
-     - 0.03
+     - 0.05
+     - 0.07
      - 0.04
-     - 0.02
-   * - Header and V-to-I
-     - 1.30
-     - 1.70
-     - 1.04
-   * - Pump
-     - 0.43
-     - 0.58
-     - 0.35
-   * - Bias
-     - 0.006
-     - 0.001
-     - 0.002
-   * - R1
-     - 0.79
+   * - Regulator (amplifier, pass device)
+     - 1.10
+     - 1.27
      - 0.91
-     - 0.66
+   * - Reference and V-to-I
+     - 2.05
+     - 2.20
+     - 1.83
+   * - Pump
+     - 0.53
+     - 0.64
+     - 0.43
+   * - Bias
+     - 0.007
+     - 0.001
+     - 0.003
+   * - R1
+     - 0.74
+     - 0.74
+     - 0.62
    * - Dividers and PFD
-     - 0.29
-     - 0.49
-     - 0.19
+     - 0.34
+     - 0.54
+     - 0.23
    * - Total (``jitter_rms_ps``)
-     - 1.74
-     - 2.33
-     - 1.36
+     - 2.67
+     - 3.05
+     - 2.30
    * - Supply tone, deterministic
-     - 195
-     - 197
-     - 194
+     - 0.63
+     - 0.59
+     - 0.86
 
-With the loop on the measured detector gain (model note, run folders
-``runs/model/final_*``) the totals read 1.80, 2.34 and 1.41 ps at tt, ss_hot
-and ff_cold, and N = 16 stays the worst.
+The row's 4 ps holds at every corner, and the 3 ps stretch row misses at
+ss_hot by 0.05 ps. The reference leads at every corner. Its five largest
+devices at N = 16 are the same at every corner: the reference mirror's
+diode and mirror (Nd1 and Nmir, together 44 to 48 % of the regulator's and
+reference's variance), the fixed-current source Nfix, the replica's NMOS and
+the V-to-I's NMOS (or the amplifier's vring input at ss_hot). The reference
+chain runs at a few tens of uA a device, so its current noise turns into a
+large voltage on the replica. Doubling the chain's current lowered the noise
+at vring from 7.1 to 5.4 nV/rtHz on the regulator bench at tt, but cost 4 to
+5 dB of supply rejection (doc/attempts/regulated_ring.rst).
 
-The ring's ISF on that ring has Gamma_rms of 1.03 to 1.10 and Gamma_dc of
-0.52 to 0.55 at tt. The large dc term comes from its slow rising edge, but the
-80 nm devices keep the flicker small. The supply term is the 1.6 to 1.7 % per
-10 mV of the header-fed ring, far over the 3.5 ps allowed.
-
-The regulated ring was still being changed during this work and its vco
-bench did not finish, so the model bench could not run on it. A run by hand
-at tt (``runs/h3/new_ring_tt``, the working tree's ``blocks/vco.sp`` copied
-beside it, band 5 at 0.334 V, where it ran at 4.4 GHz, with the committed
-ring's Kvco of 7.6 GHz/V at N = 20) gives the ring 0.88 ps thermal and
-0.06 ps flicker, but puts about 71 nV/rtHz of the reference's noise (mirror,
-diode, replica and offset devices) and about 30 nV/rtHz of the amplifier's on
-vring from 1 to 10 MHz, against the 3 nV/rtHz that the budget allows. With
-0.39 V of vring per volt of vctrl these give about 20 and 8 ps. The reference
-chain must carry far more current, or its noise must be filtered ahead of
-the amplifier, before this ring can meet the row. The same ring moves by
-0.128 % for the 10 mV tone (run ``tone_n20`` there), which is about 15 ps of
-deterministic jitter against 3.5 ps, though it is twelve times better than
-the header.
+The loop filter was scaled twice for the regulated ring (blocks/lpf.sp).
+With the first scaling by hand the totals were 3.00, 3.61 and 2.61 ps, and
+with the header ring's filter 3.38 ps at tt and 4.05 ps at ss_hot
+(runs/h_noise/model_tt and runs/exp/bank/model_ss_hot, by hand). The supply
+tone moves the regulated ring by 0.005 to 0.008 % (run ``tone_n24``), where
+the header ring moved 1.6 to 1.7 %.
 
 CPU time
 --------
 
-The budget added 158 s (tt), 168 s (ss_hot) and 189 s (ff_cold) of CPU to the
-model bench (``model.noise_cpu_s``, run folders ``runs/model/final_*`` of the
-model note, with the machine shared), mostly the three ISF runs (32 to 39 s
-each at tt) and the supply tone (33 s). The same budget took 296 s at tt
-under the same load before the tone was cut to one period and the edge
-estimates took their transients from the model's own runs.
+The budget took 253 s (tt), 231 s (ss_hot) and 301 s (ff_cold) of the model
+bench's CPU in the sign-off run of commit ad18870 (``model.noise_cpu_s``),
+mostly the three ISF runs and the supply tone on the regulated ring. With
+the header ring it took 158 to 189 s.

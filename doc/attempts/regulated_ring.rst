@@ -345,11 +345,28 @@ Against the rest of the plan:
   local gain near the header ring's, but the band map, the drift check and
   the loop have not been run on it.
 
-Next, the regulator goes into the vco block with its matched devices
-repeated, the vco bench measures the band map, drift, pushing at both ends
-of the range and headroom on it, and the pump, model, loop and logic
-benches are rerun at every CI corner with the filter set from the new
-Kvco. The reference's noise wants its diode and mirror at a higher current.
+The regulator then went into the vco block as it stands, with its matched
+devices still single instances. In the block, by hand on the schematic
+(doc/blocks/vco.rst has the whole table):
+
+- the band map needed a smaller bank unit (6.3 fF), since each band tunes
+  by 21 to 28 % on the regulated ring, and then overlapped by 6.7 % at
+  ss_hot;
+- pushing was 0.0074 to 0.0172 % at every CI corner and both ends of the
+  control range, against 0.03 %;
+- the pass device kept 72 to 88 mV at 0.665 V and 125 C with the ring at
+  band 0 and vctrl = 0.45 V;
+- the drift margin was -7.1 to -8.7 %, set by vring's fall with
+  temperature (doc/attempts/band_drift_1.rst);
+- the noise budget put 1.05 to 1.57 ps on the amplifier and pass device
+  and 2.12 to 2.71 ps on the reference, within 2.61 to 3.61 ps in all
+  with the loop filter scaled by 1.35 (runs/v2/model_X), and 4.05 ps at
+  ss_hot with the filter as it was.
+
+Doubling the whole reference chain's current lowered the noise at vring
+from 7.1 to 5.4 nV/rtHz at tt, but the rejection at 10 MHz fell by 4 to
+5 dB at every CI corner (regulator bench, a scratch copy), which the
+pushing row could not spare at tt, so it was not kept.
 
 The netlist of attempt 3, between the band bank and the bias input of the vco
 block, replacing the header, the V-to-I and the offset:

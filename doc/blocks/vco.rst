@@ -166,7 +166,9 @@ Each run of control levels with up to 32 points is one transient whose time
 step gives 50 steps to the fastest cycle in it, but never more than 2.5 ps.
 A run settles 12 ns from its operating point, 1 ns after a band change and
 12 ns after a 0.05 V step of vctrl, plus 3.5 ns times the log of a larger
-step's ratio to 0.05 V. The edges of ck into the loads take 5 to 6.5 ps
+step's ratio to 0.05 V. The bench's own map takes four control levels
+(0.2, 0.283, 0.367 and 0.45 V) since the sign-off run of commit ad18870,
+which took six, and other benches call ``tuning()`` with their own. The edges of ck into the loads take 5 to 6.5 ps
 (tt), and with longer steps ngspice strode over one soon after start-up and
 stopped with "timestep too small". A run that still stops that way is
 repeated at half its step, twice at most, and the bench fails after that.
