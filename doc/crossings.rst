@@ -159,11 +159,12 @@ Every pump row holds at every crossing with the mend.
 Ring regulator
 --------------
 
-The ring's regulator (blocks/vco_regulator.sp, not yet in the vco block)
+The ring's regulator (blocks/vco_regulator.sp)
 was run at the four crossings with its own bench
 (``build/venv/bin/python benches/regulator.py --corner X``, schematic, a
 700 Ohm load for the ring, worst of vctrl = 0.2 and 0.45 V, about 5 s of CPU
-each), on the netlist of commit 698cfb7:
+each), on the netlist of commit 698cfb7, which is the regulator in the vco
+block now:
 
 ==================  ==========  ==========  ==========  ============  ==========  ==========
 Crossing            Margin      Loop gain   Phase       Rejection at  Start-up    Noise
@@ -180,9 +181,37 @@ The rows regulator_pass_margin, regulator_phase_margin and regulator_start
 hold at every crossing. regulator_loop_gain misses at ff_hot_low and
 ss_hot_fastpass as it does at tt and ss_hot, and is listed in
 signoff/pending. The rejection is least at ss_cold (35.4 dB, flat from 1 to
-125 MHz), where the ring was not run, so whether the pushing row holds there
-is not known yet. The vco bench has not been run at the crossings on this
-regulator, since the ring is not on it.
+125 MHz).
+
+Oscillator on the regulated ring
+--------------------------------
+
+The vco bench was run at the four crossings on the vco block with its
+regulator, ``build/venv/bin/python -m moorclock.crossings run vco X
+runs/crossings/vco/X`` (the rule of ``make crossings``), on commit ad18870,
+the commit of the sign-off run (schematic, six control levels in the band
+map):
+
+==================  ========  ========  =========  ===============  ===============  ========  =======
+Crossing            Overlap   Reach     Drift      Pushing, 0.2 V   Pushing, 0.45 V  Headroom  CPU
+                    (%)       (%)       (%)        (%)              (%)              (mV)      (s)
+==================  ========  ========  =========  ===============  ===============  ========  =======
+ss_cold             10.6      10.4      -8.69      0.0131           0.0789           72.2      759
+ff_hot_low          10.8      8.0       -7.65      0.0099           0.0116           87.7      932
+ss_hot_fastpass     6.4       5.6       -10.40     0.0108           0.0163           57.2      768
+ff_cold_slowpass    16.3      13.0      -5.23      0.0121           0.0215           101.9     778
+==================  ========  ========  =========  ===============  ===============  ========  =======
+
+Overlap, reach and headroom hold at every crossing. The headroom run is at
+0.665 V and 125 C at the crossing's process and passives, so ss_cold reads as
+ss_hot and ff_hot_low as ff_cold. band_drift misses everywhere, as at the CI
+corners (doc/attempts/band_drift_1.rst). supply_pushing misses at ss_cold, by
+0.079 % at the top of the control range against 0.03 %: the regulator's
+rejection there is 35.4 dB, 7 to 17 dB below the CI corners. It holds at the other three crossings
+(0.0116 to 0.0215 %). The miss is listed in signoff/pending
+(crossing_supply_pushing_ss_cold) and has not been mended. ff_hot_low's drift
+run repeated three rounds with their settling doubled (the window moved by
+0.11 % against 0.1 %), which is where its extra CPU went.
 
 Band drift over supply and temperature
 --------------------------------------

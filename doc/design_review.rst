@@ -166,7 +166,7 @@ The first transistor loop was reviewed by reading its netlists, benches and wave
      - The pump bench's offset run stops with "timestep too small" at the ss_cold crossing.
      - Minor
      - Fixed. The cause was the PFD, not the bias block. At ss_cold the operating point left both of its flip-flops' keeper latches at mid-rail, and they regenerated inside one time step. Every deck built by the pump bench's deck builder starts both flip-flops cleared (doc/failures.rst).
-     - ``make crossings`` reruns vco, div, cp, mux and bias at the four crossings; every row they measure held there except bypass_switch_time (doc/crossings.rst).
+     - ``make crossings`` reruns vco, div, cp, mux and bias at the four crossings; every row they measured on the header ring held there except bypass_switch_time, and on the regulated ring the vco bench misses band_drift at every crossing and supply_pushing at ss_cold (doc/crossings.rst).
 
 Review of the revised plan
 --------------------------

@@ -6,6 +6,9 @@ Each entry is a failure met while the blocks, the loop, the logic and the model 
 Loop
 ----
 
+No feedback edge in the ten-cycle run with the regulated ring
+   The transistor loop decks held pd high for 4 ns and placed the step 4 ns later, which suited the header ring. The regulator starts in 36 to 59 ns from pd and then bypasses its filters for 200 ns, so at tt the align run saw no feedback edge after 8 ns. Fix: a deck whose ring has the regulator keeps pd low from the start, with vring and the regulator's filter nodes at the vco's operating point for the preset band and vctrl. The ten-cycle run's last errors then grew from 5 to 17 ps to 58 to 125 ps, which points to a ring not yet settled at the step; its counts and first correction hold.
+
 Transistor loop did not start from a DC operating point
    The operating point failed (gmin and source stepping, then "timestep too small" at the reference driver). The ring and the TSPC dividers have no stable DC state, so the solver has nothing to converge to. Fix: the loop bench starts with ``uic``, ramps the supply over 0.5 ns, sets vctrl and the filter's capacitor node by ``.ic`` and holds pd high for the first 4 ns, so the bias settles and the ring starts from its parked state.
 

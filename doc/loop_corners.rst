@@ -93,7 +93,7 @@ The figures below come from the sign-off run of commit ad18870 (.ci/run on a cle
      - 208 / 240, 268 / 313 / 1031
      - 224 / 436, 198 / 352 / 1212
 
-The settling runs lasted 284 and 304 ns at tt, 349 and 417 ns at ss_hot and 375 and 304 ns at ff_cold. At ff_cold the fb-leading run was still moving by 0.32 ps after 250 ns and was repeated 1.5 times longer. The ten-cycle runs counted 10 fb edges and 240 ring edges at every corner, with a correction of the right sign. Their last errors (58, -88 and 125 ps) are far larger than with the header ring (5 to 17 ps): the run starts the regulator from its operating point with pd low, about 9 ns before the step, and the ring is not yet at its band map's frequency then, so the loop is still pulling in when the ten cycles end. The run judges counts and the sign of the first correction, which hold. The power now includes the regulator's own 0.77 to 0.97 mA.
+The settling runs lasted 284 and 304 ns at tt, 349 and 417 ns at ss_hot and 375 and 304 ns at ff_cold. At ff_cold the fb-leading run was still moving by 0.32 ps after 250 ns and was repeated 1.5 times longer. The ten-cycle runs counted 10 fb edges and 240 ring edges at every corner, with a correction of the right sign. Their last errors (58, -88 and 125 ps) are far larger than with the header ring (5 to 17 ps): the run starts the regulator from its operating point with pd low, about 9 ns before the step, which points to a ring not yet settled at the step and a loop still pulling in when the ten cycles end. The run judges counts and the sign of the first correction, which hold. The power now includes the regulator's own 0.77 to 0.97 mA.
 
 Whole-loop runs
 ~~~~~~~~~~~~~~~

@@ -72,8 +72,8 @@ The sign-off run's figures are in the README.
 
 The least overlap is between bands 0 and 1 at every corner, where the
 binary step is largest (13.5 % at ss_hot). The power includes the
-regulator's own 0.77 to 0.97 mA. The crossings of this bench have not been
-run on the regulated ring (doc/crossings.rst).
+regulator's own 0.77 to 0.97 mA. At the four crossings (doc/crossings.rst)
+overlap, reach and headroom hold, and pushing misses at ss_cold (0.079 %).
 
 Supply and temperature
 ----------------------
