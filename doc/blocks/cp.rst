@@ -70,7 +70,7 @@ directly) the overlap fell to 25 ps at tt and the gain near lock dropped to
 
 The PFD has 54 devices.
 
-The filter is R1 = 4.25 kOhm in series with C1 = 13.5 pF, and C2 = 1.12 pF,
+The filter is R1 = 7.5 kOhm in series with C1 = 5.9 pF, and C2 = 0.49 pF,
 all scaled by rscale and cscale. Its preset switches tie both filter nodes to
 vmid while preset is high, as the filter note describes.
 

@@ -11,18 +11,30 @@ corner's rscale and cscale.
 =====  ==========  =====================================
 Part   Value       At tt
 =====  ==========  =====================================
-R1     4.25 kOhm   zero at 2.77 MHz
-C1     13.5 pF
-C2     1.12 pF     pole at 36.2 MHz (C1/C2 = 12)
+R1     7.5 kOhm    zero at 3.60 MHz
+C1     5.9 pF
+C2     0.49 pF     pole at 47.0 MHz (C1/C2 = 12)
 =====  ==========  =====================================
 
 The plan put the unity-gain frequency at 10 MHz for a ring gain of 4 GHz/V.
-The ring measures 5.1 to 9.3 GHz/V at the lock points instead, and with the
-first values (8.5 kOhm, 6.75 pF, 0.56 pF) the crossover sat at 13 to 19 MHz
-over the three corners. We divided R1 by two and doubled both capacitors. That
-keeps the zero and the pole where they were and brings the crossover down by
-about 1.8, to 9.7 MHz at tt for N = 20 in the middle band. The pump current
-stays at 40 uA, so the pump's operating points do not move.
+The header ring measured 5.1 to 9.3 GHz/V at the lock points, and with the
+first values (8.5 kOhm, 6.75 pF, 0.56 pF) the crossover sat at 13 to 19 MHz,
+so R1 was halved and both capacitors doubled (4.25 kOhm, 13.5 pF, 1.12 pF).
+The regulated ring tunes more slowly, and with those values the crossover
+fell to 5.8 to 7.8 MHz at tt and the jitter at ss_hot reached 4.05 ps. R1 is
+now 1.76 times and both capacitors 1/2.3 of those, which raises the
+crossover by 1.76 and the zero and the pole by 1.3, and keeps the pole 13
+times the zero. In the sign-off run of commit ad18870 the model bench gives
+9.7 to 13.8 MHz of crossover and 52.7 to 58.4 deg of phase margin over the CI
+corners. The pump current stays at 40 uA, so the pump's operating points do
+not move.
+
+The filter bench (``make bench-lpf``, benches/lpf.py) drives an AC current
+into vctrl with preset low and reads the zero, the pole and the largest phase
+lead of the impedance over an integrator, 59.0 deg for a ratio of 13.0. Row
+filter_phase_lead holds it at 50 deg or more at every corner, and the planted
+fault lpf_c2_decimal_slip (C2 entered ten times too large, 22 deg) aims at
+it, so the fault reruns a bench of about a second instead of the model bench.
 
 While preset is high, transmission gates tie both vctrl and the C1 node
 (zero) to vmid, and preset's inverter is inside the block. Because C1 is held
@@ -34,8 +46,8 @@ under 0.1 nA at ff and 125 C.
 =============  =====  =========================  ===========================
 Gate           Fins   On resistance at ss_hot    Time constant at ss_hot
 =============  =====  =========================  ===========================
-vctrl to vmid  4 + 4  2.7 kOhm                   3.5 ns with C2
-zero to vmid   16+16  0.7 kOhm                   11 ns with C1
+vctrl to vmid  4 + 4  2.7 kOhm                   1.6 ns with C2
+zero to vmid   16+16  0.7 kOhm                   5.0 ns with C1
 =============  =====  =========================  ===========================
 
 The bias bench pulls the real block from either end of the control range, and
