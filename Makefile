@@ -93,6 +93,20 @@ check-ctrl: setup
 
 # ---- end of build sections
 
+# A target that runs a bench at CORNER checks the corner before the build, so a
+# mistyped corner fails at once instead of after the sizing tables.
+CORNER_GOALS := $(addprefix bench-,$(BENCHES)) loop-behavioural swap vco-whole-mux loop-whole loop-two-run
+ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
+KNOWN_CORNERS := $(shell $(HOST_PYTHON) -c 'from moorclock import corners; print(*corners.names())')
+comma := ,
+ifeq ($(KNOWN_CORNERS),)
+$(error cannot list the corners: $(HOST_PYTHON) did not read them from moorclock/corners.py)
+endif
+ifneq ($(words $(CORNER)) $(filter $(CORNER),$(KNOWN_CORNERS)),1 $(CORNER))
+$(error unknown corner $(CORNER); the corners are $(subst $() ,$(comma) ,$(KNOWN_CORNERS)))
+endif
+endif
+
 loop-behavioural: build
 	$(PYTHON) benches/loop.py --behavioural all --corner $(CORNER) --dir runs/loop_behavioural/$(CORNER)
 

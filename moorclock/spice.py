@@ -30,6 +30,25 @@ class SimulationError(RuntimeError):
     pass
 
 
+class RunFolderError(ValueError):
+    pass
+
+
+def run_folder(path):
+    """The bench's run folder, made if it is missing; a file or a folder that cannot be made fails."""
+    folder = Path(path).resolve()
+    existing = next(part for part in (folder, *folder.parents) if part.exists())
+    if existing == folder and not folder.is_dir():
+        raise RunFolderError(f"--dir {folder} is a file, not a folder")
+    if not existing.is_dir():
+        raise RunFolderError(f"--dir {folder} cannot be made: {existing} is a file")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise RunFolderError(f"--dir {folder} cannot be made: {error.strerror} ({error.filename})") from None
+    return folder
+
+
 class Context:
     def __init__(self, bench, cells, argv=None):
         self.bench = bench
@@ -47,14 +66,16 @@ class Context:
             self.args, _ = parser.parse_known_args(argv)
             self.corner = self.args.corner
             corners.corner(self.corner)
-            self.dir = Path(self.args.dir or ROOT / "runs" / bench / self.corner).resolve()
-            self.dir.mkdir(parents=True, exist_ok=True)
+            self.dir = run_folder(self.args.dir or ROOT / "runs" / bench / self.corner)
             self.header = self.dir / "header.spice"
-            self.header.write_text(corners.header(self.corner))
             self.netlist = self.dir / "cells.spice"
-            self.netlist.write_text(
-                f"* The cells of bench {bench}\n"
-                + "".join(f'.include "{BLOCKS / cell}.sp"\n' for cell in cells))
+            try:
+                self.header.write_text(corners.header(self.corner))
+                self.netlist.write_text(
+                    f"* The cells of bench {bench}\n"
+                    + "".join(f'.include "{BLOCKS / cell}.sp"\n' for cell in cells))
+            except OSError as error:
+                raise RunFolderError(f"--dir {self.dir}: cannot write {error.filename} ({error.strerror})") from None
         self.params = read_params(self.header.read_text())
 
     def __getitem__(self, key):

@@ -255,6 +255,46 @@ def test_unknown_corner_stops_before_the_run_folder(tmp_path):
     assert not folder.exists()
 
 
+def test_run_folder_that_is_a_file_fails_before_any_run(tmp_path):
+    taken = tmp_path / "div_tt"
+    taken.write_text("notes\n")
+    with pytest.raises(spice.RunFolderError, match=r"div_tt is a file, not a folder"):
+        spice.Context("div", ["div4"], argv=["--corner", "tt", "--dir", str(taken)])
+    assert taken.read_text() == "notes\n"
+
+
+def test_run_folder_under_a_file_names_the_file(tmp_path):
+    taken = tmp_path / "runs"
+    taken.write_text("")
+    with pytest.raises(spice.RunFolderError, match=rf"cannot be made: {re.escape(str(taken))} is a file"):
+        spice.Context("div", ["div4"], argv=["--corner", "tt", "--dir", str(taken / "div" / "tt")])
+
+
+def test_run_folder_that_cannot_be_made_fails(tmp_path, monkeypatch):
+    def refuse(self, *args, **kwargs):
+        raise PermissionError(13, "Permission denied", str(self))
+    monkeypatch.setattr(spice.Path, "mkdir", refuse)
+    with pytest.raises(spice.RunFolderError, match="cannot be made: Permission denied"):
+        spice.run_folder(tmp_path / "div" / "tt")
+
+
+def test_run_folder_that_cannot_be_written_fails(tmp_path, monkeypatch):
+    def refuse(self, *args, **kwargs):
+        raise PermissionError(13, "Permission denied", str(self))
+    monkeypatch.setattr(spice.Path, "write_text", refuse)
+    with pytest.raises(spice.RunFolderError, match=r"cannot write .*header.spice \(Permission denied\)"):
+        spice.Context("div", ["div4"], argv=["--corner", "tt", "--dir", str(tmp_path / "div")])
+
+
+def test_bench_with_a_file_for_dir_exits_with_one_clear_line(tmp_path):
+    taken = tmp_path / "lpf"
+    taken.write_text("")
+    result = run_python(["benches/lpf.py", "--corner", "tt", "--dir", str(taken)], tmp_path)
+    assert result.returncode != 0
+    assert result.stderr == f"bench error: --dir {taken.resolve()} is a file, not a folder\n"
+    assert result.stdout == ""
+
+
 def make_kit(root, processes=("TT", "SS", "FF"), osdi=True):
     models = root / "asap7" / "models" / "ngspice"
     models.mkdir(parents=True)
@@ -320,6 +360,17 @@ def test_make_lists_the_benches_for_an_unknown_one():
     assert "no bench named foo" in result.stdout
     for bench in ("vco", "div", "cp", "cp_mc", "mux", "bias", "model", "logic", "loop"):
         assert re.search(rf"\b{bench}\b", result.stdout.split("the benches are")[1]), bench
+
+
+@pytest.mark.skipif(shutil.which("make") is None, reason="no make")
+@pytest.mark.parametrize("goal", ["bench-vco", "loop-whole"])
+def test_make_stops_on_an_unknown_corner_before_the_build(goal):
+    result = subprocess.run(["make", "-s", "-C", str(corners.ROOT), goal, "CORNER=tt_hot"], capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and "unknown corner tt_hot; the corners are tt, ss_hot, ff_cold" in lines[0]
 
 
 @pytest.mark.parametrize("body, seconds", [
