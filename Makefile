@@ -200,28 +200,18 @@ loop: build
 
 # Committed plots, redrawn from the runs' CSV files. The run folders are the
 # ones make loop, make bench-vco and make bench-model write at tt; name others
-# with VCO_RUN, LOOP_RUN and MODEL_RUN.
+# with VCO_RUN, LOOP_RUN and MODEL_RUN, and pick plots with PLOTS. Every input
+# is read before any plot is replaced.
 VCO_RUN ?= runs/vco/tt
 LOOP_RUN ?= runs/loop/tt
 MODEL_RUN ?= runs/model/tt
 NOISE_N ?= 16
 PLOTS_DIR ?= doc/plots
-PLOT_INPUTS := $(VCO_RUN)/tuning.csv $(LOOP_RUN)/vctrl_transistor.csv $(LOOP_RUN)/phase_error_transistor.csv \
-  $(LOOP_RUN)/phase_error_model.csv $(MODEL_RUN)/phase_noise_n$(NOISE_N).csv
+PLOTS ?= tuning lock model noise
 
 plots: setup
-	@for file in $(PLOT_INPUTS); do test -f $$file || { echo "plots: $$file is missing, run its bench" \
-	  "(make bench-vco, make loop, make bench-model) or name its run folder with VCO_RUN, LOOP_RUN or MODEL_RUN"; exit 1; }; done
-	mkdir -p $(PLOTS_DIR)
-	$(PYTHON) -m moorclock.plots tuning $(VCO_RUN)/tuning.csv --out $(PLOTS_DIR)/tuning_tt.png \
-	  --title "vco bench, tt, schematic ($(VCO_RUN)): frequency against vctrl in each band"
-	$(PYTHON) -m moorclock.plots lock $(LOOP_RUN)/vctrl_transistor.csv $(LOOP_RUN)/phase_error_transistor.csv \
-	  --out $(PLOTS_DIR)/lock_tt.png --title "loop bench, tt, schematic ($(LOOP_RUN)): N = 24 from preset band and vctrl"
-	$(PYTHON) -m moorclock.plots model $(LOOP_RUN)/phase_error_model.csv $(LOOP_RUN)/phase_error_transistor.csv \
-	  --out $(PLOTS_DIR)/model_vs_transistor_tt.png \
-	  --title "loop bench, tt ($(LOOP_RUN)): phase step of about 200 ps with fb leading at N = 24, model against schematic"
-	$(PYTHON) -m moorclock.plots noise $(MODEL_RUN)/phase_noise_n$(NOISE_N).csv --out $(PLOTS_DIR)/phase_noise_tt.png \
-	  --title "model bench, tt ($(MODEL_RUN)): phase noise by source at N = $(NOISE_N), model with schematic noise"
+	$(PYTHON) -m moorclock.plots committed $(PLOTS) --out-dir $(PLOTS_DIR) --vco-run $(VCO_RUN) \
+	  --loop-run $(LOOP_RUN) --model-run $(MODEL_RUN) --noise-n $(NOISE_N)
 
 # loop at every corner
 # The whole transistor loop at both step signs (about an hour of CPU a

@@ -512,7 +512,7 @@ jitter, for 10 mV at 10 MHz on the vco's supply.
      - 1.10
      - 1.27
      - 0.91
-   * - reference and V-to-I
+   * - regulator reference and V-to-I
      - 2.05
      - 2.20
      - 1.83

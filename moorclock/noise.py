@@ -895,6 +895,18 @@ def pfd_jitter(ctx):
 # ---- budget
 
 SOURCES = ("ring_thermal", "ring_flicker", "regulator", "reference", "pump", "bias", "filter", "dividers")
+# Names in the datasheet's jitter table and the phase-noise plot. The
+# regulator's reference is named as such, so that no reader takes it for ref.
+LABELS = {
+    "ring_thermal": "ring, thermal",
+    "ring_flicker": "ring, flicker",
+    "regulator": "regulator (amplifier and pass device)",
+    "reference": "regulator reference and V-to-I",
+    "pump": "pump",
+    "bias": "bias",
+    "filter": "R1",
+    "dividers": "dividers and PFD",
+}
 
 
 def budget(ctx, params, table):
@@ -1014,7 +1026,7 @@ def plot(source, target, title):
     for column, name in enumerate(names[1:], start=1):
         style = "k-" if name == "total" else "-"
         axis.semilogx(data[:, 0], data[:, column], style, linewidth=1.6 if name == "total" else 1.0,
-                      label=name.replace("_", " "))
+                      label=LABELS.get(name, name))
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(title, fontsize=8)

@@ -100,7 +100,7 @@ Both commands first do the set-up themselves (`make build`): the Python packages
 
 The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moorclock/corners.py. A bench or the table generator stops at once with a one-line message and a non-zero exit when the corner is unknown (the message lists the corners) or when `$PDK_ROOT` does not hold the ASAP7 models (the message names PDK_ROOT and the folder or file that is missing). `make bench-NAME` with a name that is not a bench lists the benches.
 
-`make plots` redraws the four committed plots in doc/plots from the CSV files that the benches write in their run folders. It runs no bench, and stops on the first file that is missing:
+`make plots` redraws the four committed plots in doc/plots from the CSV files that the benches write in their run folders. It runs no bench. Every input is read and checked before any plot is replaced, so a file that is missing, garbled or not text stops it with one line that names the file, and the committed plots stay as they were:
 
 | Plot | Drawn from | Written by |
 |---|---|---|
@@ -111,7 +111,7 @@ The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moor
 
 The tuning and phase-noise plots were drawn by `python -m moorclock.plots` (the commands of `make plots`) from the vco and model benches' CSV files in the sign-off run of commit ad18870. The loop plots come from `make loop-whole CORNER=tt` at commit 641fcec, on the header ring, and have not been redrawn on the regulated ring.
 
-Other run folders are named with `VCO_RUN`, `LOOP_RUN` and `MODEL_RUN`, for example `make plots LOOP_RUN=runs/mine/loop_tt`, and `NOISE_N` picks the ratio of the phase-noise plot. The folder of each run is printed in the plot's title.
+Other run folders are named with `VCO_RUN`, `LOOP_RUN` and `MODEL_RUN`, for example `make plots LOOP_RUN=runs/mine/loop_tt`, and `PLOTS` draws only some of the plots, for example `make plots PLOTS=noise MODEL_RUN=build/signoff/moorclock/spec/model/tt` after a sign-off run. `NOISE_N` picks the ratio of the phase-noise plot. The folder of each run is printed in the plot's title, and the phase-noise plot also names its carrier (4 GHz at N = 16) and the band of 1 to 125 MHz over which the jitter is integrated.
 
 ## Tools
 
