@@ -75,7 +75,7 @@ The model follows the transistor loop on the same step (the same run, schematic 
 
 .. image:: plots/model_vs_transistor_tt.png
 
-The ring covers 2.1 to 9.8 GHz at tt in 16 bands, each tuning about +-14 % over a control range of 0.2 to 0.45 V.
+The ring covers about 2.4 to 8.8 GHz at tt in 16 bands, read from the tuning plot below, which the vco bench drew on the schematic in the sign-off run of commit ad18870. Over the control range of 0.2 to 0.45 V a band tunes by about +-11 % (band 0) to +-14 % (band 15). The oscillator's block note gives the bench's range at each CI corner in its Results section, from runs by hand (2.40 to 8.83 GHz at tt).
 
 .. image:: plots/tuning_tt.png
 
@@ -83,6 +83,8 @@ Performance
 -----------
 
 The table is written by ``make results`` from the figures of one sign-off run. The last column names the bench and whether its figures come from the schematic or the model.
+
+A row marked (stretch) is a goal beyond the specification. Its figure is printed with the others, but it gates nothing. A figure marked (unmet) misses its limit. A pending item is one on the pending list (``signoff/pending``), which gives its reason and its best figure so far. Every unmet row is pending, and a cell reads "pending" when the row's bench is not built yet, so the run has no figure for it.
 
 .. results table: start
 ..
@@ -548,4 +550,4 @@ The plot gives the output phase noise by source at tt and N = 16, from the same 
 Open items
 ----------
 
-The rows that are not met and the parts that are not built are listed in ``signoff/pending`` with their reasons and best figures. In short: the bypass switch takes up to 15 ring cycles against 8 and is marked out of reach (doc/attempts/bypass_switch_time_1.rst to _3.rst); the random-mismatch stretch rows of the pump are far from their goals; the ring's regulator holds the supply's pushing to 0.014 to 0.017 %, but vring falls with temperature, so a band calibrated hot cannot hold lock cold (band_drift, doc/attempts/band_drift_1.rst); the regulator's loop gain at 10 MHz is short of 20 dB at tt and ss_hot, and its matched devices are single instances; the 3 ps jitter stretch misses by 0.05 ps at ss_hot; the logic's layout flow, the bring-up code and the doubled-wire-load study are not built yet. The whole sign-off took 10,002 s of CPU in the sign-off run of commit ad18870, at its budget of 10,000 s, and the vco bench's band map was cut to four control levels after it (doc/cpu_time.rst).
+The rows that are not met and the parts that are not built are listed in ``signoff/pending`` with their reasons and best figures. In short: the bypass switch takes up to 15 ring cycles against 8 and is marked out of reach (doc/attempts/bypass_switch_time_1.rst to _3.rst); the random-mismatch stretch rows of the pump are far from their goals; the ring's regulator holds the supply's pushing to 0.014 to 0.017 %, but vring falls with temperature, so a band calibrated hot cannot hold lock cold (band_drift, doc/attempts/band_drift_1.rst); the regulator's loop gain at 10 MHz is short of 20 dB at tt and ss_hot, and its matched devices are single instances; the 3 ps jitter stretch misses by 0.05 ps at ss_hot; the logic's layout flow, the bring-up code and the doubled-wire-load study are not built yet. The CPU time of the whole sign-off, against its budget of 10,000 s, is given by bench and corner in doc/cpu_time.rst for the latest sign-off run. While a run is over the budget, the pending list carries it under cpu_budget with that run's figure.
