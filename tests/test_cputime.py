@@ -56,3 +56,33 @@ def test_logs_outside_a_spec_folder_are_not_bench_runs(tmp_path):
     (tmp_path / "other" / "command.log").write_text("bench_cpu_s = 5\n")
     with pytest.raises(cputime.CpuError):
         cputime.runs(tmp_path)
+
+
+def test_garbled_figure_names_its_log(tmp_path):
+    write(tmp_path, "cp", "tt", "bench_cpu_s = 1.2.3\n")
+    with pytest.raises(cputime.CpuError, match=r"command.log: bench_cpu_s = 1.2.3 is not a number"):
+        cputime.runs(tmp_path)
+
+
+@pytest.mark.parametrize("make", ["nothing", "file", "empty"])
+def test_command_line_without_runs_fails_with_one_line(tmp_path, capsys, make):
+    folder = tmp_path / "signoff"
+    if make == "file":
+        folder.write_text("")
+    elif make == "empty":
+        (folder / "spec").mkdir(parents=True)
+    out = tmp_path / "cpu_time.rst"
+    out.write_text(".. cpu table: start\nold\n.. cpu table: end\n")
+    assert cputime.main([str(folder), "--run", "run X", "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"cputime: {folder / 'spec'}: ") and error.count("\n") == 1
+    assert out.read_text() == ".. cpu table: start\nold\n.. cpu table: end\n"
+
+
+def test_command_line_writes_the_table(tmp_path, capsys):
+    write(tmp_path, "cp", "tt", "bench_cpu_s = 360.2\n")
+    out = tmp_path / "cpu_time.rst"
+    out.write_text(".. cpu table: start\nold\n.. cpu table: end\n")
+    assert cputime.main([str(tmp_path), "--run", "run X", "--out", str(out)]) == 0
+    assert "   * - cp\n     - 360\n" in out.read_text() and "\nold\n" not in out.read_text()
+    assert capsys.readouterr().out == "whole sign-off: 360 s of CPU\n"
