@@ -98,7 +98,7 @@ Both commands first do the set-up themselves (`make build`): the Python packages
 
 `make bench-NAME CORNER=X` runs one bench (vco, regulator, div, cp, cp_mc, lpf, mux, bias, model, logic, loop) at one corner, `make lint` checks the logic, `make tables` regenerates the sizing tables, `make swap` repeats the bring-up from the behavioural loop, `make crossings` runs the block benches at the corner crossings, `make drift` measures a band's drift over supply and temperature, `make vco-whole-mux CORNER=X` runs the vco bench with the whole outmux on ck in place of its two ring-clock inverters, and `make results RESULTS_RUN='...'` writes the results tables of this file and the datasheet from a sign-off run.
 
-The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moorclock/corners.py. A bench or the table generator stops at once with a one-line message and a non-zero exit when the corner is unknown (the message lists the corners) or when `$PDK_ROOT` does not hold the ASAP7 models (the message names PDK_ROOT and the folder or file that is missing). `make bench-NAME` with a name that is not a bench lists the benches.
+The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moorclock/corners.py. A bench or the table generator stops at once with a one-line message and a non-zero exit when the corner is unknown (the message lists the corners), when a bench's `--dir` is a file or cannot be made, or when `$PDK_ROOT` does not hold the ASAP7 models (the message names PDK_ROOT and the folder or file that is missing). `make bench-NAME` and the other targets that take `CORNER` check the corner before the build, and `make bench-NAME` with a name that is not a bench lists the benches.
 
 `make plots` redraws the four committed plots in doc/plots from the CSV files that the benches write in their run folders. It runs no bench. Every input is read and checked before any plot is replaced, so a file that is missing, garbled or not text stops it with one line that names the file, and the committed plots stay as they were:
 
