@@ -1,5 +1,6 @@
 import hashlib
 import re
+import types
 
 import matplotlib.colors
 import numpy as np
@@ -163,6 +164,20 @@ def test_noise_input_that_is_not_a_budget_fails(tmp_path, change, message):
     path.write_text(change(path.read_text()))
     with pytest.raises(plots.PlotError, match=re.escape(message)):
         plots.read_noise(path)
+
+
+def test_noise_plot_reads_what_the_budget_writes(tmp_path):
+    psd = {name: np.full(noise.GRID.size, 1e-14 * (index + 1)) for index, name in enumerate(noise.SOURCES)}
+    path = tmp_path / "model" / "phase_noise_n20.csv"
+    path.parent.mkdir()
+    noise.write_spectra(path, psd, types.SimpleNamespace(n=20, band=6, vctrl=0.33))
+    data, ratio = plots.read_noise(path, 20)
+    assert ratio == 20 and list(data) == ["freq_hz", *noise.SOURCES, "total"]
+    assert data["reference"][0] == pytest.approx(10 * np.log10(4e-14 / 2), abs=0.01)
+    out = tmp_path / "plots"
+    assert plots.main(["committed", "noise", "--out-dir", str(out), "--vco-run", "none", "--loop-run", "none",
+                       "--model-run", str(path.parent), "--noise-n", "20"]) == 0
+    assert (out / "phase_noise_tt.png").exists()
 
 
 def test_noise_input_at_another_ratio_fails(tmp_path):
