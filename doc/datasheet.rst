@@ -543,7 +543,7 @@ jitter, for 10 mV at 10 MHz on the vco's supply.
      - 0.59
      - 0.86
 
-The plot gives the output phase noise by source at tt and N = 16, from the same sign-off run (drawn by ``make plots`` from the model bench's run folder).
+The plot gives the output phase noise by source at tt and N = 16 (a 4 GHz carrier) from 1 to 125 MHz, the band over which the jitter is integrated, from the same sign-off run (drawn by ``make plots`` from the model bench's run folder). Its legend still reads "reference" for the regulator reference and V-to-I of the table above, because it was drawn before the plot took the table's names.
 
 .. image:: plots/phase_noise_tt.png
 

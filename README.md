@@ -109,7 +109,7 @@ The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moor
 | model_vs_transistor_tt.png | runs/loop/tt/phase_error_model.csv, phase_error_transistor.csv | `make loop` (or `make loop-whole`) |
 | phase_noise_tt.png | runs/model/tt/phase_noise_n16.csv | `make bench-model` |
 
-The tuning and phase-noise plots were drawn by `python -m moorclock.plots` (the commands of `make plots`) from the vco and model benches' CSV files in the sign-off run of commit ad18870. The loop plots come from `make loop-whole CORNER=tt` at commit 641fcec, on the header ring, and have not been redrawn on the regulated ring.
+The tuning and phase-noise plots were drawn by `python -m moorclock.plots` (the commands of `make plots`) from the vco and model benches' CSV files in the sign-off run of commit ad18870. The phase-noise plot of that run names neither its carrier nor its band, and its legend reads "reference" for the regulator reference and V-to-I, so it is redrawn from the next sign-off run's model bench. The loop plots come from `make loop-whole CORNER=tt` at commit 641fcec, on the header ring, and have not been redrawn on the regulated ring.
 
 Other run folders are named with `VCO_RUN`, `LOOP_RUN` and `MODEL_RUN`, for example `make plots LOOP_RUN=runs/mine/loop_tt`, and `PLOTS` draws only some of the plots, for example `make plots PLOTS=noise MODEL_RUN=build/signoff/moorclock/spec/model/tt` after a sign-off run. `NOISE_N` picks the ratio of the phase-noise plot. The folder of each run is printed in the plot's title, and the phase-noise plot also names its carrier (4 GHz at N = 16) and the band of 1 to 125 MHz over which the jitter is integrated.
 
