@@ -159,6 +159,10 @@ def table(rows, values, pending, benches):
     must never turn into "pending" when a run was cut short.
     """
     header = ["Row", "Figure", "Limit", *CORNERS, "Run"]
+    names = {row["name"] for row in rows}
+    strangers = sorted({name for name, _ in values if name not in names})
+    if strangers:
+        raise ResultsError(f"row {strangers[0]} is not a row of the sign-off configuration")
     body = []
     for row in rows:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")

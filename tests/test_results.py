@@ -171,6 +171,7 @@ def test_command_line_writes_the_table_with_pending_rows(tmp_path, capsys):
                            "the sign-off configuration"),
     ("garbled_value.csv", "garbled_value.csv: line 6, row band_drift at ss_hot: value '-8.7.1' is not a number"),
     ("binary.csv", "binary.csv: not a text file"),
+    ("unknown_row.csv", "unknown_row.csv: row band_drfit is not a row of the sign-off configuration"),
     ("absent.csv", "absent.csv: no such file"),
 ])
 def test_command_line_fails_with_one_line_and_writes_nothing(tmp_path, capsys, values, message):
