@@ -79,10 +79,33 @@ def test_command_line_without_runs_fails_with_one_line(tmp_path, capsys, make):
     assert out.read_text() == ".. cpu table: start\nold\n.. cpu table: end\n"
 
 
+def config(folder, benches=("cp",), faults=()):
+    path = folder / "config.toml"
+    path.write_text("".join(f'[[bench]]\nname = "{name}"\n' for name in benches)
+                    + "".join(f'[[fault]]\nname = "{name}"\n' for name in faults))
+    return str(path)
+
+
 def test_command_line_writes_the_table(tmp_path, capsys):
     write(tmp_path, "cp", "tt", "bench_cpu_s = 360.2\n")
     out = tmp_path / "cpu_time.rst"
     out.write_text(".. cpu table: start\nold\n.. cpu table: end\n")
-    assert cputime.main([str(tmp_path), "--run", "run X", "--out", str(out)]) == 0
+    assert cputime.main([str(tmp_path), "--run", "run X", "--out", str(out), "--config", config(tmp_path)]) == 0
     assert "   * - cp\n     - 360\n" in out.read_text() and "\nold\n" not in out.read_text()
     assert capsys.readouterr().out == "whole sign-off: 360 s of CPU\n"
+
+
+@pytest.mark.parametrize("benches, faults, lacking", [
+    (("cp", "mux"), (), "bench mux"),
+    (("mux", "cp"), (), "bench mux"),
+    (("cp",), ("cp_slip",), "fault cp_slip"),
+])
+def test_a_configured_bench_or_fault_without_a_run_fails(tmp_path, capsys, benches, faults, lacking):
+    write(tmp_path, "cp", "tt", "bench_cpu_s = 360.2\n")
+    out = tmp_path / "cpu_time.rst"
+    out.write_text(".. cpu table: start\nold\n.. cpu table: end\n")
+    path = config(tmp_path, benches, faults)
+    assert cputime.main([str(tmp_path), "--run", "run X", "--out", str(out), "--config", path]) == 1
+    error = capsys.readouterr().err
+    assert f"no run of {lacking} of {path}" in error and error.count("\n") == 1
+    assert "old" in out.read_text()
