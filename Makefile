@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 PDK_MODELS := $(PDK_ROOT)/asap7/models/ngspice
 
 tools:
-	@for tool in ngspice openvaf verilator iverilog yosys g++ signoff $(HOST_PYTHON); do \
+	@for tool in ngspice openvaf verilator iverilog yosys openroad g++ signoff $(HOST_PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "tools: $$tool is not on PATH"; exit 1; }; done
 	@ngspice --version | grep -q 'ngspice-45' || { echo "tools: ngspice is not version 45"; exit 1; }
 	@test -f "$$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen" || \
@@ -23,6 +23,7 @@ tools:
 	@test -f "$$(dirname $$(command -v ngspice))/../lib/ngspice/xtradev.cm" || \
 	  { echo "tools: ngspice has no XSPICE code models"; exit 1; }
 	@yosys -q -p 'help read_slang' >/dev/null 2>&1 || { echo "tools: yosys has no read_slang"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "tools: FLOW_HOME=$(FLOW_HOME) has no OpenROAD flow Makefile"; exit 1; }
 	@$(HOST_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
 	  { echo "tools: $(HOST_PYTHON) must be Python 3.11 or newer"; exit 1; }
 	@scratch=$$(mktemp -d) && $(HOST_PYTHON) -m venv $$scratch/venv && rm -rf $$scratch || \
@@ -90,6 +91,11 @@ $(LOGIC_BUILD)/moorclock_cosim.so: $(LOGIC_SOURCES)
 .PHONY: check-ctrl
 check-ctrl: setup
 	$(PYTHON) -m moorclock.rtl ctrl --dir build/rtl/ctrl
+
+# the logic through the kit's stock OpenROAD flow, with route and slack figures
+.PHONY: flow
+flow: setup
+	$(PYTHON) flow/flow.py --dir build/flow
 
 # ---- end of build sections
 

@@ -1,0 +1,84 @@
+"""Tests of the flow bench's readers."""
+
+import importlib.util
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "flow" / "flow.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+
+def section(corner, check, groups):
+    lines = [f"slack of {corner} {check}", "Group                                  Slack",
+             "--------------------------------------------"]
+    lines += [f"{name:<38}{value:>7.2f}" for name, value in groups]
+    return "\n".join(lines) + "\n"
+
+
+def report(slow_setup, fast_setup, slow_hold, fast_hold):
+    return ("[INFO ORD-0030] Using 2 thread(s).\n"
+            + section("slow", "setup", slow_setup) + section("slow", "hold", slow_hold)
+            + section("fast", "setup", fast_setup) + section("fast", "hold", fast_hold)
+            + "slack end\n")
+
+
+def test_worst_group_at_each_corner():
+    text = report([("path delay", 100.55), ("fb", 809.21), ("ref", 855.46)],
+                  [("path delay", 593.5), ("fb", 916.94)],
+                  [("fb", 50.8), ("ref", 51.26)],
+                  [("ref", 23.3), ("fb", 23.58)])
+    worst = flow.slack_report(text)
+    assert worst == {("slow", "setup"): 100.55, ("fast", "setup"): 593.5,
+                     ("slow", "hold"): 50.8, ("fast", "hold"): 23.3}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_negative_slack_is_the_worst_in_either_order(order):
+    groups = [("fb", -212.4), ("ref", 40.0)][::order]
+    worst = flow.slack_report(report(groups, [("fb", 5.0)], [("fb", 1.0)], [("fb", 2.0)]))
+    assert worst[("slow", "setup")] == -212.4
+
+
+def test_figures_are_in_ns_from_ps():
+    assert 100.55 * flow.PS == pytest.approx(0.10055)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    report([("fb", 1.0)], [("fb", 1.0)], [("fb", 1.0)], []),
+    report([("fb", 1.0)], [("fb", 1.0)], [("fb", 1.0)], [("fb", 1.0)]) + section("fast", "hold", [("fb", 9.0)]),
+    report([("fb", 1.0)], [("fb", 1.0)], [("fb", 1.0)], [("fb", 1.0)]).replace("1.00", "n/a", 1),
+    section("slow", "setup", [("fb", 1.0)]) + "No paths found.\n",
+])
+def test_a_missing_or_garbled_report_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.slack_report(text)
+
+
+def test_metric_reads_one_number(tmp_path):
+    path = tmp_path / "6_report.json"
+    path.write_text(json.dumps({"finish__timing__setup__ws": -105.097, "other": "x"}))
+    assert flow.metric(path, "finish__timing__setup__ws") == -105.097
+    with pytest.raises(flow.FlowError):
+        flow.metric(path, "finish__timing__hold__ws")
+    with pytest.raises(flow.FlowError):
+        flow.metric(path, "other")
+    with pytest.raises(flow.FlowError):
+        flow.metric(tmp_path / "missing.json", "finish__timing__setup__ws")
+    path.write_text("{")
+    with pytest.raises(flow.FlowError):
+        flow.metric(path, "finish__timing__setup__ws")
+
+
+def test_failed_step_names_the_last_log_and_its_error(tmp_path):
+    assert flow.failed_step(tmp_path) == "no step started"
+    (tmp_path / "5_1_grt.log").write_text("[INFO GRT-0001] fine\n")
+    last = tmp_path / "5_2_route.log"
+    last.write_text("[INFO DRT-0194] Start detail routing.\n[ERROR DRT-0305] Net clk of signal type\n")
+    os.utime(tmp_path / "5_1_grt.log", (1, 1))
+    assert flow.failed_step(tmp_path) == "5_2_route: [ERROR DRT-0305] Net clk of signal type"
