@@ -6,6 +6,7 @@ import math
 import re
 import sys
 import time
+import tomllib
 import traceback
 from pathlib import Path
 
@@ -31,18 +32,25 @@ SETTLED_CYCLES = 16
 SETTLED_SPREAD = 5e-12
 SETTLED_CHANGE = 0.3e-12
 TMAX = 3.0
-RELEASE = 4e-9
 
-# Start of the step. Its fb edge is the first one CLEAR after pd falls, well
-# past the bias block's restart (under 0.8 ns at every corner), and hold
-# falls HOLD_LEAD before the earlier of its two edges. A reference that leads
-# runs from REF_START, after the supply ramp.
-CLEAR = 4e-9
+# Start of the step. Every deck starts from its operating point with pd low
+# and the ring kicked, and the step's fb edge is the first one at or after
+# STEP_AFTER, when the regulated ring has come within 0.05 % of its final
+# frequency. Hold falls HOLD_LEAD before the earlier of the step's two edges.
+STEP_AFTER = 12e-9
 HOLD_LEAD = 1e-9
-REF_START = 1e-9
+REF_START = 0.1e-9
 REF_RAMP = 20e-12
 # the pump's bias voltage may still move by this much over 2 ns before the step
 BIAS_SETTLED = 2e-3
+
+# State of a transistor ring before hold release, over RING_WINDOW: its
+# frequency against the fitted oscillator at the same band and vctrl, and
+# vctrl against the lock point it started from. 1 mV is about 0.15 % of the
+# ring's frequency at the largest Kvco/f of 1.85 /V.
+RING_WINDOW = 2e-9
+RING_MATCH = 0.2
+VCTRL_MATCH = 1e-3
 
 # Run length from the model's settling, and the reruns that guard it. With
 # 15 % or 40 ns past the model's settling, the transistor runs at tt and
@@ -68,6 +76,14 @@ STEP_MATCH = 0.05e-12
 SETTLE_TMAX = 10.0
 SETTLE_OPTIONS = "method=gear maxord=2 chgtol=1e-16"
 SETTLE_RETRIES = 2
+
+# Reference frequency step in lock: the reference runs FREQUENCY_STEP
+# faster from the step's own edge, which lands FREQUENCY_PHASE after its fb
+# edge so that the loop starts within a picosecond of lock. The settling run
+# takes it at FREQUENCY_STEP_AT, and --frequency-step at any corner.
+FREQUENCY_STEP = 0.005
+FREQUENCY_PHASE = 1e-12
+FREQUENCY_STEP_AT = ("tt",)
 
 # Ten reference cycles on transistors from the settling run's lock point,
 # with fb leading by TEN_CYCLE_STEP.
@@ -107,6 +123,11 @@ def options():
     parser.add_argument("--preset", default="",
                         help="band code and control voltage, as CODE,VOLTS, instead of a search")
     parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step in ps")
+    parser.add_argument("--limits", action="store_true",
+                        help="print every figure against its row of signoff/moorclock.toml and fail on a miss")
+    parser.add_argument("--frequency-step", choices=("auto", "yes", "no", "only"), default="auto",
+                        help="the reference stepped by 0.5 %% in lock on the settling run (auto: at "
+                             f"{', '.join(FREQUENCY_STEP_AT)}; only: that run alone)")
     args, _ = parser.parse_known_args()
     if args.behavioural == "all":
         # the regulator has no stand-in of its own; the vco's stands in for both
@@ -196,47 +217,38 @@ def reference_source(first):
     return f"PULSE(0 {{vdd}} {first - REF_RAMP / 2:.6g} {REF_RAMP:g} {REF_RAMP:g} {PERIOD / 2 - REF_RAMP:.6g} {PERIOD:g})"
 
 
-# nodes of the ring's regulator behind its slow filters and its output capacitor
-REGULATOR_NODES = ("vring", "xreg.vbn", "xreg.vbf", "xreg.vbt", "xreg.vcbd", "xreg.vcb")
-_regulator_states = {}
+# The loop's operating point does not converge by itself, since the
+# dividers' dynamic nodes float while their clock holds, and a three-stage
+# ring has no stable point. These nodes are held while it is found: the
+# filter at the lock point, the PFD reset, one ring node high (below vring at
+# every corner, so the ring's input stage sees a clear high) and div456 in
+# state 000 with div4's dynamic nodes set to match a low ck.
+RING_KICK = 0.35
+DIVIDER_START = {
+    "xpll.xdiv4.q1": 0, "xpll.xdiv4.s1x": 1, "xpll.xdiv4.s1y": 1, "xpll.xdiv4.q1b": 1, "xpll.xdiv4.q2": 1,
+    "xpll.xdiv4.s2x": 0, "xpll.xdiv4.s2y": 0, "xpll.xdiv456.ckb": 1, "xpll.xdiv456.ckd": 0,
+    "fb": 0, "xpll.xdiv456.fb_b": 1,
+    **{f"xpll.xdiv456.q{bit}": 0 for bit in range(3)},
+    **{f"xpll.xdiv456.slave{bit}{side}": 1 for bit in range(3) for side in ("", "_p", "_n")},
+}
 
 
-def regulated(netlist):
-    """True when the vco subckt of the netlist holds the ring's regulator (instance Xreg)."""
-    body = re.search(r"^\s*\.subckt\s+vco\s.*?^\s*\.ends", spice.flatten(netlist), re.I | re.M | re.S)
-    return body is not None and re.search(r"^\s*xreg\s", body.group(0), re.I | re.M) is not None
-
-
-def regulator_state(ctx, code, vctrl):
-    """Voltages of REGULATOR_NODES at the vco's operating point for this band and vctrl."""
-    key = (str(ctx.dir), code, round(vctrl, 6))
-    if key not in _regulator_states:
-        import vco as vco_bench
-        sink = vco_bench.ib_vco_sink(ctx)
-        bits = [(code >> bit) & 1 for bit in range(4)]
-        body = "\n".join(["Vdd vdd 0 {vdd}", "Vpd pd 0 0", f"Vctrl vctrl 0 {vctrl:.6g}",
-                          *[f"Vband{bit} band{bit} 0 {ctx['vdd'] * bits[bit]:.4g}" for bit in range(4)],
-                          f"Iib ib_vco 0 {sink:.6g}",
-                          "Xvco vdd 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco",
-                          "Cck ck 0 {cwire}", ".op"])
-        vectors = [f"v(xvco.{node})" for node in REGULATOR_NODES]
-        out = ctx.run("regulator_state", body, vectors=vectors)
-        state = {node: float(out[vector][0]) for node, vector in zip(REGULATOR_NODES, vectors)}
-        if not all(np.isfinite(value) for value in state.values()) or not 0.2 < state["vring"] < ctx["vdd"]:
-            raise spice.SimulationError(f"regulator operating point out of range: {state}")
-        _regulator_states[key] = state
-    return _regulator_states[key]
+def has_block(netlist, block, instance):
+    """True when the netlist's `block` subckt holds `instance` on transistors."""
+    if netlist is None:
+        return False
+    body = re.search(rf"^\s*\.subckt\s+{block}\s.*?^\s*\.ends", spice.flatten(netlist), re.I | re.M | re.S)
+    return body is not None and re.search(rf"^\s*{instance}\s", body.group(0), re.I | re.M) is not None
 
 
 def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, saves=(), osdi=None,
-         netlist=None):
+         netlist=None, reference=None):
     """The loop deck. The reference source rises first at `ref_first`; hold stays high unless `release` is given.
 
     `osdi` names a compiled model to load besides the kit's. A deck with it
     is a settling run, which takes SETTLE_OPTIONS and its static controls
-    straight from their sources. A `netlist` whose ring has its regulator
-    keeps pd low from the start, with the regulator's slow nodes at their
-    operating point.
+    straight from their sources. `reference` is the reference source's
+    text when it is not a plain clock from `ref_first`.
     """
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = ctx["vdd"]
@@ -247,7 +259,7 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
         "Nn out in vss vss nmos_lvt l=20n nfin=4",
         "Np out in vdd vdd pmos_lvt l=20n nfin=4",
         ".ends",
-        "Vdd vdd 0 PWL(0 0 0.5n {vdd})",
+        "Vdd vdd 0 {vdd}",
         "Vbench bench 0 {vdd}",
     ]
     # Static controls through 1 kOhm, or straight from their sources in a
@@ -260,33 +272,34 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
         else:
             lines.append(f"V{name} {name} 0 {vdd * level:.4g}")
 
-    # start-up: pd parks the ring while the bias settles, hold keeps the pump off until just before the step
-    # The regulator starts in 40 to 60 ns from pd, and its filters' bypass then
-    # holds for 200 ns, where a run has a few ns before its step. So pd stays
-    # low and the regulator's capacitors start at their operating point.
-    ring_start = []
-    if osdi is None and netlist is not None and regulated(netlist):
-        state = regulator_state(ctx, code, vctrl)
-        lines += driven("pd", "0")
-        ring_start = [".ic " + " ".join(f"v(xpll.xvco.{node})={value:.5f}" for node, value in state.items())
-                      + f" v(xpll.xvco.xreg.bypq)={vdd:.4g}"]
-    else:
-        lines += driven("pd", f"PWL(0 {{vdd}} {RELEASE - 20e-12:.6g} {{vdd}} {RELEASE:.6g} 0)")
+    # start from the operating point
+    # A run under uic starts every node without .ic at 0 V, so a capacitor to
+    # vdd (Cib on ib_vco) starts its node at vdd. The run therefore starts at
+    # the operating point with the supply up, pd low and hold high.
+    lines += driven("pd", "0")
     if release is None:
         lines += driven("hold", "{vdd}")
     else:
         lines += driven("hold", f"PWL(0 {{vdd}} {release - 20e-12:.6g} {{vdd}} {release:.6g} 0)")
-    lines += driven("ref", reference_source(ref_first))
+    lines += driven("ref", reference or reference_source(ref_first))
+    held = {"xpll.vctrl": f"{vctrl:.6g}", "xpll.xlpf.zero": f"{vctrl:.6g}"}
+    if has_block(netlist, "pfd", "nnuq"):
+        held.update({"xpll.xpfd.uq": "0", "xpll.xpfd.dq": "0"})
+    if osdi is None and has_block(netlist, "vco", "nrpa"):
+        held["xpll.xvco.a"] = f"{RING_KICK:g}"
+    if osdi is None and has_block(netlist, "div456", "nckbp"):
+        held.update({node: f"{vdd * level:.4g}" for node, level in DIVIDER_START.items()})
+    names = list(held)
 
     vectors = " ".join(dict.fromkeys(["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", *saves]))
     lines += [
         "Xpll vdd 0 ref byp pd band3 band2 band1 band0 nsel1 nsel0 hold preset sel rstb clk_out fb on_byp pll",
         "Cload clk_out 0 50f",
-        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.zero)={vctrl:.5f}",
-        *ring_start,
+        *[".ic " + " ".join(f"v({name})={held[name]}" for name in names[first:first + 8])
+          for first in range(0, len(names), 8)],
         f".options reltol=1e-3 {'method=trap' if osdi is None else SETTLE_OPTIONS}",
         f".save {vectors}",
-        f".tran 1p {tstop:.6g} 0 {tmax:g}p uic",
+        f".tran 1p {tstop:.6g} 0 {tmax:g}p",
     ]
     if osdi is not None:
         lines += [".control", f"pre_osdi {osdi}", ".endc"]
@@ -327,12 +340,11 @@ def plan_step(fb_edges, step, after, delay, ref_start=REF_START, lead=HOLD_LEAD,
     """Reference source edges, the step's edges at the PFD and the hold release, from the feedback edges.
 
     The step's reference edge lands `step` after the first feedback edge at
-    or after `after` (before it if `step` is negative). Edges of the leading
-    input before the step are harmless to the PFD as long as the cycle
-    before the step pairs its edges in the step's order. An edge of the
-    lagging input without its partner would leave a pulse standing when hold
-    falls, so a lagging reference starts at the first feedback edge, or
-    later where the ring's first cycles ran slow.
+    or after `after` (before it if `step` is negative). The reference runs
+    on the same grid from the partner of the first feedback edge, and every
+    pair must come within a quarter of a cycle of the step's phase. A lone fb
+    edge would leave a DOWN pulse standing in the PFD until the first
+    reference edge, and the pump in hold still leaks some of it into vctrl.
     """
     if not (np.isfinite(step) and step != 0):
         raise ValueError(f"the phase step {step} must be finite and not zero")
@@ -343,15 +355,13 @@ def plan_step(fb_edges, step, after, delay, ref_start=REF_START, lead=HOLD_LEAD,
     index, fb = step_edge(fb_edges, after)
     ref = fb + step
     planned = ref - period * np.arange(int(np.floor((ref - ref_start) / period)), -1, -1)
-    if step > 0:
-        planned = planned[planned > fb_edges[0]]
-    # the ring's first cycles may run slow, so check the order of every pair
-    if planned.size > 1 and fb_edges.size > 1:
-        order = np.sign(measure.phase_errors(planned[:-1], fb_edges))
-        wrong = np.nonzero(order != -np.sign(step))[0]
-        if wrong.size and (step < 0 or wrong[-1] == planned.size - 2):
-            raise ValueError("a pair of edges before the step comes in the opposite order to the step")
-        planned = planned[wrong[-1] + 1:] if wrong.size else planned
+    planned = planned[planned > fb_edges[0] + step - period / 2]
+    if planned.size == 0 or planned[0] > fb_edges[0] + period / 2:
+        raise ValueError(f"the first fb edge at {fb_edges[0] * 1e9:.3f} ns has no reference edge to pair with")
+    apart = np.abs(measure.phase_errors(planned, fb_edges) + step) > period / 4
+    if np.any(apart):
+        raise ValueError(f"the reference edge at {planned[np.argmax(apart)] * 1e9:.3f} ns is more than a quarter "
+                         "cycle off the step's phase to its fb edge")
     release = min(fb, ref) - lead
     previous = max(fb_edges[index - 1] if index else -np.inf, ref - period)
     if release <= previous:
@@ -382,17 +392,16 @@ def pfd_reset_at(t, up, dn, time, vdd):
 
 def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_START):
     """Feedback edges, the reference driver's delay and the bias settling, from a run with hold high."""
-    tstop = RELEASE + CLEAR + PERIOD + 0.5e-9
+    tstop = STEP_AFTER + PERIOD + 0.5e-9
     body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi, netlist=netlist)
     out = ctx.run(name, body, tstop=tstop, vectors=["v(ref)", "v(fb)", "v(xpll.ib_cp)"], netlist=netlist)
     t, vdd = out["time"], ctx["vdd"]
     fb = edges(t, out["v(fb)"], vdd / 2)
-    fb = fb[fb > RELEASE]
     sources = ref_first + PERIOD * np.arange(int((tstop - ref_first) / PERIOD) + 1)
     ref = edges(t, out["v(ref)"], vdd / 2)
     sources = sources[sources < ref[-1]] if ref.size else sources
     delay = driver_delay(sources, ref)
-    _, first = step_edge(fb, RELEASE + CLEAR)
+    _, first = step_edge(fb, STEP_AFTER)
     # over the 2 ns before the step's cycle, which holds no PFD edge of either sign's step
     bias = np.interp([first - 2.5e-9, first - 0.5e-9], t, out["v(xpll.ib_cp)"])
     moving = abs(float(bias[1] - bias[0]))
@@ -417,7 +426,7 @@ def start(ctx, code, vctrl, netlist, tag, step, tmax=TMAX, osdi=None, aligns=2):
             raise spice.SimulationError(f"{tag}: the pump bias still moves by {found['bias_moving'] * 1e3:.2f} mV "
                                         f"when hold falls")
         previous = plan
-        plan = plan_step(found["fb"], step, RELEASE + CLEAR, found["delay"])
+        plan = plan_step(found["fb"], step, STEP_AFTER, found["delay"])
     moved = plan["fb"] - previous["fb"] if previous else None
     plan.update(delay=found["delay"], bias_moving=found["bias_moving"], moved=moved)
     second = (f"{moved * 1e12:+.2f} ps with the step's reference" if previous
@@ -471,6 +480,45 @@ def judge(ctx, out, step_ref=0.0, ring="v(clk_out)", ring_edges=N):
         "power_mw": power * 1e3,
         "errors": errors, "ref_edges": ref_edges,
     }
+
+
+def ring_state(t, ring, vctrl, vdd, release, fitted, lock_point, window=RING_WINDOW):
+    """The ring against the fitted oscillator and vctrl against its lock point, over `window` before `release`.
+
+    The frequency is taken over an even number of ring periods, because
+    div4 loads alternate cycles differently. `fitted` gives the fitted
+    oscillator's frequency at a control voltage.
+    """
+    t = np.asarray(t, dtype=float)
+    start = release - window
+    if not (t.size and t[0] <= start and t[-1] >= release):
+        raise spice.SimulationError(f"the run does not cover the {window * 1e9:.1f} ns before hold release")
+    rises = edges(t, ring, vdd / 2)
+    rises = rises[(rises >= start) & (rises <= release)]
+    periods = 2 * ((rises.size - 1) // 2)
+    if periods < 4:
+        raise spice.SimulationError(f"{rises.size} ring edges in the {window * 1e9:.1f} ns before hold release")
+    frequency = periods / (rises[periods] - rises[0])
+    inside = (t >= start) & (t <= release)
+    level = float(np.mean(np.asarray(vctrl, dtype=float)[inside]))
+    expected = float(fitted(level))
+    if not (np.isfinite(expected) and expected > 0):
+        raise spice.SimulationError(f"no fitted oscillator frequency at vctrl = {level:.4f} V")
+    error = 100.0 * (frequency / expected - 1)
+    offset = float(np.interp(release, t, vctrl)) - lock_point
+    return {"ring_ghz": frequency / 1e9, "fitted_ghz": expected / 1e9, "freq_error_pct": abs(error),
+            "freq_error_signed_pct": error, "vctrl_offset_mv": offset * 1e3}
+
+
+def ring_problem(state, run, match=RING_MATCH, vctrl_match=VCTRL_MATCH):
+    """Why the ring was not in its lock state at hold release, or None."""
+    if not state["freq_error_pct"] <= match:
+        return (f"{run}: ring at {state['ring_ghz']:.4f} GHz before hold release, "
+                f"{state['freq_error_signed_pct']:+.3f} % off the fitted oscillator (limit {match:g} %)")
+    if not abs(state["vctrl_offset_mv"]) <= vctrl_match * 1e3:
+        return (f"{run}: vctrl {state['vctrl_offset_mv']:+.2f} mV off its lock point at hold release "
+                f"(limit {vctrl_match * 1e3:g} mV)")
+    return None
 
 
 def supply_power(t, current, vdd, start, stop):
@@ -546,10 +594,12 @@ def model_params(ctx, saved=""):
         return None, problem
 
 
-def model_step(ctx, params, code, vctrl, step, name=None):
+def model_step(ctx, params, code, vctrl, step, name=None, frequency=1.0):
     """Reference edges and phase errors of the model after the same phase step."""
     model = model_module()
-    trace = model.phase_step(ctx, params, code, vctrl, N, step, MODEL_TSTOP, name=name, hold_lead=HOLD_LEAD)
+    stepped = {} if frequency == 1.0 else {"frequency": frequency}
+    trace = model.phase_step(ctx, params, code, vctrl, N, step, MODEL_TSTOP, name=name, hold_lead=HOLD_LEAD,
+                             **stepped)
     ref_edges = np.asarray(trace["ref_edges"], dtype=float)
     errors = np.asarray(trace["errors"], dtype=float)
     if ref_edges.shape == errors.shape:
@@ -561,7 +611,7 @@ def model_step(ctx, params, code, vctrl, step, name=None):
     return ref_edges, errors
 
 
-def model_or_problem(ctx, params, code, vctrl, step, name=None):
+def model_or_problem(ctx, params, code, vctrl, step, name=None, frequency=1.0):
     """The model's trace, or why there is none.
 
     Any failure of the model, a slip in its code included, is kept and
@@ -569,8 +619,9 @@ def model_or_problem(ctx, params, code, vctrl, step, name=None):
     never lost to it.
     """
     try:
-        ref_edges, errors = model_step(ctx, params, code, vctrl, step, name)
-        starts_at_step(errors, step, "model")
+        ref_edges, errors = model_step(ctx, params, code, vctrl, step, name, frequency)
+        if frequency == 1.0:
+            starts_at_step(errors, step, "model")
     except Exception as error:
         traceback.print_exc()
         problem = str(error) if isinstance(error, spice.SimulationError) else f"{type(error).__name__}: {error}"
@@ -634,6 +685,8 @@ class Loop:
         self.code, self.vctrl, self.netlist, self.tag = code, vctrl, netlist, tag
         self.description, self.tmax, self.ring, self.ring_edges = description, tmax, ring, ring_edges
         self.settle = settle
+        # reference frequency from the step's edge on, as a multiple of FREF
+        self.frequency = 1.0
 
     def run(self, step):
         """The run at `step`; a settling run that stops on a time step too small is repeated at half the step."""
@@ -669,7 +722,7 @@ class Loop:
             problem = "no model parameters"
         else:
             model_edges, model_errors, problem = model_or_problem(ctx, self.params, self.code, self.vctrl, step,
-                                                                  f"model_{self.tag}")
+                                                                  f"model_{self.tag}", self.frequency)
         model_cpu = spice.cpu_seconds() - before
         tstop = self.args.tstop * 1e-9
         model_settle = None
@@ -685,11 +738,17 @@ class Loop:
             length = math.ceil(length / 10e-12) * 10e-12
             print(f"run loop_{self.tag}: {self.description}, {length * 1e9:.0f} ns, about "
                   f"{estimate(ctx, length, self.settle) / 60:.0f} min of CPU", flush=True)
+            vectors = ["v(ref)", "v(fb)", "v(xpll.vctrl)", self.ring, "i(vdd)", "v(xpll.up)", "v(xpll.dn)"]
+            if not self.settle:
+                vectors = list(dict.fromkeys(vectors + ["v(xpll.ck)"]))
+            reference = None
+            if self.frequency != 1.0:
+                points = model_module().stepped_clock(plan["source_first"], plan["ref"] - plan["delay"], length,
+                                                      self.frequency, ctx["vdd"], REF_RAMP)
+                reference = model_module().pwl(points)
             body = deck(ctx, self.code, self.vctrl, length, plan["source_first"], plan["release"], tmax,
-                        saves=[self.ring, "v(xpll.up)", "v(xpll.dn)"], osdi=osdi, netlist=self.netlist)
-            out = ctx.run(f"loop_{self.tag}", body, tstop=length,
-                          vectors=["v(ref)", "v(fb)", "v(xpll.vctrl)", self.ring, "i(vdd)",
-                                   "v(xpll.up)", "v(xpll.dn)"], netlist=self.netlist)
+                        saves=vectors[3:], osdi=osdi, netlist=self.netlist, reference=reference)
+            out = ctx.run(f"loop_{self.tag}", body, tstop=length, vectors=vectors, netlist=self.netlist)
             pfd_reset_at(out["time"], out["v(xpll.up)"], out["v(xpll.dn)"], plan["release"], ctx["vdd"])
             return dict(judge(ctx, out, plan["ref"], self.ring, self.ring_edges), out=out)
 
@@ -698,6 +757,14 @@ class Loop:
         result, runs, tstop = until_settled(simulate, tstop)
         cpu = spice.cpu_seconds() - before + cpu_align
         out = result["out"]
+        ring, ring_miss = None, None
+        if not self.settle:
+            if self.params is None:
+                ring_miss = f"loop_{self.tag}: no fitted oscillator to check the ring against"
+            else:
+                ring = ring_state(out["time"], out["v(xpll.ck)"], out["v(xpll.vctrl)"], ctx["vdd"], plan["release"],
+                                  lambda level: self.params.frequency(self.code, level), self.vctrl)
+                ring_miss = ring_problem(ring, f"loop_{self.tag}")
         with open(ctx.dir / f"loop_{self.tag}.log", "a") as log:
             log.write(f"\nloop cpu time {cpu:.1f} s on one thread over {runs} runs and the align run, "
                       f"wall {time.monotonic() - wall:.1f} s\n")
@@ -705,12 +772,12 @@ class Loop:
         # the model on the step that the PFD saw
         measured = -float(result["errors"][0])
         before = spice.cpu_seconds()
-        if problem is None:
+        if problem is None and self.frequency == 1.0:
             try:
                 starts_at_step(result["errors"], step, self.tag)
             except spice.SimulationError as error:
                 problem = str(error)
-        if problem is None and abs(measured - step) > STEP_MATCH:
+        if problem is None and self.frequency == 1.0 and abs(measured - step) > STEP_MATCH:
             print(f"the PFD saw a step of {measured * 1e12:.2f} ps, the model ran {step * 1e12:.2f} ps: "
                   "model rerun on the measured step", flush=True)
             model_edges, model_errors, problem = model_or_problem(ctx, self.params, self.code, self.vctrl,
@@ -728,19 +795,28 @@ class Loop:
             model_csv = ctx.dir / ("phase_error_model.csv" if self.tag == "transistor"
                                    else f"phase_error_model_{self.tag}.csv")
             write_phase_errors(model_csv, model_edges, model_errors)
+            title = (f"{step * 1e12:.0f} ps phase step" if self.frequency == 1.0
+                     else f"reference frequency step of {(self.frequency - 1) * 100:+.2g} %")
             plots.model_against_loop(model_csv, ctx.dir / f"phase_error_{self.tag}.csv",
                                      ctx.dir / f"model_vs_{self.tag}.png",
-                                     f"loop bench, {ctx.corner}: {step * 1e12:.0f} ps phase step, N = {N}",
-                                     self.description)
-            error_pct = measure.model_error_pct(model_errors, result["errors"], result["errors"][0])
+                                     f"loop bench, {ctx.corner}: {title}, N = {N}", self.description)
+            # a phase step is judged against its size, a frequency step against the loop's peak error
+            scale = result["errors"][0] if self.frequency == 1.0 else np.max(np.abs(result["errors"]))
+            error_pct = measure.model_error_pct(model_errors, result["errors"], scale)
+            result["model_peak_ps"] = float(np.max(np.abs(model_errors))) * 1e12
+            result["peak_ps"] = float(np.max(np.abs(result["errors"]))) * 1e12
         result.update(cpu=cpu, model_cpu=model_cpu, runs=runs, tstop=tstop, model_settle=model_settle,
                       problem=problem, model_error_pct=error_pct, measured_step=measured, plan=plan,
-                      run_name=f"loop_{self.tag}", what=self.description)
+                      run_name=f"loop_{self.tag}", what=self.description, ring=ring, ring_problem=ring_miss)
         return result
 
 
-def ten_cycle(ctx, code, vctrl, netlist, tmax=TMAX, step=TEN_CYCLE_STEP):
-    """Ten reference cycles on transistors from a lock point, the first edge `step` off."""
+def ten_cycle(ctx, code, vctrl, netlist, fitted, tmax=TMAX, step=TEN_CYCLE_STEP):
+    """Ten reference cycles on transistors from a lock point, the first edge `step` off.
+
+    `fitted` gives the fitted oscillator's frequency in this band at a
+    control voltage, against which the ring is checked before hold release.
+    """
     before = spice.cpu_seconds()
     # the step's size does not matter here, only its sign, so one align run serves
     plan = start(ctx, code, vctrl, netlist, "ten_cycle", step, tmax, aligns=1)
@@ -756,6 +832,8 @@ def ten_cycle(ctx, code, vctrl, netlist, tmax=TMAX, step=TEN_CYCLE_STEP):
     pfd_reset_at(t, out["v(xpll.up)"], out["v(xpll.dn)"], plan["release"], vdd)
     result = ten_cycle_judge(t, out["v(ref)"], out["v(fb)"], out["v(xpll.ck)"], out["v(xpll.vctrl)"], vdd,
                              plan["ref"])
+    result["ring"] = ring_state(t, out["v(xpll.ck)"], out["v(xpll.vctrl)"], vdd, plan["release"], fitted, vctrl)
+    result["ring_problem"] = ring_problem(result["ring"], "loop_ten_cycle")
     # every block's supply power in lock at 6 GHz, from the first to the tenth reference edge
     ref_edges = result["ref_edges"]
     result["power_mw"] = supply_power(t, out["i(vdd)"], vdd, ref_edges[0], ref_edges[-1]) * 1e3
@@ -763,11 +841,79 @@ def ten_cycle(ctx, code, vctrl, netlist, tmax=TMAX, step=TEN_CYCLE_STEP):
     return result
 
 
+CONFIGURATION = spice.ROOT / "signoff" / "moorclock.toml"
+EMITTED = {}
+
+
+def emit(name, value, fmt="{:.6g}"):
+    spice.emit(name, value, fmt)
+    EMITTED[name] = float(value)
+
+
+def spec_rows(path=CONFIGURATION):
+    """The [[spec]] rows of the project's configuration and the files it includes."""
+    data = tomllib.loads(Path(path).read_text())
+    rows = list(data.get("spec", []))
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += spec_rows(spice.ROOT / name)
+    return rows
+
+
+def limit_misses(figures, rows, corner, bench="loop"):
+    """One line for each row of `bench` at `corner`, and the number of rows whose figure misses its limit.
+
+    A figure that this run did not print is listed, and a stretch row is
+    shown without counting as a miss.
+    """
+    lines, misses = [], 0
+    for row in rows:
+        bench_name, _, name = row.get("figure", "").partition(".")
+        if bench_name != bench or ("corners" in row and corner not in row["corners"]):
+            continue
+        bounds = [f"{key} {row[key]:g}" for key in ("min", "max") if key in row]
+        if name not in figures:
+            lines.append(f"limit {row['name']}: {row['figure']} not printed by this run ({', '.join(bounds)})")
+            continue
+        value = figures[name]
+        met = (value >= row.get("min", -np.inf)) and (value <= row.get("max", np.inf))
+        verdict = "met" if met else ("missed, stretch goal" if row.get("stretch") else "MISSED")
+        misses += 0 if met or row.get("stretch") else 1
+        lines.append(f"limit {row['name']}: {row['figure']} = {value:.4g} {row.get('unit', '')}".rstrip()
+                     + f", {', '.join(bounds)}: {verdict}")
+    return lines, misses
+
+
+def frequency_run(settle):
+    """The settling run with the reference stepped by FREQUENCY_STEP in lock, and the model on the same step."""
+    settle.tag, settle.frequency = "settle_frequency_step", 1 + FREQUENCY_STEP
+    try:
+        return settle.run(FREQUENCY_PHASE)
+    finally:
+        settle.frequency = 1.0
+
+
+def emit_frequency_run(result):
+    """Figures of the frequency step; its problem, if any, is returned for the bench to raise."""
+    emit("cpu_frequency_step_s", result["cpu"])
+    emit("tstop_frequency_step_ns", result["tstop"] * 1e9)
+    figures = {"locked_frequency_step": result["locked"],
+               "static_phase_error_frequency_step_ps": result["static_phase_error_ps"],
+               "frequency_step_peak_ps": result["peak_ps"] if "peak_ps" in result else None}
+    if result["model_error_pct"] is not None:
+        figures["frequency_step_model_peak_ps"] = result["model_peak_ps"]
+        figures["model_error_frequency_step_pct"] = result["model_error_pct"]
+    figures = {name: value for name, value in figures.items() if value is not None}
+    emit_run(figures, list(figures), result["run_name"],
+             f"{result['what']}, reference {FREQUENCY_STEP * 100:+.1f} % in lock, the model on the same step")
+    return result["problem"]
+
+
 def emit_run(result, figures, run, what):
     """Figures of one run, each after a note naming the run."""
     for name in figures:
         print(f"note: {name} from run {run} ({what})", flush=True)
-        spice.emit(name, result[name])
+        emit(name, result[name])
 
 
 def main():
@@ -791,20 +937,28 @@ def main():
     else:
         code, vctrl = preset(ctx, args.behavioural, params)
     print(f"preset band {code}, vctrl {vctrl:.4f} V", flush=True)
-    spice.emit("band", code)
-    spice.emit("preset_vctrl_v", vctrl)
+    emit("band", code)
+    emit("preset_vctrl_v", vctrl)
 
     tag = "transistor" if not args.behavioural else "with_" + "_".join(args.behavioural)
     whole = Loop(ctx, args, params, code, vctrl, loop_netlist(ctx, args.behavioural, tag), tag,
                  "transistors (schematic)" if not args.behavioural else "behavioural " + ", ".join(args.behavioural),
                  args.tmax, "v(clk_out)", N)
+    stepped = (args.frequency_step in ("yes", "only")
+               or (args.frequency_step == "auto" and ctx.corner in FREQUENCY_STEP_AT and chosen == "two-run"))
     settle = None
-    if params is not None and (chosen == "two-run" or args.lagging == "settle"):
+    if params is not None and (chosen == "two-run" or args.lagging == "settle" or stepped):
         settle = Loop(ctx, args, params, code, vctrl, settle_netlist(ctx, params), "settle",
                       "transistor PFD, pump, filter and bias, behavioural oscillator and dividers",
                       SETTLE_TMAX, "v(xpll.ck)", N, settle=True)
-    if settle is None and (chosen == "two-run" or args.lagging == "settle"):
+    if settle is None and (chosen == "two-run" or args.lagging == "settle" or stepped):
         raise spice.SimulationError(f"no settling run without the model parameters: {params_problem}")
+
+    if args.frequency_step == "only":
+        problem = emit_frequency_run(frequency_run(settle))
+        if problem:
+            raise spice.SimulationError(f"frequency step: {problem}")
+        return
 
     runs = {}
     if chosen == "whole":
@@ -820,16 +974,22 @@ def main():
         runs["leading"] = settle.run(leading)
         settle.tag = "settle_lagging"
         runs["lagging"] = settle.run(lagging)
+    frequency = frequency_run(settle) if stepped else None
 
     # figures
     cpu = {side: result["cpu"] for side, result in runs.items()}
     model_cpu = params_cpu + sum(result["model_cpu"] for result in runs.values())
-    spice.emit("params_cpu_s", params_cpu)
-    spice.emit("model_cpu_s", model_cpu)
+    emit("params_cpu_s", params_cpu)
+    emit("model_cpu_s", model_cpu)
     for side, result in runs.items():
-        spice.emit(f"cpu_{side}_s", cpu[side])
-        spice.emit(f"tstop_{side}_ns", result["tstop"] * 1e9)
-        spice.emit(f"step_{side}_ps", result["measured_step"] * 1e12)
+        if result["ring"] is not None:
+            emit_run({f"freq_error_{side}_pct": result["ring"]["freq_error_pct"],
+                      f"vctrl_offset_{side}_mv": result["ring"]["vctrl_offset_mv"]},
+                     [f"freq_error_{side}_pct", f"vctrl_offset_{side}_mv"], result["run_name"],
+                     "ring against the fitted oscillator and vctrl against its lock point before hold release")
+        emit(f"cpu_{side}_s", cpu[side])
+        emit(f"tstop_{side}_ns", result["tstop"] * 1e9)
+        emit(f"step_{side}_ps", result["measured_step"] * 1e12)
         emit_run({f"locked_{side}": result["locked"],
                   f"static_phase_error_{side}_ps": result["static_phase_error_ps"],
                   f"static_phase_error_signed_{side}_ps": result["static_phase_error_signed_ps"],
@@ -840,15 +1000,20 @@ def main():
 
     lead = runs["leading"]
     if chosen == "whole":
-        spice.emit("cpu_s", sum(cpu.values()))
+        emit("cpu_s", sum(cpu.values()) + (frequency["cpu"] if frequency else 0.0))
         emit_run(lead, ["locked", "settled", "static_phase_error_ps", "power_mw", "fout_ghz", "vctrl_drift_mv"],
                  lead["run_name"], lead["what"])
     else:
-        ten = ten_cycle(ctx, code, lead["vctrl_v"], whole.netlist, args.tmax)
-        spice.emit("cpu_s", sum(cpu.values()) + ten["cpu"])
+        ten = ten_cycle(ctx, code, lead["vctrl_v"], whole.netlist, lambda level: params.frequency(code, level),
+                        args.tmax)
+        emit("cpu_s", sum(cpu.values()) + ten["cpu"] + (frequency["cpu"] if frequency else 0.0))
         print(f"note: ten-cycle run from band {code}, vctrl {lead['vctrl_v']:.4f} V (the lock point of run "
               f"{lead['run_name']}), fb {TEN_CYCLE_STEP * 1e12:.0f} ps early at the first reference edge", flush=True)
-        spice.emit("ten_cycle_cpu_s", ten["cpu"])
+        emit("ten_cycle_cpu_s", ten["cpu"])
+        emit_run({"ten_cycle_freq_error_pct": ten["ring"]["freq_error_pct"],
+                  "ten_cycle_vctrl_offset_mv": ten["ring"]["vctrl_offset_mv"]},
+                 ["ten_cycle_freq_error_pct", "ten_cycle_vctrl_offset_mv"], "loop_ten_cycle",
+                 "ring against the fitted oscillator and vctrl against its lock point before hold release")
         emit_run({"ten_cycle_count_ok": float(ten["count_ok"]), "ten_cycle_correction_ok": float(ten["correction_ok"]),
                   "ten_cycle_fb_edges": ten["fb_count"], "ten_cycle_ring_edges": ten["ring_count"],
                   "ten_cycle_vctrl_move_mv": ten["vctrl_move_mv"],
@@ -857,15 +1022,23 @@ def main():
                  ["ten_cycle_count_ok", "ten_cycle_correction_ok", "ten_cycle_fb_edges", "ten_cycle_ring_edges",
                   "ten_cycle_vctrl_move_mv", "ten_cycle_first_error_ps", "ten_cycle_last_error_ps"],
                  "loop_ten_cycle", "every block as transistors, started in lock")
-        locked = all(result["locked"] for result in runs.values()) and ten["count_ok"] and ten["correction_ok"]
+        locked = (all(result["locked"] for result in runs.values()) and ten["count_ok"] and ten["correction_ok"]
+                  and ten["ring_problem"] is None)
         worst = max(runs.values(), key=lambda result: result["static_phase_error_ps"])
         print("note: locked from runs " + ", ".join(r["run_name"] for r in runs.values())
               + " and loop_ten_cycle, all of which must pass", flush=True)
-        spice.emit("locked", float(locked))
+        emit("locked", float(locked))
         emit_run(worst, ["static_phase_error_ps"], worst["run_name"], worst["what"])
         emit_run(ten, ["power_mw"], "loop_ten_cycle", "every block as transistors, started in lock at 6 GHz")
 
     problems = {side: result["problem"] for side, result in runs.items() if result["problem"]}
+    for side, result in runs.items():
+        if result["ring_problem"]:
+            problems[f"{side} ring"] = result["ring_problem"]
+    if chosen != "whole" and ten["ring_problem"]:
+        problems["ten-cycle ring"] = ten["ring_problem"]
+    if frequency is not None and emit_frequency_run(frequency):
+        problems["frequency step"] = frequency["problem"]
     if params_problem:
         problems["parameters"] = params_problem
     errors = {}
@@ -873,14 +1046,23 @@ def main():
         if result["model_error_pct"] is not None:
             print(f"note: model_error_{side}_pct compares the model with run {result['run_name']} "
                   f"({result['what']}) on a {result['measured_step'] * 1e12:.1f} ps step", flush=True)
-            spice.emit(f"model_error_{side}_pct", result["model_error_pct"])
+            emit(f"model_error_{side}_pct", result["model_error_pct"])
             errors[side] = result["model_error_pct"]
-    if problems:
-        raise spice.SimulationError("; ".join(f"{side}: {problem}" for side, problem in problems.items()))
     if "lagging" not in runs:
         print("note: model_error_pct is the worse of both steps, and the lagging step was not run", flush=True)
-        return
-    spice.emit("model_error_pct", worst_model_error(errors))
+    elif not problems:
+        emit("model_error_pct", worst_model_error(errors))
+
+    # each figure against its row
+    misses = 0
+    if args.limits:
+        lines, misses = limit_misses(EMITTED, spec_rows(), ctx.corner)
+        for line in lines:
+            print(line, flush=True)
+    if problems:
+        raise spice.SimulationError("; ".join(f"{side}: {problem}" for side, problem in problems.items()))
+    if misses:
+        raise spice.SimulationError(f"{misses} figure{'s' if misses > 1 else ''} of the loop bench miss their limits")
 
 
 if __name__ == "__main__":

@@ -271,30 +271,35 @@ def test_plan_puts_the_reference_edge_a_step_from_the_feedback_edge(step):
     assert cycles == pytest.approx(round(cycles), abs=1e-6)
 
 
-def test_a_lagging_reference_starts_after_the_first_feedback_edge():
-    plan = loop.plan_step(FB, 200e-12, 8e-9, 16e-12)
-    assert plan["source_first"] + 16e-12 == pytest.approx(FB[0] + 200e-12)
+@pytest.mark.parametrize("step", [200e-12, -200e-12])
+def test_the_reference_starts_with_the_partner_of_the_first_feedback_edge(step):
+    plan = loop.plan_step(FB, step, 8e-9, 16e-12)
+    assert plan["source_first"] + 16e-12 == pytest.approx(FB[0] + step)
 
 
-def test_a_leading_reference_starts_early():
+def test_a_leading_reference_starts_before_the_first_feedback_edge():
     plan = loop.plan_step(FB, -200e-12, 8e-9, 16e-12)
-    first = plan["source_first"] + 16e-12
-    assert loop.REF_START <= first < loop.REF_START + PERIOD
-    assert first < FB[0]
+    assert loop.REF_START <= plan["source_first"] + 16e-12 < FB[0]
 
 
-def test_a_lagging_reference_skips_cycles_where_the_ring_started_slow():
+def test_a_ring_that_started_a_little_slow_keeps_every_pair():
     slow = FB + np.array([0.0, 150e-12, 0.0, 0.0])
-    plan = loop.plan_step(slow, 100e-12, 16e-9, 16e-12)
-    assert plan["source_first"] + 16e-12 == pytest.approx(FB[2] + 100e-12)
-    with pytest.raises(ValueError):
-        loop.plan_step(slow, 100e-12, 12e-9, 16e-12)
+    plan = loop.plan_step(slow, 100e-12, 12e-9, 16e-12)
+    assert plan["source_first"] + 16e-12 == pytest.approx(FB[0] + 100e-12)
 
 
-def test_a_leading_reference_fails_when_a_feedback_edge_comes_first():
-    early = FB - np.array([150e-12, 0.0, 0.0, 0.0])
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_a_pair_far_off_the_step_fails(step):
+    slow = FB + np.array([0.0, 1.2e-9, 0.0, 0.0])
     with pytest.raises(ValueError):
-        loop.plan_step(early, -100e-12, 8e-9, 16e-12)
+        loop.plan_step(slow, step, 12e-9, 16e-12)
+
+
+def test_a_first_feedback_edge_without_a_partner_fails():
+    early = 0.3e-9 + PERIOD * np.arange(4)
+    with pytest.raises(ValueError):
+        loop.plan_step(early, -250e-12, 8e-9, 16e-12)
+    assert loop.plan_step(early, -150e-12, 8e-9, 16e-12)["source_first"] + 16e-12 == pytest.approx(0.15e-9)
 
 
 @pytest.mark.parametrize("step", [0.0, np.nan, 3.5e-9, -3.5e-9])
