@@ -101,7 +101,8 @@ flow: setup
 
 # A target that runs a bench at CORNER checks the corner before the build, so a
 # mistyped corner fails at once instead of after the sizing tables.
-CORNER_GOALS := $(addprefix bench-,$(BENCHES)) loop-behavioural swap vco-whole-mux loop-whole loop-two-run
+CORNER_GOALS := $(addprefix bench-,$(BENCHES)) loop-behavioural swap vco-whole-mux loop-whole loop-two-run \
+  loop-frequency-step
 ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
 KNOWN_CORNERS := $(shell $(HOST_PYTHON) -c 'from moorclock import corners; print(*corners.names())')
 comma := ,
@@ -197,10 +198,10 @@ vco-whole-mux: build
 	$(PYTHON) benches/vco.py --corner $(CORNER) --whole-mux --dir runs/vco_whole_mux/$(CORNER)
 
 # main job: the whole transistor loop at tt (fb leading, the lagging step on
-# the settling run), its figures and its lock transient. Sign-off runs the
-# two-run form at every corner instead (doc/loop_corners.rst).
+# the settling run), each figure against its row, and its lock transient.
+# Sign-off runs the two-run form at every corner instead (doc/loop_corners.rst).
 loop: build
-	$(PYTHON) benches/loop.py --corner tt --form whole
+	$(PYTHON) benches/loop.py --corner tt --form whole --limits
 	$(PYTHON) -m moorclock.plots lock runs/loop/tt/vctrl_transistor.csv runs/loop/tt/phase_error_transistor.csv \
 	  --out runs/loop/tt/lock_transient.png --title "loop bench, tt, schematic (runs/loop/tt): N = 24 from preset band and vctrl"
 
@@ -224,10 +225,14 @@ plots: setup
 # corner), and the two-run form that sign-off uses where that takes too long.
 LOOP_LAGGING ?= whole
 
-.PHONY: loop-whole loop-two-run
+.PHONY: loop-whole loop-two-run loop-frequency-step
 
 loop-whole: build
 	$(PYTHON) benches/loop.py --corner $(CORNER) --form whole --lagging $(LOOP_LAGGING) --dir runs/loop_whole/$(CORNER)
 
 loop-two-run: build
 	$(PYTHON) benches/loop.py --corner $(CORNER) --form two-run --dir runs/loop_two_run/$(CORNER)
+
+# the settling run with the reference stepped by 0.5 % in lock, against the model
+loop-frequency-step: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --frequency-step only --dir runs/loop_frequency_step/$(CORNER)
