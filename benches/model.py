@@ -18,7 +18,7 @@ def loop_table(params, tolerance):
     The loop gain takes the detector's small-signal gain at the lock point
     (the DC current there times the measured ratio), not the DC current.
     """
-    rows = [(code, vctrl, freq) for code in range(16) for vctrl, freq in zip(params.vctrl, params.band_map[code])]
+    rows = model.measured_rows(params)
     table = []
     for n in model.RATIOS:
         target = n * model.FREF
@@ -38,7 +38,10 @@ def main():
     ctx = spice.Context("model", CELLS)
     model.require_built()
 
-    params = model.measure_blocks(ctx)
+    # Whole curves only for the bands that the search can keep, since no
+    # other band is locked on. The rest are measured around vmid alone.
+    tolerance, wait = model.logic_build()
+    params = model.measure_blocks(ctx, band_map=model.SEARCH_MAP, tolerance=tolerance)
     model.print_params(params, ctx.dir)
     failures = []
 
@@ -68,9 +71,8 @@ def main():
         spice.emit("lock_time_us", max(locks.values()) * 1e6)
 
     # calibration tolerance this corner's band steps need
-    tolerance, wait = model.logic_build()
     print(f"note: logic library built with TOL = {tolerance} counts and WAIT = {wait} cycles", flush=True)
-    rows = [(code, vctrl, freq) for code in range(16) for vctrl, freq in zip(params.vctrl, params.band_map[code])]
+    rows = model.measured_rows(params)
     targets = [n * model.FREF for n in model.RATIOS]
     vmid = params.vmid()
     steps = loopgain.band_steps(rows, targets, vmid)

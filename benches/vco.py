@@ -368,8 +368,13 @@ def probe(ctx, codes, vctrls, sink):
     return {(code, vctrl): 1.0 / freq for code, vctrl, freq, _, _ in rows}
 
 
-def sweep(ctx, codes, vctrls, name="tuning", sink=None):
-    """Frequency, supply power and duty cycle of the vco at every code and control voltage."""
+def sweep(ctx, codes, vctrls, name="tuning", sink=None, periods=None):
+    """Frequency, supply power and duty cycle of the vco at every code and control voltage.
+
+    `periods` holds the periods of the lowest and highest code at the lowest
+    and highest control voltage, where the caller has them from a probe of
+    its own, and the sweep then runs no probe.
+    """
     codes = sorted({int(code) for code in codes})
     vctrls = sorted({float(v) for v in vctrls})
     if not codes or not vctrls:
@@ -381,7 +386,8 @@ def sweep(ctx, codes, vctrls, name="tuning", sink=None):
     # because the band capacitance is, and frequency linear in vctrl between
     if sink is None:
         sink = ib_vco_sink(ctx)
-    periods = probe(ctx, codes, vctrls, sink)
+    if periods is None:
+        periods = probe(ctx, codes, vctrls, sink)
     low, high = codes[0], codes[-1]
 
     def period(code, vctrl):

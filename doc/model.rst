@@ -122,8 +122,8 @@ prints the main ones as figures, after a note that names the runs.
 ====================  =========================================  ==================================
 Parameter             Source                                     Runs
 ====================  =========================================  ==================================
-band map              vco bench ``tuning()``, 16 bands by        ``probe``, ``tuning_*``
-                      six control voltages
+band map              vco bench ``sweep()``, 16 bands by six     ``probe``, ``tuning_*``,
+                      control voltages (see below)               ``curves_*``
 UP and DOWN current   cp bench ``mismatch()``, DC sweep of       ``mismatch``
                       vctrl from 0.2 to 0.45 V
 detector gain         cp bench ``detector_gain()``, PFD          ``gain``
@@ -133,7 +133,8 @@ turn-on, turn-off     cp bench ``timing()``, each side alone,    ``timing``
 overlap               PFD driving the pump, ref and fb aligned,  ``overlap``
                       three cycles, every PFD node saved
 divider delay         div bench ``run_driven()`` at each N and   ``divdelay_n16``, ``_n20``, ``_n24``
-                      its own target frequency, every node saved
+                      its own target frequency, one fb edge
+                      after 16 start cycles, every node saved
 vmid settling         the bias bench's start-up deck, pd         ``startup``
                       falling once, preset closed on a
                       discharged filter, 400 ns
@@ -144,8 +145,17 @@ What each caller measures
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The band map is the costly part, so ``measure_blocks`` measures only what its
-caller uses. With ``band_map`` set to a frequency it sweeps the 16 codes at
-vmid and the whole curve of the band nearest that frequency there. The other
+caller uses. The model bench locks only on bands that the search can keep,
+so with ``band_map=SEARCH_MAP`` every code is swept at the two grid levels
+around vmid (0.3 and 0.35 V), and the rest of the grid is swept only for the
+codes whose count at vmid lies within the logic's tolerance plus two counts of
+64 at some N, and for codes 0 and 15, which hold the map's ends. The other
+codes hold their two measured values outside those levels. At tt these are
+codes 1 and 11 to 14, 20 of the 96 points. The count at vmid, the band steps,
+every lock point and its segment, and the map's ends are measured as on the
+full map. One probe sizes both sweeps. With ``band_map`` set to a frequency it
+sweeps the 16 codes at vmid and the whole curve of the band nearest that
+frequency there. The other
 bands are then flat at their vmid frequency, so the model's search reads
 them right, and a loop closed on one of them does not lock. Without the
 settling run, vmid is the bias block's operating point (run ``vmid``) and
@@ -156,8 +166,9 @@ fails.
 ============  ==============================================================  ===========================================
 Caller        Uses                                                            Call
 ============  ==============================================================  ===========================================
-model bench   every band over vctrl, N = 16, 20, 24, detector gain, vmid      ``measure_blocks(ctx)``
-              settling from power-up
+model bench   the bands the search can keep over vctrl and every band         ``measure_blocks(ctx, band_map=SEARCH_MAP,``
+              around vmid, N = 16, 20, 24, detector gain, vmid settling       ``tolerance=TOL)``
+              from power-up
 loop bench    the preset band's curve, the 16 codes at vmid, the pump and     ``measure_blocks(ctx, band_map=6e9,``
               its gain, N = 24, vmid                                          ``ratios=(24,), settling=False)``
 logic bench   searches and locks at every N from power-up, bands other than   ``measure_blocks(ctx)``

@@ -82,6 +82,16 @@ Gamma normalised by q_max, the node capacitance (kick charge over the step it
 makes) times the swing. The phase noise itself needs only the phase per
 charge, so q_max does not enter the jitter.
 
+The run takes 100 time steps a cycle, because the phase step comes from fits
+over several edges. With the same block parameters at tt, 200 steps a cycle
+gave the same ring thermal jitter within 1 % at every N (0.870, 0.824 and
+0.893 ps against 0.864, 0.824 and 0.902 ps at N = 16, 20 and 24) and the
+same total within 0.2 %, at twice the CPU (runs/cpu_helper/model_tt_before
+against runs/cpu_helper/noise_100, by hand). q_max is read at single
+instants and moved by up to 7 %, so the printed Gamma carries that
+difference. Kicks 6.6 cycles apart instead of 8.6 moved the ring's jitter by
+6 % at N = 16, and were not kept.
+
 At 16 instants spread over one settled cycle of the same run, the noise run
 (``noise_nN``) holds a, b and c at their values and senses the current into a
 through a 1 Ohm current-controlled source. ngspice's per-device spectra

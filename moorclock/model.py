@@ -309,7 +309,9 @@ def pfd_overlap(ctx, cp):
     vdd = ctx["vdd"]
     rises = [cp.FIRST_EDGE + k * PERIOD for k in range(OVERLAP_CYCLES)]
     tstop = rises[-1] + PERIOD / 2
-    body = cp.pfd_pump_deck(rises, rises, OVERLAP_VCTRL, tstop, vdd)
+    # Breakpoint rows 2 ps apart, as the pump bench's charge cycles take them.
+    # Against 1 ps the overlap moved by 0.02 ps at tt, for half the CPU.
+    body = cp.pfd_pump_deck(rises, rises, OVERLAP_VCTRL, tstop, vdd, step=cp.ROW_STEP)
     saves = ["v(up)", "v(dn)"] + [f"v({node})" for node in pfd_nodes(ctx) if node not in ("up", "dn")]
     out = ctx.run("overlap", body, tstop=tstop, vectors=saves)
     t = out["time"]
@@ -334,6 +336,10 @@ def vmid_settling(t, pd, vmid, vdd):
 
 
 FULL_MAP = "full"
+SEARCH_MAP = "search"
+# The logic counts whole fb edges, so a band up to one count past its
+# tolerance can still be kept. A whole curve is measured for two counts past it.
+SEARCH_SLACK = 2
 
 
 def vmid_point(ctx, bias):
@@ -379,12 +385,82 @@ def nearest_band(frequencies, target):
     return min(range(len(frequencies)), key=lambda code: abs(frequencies[code] - target))
 
 
-def band_map_rows(ctx, vco, vmid, band_map, tolerance=None):
+def searchable_codes(middle, ratios, tolerance, slack=SEARCH_SLACK):
+    """Codes whose search count at vmid lies within `tolerance` plus `slack` of the window at some N."""
+    if not (np.isfinite(tolerance) and tolerance >= 0):
+        raise ValueError(f"tolerance {tolerance!r} must be a count of zero or more")
+    middle = np.asarray(middle, dtype=float)
+    if middle.ndim != 1 or middle.size == 0 or not np.all(np.isfinite(middle) & (middle > 0)):
+        raise ValueError("the vmid frequencies must be positive and finite")
+    counts = np.array([WINDOW * middle / (n * FREF) for n in ratios])
+    if counts.size == 0:
+        raise ValueError("no divider ratio to search at")
+    near = np.min(np.abs(counts - WINDOW), axis=0) <= tolerance + slack
+    return [int(code) for code in np.nonzero(near)[0]]
+
+
+def sweep_periods(probed, low, high, codes, levels):
+    """Periods at the end codes and levels of a sweep, from a probe of codes `low` and `high` at the grid's ends.
+
+    The period is linear in code, as the sweep takes it, and the frequency
+    linear in vctrl between the probed levels.
+    """
+    ends = sorted({vctrl for _, vctrl in probed})
+    if len(ends) != 2 or any((code, vctrl) not in probed for code in (low, high) for vctrl in ends):
+        raise ValueError(f"the probe must hold codes {low} and {high} at two control levels")
+
+    def period(code, vctrl):
+        share = 0.0 if high == low else (code - low) / (high - low)
+        slow, fast = (1.0 / (probed[(low, v)] + share * (probed[(high, v)] - probed[(low, v)])) for v in ends)
+        return 1.0 / (slow + (vctrl - ends[0]) / (ends[1] - ends[0]) * (fast - slow))
+
+    return {(code, vctrl): period(code, vctrl) for code in (min(codes), max(codes))
+            for vctrl in (min(levels), max(levels))}
+
+
+def middle_levels(grid, vmid):
+    """The two grid levels around vmid, or the two nearest it at either end."""
+    grid = [float(v) for v in grid]
+    above = int(np.clip(np.searchsorted(grid, vmid), 1, len(grid) - 1))
+    return grid[above - 1:above + 1]
+
+
+def search_map(ctx, vco, vmid, grid, tolerance, ratios):
+    """Every code at the two levels around vmid, and the rest of the grid for the codes the search can keep.
+
+    The end codes get their whole curves too, so the map keeps its lowest
+    and highest frequency. The other codes hold their end values outside
+    the two levels. One probe sizes both sweeps.
+    """
+    lower, upper = middle_levels(grid, vmid)
+    sink = vco.ib_vco_sink(ctx)
+    probed = vco.probe(ctx, range(16), [grid[0], grid[-1]], sink)
+    rows = vco.sweep(ctx, range(16), [lower, upper], name="tuning", sink=sink,
+                     periods=sweep_periods(probed, 0, 15, range(16), [lower, upper]))
+    freq = {(int(code), float(vctrl)): float(f) for code, vctrl, f, *_ in rows}
+    middle = [float(np.interp(vmid, [lower, upper], [freq[(code, lower)], freq[(code, upper)]])) for code in range(16)]
+    curves = sorted(set(searchable_codes(middle, ratios, tolerance)) | {0, 15})
+    others = [v for v in grid if v not in (lower, upper)]
+    if others:
+        rows += vco.sweep(ctx, curves, others, name="curves", sink=sink,
+                          periods=sweep_periods(probed, 0, 15, curves, others))
+    rows = [(int(code), float(vctrl), float(f)) for code, vctrl, f, *_ in rows if code in curves]
+    rows += [(code, vctrl, freq[(code, lower if vctrl <= lower else upper)])
+             for code in range(16) if code not in curves for vctrl in grid]
+    note = (f"vco bench sweep() of every code at {lower:g} and {upper:g} V around vmid ({vmid:.4f} V) and of "
+            f"codes {', '.join(map(str, curves))} over the rest of the grid, runs probe, tuning_* and curves_*; "
+            f"the other bands hold their values outside those two levels")
+    return rows, curves, note
+
+
+def band_map_rows(ctx, vco, vmid, band_map, tolerance=None, ratios=RATIOS):
     """Band map rows, the codes with whole curves and the source note.
 
-    `band_map` is FULL_MAP for every code over the vco bench's grid, or a
-    frequency in Hz for every code at vmid and the whole curve of the code
-    nearest that frequency there. The codes with a curve of vmid alone are
+    `band_map` is FULL_MAP for every code over the vco bench's grid,
+    SEARCH_MAP for the whole curves of the codes that the search can keep
+    with `tolerance` at one of `ratios` (search_map()), or a frequency in Hz
+    for every code at vmid and the whole curve of the code nearest that
+    frequency there. With a frequency the codes without a whole curve are
     flat at their vmid frequency, so the model's search reads them right and
     a loop closed on one of them does not lock.
     """
@@ -393,6 +469,10 @@ def band_map_rows(ctx, vco, vmid, band_map, tolerance=None):
         rows = vco.tuning(ctx, range(16), grid)
         curves = list(range(16))
         note = "vco bench tuning() of every code over the grid, runs probe and tuning_*"
+    elif band_map == SEARCH_MAP:
+        if tolerance is None:
+            raise ValueError("a band map of the codes the search can keep needs the logic's tolerance")
+        rows, curves, note = search_map(ctx, vco, vmid, grid, tolerance, ratios)
     else:
         target = float(band_map)
         if not target > 0:
@@ -414,14 +494,27 @@ def band_map_rows(ctx, vco, vmid, band_map, tolerance=None):
     return grid, table, curves, note
 
 
-def measure_blocks(ctx, band_map=FULL_MAP, ratios=RATIOS, detector=True, settling=True):
+def measured_rows(params):
+    """(code, vctrl, freq) of the measured points of a full or search band map.
+
+    These are every grid level of a code with a whole curve and the two
+    levels around vmid of the others.
+    """
+    middle = middle_levels(params.vctrl, params.vmid())
+    return [(code, float(v), float(f)) for code in range(16) for v, f in zip(params.vctrl, params.band_map[code])
+            if code in params.curves or float(v) in middle]
+
+
+def measure_blocks(ctx, band_map=FULL_MAP, ratios=RATIOS, detector=True, settling=True, tolerance=None):
     """Model parameters from short block runs at the context's corner.
 
-    The defaults measure what the model bench uses. Other callers ask only
+    The defaults measure what the logic bench uses. Other callers ask only
     for what their runs use:
 
-    - model bench: every code over the grid, N = 16, 20 and 24, the detector
-      gain and vmid's settling (the defaults);
+    - model bench: the codes the search can keep with the logic's tolerance,
+      over the grid, and every code around vmid, N = 16, 20 and 24, the
+      detector gain and vmid's settling:
+      ``measure_blocks(ctx, band_map=SEARCH_MAP, tolerance=TOL)``;
     - loop bench (a phase step at N = 24 from a preset band):
       ``measure_blocks(ctx, band_map=6e9, ratios=(24,), settling=False)``,
       which sweeps the 16 codes at vmid and the curve of the band nearest
@@ -454,7 +547,7 @@ def measure_blocks(ctx, band_map=FULL_MAP, ratios=RATIOS, detector=True, settlin
 
     # band map
     vco = bench_module("vco")
-    grid, table, curves, sources["band_map"] = band_map_rows(ctx, vco, float(vmid[-1]), band_map)
+    grid, table, curves, sources["band_map"] = band_map_rows(ctx, vco, float(vmid[-1]), band_map, tolerance, ratios)
 
     # pump current, edges, the PFD overlap and the detector gain
     cp = bench_module("cp")
@@ -489,12 +582,14 @@ def measure_blocks(ctx, band_map=FULL_MAP, ratios=RATIOS, detector=True, settlin
         f"{side} {value / PS:.2f} ps" for side, value in excess.items())
     sources["overlap"] = "PFD and pump with aligned inputs, run overlap"
 
-    # divider delay at each N, on its own target frequency
+    # Divider delay at each N, on its own target frequency. The chain repeats
+    # every N cycles, so one fb edge after the start gives the delay (two gave
+    # the same to 0.0001 ps at tt).
     div = bench_module("div")
     delays = {}
     for n in ratios:
         freq = n * FREF
-        out = div.run_driven(ctx, f"divdelay_n{n}", freq, n, DIV_START_CYCLES + 2 * n + 2,
+        out = div.run_driven(ctx, f"divdelay_n{n}", freq, n, DIV_START_CYCLES + n + 2,
                              [f"v({node})" for node in divider_nodes(ctx)])
         start = out["time"] >= div.CLOCK_DELAY + DIV_START_CYCLES / freq
         delays[n] = divider_delay(out["time"][start], out["v(ck)"][start], out["v(fb)"][start], vdd / 2)

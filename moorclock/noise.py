@@ -42,7 +42,11 @@ MIN_FIT_EDGES = 5
 MIN_KICKS = 20
 OUTLIER_SPREAD = 8
 SETTLE = 3e-9
-STEPS_A_CYCLE = 200
+# The phase step of a kick comes from fits over several edges, so 100 steps a
+# cycle moved the ring's jitter by at most 1 % against 200 at tt, at half the
+# CPU. q_max is read at single instants and moved by up to 7 %, which only the
+# printed Gamma carries.
+STEPS_A_CYCLE = 100
 INSTANTS = 16
 
 # .noise sweeps

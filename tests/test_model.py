@@ -388,3 +388,84 @@ def test_loop_table_uses_the_detector_gain():
     assert rows[0]["unity_hz"] > 1.3 * dc[0]["unity_hz"]
     with pytest.raises(ValueError):
         bench.loop_table(params(), tolerance=8)
+
+
+# ---- band map of the codes the search can keep
+
+def test_searchable_codes_known_answer():
+    # at N = 16 the window reads 64 at 4 GHz, and 8 + 2 counts are 0.625 GHz
+    middle = [4.0e9, 4.5e9, 4.6e9, 3.4e9, 3.3e9, 4.7e9]
+    assert model.searchable_codes(middle, (16,), 8) == [0, 1, 2, 3]
+    assert model.searchable_codes(middle, (16,), 8, slack=0) == [0, 1]
+    assert model.searchable_codes(middle[::-1], (16,), 8) == [2, 3, 4, 5]
+    # a band near 6 GHz counts at N = 24 only
+    assert model.searchable_codes([6.0e9, 4.0e9], (16, 24), 8) == [0, 1]
+    assert model.searchable_codes([6.0e9, 4.0e9], (16,), 8) == [1]
+
+
+@pytest.mark.parametrize("middle, ratios, tolerance", [
+    ([4e9, -1e9], (16,), 8), ([4e9, float("nan")], (16,), 8), ([], (16,), 8),
+    ([4e9], (), 8), ([4e9], (16,), float("nan")), ([4e9], (16,), -1)])
+def test_searchable_codes_rejects_garbled_input(middle, ratios, tolerance):
+    with pytest.raises(ValueError):
+        model.searchable_codes(middle, ratios, tolerance)
+
+
+def test_sweep_periods_follow_the_probe():
+    probed = {(0, 0.2): 100 * PS, (15, 0.2): 400 * PS, (0, 0.45): 80 * PS, (15, 0.45): 200 * PS}
+    ends = model.sweep_periods(probed, 0, 15, [0, 15], [0.2, 0.45])
+    assert ends == pytest.approx(probed)
+    middle = model.sweep_periods(probed, 0, 15, range(16), [0.325, 0.45])
+    # code 15 runs at 2.5 GHz and 5 GHz at the ends, so 3.75 GHz half way
+    assert middle[(15, 0.325)] == pytest.approx(1 / 3.75e9)
+    assert middle[(0, 0.45)] == pytest.approx(80 * PS)
+    # code 5 of 0 to 15 is a third of the way in period
+    assert model.sweep_periods(probed, 0, 15, [5, 15], [0.2])[(5, 0.2)] == pytest.approx(200 * PS)
+    with pytest.raises(ValueError):
+        model.sweep_periods({key: value for key, value in probed.items() if key != (15, 0.45)}, 0, 15,
+                            range(16), [0.2, 0.45])
+
+
+def fake_vco():
+    vco = SimpleNamespace(VCTRL=np.array(GRID), calls=[], probes=[])
+
+    def freq(code, v):
+        return (8.0 - 0.3 * code) * 1e9 + 8e9 * (v - 0.2)
+
+    def sweep(ctx, codes, vctrls, name="tuning", sink=None, periods=None):
+        vco.calls.append((list(codes), [float(v) for v in vctrls], name, sorted(periods)))
+        return [(code, v, freq(code, v), 1e-3, 0.5) for code in codes for v in vctrls]
+
+    def probe(ctx, codes, vctrls, sink):
+        vco.probes.append((list(codes), list(vctrls)))
+        return {(code, v): 1 / freq(code, v) for code in (min(codes), max(codes)) for v in (min(vctrls), max(vctrls))}
+
+    vco.sweep, vco.probe, vco.ib_vco_sink = sweep, probe, lambda ctx: 10e-6
+    return vco
+
+
+def test_search_map_measures_whole_curves_of_the_searchable_codes():
+    vco = fake_vco()
+    grid, table, curves, _ = model.band_map_rows(None, vco, 0.325, model.SEARCH_MAP, tolerance=8)
+    # at 0.325 V band b runs at (9 - 0.3 b) GHz: bands 7 to 15 lie within 10 counts of 6, 5 or 4 GHz
+    assert curves == [0] + list(range(7, 16))
+    assert vco.probes == [(list(range(16)), [0.2, 0.45])]
+    assert [call[:3] for call in vco.calls] == [(list(range(16)), [0.3, 0.35], "tuning"),
+                                                (curves, [0.2, 0.25, 0.4, 0.45], "curves")]
+    assert vco.calls[0][3] == [(0, 0.3), (0, 0.35), (15, 0.3), (15, 0.35)]
+    for code in curves:
+        assert table[code] == pytest.approx([(8.0 - 0.3 * code) * 1e9 + 8e9 * (v - 0.2) for v in GRID])
+    # band 3 runs at 7.9 GHz at 0.3 V and 8.3 GHz at 0.35 V, held outside them
+    assert table[3] == pytest.approx([7.9e9] * 3 + [8.3e9] * 3)
+    p = params()
+    p.band_map, p.curves = table, curves
+    rows = model.measured_rows(p)
+    assert [v for code, v, _ in rows if code == 3] == pytest.approx([0.3, 0.35])
+    assert [f for code, _, f in rows if code == 3] == pytest.approx([7.9e9, 8.3e9])
+    assert len([row for row in rows if row[0] == 9]) == len(GRID)
+    assert model.measured_rows(params()) == [(code, v, f) for code in range(16) for v, f in zip(GRID, params().band_map[code])]
+    # a narrower tolerance keeps fewer curves, the end codes always
+    _, _, fewer, _ = model.band_map_rows(None, fake_vco(), 0.325, model.SEARCH_MAP, tolerance=2)
+    assert fewer[0] == 0 and fewer[-1] == 15 and len(fewer) < len(curves)
+    with pytest.raises(ValueError):
+        model.band_map_rows(None, fake_vco(), 0.325, model.SEARCH_MAP)
