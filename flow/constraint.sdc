@@ -25,7 +25,7 @@ set_output_delay 0 -clock ref [get_ports {band* nsel* hold preset sel rstb pd}]
 
 # asynchronous inputs
 set_input_delay 0 -clock ref [get_ports {rst_n on_byp}]
-set_max_delay $crossing_bound -from [get_ports {rst_n on_byp}]
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports {rst_n on_byp}]
 set_false_path -hold -from [get_ports {rst_n on_byp}]
 
 # crossings
