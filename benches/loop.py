@@ -408,29 +408,26 @@ def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_S
     return {"fb": fb, "delay": delay, "bias_moving": moving}
 
 
-def start(ctx, code, vctrl, netlist, tag, step, tmax=TMAX, osdi=None, aligns=2):
-    """The plan of the step for one loop deck, from `aligns` align runs.
+def start(ctx, code, vctrl, netlist, tag, step, tmax=TMAX, osdi=None):
+    """The plan of the step for one loop deck, from two align runs.
 
-    The pump switches charge a little into vctrl even in hold, by an amount
-    that depends on the PFD's pulse widths, so the feedback edges move with
-    the reference phase (by 36 ps at ss_hot between a reference of arbitrary
-    phase and the step's). The second align run has the main run's
-    reference, and the step is placed from its edges. A run that needs only
-    the step's sign takes the first.
+    The pump switches charge into vctrl even in hold, by an amount that
+    depends on the PFD's pulse widths, so the feedback edges move with the
+    reference phase (by 104 to 166 ps at ss_hot between a reference of
+    arbitrary phase and the step's). The second align run has the main run's
+    reference, so the step is placed from its edges and the pump bias is
+    judged there.
     """
-    plan = found = None
-    for run in range(1, aligns + 1):
-        found = align(ctx, code, vctrl, netlist, f"align{run}_{tag}", tmax, osdi,
-                      plan["source_first"] if plan else REF_START)
-        if found["bias_moving"] > BIAS_SETTLED:
-            raise spice.SimulationError(f"{tag}: the pump bias still moves by {found['bias_moving'] * 1e3:.2f} mV "
-                                        f"when hold falls")
-        previous = plan
-        plan = plan_step(found["fb"], step, STEP_AFTER, found["delay"])
-    moved = plan["fb"] - previous["fb"] if previous else None
+    first = align(ctx, code, vctrl, netlist, f"align1_{tag}", tmax, osdi)
+    previous = plan_step(first["fb"], step, STEP_AFTER, first["delay"])
+    found = align(ctx, code, vctrl, netlist, f"align2_{tag}", tmax, osdi, previous["source_first"])
+    if found["bias_moving"] > BIAS_SETTLED:
+        raise spice.SimulationError(f"{tag}: the pump bias still moves by {found['bias_moving'] * 1e3:.2f} mV "
+                                    f"when hold falls")
+    plan = plan_step(found["fb"], step, STEP_AFTER, found["delay"])
+    moved = plan["fb"] - previous["fb"]
     plan.update(delay=found["delay"], bias_moving=found["bias_moving"], moved=moved)
-    second = (f"{moved * 1e12:+.2f} ps with the step's reference" if previous
-              else "from one align run, with a reference of its own phase")
+    second = f"{moved * 1e12:+.2f} ps with the step's reference"
     print(f"{tag}: step at the fb edge at {plan['fb'] * 1e9:.4f} ns ({second}), "
           f"reference driver delay {found['delay'] * 1e12:.2f} ps, pump bias within "
           f"{found['bias_moving'] * 1e3:.2f} mV, hold falls at {plan['release'] * 1e9:.3f} ns", flush=True)
@@ -818,8 +815,7 @@ def ten_cycle(ctx, code, vctrl, netlist, fitted, tmax=TMAX, step=TEN_CYCLE_STEP)
     control voltage, against which the ring is checked before hold release.
     """
     before = spice.cpu_seconds()
-    # the step's size does not matter here, only its sign, so one align run serves
-    plan = start(ctx, code, vctrl, netlist, "ten_cycle", step, tmax, aligns=1)
+    plan = start(ctx, code, vctrl, netlist, "ten_cycle", step, tmax)
     tstop = plan["fb"] + (TEN_CYCLES + 0.5) * PERIOD
     tstop = math.ceil(tstop / 10e-12) * 10e-12
     print(f"run loop_ten_cycle: every block as transistors from the lock point, {tstop * 1e9:.0f} ns, about "
