@@ -955,10 +955,20 @@ def first_feedback_edge(run_dir, params, name, body_args, tstop, after=0.0):
     return float(later[0]), fb
 
 
-def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, fscale=None, hold_lead=1e-9):
+def stepped_clock(first, change, stop, ratio, vdd=1.0, edge=REF_EDGE):
+    """PWL points of a clock at FREF from `first`, and at `ratio` times FREF from its edge at `change` on."""
+    cycles = (change - first) / PERIOD
+    if not (np.isfinite(ratio) and ratio > 0 and abs(cycles - round(cycles)) < 1e-6 and cycles >= 0):
+        raise ValueError(f"a clock from {first} s cannot change its frequency by {ratio} at {change} s")
+    return clock(first, change - PERIOD / 4, vdd=vdd, edge=edge) + clock(change, stop, PERIOD / ratio, vdd, edge)[1:]
+
+
+def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, fscale=None, hold_lead=1e-9,
+               frequency=1.0):
     """Loop from a preset band and vctrl, with a reference edge phase_error_s after an fb edge.
 
-    A negative phase_error_s puts the reference edge first. The reference
+    With `frequency` other than 1 the reference steps to that many times
+    FREF at the step's own edge. A negative phase_error_s puts the reference edge first. The reference
     runs before the step with the pump held off, and hold falls `hold_lead`
     before the earlier edge of the step, so the pump starts on the step's
     own pulse with the PFD reset. The controls come from sources (no logic).
@@ -987,7 +997,10 @@ def phase_step(ctx, params, code, vctrl, n, phase_error_s, tstop_s, name=None, f
     release = min(first_fb, step_ref) - hold_lead
     controls["hold"] = pwl(steps(vdd, [(release - CONTROL_EDGE / 2, 0.0)]))
 
-    sources = {"ref": pwl(clock(first_ref, tstop_s, vdd=vdd))}
+    if frequency == 1.0:
+        sources = {"ref": pwl(clock(first_ref, tstop_s, vdd=vdd))}
+    else:
+        sources = {"ref": pwl(stepped_clock(first_ref, step_ref, tstop_s, frequency, vdd=vdd))}
     if fscale is not None:
         sources["fscale"] = fscale
     out = simulate(ctx.dir, name, deck(params, tstop_s, sources=sources, **args), tstop_s,

@@ -135,3 +135,20 @@ def test_the_configuration_holds_the_loop_rows():
     names = {row["name"] for row in loop.spec_rows() if row.get("figure", "").startswith("loop.")}
     assert {"static_phase_error", "model_agreement", "ten_cycle_frequency"} <= names
 
+
+
+# reference frequency step
+
+def test_stepped_clock_changes_its_period_at_the_step_edge():
+    from moorclock import model
+    points = model.stepped_clock(1e-9, 9e-9, 21e-9, 1.005, vdd=VDD)
+    t = np.array([time for time, _ in points])
+    v = np.array([level for _, level in points])
+    rises = np.array([(t[k] + t[k + 1]) / 2 for k in range(t.size - 1) if v[k] == 0 and v[k + 1] == VDD])
+    assert rises[0] == pytest.approx(1e-9) and np.any(np.isclose(rises, 9e-9, rtol=0, atol=1e-15))
+    periods = np.diff(rises)
+    assert periods[:2] == pytest.approx(4e-9) and periods[2:] == pytest.approx(4e-9 / 1.005)
+    with pytest.raises(ValueError):
+        model.stepped_clock(1e-9, 9.5e-9, 21e-9, 1.005)
+    with pytest.raises(ValueError):
+        model.stepped_clock(1e-9, 9e-9, 21e-9, 0.0)
