@@ -564,3 +564,165 @@ by hand on the bench of commit d40b99f, 1230 s of CPU). In ``drift_n20``
 locked never falls with the ring 1 % fast. Every other case passes with the
 fault, the three missed edges included, because it hides only a slow drift
 after lock.
+
+Place and route
+---------------
+
+The logic goes through the kit's stock OpenROAD flow on asap7 with
+``make flow``, and the sign-off runs the same script as its ``flow`` bench
+(``flow/flow.py``). The script runs the flow from the project into a folder of
+its own under ``build/`` (``build/flow`` by hand, the bench's run folder under
+signoff), which it empties first, so a changed constraint is never met by an
+old database. It stops after the final report and writes no GDS, because no
+figure reads it. Then it opens ``6_final.odb`` with the extracted parasitics in
+an OpenROAD session of its own (``flow/slack.tcl``) and reads the worst setup
+and hold slack at each corner with ``report_checks -scenes``.
+
+.. list-table:: Flow settings (``flow/config.mk``)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - ``SYNTH_HDL_FRONTEND``
+     - slang
+     - the RTL is SystemVerilog
+   * - ``VERILOG_TOP_PARAMS``
+     - TOL 8, WAIT 75
+     - as ``make build-logic`` builds the logic for the bench
+   * - ``CORNER``
+     - WC
+     - synthesis at the slow corner (the kit's default is the fast one)
+   * - ``CORNERS``
+     - slow (SS, 0.63 V, 100 C), fast (FF, 0.77 V, 25 C)
+     - repair and timing at both corners
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 40 %, 0.46
+     - cells spread evenly over the core
+   * - ``HOLD_SLACK_MARGIN``
+     - 20 ps
+     - hold repair with some margin at the fast corner
+   * - ``NUM_CORES``
+     - 2
+     - set by the script
+
+At the kit's density of 0.60 the cells crowd into part of the core, and the
+detailed router needed about a third more CPU time for the same result.
+
+Constraints
+~~~~~~~~~~~
+
+``flow/constraint.sdc`` is in ps, as asap7's Liberty is. Both clocks have a
+period of 4000 ps. ``fb`` runs at the reference rate only in lock, so the two
+clocks are asynchronous and every path between them is a crossing. A derate of
+0.95 on early and 1.05 on late paths stands for on-chip variation at both
+corners. It survives into ``6_final.sdc``, so our own session times with it
+too.
+
+.. list-table:: Constraints
+   :header-rows: 1
+
+   * - Paths
+     - Constraint
+   * - register port inputs (``reg_addr``, ``reg_wdata``, ``reg_we``)
+     - input delay of 800 ps (20 %) on ``ref``
+   * - ``reg_rdata``
+     - output delay of 800 ps on ``ref``
+   * - analog controls (``band``, ``nsel``, ``hold``, ``preset``, ``sel``,
+       ``rstb``, ``pd``)
+     - output delay of 0 on ``ref``
+   * - ``rst_n``, ``on_byp``
+     - 1000 ps from the port, no hold or removal check
+   * - ``ref`` to ``fb`` and ``fb`` to ``ref``
+     - 1000 ps without the clock trees (``set_max_delay
+       -ignore_clock_latency``), no hold check
+   * - ``fb`` to ``reg_rdata``
+     - 1800 ps without the clock trees, so 1000 ps after the output delay
+   * - ``ref`` through the gated clears of the edge counts
+       (``high_clear_n``, ``low_clear_n``)
+     - 1000 ps, no removal check
+
+Every crossing is launched on a falling edge, so in lock the data has about
+half a period before the other clock samples it. A bound of a quarter period
+(1000 ps) leaves the rest for the skew between the two trees and for the
+duty cycle of ``fb``, which is 40 % at N = 20. We bound the crossings
+rather than declare the clocks asynchronous with ``set_clock_groups``, because
+that would drop the bound too. The window count is frozen by its handshake at
+least two reference cycles before it is read, so it could take a much looser
+bound, but one bound for every crossing keeps the SDC short, and it holds.
+
+The STATUS read takes ``ref_lost`` straight from the fb domain, so
+``fb`` to ``reg_rdata`` gets the crossing bound on top of the port's output
+delay.
+
+The gated clears of the reference monitor carry ``ref`` itself into the fb
+domain. The tree builder treats them as clock sinks and buffers them, and at
+the slow corner the release reaches the edge counts 343 ps after the ``ref``
+edge. In lock the next fb edge it counts is half an fb period later, so the
+release gets the 1000 ps bound on its own, through those two nets, and no
+removal check. As for the other crossings, it is a bound on the delay and not
+a recovery check against an ``fb`` edge, which would have no meaning at an
+arbitrary phase.
+
+Figures
+~~~~~~~
+
+The bench prints ``route_violations`` from ``5_2_route.json``
+(``detailedroute__route__drc_errors``), and ``setup_slack_ns`` and
+``hold_slack_ns`` as the worst over both corners from its own session, with
+each corner's figure besides. The flow's own worst slack in ``6_report.json``
+must agree with ours within 1 ps, or the bench fails. So does any failed flow
+step, with the step's name and its first error line, and any report that
+cannot be read. Its rows are ``logic_route`` (no violation) and
+``logic_setup_slack`` and ``logic_hold_slack`` (no negative slack).
+
+.. list-table:: Results (``make flow``, commit 9748718, ``build/flow``, routed layout with extracted parasitics)
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - setup slack
+     - 0.1030 ns
+     - 0.5953 ns
+   * - hold slack
+     - 0.0503 ns
+     - 0.0223 ns
+   * - route violations
+     - 0
+     -
+   * - cells after synthesis
+     - 931, 164 of them flip-flops
+     -
+   * - die
+     - 418 µm² (about 20.4 µm square), core 338 µm²
+     -
+   * - CPU time of the bench, flow included
+     - 291 s (3.3 minutes on two cores)
+     -
+
+The worst setup path is the window count into the sequencer
+(``window_counter.count[2]`` to ``sequencer.timer[5]``), 869 ps against the
+crossing bound less the setup time, at the slow corner. The worst hold path is
+in the Gray count's synchronizer at the fast corner. An earlier run of the
+bench through ``signoff sim signoff/moorclock.toml flow``, at the kit's
+density of 0.60 (commit ea8e29f), gave 0.1006 ns setup and 0.0233 ns hold, no violation, met
+all three rows and took 351 s of CPU.
+
+.. figure:: ../plots/routed_logic.png
+   :width: 60 %
+
+   Routed logic from the run above (the flow's own routing picture, scaled
+   down).
+
+Layout fault
+~~~~~~~~~~~~
+
+``tests/faults/flow_fb_period_in_ns.patch`` enters the period of ``fb`` as 4,
+in ns, where the SDC is in ps. Every path inside the fb domain then has 4 ps
+for a whole cycle. The flow still routes without a violation, but its setup
+slack goes negative and ``logic_setup_slack`` fails. On a copy of commit
+9748718 with the patch applied, run by hand, the bench printed
+``setup_slack_ns = -0.4842`` (slow, -0.2211 ns fast), ``hold_slack_ns =
+0.0222`` and ``route_violations = 0``, and took 302 s of CPU. The fault reruns
+the whole flow, so the sign-off pays its CPU twice.
