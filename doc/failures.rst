@@ -260,3 +260,9 @@ The regulator's devices left out of the vring source
 
 Supply-tone run stopped at the ring's power-down inverter
    The tone sat on the vco's supply, which also feeds its pd inverter, and the run stopped with "timestep too small" there. Fix: a 2.5 ps step cap, and a retry at half the step.
+
+Logic flow
+----------
+
+The STATUS read of ref_lost missed the flow's setup check
+   The first constraints gave reg_rdata the register port's 800 ps output delay and bounded every path from fb to ref at 1000 ps, so the STATUS read of ref_lost, taken straight from the fb domain, had 200 ps to reach the port and missed by 105 ps at the slow corner (flow bench by hand, routed layout). Fix: that read gets the crossing bound on top of the output delay, 1800 ps in all, and its worst path then took 395 ps.
