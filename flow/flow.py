@@ -22,7 +22,7 @@ PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 NUM_CORES = 2
-PS = 1e-3
+NS_PER_PS = 1e-3
 
 # The flow's own worst slack and ours come from the same database and
 # parasitics, so they may differ only by rounding.
@@ -79,16 +79,31 @@ def metric(path, key):
     return float(value)
 
 
-def failed_step(logs):
+def failed_step(logs, make_log):
     """The latest step log of the flow and its first error line."""
     steps = sorted(Path(logs).glob("*.log"), key=lambda path: path.stat().st_mtime)
     if not steps:
-        return "no step started"
+        return f"its start, see {make_log}"
     last = steps[-1]
     for line in last.read_text(errors="replace").splitlines():
         if "ERROR" in line or line.startswith("Error"):
             return f"{last.stem}: {line.strip()}"
     return f"{last.stem}, see {last}"
+
+
+def figures(worst, violations, flow_worst):
+    """Printed figures in ns, from our slack by (corner, check) and the flow's own worst, both in ps."""
+    found = {"route_violations": violations}
+    for check in CHECKS:
+        ours = min(worst[(corner, check)] for corner in CORNERS)
+        if abs(ours - flow_worst[check]) > AGREEMENT_PS:
+            raise FlowError(f"worst {check} slack {ours:.2f} ps over both corners, "
+                            f"but the flow's own report gives {flow_worst[check]:.2f} ps")
+        found[f"{check}_slack_ns"] = ours * NS_PER_PS
+    for corner in CORNERS:
+        for check in CHECKS:
+            found[f"{check}_slack_{corner}_ns"] = worst[(corner, check)] * NS_PER_PS
+    return found
 
 
 def make(work, targets, log, extra=()):
@@ -101,7 +116,7 @@ def make(work, targets, log, extra=()):
         return subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT).returncode
 
 
-def emit(name, value, fmt="{:.4f}"):
+def emit(name, value, fmt):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
@@ -116,8 +131,9 @@ def run(folder):
     # place and route
     # The GDS is left out, because no figure reads it.
     print(f"flow: running in {work}", flush=True)
-    if make(work, [str(logs / "6_report.log"), str(results / "6_final.sdc")], folder / "flow.log"):
-        raise FlowError(f"flow failed at {failed_step(logs)}")
+    flow_log = folder / "flow.log"
+    if make(work, [str(logs / "6_report.log"), str(results / "6_final.sdc")], flow_log):
+        raise FlowError(f"flow failed at {failed_step(logs, flow_log)}")
 
     # slack at each corner
     slack_log = folder / "slack.log"
@@ -126,21 +142,9 @@ def run(folder):
     worst = slack_report(slack_log.read_text(errors="replace"))
 
     violations = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
-    flow_setup = metric(logs / "6_report.json", "finish__timing__setup__ws")
-    flow_hold = metric(logs / "6_report.json", "finish__timing__hold__ws")
-    setup = min(worst[(corner, "setup")] for corner in CORNERS)
-    hold = min(worst[(corner, "hold")] for corner in CORNERS)
-    for check, ours, flows in (("setup", setup, flow_setup), ("hold", hold, flow_hold)):
-        if abs(ours - flows) > AGREEMENT_PS:
-            raise FlowError(f"worst {check} slack {ours:.2f} ps over both corners, "
-                            f"but the flow's own report gives {flows:.2f} ps")
-
-    emit("route_violations", violations, "{:.0f}")
-    emit("setup_slack_ns", setup * PS)
-    emit("hold_slack_ns", hold * PS)
-    for corner in CORNERS:
-        for check in CHECKS:
-            emit(f"{check}_slack_{corner}_ns", worst[(corner, check)] * PS)
+    flow_worst = {check: metric(logs / "6_report.json", f"finish__timing__{check}__ws") for check in CHECKS}
+    for name, value in figures(worst, violations, flow_worst).items():
+        emit(name, value, "{:.0f}" if name == "route_violations" else "{:.4f}")
 
 
 def main(argv=None):

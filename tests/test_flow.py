@@ -44,8 +44,30 @@ def test_negative_slack_is_the_worst_in_either_order(order):
     assert worst[("slow", "setup")] == -212.4
 
 
-def test_figures_are_in_ns_from_ps():
-    assert 100.55 * flow.PS == pytest.approx(0.10055)
+@pytest.mark.parametrize("swap", [False, True])
+def test_figures_take_the_worst_corner_in_ns(swap):
+    worst = {("slow", "setup"): 100.55, ("fast", "setup"): 593.5,
+             ("slow", "hold"): 50.3, ("fast", "hold"): 22.3}
+    if swap:
+        worst = {(("fast" if corner == "slow" else "slow"), check): value
+                 for (corner, check), value in worst.items()}
+    found = flow.figures(worst, 0.0, {"setup": 100.547, "hold": 22.31})
+    assert found["setup_slack_ns"] == pytest.approx(0.10055)
+    assert found["hold_slack_ns"] == pytest.approx(0.0223)
+    assert found["route_violations"] == 0
+    slow = "fast" if swap else "slow"
+    assert found[f"setup_slack_{slow}_ns"] == pytest.approx(0.10055)
+    assert found[f"hold_slack_{slow}_ns"] == pytest.approx(0.0503)
+
+
+def test_figures_fail_when_the_flow_disagrees():
+    worst = {("slow", "setup"): -105.1, ("fast", "setup"): 300.0,
+             ("slow", "hold"): 50.0, ("fast", "hold"): 23.0}
+    assert flow.figures(worst, 0.0, {"setup": -105.097, "hold": 23.27})["setup_slack_ns"] == pytest.approx(-0.1051)
+    with pytest.raises(flow.FlowError):
+        flow.figures(worst, 0.0, {"setup": -110.0, "hold": 23.0})
+    with pytest.raises(flow.FlowError):
+        flow.figures(worst, 0.0, {"setup": -105.1, "hold": 25.0})
 
 
 @pytest.mark.parametrize("text", [
@@ -76,9 +98,9 @@ def test_metric_reads_one_number(tmp_path):
 
 
 def test_failed_step_names_the_last_log_and_its_error(tmp_path):
-    assert flow.failed_step(tmp_path) == "no step started"
+    assert flow.failed_step(tmp_path, "flow.log") == "its start, see flow.log"
     (tmp_path / "5_1_grt.log").write_text("[INFO GRT-0001] fine\n")
     last = tmp_path / "5_2_route.log"
     last.write_text("[INFO DRT-0194] Start detail routing.\n[ERROR DRT-0305] Net clk of signal type\n")
     os.utime(tmp_path / "5_1_grt.log", (1, 1))
-    assert flow.failed_step(tmp_path) == "5_2_route: [ERROR DRT-0305] Net clk of signal type"
+    assert flow.failed_step(tmp_path, "flow.log") == "5_2_route: [ERROR DRT-0305] Net clk of signal type"
