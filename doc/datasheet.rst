@@ -67,11 +67,11 @@ Writing CTRL with a new nsel restarts the whole sequence from bypass, also durin
 
 If four feedback cycles pass without a reference edge, ref_lost is set on the fifth feedback edge counted after the reference's last edge (4 to 5 feedback cycles, 4.5 on a locked loop), the pump is held at once and the output moves to bypass with no short pulse. A reference that misses three edges is not flagged. The loop then loses some phase, relocks by itself and sets the sticky lock_lost. pd follows only once on_byp shows the bypass side driving the output. When the reference returns, a write to CTRL restarts the sequence, or the controller restarts it by itself when auto_relock is set. A loss of lock (the sampled difference moving by two) clears locked and sets the sticky lock_lost, and the output stays where it is.
 
-The lock transient below is the whole transistor loop at tt, every block on the schematic, from a preset band and control voltage with fb 200 ps early at N = 24 (``make loop-whole CORNER=tt`` at commit 641fcec, runs/loop_whole/tt, by hand): it locked with a static phase error of 0.66 ps and drew 0.981 mW.
+The lock transient below is the whole transistor loop at tt on the schematic, every block included and the ring on its regulator, started from its operating point at a preset band and control voltage with fb 200 ps early at N = 24 (``make loop`` at commit 15e54bd, runs/loop/tt, by hand). It locked with a static phase error of 0.65 ps and drew 1.320 mW.
 
 .. image:: plots/lock_tt.png
 
-The model follows the transistor loop on the same step (the same run, schematic against the model fitted at tt by the same bench): within 3.72 % of the step with fb leading, and 6.36 % with fb lagging. Sign-off takes the settling run in place of the whole loop at every corner (doc/loop_corners.rst), and its model agreement row takes the worse of the two step signs.
+In the same run the model, fitted at tt by the same bench, follows the schematic within 10.2 % of the step with fb leading. The step with fb lagging ran on the settling run (transistor bias, PFD, pump and filter with the fitted oscillator and dividers), where the model came within 5.24 %. Sign-off takes the settling run in place of the whole loop at every corner (doc/loop_corners.rst), and its model agreement row takes the worse of the two step signs.
 
 .. image:: plots/model_vs_transistor_tt.png
 
