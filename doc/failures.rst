@@ -48,6 +48,9 @@ Behavioural loop's phase error moved in steps of about 2 ps
 Last reference edge paired with the wrong feedback edge
    A reference edge in the last nanosecond of a run has no feedback edge after it, so it was paired with the previous one and read about -4 ns. Fix: reference edges in the last nanosecond are dropped.
 
+Ring bias started at vdd in the transistor loop decks
+   Under ``uic`` Cib (1 pF from ib_vco to vdd) had no initial condition, so ib_vco started at vdd and the regulator's mirrors were off for about 40 ns. The ten-cycle run's ring ran 0.88 to 2.06 % fast and the power row read 1.218 mW instead of 1.316 mW at tt, while the run's checks passed. At ss_hot a lone fb edge also left a DOWN pulse standing through the hold, which pulled vctrl 11 mV below its lock point. Giving every named node its operating point under ``uic`` was not enough, because the devices' internal nodes still started at 0 V and the kick dropped the pump's bias loop into its off state (ib_cp near 0 V). Fix: the decks start without ``uic`` from an operating point found with the filter, the PFD, one ring node and the dividers' state held, the reference pairs every fb edge from the first, and the ring and vctrl are checked before hold release (doc/loop_corners.rst).
+
 Pump and PFD
 ------------
 
