@@ -704,10 +704,11 @@ cannot be read. Its rows are ``logic_route`` (no violation) and
 The worst setup path is the window count into the sequencer
 (``window_counter.count[2]`` to ``sequencer.timer[5]``), 869 ps against the
 crossing bound less the setup time, at the slow corner. The worst hold path is
-in the Gray count's synchronizer at the fast corner. An earlier run of the
-bench through ``signoff sim signoff/moorclock.toml flow``, at the kit's
-density of 0.60 (commit ea8e29f), gave 0.1006 ns setup and 0.0233 ns hold, no violation, met
-all three rows and took 351 s of CPU.
+in the Gray count's synchronizer at the fast corner. Run through
+``signoff sim signoff/moorclock.toml flow`` at commit b67cd16, the bench gave
+the same figures, met all three rows and took 274 s of CPU. At the kit's
+density of 0.60 (commit ea8e29f) it gave 0.1006 ns setup and 0.0233 ns hold,
+no violation, and took 351 s.
 
 .. figure:: ../plots/routed_logic.png
    :width: 60 %
