@@ -31,6 +31,9 @@ AGREEMENT_PS = 1.0
 HEADING = re.compile(r"^slack of (\S+) (\S+)\s*$")
 GROUP = re.compile(r"^(.*\S)\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 
+# OpenSTA only warns when an SDC name matches nothing, and drops the exception.
+UNMATCHED = re.compile(r"\[WARNING STA-\d+\] (\w+ '[^']*' not found|no valid objects)")
+
 
 class FlowError(RuntimeError):
     pass
@@ -91,6 +94,15 @@ def failed_step(logs, make_log):
     return f"{last.stem}, see {last}"
 
 
+def unmatched_names(logs):
+    """SDC warnings of names that matched nothing, from every step log of the flow."""
+    found = []
+    for log in sorted(Path(logs).glob("*.log")):
+        found += [f"{log.stem}: {line.strip()}" for line in log.read_text(errors="replace").splitlines()
+                  if UNMATCHED.search(line)]
+    return found
+
+
 def figures(worst, violations, flow_worst):
     """Printed figures in ns, from our slack by (corner, check) and the flow's own worst, both in ps."""
     found = {"route_violations": violations}
@@ -134,6 +146,9 @@ def run(folder):
     flow_log = folder / "flow.log"
     if make(work, [str(logs / "6_report.log"), str(results / "6_final.sdc")], flow_log):
         raise FlowError(f"flow failed at {failed_step(logs, flow_log)}")
+    unmatched = unmatched_names(logs)
+    if unmatched:
+        raise FlowError(f"the SDC names what the netlist lacks, {unmatched[0]}")
 
     # slack at each corner
     slack_log = folder / "slack.log"

@@ -104,3 +104,17 @@ def test_failed_step_names_the_last_log_and_its_error(tmp_path):
     last.write_text("[INFO DRT-0194] Start detail routing.\n[ERROR DRT-0305] Net clk of signal type\n")
     os.utime(tmp_path / "5_1_grt.log", (1, 1))
     assert flow.failed_step(tmp_path, "flow.log") == "5_2_route: [ERROR DRT-0305] Net clk of signal type"
+
+
+def test_unmatched_sdc_names_are_found(tmp_path):
+    (tmp_path / "2_1_floorplan.log").write_text(
+        "[WARNING STA-1111] cell asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407/HAxp5_ASAP7_75t_R A -> SN timing "
+        "group combinational not found in cell asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120/HAxp5_ASAP7_75t_R.\n"
+        "read_sdc constraint.sdc\n")
+    assert flow.unmatched_names(tmp_path) == []
+    (tmp_path / "3_3_place_gp.log").write_text(
+        "[WARNING STA-0361] net 'reference_monitor.high_clear_n' not found.\n"
+        "[WARNING STA-0472] no valid objects specified for -through\n")
+    found = flow.unmatched_names(tmp_path)
+    assert found == ["3_3_place_gp: [WARNING STA-0361] net 'reference_monitor.high_clear_n' not found.",
+                     "3_3_place_gp: [WARNING STA-0472] no valid objects specified for -through"]
