@@ -672,8 +672,9 @@ The bench prints ``route_violations`` from ``5_2_route.json``
 ``hold_slack_ns`` as the worst over both corners from its own session, with
 each corner's figure besides. The flow's own worst slack in ``6_report.json``
 must agree with ours within 1 ps, or the bench fails. So does any failed flow
-step, with the step's name and its first error line, and any report that
-cannot be read. Its rows are ``logic_route`` (no violation) and
+step, with the step's name and its first error line, any report that cannot be
+read, and any name in the SDC that matches nothing in the netlist (OpenSTA
+only warns and drops the exception). Its rows are ``logic_route`` (no violation) and
 ``logic_setup_slack`` and ``logic_hold_slack`` (no negative slack).
 
 .. list-table:: Results (``make flow``, commit 9748718, ``build/flow``, routed layout with extracted parasitics)
