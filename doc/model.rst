@@ -279,6 +279,17 @@ With the planted fault (C2 entered as 11.2 pF, on a copy of the same tree at
 tt) the bench reads a phase margin of 21.8 deg and a bandwidth of 4.08 to
 4.87 MHz, and the lock flag rises before the loop settles at N = 16 and 20.
 
+The C2 slip now aims at the filter bench's phase lead, and the planted fault
+``lpf_r1_decade_low`` aims at this bench's row ``phase_margin_typical``. It
+enters R1 as 750 Ohm instead of 7.5 kOhm, so the zero and the pole move up
+tenfold together and the loop crosses over well below the zero. On a patched
+copy of the working tree at commit 6a52779 the bench read a phase margin of
+8.48 deg and a bandwidth of 5.82 to 6.96 MHz at tt, and the lock flag rose
+before the loop settled at every N, so no lock time was given
+(``runs/cpu_helper/fault_model_tt``, by hand). The filter bench on the same
+copy read the unpatched phase lead of 59.04 deg. The bias bench's filter
+settling and the loop bench were not run on the copy.
+
 CPU time
 ~~~~~~~~
 
@@ -291,6 +302,64 @@ for three), and from the noise budget taking its PFD and divider edges from
 the overlap and divider-delay runs (39 s). The detector gain adds about 34 s.
 The band map (the vco bench's ``tuning()``, 425 s at tt) is now over half of
 the bench.
+
+On the regulated ring the bench took 545 s at tt (commit 6a52779, run folder
+``runs/cpu_helper/model_tt_before``, by hand). Of that, the band map took
+206 s (probe 26 s, three sweeps 180 s), the noise budget 208 s (three ISF runs
+130 s, the supply tone 45 s), the pump runs 47 s, the divider delays 31 s, the
+cold starts 37 s and the bias start-up 11 s. Four changes cut it to 410 s
+(commit 2f8b6d3, ``runs/cpu_helper/model_tt_after2``, on a busier machine):
+the search map (sweeps 131 s against 180 s), the ISF runs at 100 steps a
+cycle (noise budget 142 s), one fb edge for each divider delay (19 s) and the
+PFD overlap on 2 ps breakpoint rows (8 s against 14 s). The last two reach the
+logic and loop benches too, and took the logic bench from 603 s to 550 s at
+tt with the same figures (``runs/cpu_helper/logic_tt_before`` and
+``logic_tt_after1``). Every figure of the model bench stayed within its
+measurement accuracy:
+
+===========================  ==========  ==========
+Figure                       before      after
+===========================  ==========  ==========
+``lock_time_us``             2.490       2.490
+``bandwidth_min_mhz``        9.704       9.539
+``bandwidth_max_mhz``        13.19       13.25
+``phase_margin_deg``         57.97       57.85
+``tolerance_needed_counts``  4           4
+``jitter_rms_ps``            2.670       2.674
+``jitter_ring_thermal_ps``   0.870       0.859
+``jitter_supply_det_ps``     0.629       0.623
+``model_overlap_ps``         41.72       41.74
+===========================  ==========  ==========
+
+The pump, detector, vmid and divider figures did not move, the band map's
+ends and band 0 and 15 at vmid moved by less than 0.1 %, and the bands and
+cal_fail at the end of each cold start are the same. The bandwidth moves
+because a point of the band map measured in another run moves by up to
+0.13 %, which is within the sweep's own settling limit of 0.6 %. A shift of
+0.1 % at one end of a 50 mV segment moves its Kvco by about 2 %. The lowest
+bandwidth comes from band 4 at N = 24, whose segment from 0.4 to 0.45 V read
+2.0 % less Kvco.
+
+With these changes, and the ISF run at ff_cold repeated at 200 steps a
+cycle (doc/noise.rst), the bench read these figures at the other corners (run
+folders ``runs/cpu_helper/model_ss_hot_after`` and ``model_ff_cold_after2``,
+by hand). Every row of the bench holds there.
+
+===========================  ==========  ==========
+Figure                       ss_hot      ff_cold
+===========================  ==========  ==========
+``lock_time_us``             2.502       2.490
+``bandwidth_min_mhz``        10.05       9.930
+``bandwidth_max_mhz``        11.18       13.76
+``phase_margin_deg``         58.46       52.78
+``tolerance_needed_counts``  6           7
+``jitter_rms_ps``            3.043       2.289
+bench CPU time               377 s       506 s
+===========================  ==========  ==========
+
+At ss_hot the search can keep bands 0 to 5 alone, so their curves and that of
+code 15 took one sweep. At ff_cold it can keep bands 6 to 15, and at tt bands
+2 to 10.
 
 Agreement with the transistors
 ------------------------------

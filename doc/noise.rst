@@ -90,7 +90,10 @@ same total within 0.2 %, at twice the CPU (runs/cpu_helper/model_tt_before
 against runs/cpu_helper/noise_100, by hand). q_max is read at single
 instants and moved by up to 7 %, so the printed Gamma carries that
 difference. Kicks 6.6 cycles apart instead of 8.6 moved the ring's jitter by
-6 % at N = 16, and were not kept.
+6 % at N = 16, and were not kept. At ff_cold the run at N = 16 stopped with
+"timestep too small" at ib_vco while the ring started, so a stopped run is
+repeated with twice the steps a cycle, and its log is kept as
+``isf_nN_stopped_100.log``.
 
 At 16 instants spread over one settled cycle of the same run, the noise run
 (``noise_nN``) holds a, b and c at their values and senses the current into a
@@ -242,4 +245,9 @@ CPU time
 The budget took 253 s (tt), 231 s (ss_hot) and 301 s (ff_cold) of the model
 bench's CPU in the sign-off run of commit ad18870 (``model.noise_cpu_s``),
 mostly the three ISF runs and the supply tone on the regulated ring. With
-the header ring it took 158 to 189 s.
+the header ring it took 158 to 189 s. With the ISF runs at 100 steps a cycle
+it took 142 s at tt, 134 s at ss_hot and 196 s at ff_cold, where the run at
+N = 16 was repeated at 200 steps (run folders
+``runs/cpu_helper/model_tt_after2``, ``model_ss_hot_after`` and
+``model_ff_cold_after2``, by hand, on a machine shared with other runs),
+against 208 s at tt before (``runs/cpu_helper/model_tt_before``).

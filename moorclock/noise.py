@@ -568,18 +568,34 @@ def ring_kicks(ctx, point):
         pulse += [f"{kick - KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {2 * KICK_CHARGE / KICK_WIDTH:.6e}",
                   f"{kick + KICK_WIDTH / 2:.6e} 0"]
     node = f"xvco.{KICK_NODE}"
-    body = ring_deck(ctx, point, extra=[
-        f"Ikick 0 {node} PWL({' '.join(pulse)})",
-        f".ic v({node})=0",
-        ".options method=trap",
-        f".tran {period / STEPS_A_CYCLE:.4g} {tstop:.6g} 0 {period / STEPS_A_CYCLE:.4g}"])
     vectors = [f"v(xvco.{ring})" for ring in RING_NODES] + ["v(xvco.vring)"]
     name = f"isf_n{point.n}"
     data = ctx.dir / f"{name}.dat"
-    if data.exists():
-        data.unlink()
-    run_deck(ctx, name, body, ["run", "set wr_singlescale", "set wr_vecnames",
-                               f"wrdata {data} " + " ".join(vectors)], tstop=tstop)
+
+    # A run that stops with "timestep too small" (seen at ff_cold, N = 16, at
+    # ib_vco while the ring starts) is repeated with twice the steps a cycle,
+    # and the stopped run's log is kept under a name of its own.
+    steps = STEPS_A_CYCLE
+    for attempt in range(RETRIES + 1):
+        body = ring_deck(ctx, point, extra=[
+            f"Ikick 0 {node} PWL({' '.join(pulse)})",
+            f".ic v({node})=0",
+            ".options method=trap",
+            f".tran {period / steps:.4g} {tstop:.6g} 0 {period / steps:.4g}"])
+        if data.exists():
+            data.unlink()
+        try:
+            run_deck(ctx, name, body, ["run", "set wr_singlescale", "set wr_vecnames",
+                                       f"wrdata {data} " + " ".join(vectors)], tstop=tstop)
+            break
+        except spice.SimulationError as error:
+            if attempt == RETRIES or "Timestep too small" not in str(error):
+                raise
+            stopped = ctx.dir / f"{name}_stopped_{steps}.log"
+            (ctx.dir / f"{name}.log").replace(stopped)
+            print(f"note: {name} repeated at {2 * steps} steps a cycle, the solver stopped on {steps} "
+                  f"(see {stopped.name})", flush=True)
+            steps *= 2
     wave = spice.read_wrdata(data)
     t = wave["time"]
     settled = (t > SETTLE / 2) & (t < kicks[0] - period)

@@ -1,6 +1,7 @@
 """Tests of the jitter budget's transfer functions, integration, ISF extraction and noise readers."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -317,3 +318,39 @@ def test_saved_waves_reads_the_nodes_and_fails_on_a_missing_run_or_node(tmp_path
         noise.saved_waves(path, ["a", "c"], "no run", "saved no")
     with pytest.raises(spice.SimulationError, match="no run"):
         noise.saved_waves(tmp_path / "none.dat", ["a"], "no run", "saved no")
+
+
+# ---- ISF run repeats
+
+class RunFolder(dict):
+    def __init__(self, folder):
+        super().__init__(vdd=0.7)
+        self.dir = folder
+
+
+def stopping_run_deck(errors, steps):
+    def run_deck(ctx, name, body, control, tstop=None):
+        steps.append(float(re.search(r"^\.tran (\S+)", body, re.M).group(1)))
+        (ctx.dir / f"{name}.log").write_text("run log\n")
+        raise spice.SimulationError(errors[len(steps) - 1])
+    return run_deck
+
+
+def test_stopped_isf_run_is_repeated_at_twice_the_steps(tmp_path, monkeypatch):
+    steps = []
+    errors = ["isf_n16: doAnalyses: TRAN:  Timestep too small; time = 2.2e-09", "isf_n16: no such vector"]
+    monkeypatch.setattr(noise, "run_deck", stopping_run_deck(errors, steps))
+    point = noise.Point(n=16, band=8, vctrl=0.32, frequency=4e9, loop=None)
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        noise.ring_kicks(RunFolder(tmp_path), point)
+    assert steps == pytest.approx([250e-12 / noise.STEPS_A_CYCLE, 125e-12 / noise.STEPS_A_CYCLE], rel=1e-3)
+    assert (tmp_path / f"isf_n16_stopped_{noise.STEPS_A_CYCLE}.log").exists()
+
+
+def test_isf_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(noise, "run_deck", stopping_run_deck(["isf_n16: Error: no such model"], steps))
+    point = noise.Point(n=16, band=8, vctrl=0.32, frequency=4e9, loop=None)
+    with pytest.raises(spice.SimulationError, match="no such model"):
+        noise.ring_kicks(RunFolder(tmp_path), point)
+    assert len(steps) == 1
