@@ -12,6 +12,8 @@ all: test
 
 # every tool the build, the benches and the sign-off use, each with the feature they need
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PDK_MODELS := $(PDK_ROOT)/asap7/models/ngspice
 
 tools:

@@ -96,7 +96,7 @@ Both commands first do the set-up themselves (`make build`): the Python packages
 
     build/venv/bin/python benches/div.py --corner ss_hot --dir runs/mine/div_ss_hot
 
-`make bench-NAME CORNER=X` runs one bench (vco, regulator, div, cp, cp_mc, lpf, mux, bias, model, logic, loop) at one corner, `make lint` checks the logic, `make tables` regenerates the sizing tables, `make swap` repeats the bring-up from the behavioural loop, `make crossings` runs the block benches at the corner crossings, `make drift` measures a band's drift over supply and temperature, `make vco-whole-mux CORNER=X` runs the vco bench with the whole outmux on ck in place of its two ring-clock inverters, and `make results RESULTS_RUN='...'` writes the results tables of this file and the datasheet from a sign-off run.
+`make bench-NAME CORNER=X` runs one bench (vco, regulator, div, cp, cp_mc, lpf, mux, bias, model, logic, loop) at one corner, `make lint` checks the logic, `make flow` places and routes it through the kit's stock OpenROAD flow and prints its route violations and its setup and hold slack at the slow and fast corners (doc/blocks/logic.rst), `make tables` regenerates the sizing tables, `make swap` repeats the bring-up from the behavioural loop, `make crossings` runs the block benches at the corner crossings, `make drift` measures a band's drift over supply and temperature, `make vco-whole-mux CORNER=X` runs the vco bench with the whole outmux on ck in place of its two ring-clock inverters, and `make results RESULTS_RUN='...'` writes the results tables of this file and the datasheet from a sign-off run.
 
 The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moorclock/corners.py. A bench or the table generator stops at once with a one-line message and a non-zero exit when the corner is unknown (the message lists the corners), when a bench's `--dir` is a file or cannot be made, or when `$PDK_ROOT` does not hold the ASAP7 models (the message names PDK_ROOT and the folder or file that is missing). `make bench-NAME` and the other targets that take `CORNER` check the corner before the build, and `make bench-NAME` with a name that is not a bench lists the benches.
 
@@ -115,7 +115,7 @@ Other run folders are named with `VCO_RUN`, `LOOP_RUN` and `MODEL_RUN`, for exam
 
 ## Tools
 
-The project needs these on the machine: ngspice 45 with XSPICE, d_cosim and its `vlnggen` script, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, a C++ compiler, Python 3.11 or newer with its venv module, the ASAP7 PDK under `$PDK_ROOT` (default /opt/pdk), and the `signoff` command. `make tools` checks each of them: that every command is on the PATH, that ngspice is version 45 with its vlnggen script and XSPICE code models, that Yosys can read SystemVerilog through read_slang, that python3 is recent enough and has venv, and that `$PDK_ROOT` holds the models of the three process corners. It stops at the first one that is missing.
+The project needs these on the machine: ngspice 45 with XSPICE, d_cosim and its `vlnggen` script, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts and their asap7 platform under `$FLOW_HOME` (default /opt/orfs/flow), a C++ compiler, Python 3.11 or newer with its venv module, the ASAP7 PDK under `$PDK_ROOT` (default /opt/pdk), and the `signoff` command. `make tools` checks each of them: that every command is on the PATH, that ngspice is version 45 with its vlnggen script and XSPICE code models, that Yosys can read SystemVerilog through read_slang, that python3 is recent enough and has venv, that `$FLOW_HOME` holds the flow's Makefile, and that `$PDK_ROOT` holds the models of the three process corners. It stops at the first one that is missing.
 
 ## Sign-off
 
