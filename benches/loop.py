@@ -35,9 +35,12 @@ TMAX = 3.0
 
 # Start of the step. Every deck starts from its operating point with pd low
 # and the ring kicked, and the step's fb edge is the first one at or after
-# STEP_AFTER, when the regulated ring has come within 0.05 % of its final
-# frequency. Hold falls HOLD_LEAD before the earlier of the step's two edges.
-STEP_AFTER = 12e-9
+# STEP_AFTER. Hold falls HOLD_LEAD before the earlier of the step's two edges.
+# The regulated ring settles from the operating point with the regulator's
+# own time constant: at tt it is within 0.05 % of its final frequency after
+# 4 ns, at ss_hot within 0.2 % of the fitted oscillator only after 18 ns.
+STEP_AFTER = {"tt": 12e-9}
+STEP_AFTER_SLOW = 24e-9
 HOLD_LEAD = 1e-9
 REF_START = 0.1e-9
 REF_RAMP = 20e-12
@@ -46,11 +49,14 @@ BIAS_SETTLED = 2e-3
 
 # State of a transistor ring before hold release, over RING_WINDOW: its
 # frequency against the fitted oscillator at the same band and vctrl, and
-# vctrl against the lock point it started from. 1 mV is about 0.15 % of the
-# ring's frequency at the largest Kvco/f of 1.85 /V.
+# vctrl against the lock point it started from. The pump still switches some
+# charge in hold, and with the step's own reference vctrl moved by up to
+# 1.3 mV at ss_hot, so the bound is 2 mV (at most 0.37 % of the ring's
+# frequency at the largest Kvco/f of 1.85 /V), far under the 11 mV that a
+# lone fb edge caused.
 RING_WINDOW = 2e-9
 RING_MATCH = 0.2
-VCTRL_MATCH = 1e-3
+VCTRL_MATCH = 2e-3
 
 # Run length from the model's settling, and the reruns that guard it. With
 # 15 % or 40 ns past the model's settling, the transistor runs at tt and
@@ -287,8 +293,13 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
         held.update({"xpll.xpfd.uq": "0", "xpll.xpfd.dq": "0"})
     if osdi is None and has_block(netlist, "vco", "nrpa"):
         held["xpll.xvco.a"] = f"{RING_KICK:g}"
+    options = "method=trap" if osdi is None else SETTLE_OPTIONS
     if osdi is None and has_block(netlist, "div456", "nckbp"):
         held.update({node: f"{vdd * level:.4g}" for node, level in DIVIDER_START.items()})
+        # At ff_cold the dividers' floating nodes leak too little for the
+        # operating point to converge, so every node gets 1 GOhm to ground.
+        # On vctrl that is under 0.4 nA, about 0.04 ps of static phase error.
+        options += " rshunt=1e9"
     names = list(held)
 
     vectors = " ".join(dict.fromkeys(["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", *saves]))
@@ -297,7 +308,7 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
         "Cload clk_out 0 50f",
         *[".ic " + " ".join(f"v({name})={held[name]}" for name in names[first:first + 8])
           for first in range(0, len(names), 8)],
-        f".options reltol=1e-3 {'method=trap' if osdi is None else SETTLE_OPTIONS}",
+        f".options reltol=1e-3 {options}",
         f".save {vectors}",
         f".tran 1p {tstop:.6g} 0 {tmax:g}p",
     ]
@@ -390,9 +401,13 @@ def pfd_reset_at(t, up, dn, time, vdd):
         raise spice.SimulationError(f"the PFD holds a pulse when hold falls at {time * 1e9:.3f} ns")
 
 
+def step_after(corner):
+    return STEP_AFTER.get(corner, STEP_AFTER_SLOW)
+
+
 def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_START):
     """Feedback edges, the reference driver's delay and the bias settling, from a run with hold high."""
-    tstop = STEP_AFTER + PERIOD + 0.5e-9
+    tstop = step_after(ctx.corner) + PERIOD + 0.5e-9
     body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi, netlist=netlist)
     out = ctx.run(name, body, tstop=tstop, vectors=["v(ref)", "v(fb)", "v(xpll.ib_cp)"], netlist=netlist)
     t, vdd = out["time"], ctx["vdd"]
@@ -401,7 +416,7 @@ def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_S
     ref = edges(t, out["v(ref)"], vdd / 2)
     sources = sources[sources < ref[-1]] if ref.size else sources
     delay = driver_delay(sources, ref)
-    _, first = step_edge(fb, STEP_AFTER)
+    _, first = step_edge(fb, step_after(ctx.corner))
     # over the 2 ns before the step's cycle, which holds no PFD edge of either sign's step
     bias = np.interp([first - 2.5e-9, first - 0.5e-9], t, out["v(xpll.ib_cp)"])
     moving = abs(float(bias[1] - bias[0]))
@@ -419,12 +434,12 @@ def start(ctx, code, vctrl, netlist, tag, step, tmax=TMAX, osdi=None):
     judged there.
     """
     first = align(ctx, code, vctrl, netlist, f"align1_{tag}", tmax, osdi)
-    previous = plan_step(first["fb"], step, STEP_AFTER, first["delay"])
+    previous = plan_step(first["fb"], step, step_after(ctx.corner), first["delay"])
     found = align(ctx, code, vctrl, netlist, f"align2_{tag}", tmax, osdi, previous["source_first"])
     if found["bias_moving"] > BIAS_SETTLED:
         raise spice.SimulationError(f"{tag}: the pump bias still moves by {found['bias_moving'] * 1e3:.2f} mV "
                                     f"when hold falls")
-    plan = plan_step(found["fb"], step, STEP_AFTER, found["delay"])
+    plan = plan_step(found["fb"], step, step_after(ctx.corner), found["delay"])
     moved = plan["fb"] - previous["fb"]
     plan.update(delay=found["delay"], bias_moving=found["bias_moving"], moved=moved)
     second = f"{moved * 1e12:+.2f} ps with the step's reference"

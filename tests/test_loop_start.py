@@ -73,7 +73,7 @@ def test_ring_state_fails_on_missing_input():
 
 
 @pytest.mark.parametrize("error, offset, reason", [
-    (0.1, 0.5, None), (0.25, 0.0, "off the fitted oscillator"), (0.1, -1.5, "off its lock point"),
+    (0.1, 1.5, None), (0.25, 0.0, "off the fitted oscillator"), (0.1, -2.5, "off its lock point"),
     (float("nan"), 0.0, "off the fitted oscillator")])
 def test_ring_problem_names_the_miss(error, offset, reason):
     state = {"ring_ghz": 6.0, "fitted_ghz": 6.0, "freq_error_pct": abs(error), "freq_error_signed_pct": error,
@@ -97,6 +97,7 @@ def test_transistor_deck_starts_from_its_operating_point(tmp_path):
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and "uic" not in tran[0]
     assert "Vdd vdd 0 {vdd}" in text and "Vpd pd_src 0 0" in text
+    assert "rshunt=1e9" in text
     held = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
     for node in ("v(xpll.vctrl)=0.3389", "v(xpll.xlpf.zero)=0.3389", "v(xpll.xpfd.uq)=0", "v(xpll.xpfd.dq)=0",
                  f"v(xpll.xvco.a)={loop.RING_KICK:g}", "v(xpll.xdiv456.q2)=0", "v(xpll.xdiv4.s1y)=0.7"):
