@@ -35,6 +35,7 @@ GAIN_NEAR = 1 * PS
 GAIN_FAR = 20 * PS
 GAIN_DELAYS = (-GAIN_FAR, -GAIN_NEAR, 0.0, GAIN_NEAR, GAIN_FAR)
 TARGET_HZ = 6e9
+PROBE_VCTRL = (0.2, 0.45)
 
 # Time steps. Between edges the pump is quiet and the step may grow to 50 ps;
 # around every rising clock edge a row of breakpoints 1 ps apart holds the
@@ -393,29 +394,56 @@ def nearest_band(predicted, measure_codes, target):
     raise ValueError(f"no nearest band after {BAND_TRIES} tries")
 
 
+def probed_period(probed, code, vctrl):
+    """Period of a code at a control voltage, from probed periods of codes 0 and 15 at both ends of the range.
+
+    The period is taken as linear in the code and the frequency as linear in
+    vctrl, as the vco bench's sweep takes them.
+    """
+    low, high = PROBE_VCTRL
+    if not low <= vctrl <= high or not 0 <= code <= 15:
+        raise ValueError(f"code {code} at {vctrl} V lies outside the probe")
+    ends = [probed[(0, end)] + code / 15 * (probed[(15, end)] - probed[(0, end)]) for end in (low, high)]
+    if not all(np.isfinite(period) and period > 0 for period in ends):
+        raise ValueError(f"probed periods {ends} are not positive")
+    share = (vctrl - low) / (high - low)
+    return 1 / (1 / ends[0] + share * (1 / ends[1] - 1 / ends[0]))
+
+
+def sweep_periods(probed, codes, vctrls):
+    """The periods that size a sweep of codes and vctrls, at its lowest and highest of each."""
+    return {(code, vctrl): probed_period(probed, code, vctrl)
+            for code in (min(codes), max(codes)) for vctrl in (min(vctrls), max(vctrls))}
+
+
 def kvco_at_target(ctx):
     """Band and vctrl giving 6 GHz at this corner, and the local gain there.
 
-    Periods at both ends of the bank come from the vco bench's probe and are
-    taken as linear in the code, which places 6 GHz to within a band. Only the
-    codes around that guess are then measured.
+    One probe of the vco bench gives the periods of codes 0 and 15 at both
+    ends of the control range, which place 6 GHz to within a band and size
+    every later sweep, so the sweeps run no probe of their own. Only the
+    codes around the guess are then measured.
     """
     path = Path(__file__).resolve().parent / "vco.py"
     spec = importlib.util.spec_from_file_location("vco_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
 
-    periods = module.probe(ctx, [0, 15], [VMID], module.ib_vco_sink(ctx))
-    share = np.arange(16) / 15
-    predicted = 1 / (periods[(0, VMID)] + share * (periods[(15, VMID)] - periods[(0, VMID)]))
+    sink = module.ib_vco_sink(ctx)
+    probed = module.probe(ctx, [0, 15], PROBE_VCTRL, sink)
+    predicted = 1 / np.array([probed_period(probed, code, VMID) for code in range(16)])
+
+    def measure_codes(codes):
+        rows = module.sweep(ctx, codes, [VMID], sink=sink, periods=sweep_periods(probed, codes, [VMID]))
+        return {row[0]: row[2] for row in rows}
+
     try:
-        code = nearest_band(predicted, lambda codes: {row[0]: row[2] for row in module.tuning(ctx, codes, [VMID])},
-                            TARGET_HZ)
+        code = nearest_band(predicted, measure_codes, TARGET_HZ)
     except ValueError as error:
         raise spice.SimulationError(f"band search: {error}") from error
 
     vctrls = np.round(np.linspace(0.2, 0.45, 6), 4)
-    rows = module.tuning(ctx, [code], vctrls)
+    rows = module.sweep(ctx, [code], vctrls, sink=sink, periods=sweep_periods(probed, [code], vctrls))
     freq = np.array([row[2] for row in rows])
     if np.any(np.diff(freq) <= 0):
         raise spice.SimulationError(f"band {code}: frequency does not rise with vctrl")

@@ -75,3 +75,39 @@ def test_garbled_band_maps_fail(change):
         return
     with pytest.raises(ValueError):
         cp.nearest_band(guess, Bench(bands), 6e9)
+
+
+# periods of codes 0 and 15 at 0.2 and 0.45 V, s
+PROBED = {(0, 0.2): 200e-12, (15, 0.2): 500e-12, (0, 0.45): 100e-12, (15, 0.45): 250e-12}
+
+
+def test_probed_period_at_the_probe_and_between():
+    assert cp.probed_period(PROBED, 0, 0.2) == pytest.approx(200e-12)
+    assert cp.probed_period(PROBED, 15, 0.45) == pytest.approx(250e-12)
+    # linear in the code at each end of the range
+    assert cp.probed_period(PROBED, 5, 0.2) == pytest.approx(300e-12)
+    # frequency linear in vctrl: 5 and 10 GHz at code 0 give 7.5 GHz midway
+    assert cp.probed_period(PROBED, 0, 0.325) == pytest.approx(1 / 7.5e9)
+
+
+def test_sweep_periods_cover_the_ends_of_codes_and_levels():
+    periods = cp.sweep_periods(PROBED, [4, 2, 3], [0.45, 0.2, 0.3])
+    assert set(periods) == {(2, 0.2), (2, 0.45), (4, 0.2), (4, 0.45)}
+    assert periods[(4, 0.2)] > periods[(2, 0.2)] > periods[(2, 0.45)]
+
+
+@pytest.mark.parametrize("case", ["outside", "missing", "negative"])
+def test_probed_period_rejects_bad_input(case):
+    probed = dict(PROBED)
+    if case == "outside":
+        with pytest.raises(ValueError):
+            cp.probed_period(probed, 0, 0.5)
+        return
+    if case == "missing":
+        del probed[(15, 0.45)]
+        with pytest.raises(KeyError):
+            cp.probed_period(probed, 3, 0.3)
+        return
+    probed[(15, 0.2)] = -1e-9
+    with pytest.raises(ValueError):
+        cp.probed_period(probed, 15, 0.2)

@@ -87,14 +87,27 @@ running in the band and at the control voltage of the 6 GHz lock point, and
 the bias block's ib_vco sink feeds the vco's own input diode.
 
 The lock band is the one whose frequency at vmid is nearest 6 GHz, as the
-calibration picks it. The testbench takes the periods of codes 0 and 15 from
-the vco testbench's probe, guesses every band from them as linear in the code
-(within 3 % against the vco testbench's band map at tt,
-``runs/vco/new_tt``), and measures only the guessed band and its two
+calibration picks it. The testbench takes the periods of codes 0 and 15 at
+vctrl = 0.2 and 0.45 V from one run of the vco testbench's probe, and guesses
+every band at vmid from them, with the period linear in the code (within 3 %
+against the vco testbench's band map at tt, ``runs/vco/new_tt``) and the
+frequency linear in vctrl. It then measures only the guessed band and its two
 neighbours. Since the frequency falls with the code, a band nearer 6 GHz than
 both neighbours is the nearest of all; otherwise the window moves and is
 measured again. The chosen band is then swept over six control voltages for
 the oscillator gain, with the ring loaded by div4 and the outmux.
+
+The same four probed periods size the windows of the band search and of the
+six-level sweep, so neither runs a probe of its own. At tt this took the
+testbench from 216 to 194 s of CPU (``runs/cpu2_helper/cp_tt_before`` at
+commit 83c4b88 against ``runs/cpu2_helper/cp_tt_probe``). Every pump figure
+stayed the same to six digits, band_6ghz stayed at 3, vctrl_6ghz moved from
+0.3389 to 0.3394 V, kvco_ghz_per_v from 7.03 to 6.90, and ref_spur_dbc from
+-88.99 to -89.07. The gain moves because each window holds three or four
+cycles, and div4 loads alternate cycles differently. Against four cycles a
+three-cycle window reads up to 0.1 % high or low, depending on where it
+starts, which is 2.5 % of a gain taken over 0.05 V. The four-cycle
+frequencies of the six levels agreed between the two runs within 0.03 %.
 
 Detector gain
 -------------
