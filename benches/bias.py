@@ -16,18 +16,21 @@ PIN_SWEEP = (0.25, 0.5, 0.01)
 SETTLE_BAND = 5e-3
 STARTUP_WINDOW = 100e-9
 
-# pd timing of the transient: high, low for the settling, high again, low
+# pd timing of the transient: high, low for the settling, high again, low.
+# Every settling window is 400 ns, twice the 200 ns limit on the filter's
+# settling, so a node that settles within the limit still does so 50 ns
+# before its window ends, as settle_time requires.
 PD_FALL_1 = 10e-9
-PD_RISE_2 = 810e-9
-PD_FALL_2 = 860e-9
-TSTOP = 1010e-9
+PD_RISE_2 = 410e-9
+PD_FALL_2 = 460e-9
+TSTOP = 610e-9
 EDGE = 20e-12
 
 # relock: bias running with preset open, then preset closes on a filter
 # left at either end of the control range
 PULL_FROM = (0.45, 0.2)
 PRESET_RISE = 150e-9
-PULL_STOP = 750e-9
+PULL_STOP = 550e-9
 
 # pd through two kit inverters on their own supply, so the block's power is
 # measured alone

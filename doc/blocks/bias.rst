@@ -104,6 +104,16 @@ filter nodes held at 0.45 V or at 0.2 V, then close preset. filter_settle_ns
 is the worst of vctrl and the C1 node from both starts, timed from preset
 rising to within 5 mV of vmid.
 
+Each settling window is 400 ns long, from pd falling in the power-up run and
+from preset rising in the relock runs. That is twice the 200 ns limit on
+filter_settle_ns, so a node that settles within the limit still leaves the
+50 ns and the flat 20 ns tail that the settling check needs before its
+window ends. The windows were 800 and 600 ns before. At tt the shorter ones
+gave every figure of the testbench the same to six digits (filter_settle_ns
+29.24 ns, vmid_settle_ns 34.45 ns) and took it from 75 to 49 s of CPU
+(``runs/cpu2_helper/bias_tt_before`` at commit 970e1cb against
+``runs/cpu2_helper/bias_tt_after``).
+
 =======================  =====  ======  =======  =======  ==========
 Figure                   tt     ss_hot  ff_cold  ss_cold  ff_hot_low
 =======================  =====  ======  =======  =======  ==========
