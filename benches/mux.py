@@ -19,6 +19,9 @@ NS = 1e-9
 PS = 1e-12
 EDGE = 15 * PS
 
+# 83 steps a cycle of the ring clock and seven on each source edge
+MAX_STEP = 2 * PS
+
 # Bypass source edges rise at k ns + 0.145 ns and fall half a period later.
 # Both land inside the ring's low half, so that any overlap of the two clocks
 # at the gates shows on clk_out as a short pulse.
@@ -130,7 +133,7 @@ Cw_on_byp on_byp 0 {{cwire}}
 Cw_clk_out clk_out 0 {{cwire}}
 Cw_on_byp_l on_byp_l 0 {{cwire}}
 
-.tran 1p {TSTOP:.6e} 0 1p
+.tran {MAX_STEP:.3g} {TSTOP:.6e} 0 {MAX_STEP:.3g}
 """
 
 

@@ -74,6 +74,14 @@ an inverter as the logic's input, and every net between the blocks carries
 the two clocks lined up, a mux that lets both through at once merges their
 pulses and shows no runt.
 
+The transient steps 2 ps at most, 83 steps a cycle of the ring clock. With
+the earlier fixed 1 ps step the testbench took 58 s of CPU at tt
+(``runs/cpu2_helper/mux_tt_before``, commit 970e1cb), and with 2 ps it took
+35 s (``runs/cpu2_helper/mux_tt_after``). min_pulse_ps moved from 81.80 to
+81.85, duty_pct from 50.92 to 50.88 and power_uw from 190.95 to 191.21, and
+every cycle count, held_edges and on_byp_errors stayed the same. The planted
+fault below still gave 38.3 ps at tt with the 2 ps step.
+
 .. list-table:: Sequence (times at the sources)
    :header-rows: 1
 
