@@ -70,7 +70,10 @@ POINTS_A_RUN = 32
 # long enough for the slowest band at the slow corner.
 PROBE_SETTLE = START_SETTLE
 PROBE_WINDOW = (5.0e-9, 1.5e-9)
-PROBE_STEP_SETTLE = 20e-9
+# The probe rises in vctrl, so a ring not yet settled reads slow and only
+# lengthens the windows. The ss_hot step response above, scaled to the
+# probe's 0.25 V step, leaves it about 1 % short after 10 ns.
+PROBE_STEP_SETTLE = 10e-9
 PROBE_SETTLED = 0.05
 
 
@@ -754,6 +757,9 @@ def drift_run(ctx, name, points, sink, guess, slack):
         order += sorted(((code, v) for code, v in points if v == vctrl), reverse=index % 2 == 1)
     slow = [(code, vctrl, slack / float(np.interp(vctrl, guess[code][:, 0], guess[code][:, 1])))
             for code, vctrl in order]
+    # The step follows the top of each band, not the point's own level. Sized
+    # by its own level (up to 2.5 ps), code 2 at 0.2 V and 735mv_m40c read
+    # 0.14 % of drift in its window, and again with its settling doubled.
     fastest = min(1.0 / (slack * guess[code][-1, 1]) for code, _ in order)
 
     def schedule(scale):

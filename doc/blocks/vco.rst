@@ -181,6 +181,22 @@ at both ends of the control range and raises vctrl but never lowers it,
 because after a step from the fastest corner to the slowest the ring still
 read 25 % fast 15 ns later. Every window then holds 4.5 cycles of its own
 point, with frequency taken as linear in vctrl between the probe's ends.
+The probe waits 10 ns after its step of vctrl (20 ns before). A ring that is
+still rising there reads slow, which only lengthens the windows, and the
+probe needs its periods within 5 %. The ss_hot step response above (0.2 %
+of a 0.05 V step left after 10 ns), scaled to the probe's 0.25 V step, gives
+about 1 %. The probe run went from 47 to 37 ns and from 26 to
+21 s of CPU at tt, and the bench from 518 to 497 s
+(``runs/cpu2_helper/vco_tt_before`` at commit 83c4b88 against
+``runs/cpu2_helper/vco_tt_probe``). overlap_min_pct moved from 12.394 to
+12.390, reach_margin_pct from 11.443 to 11.448 and drift_margin_pct from
+-7.0591 to -7.0589, and the pushing and headroom figures stayed the same to
+six digits. Sizing each drift run's step by its points' own control levels
+instead of each band's top was also tried, and it was dropped because one
+window at 735mv_m40c then failed the 0.1 % check, as the comment in
+``drift_run`` records. The 2.5 ps cap also holds the pushing figure. The
+deck of the 0.2 V pushing run at tt, rerun by hand with a 3.3 and a 4 ps
+cap, read 0.00671 and 0.00687 % at 10 MHz against 0.00624 %.
 Every window must hold at
 least three whole cycles, and
 its last two cycles must agree with its first two within 0.6 %, or the bench
