@@ -100,14 +100,33 @@ the oscillator gain, with the ring loaded by div4 and the outmux.
 The same four probed periods size the windows of the band search and of the
 six-level sweep, so neither runs a probe of its own. At tt this took the
 testbench from 216 to 194 s of CPU (``runs/cpu2_helper/cp_tt_before`` at
-commit 83c4b88 against ``runs/cpu2_helper/cp_tt_probe``). Every pump figure
-stayed the same to six digits, band_6ghz stayed at 3, vctrl_6ghz moved from
-0.3389 to 0.3394 V, kvco_ghz_per_v from 7.03 to 6.90, and ref_spur_dbc from
--88.99 to -89.07. The gain moves because each window holds three or four
-cycles, and div4 loads alternate cycles differently. Against four cycles a
-three-cycle window reads up to 0.1 % high or low, depending on where it
-starts, which is 2.5 % of a gain taken over 0.05 V. The four-cycle
-frequencies of the six levels agreed between the two runs within 0.03 %.
+commit 83c4b88 against ``runs/cpu2_helper/cp_tt_probe``), and the vco
+probe's shorter wait after its vctrl step (commit f763405) took it to 177 s
+(``runs/cpu2_helper/cp_tt_final``). Every pump figure stayed the same to six
+digits and band_6ghz stayed at 3. From the first run to the last,
+vctrl_6ghz moved from 0.3389 to 0.3394 V, kvco_ghz_per_v from 7.03 to 6.89
+and ref_spur_dbc from -88.99 to -89.11. The gain moves because each window
+holds three or four cycles, and div4 loads alternate cycles differently.
+Against four cycles a three-cycle window reads up to 0.1 % high or low,
+depending on where it starts, which is 2.5 % of a gain taken over 0.05 V.
+The four-cycle frequencies of the six levels agreed between the first two
+runs within 0.03 %.
+
+With both changes the testbench ran at ss_hot and ff_cold as below (schematic,
+``build/venv/bin/python benches/cp.py --corner X --dir runs/cpu2_helper/cp_X``
+at commit f763405), and every row holds at both.
+
+=========================  =======  =======
+Figure                     ss_hot   ff_cold
+=========================  =======  =======
+mismatch_pct               1.23     0.16
+phase_offset_ps            4.85     1.56
+timing_mismatch_ps         1.97     3.17
+ref_spur_dbc               -61.1    -82.2
+band_6ghz                  1        7
+kvco_ghz_per_v             5.12     8.00
+CPU time, s                170      190
+=========================  =======  =======
 
 Detector gain
 -------------
