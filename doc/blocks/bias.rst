@@ -112,7 +112,10 @@ window ends. The windows were 800 and 600 ns before. At tt the shorter ones
 gave every figure of the testbench the same to six digits (filter_settle_ns
 29.24 ns, vmid_settle_ns 34.45 ns) and took it from 75 to 49 s of CPU
 (``runs/cpu2_helper/bias_tt_before`` at commit 970e1cb against
-``runs/cpu2_helper/bias_tt_after``).
+``runs/cpu2_helper/bias_tt_after``). With the 400 ns windows at commit
+bf02224, ss_hot gave filter_settle_ns 43.6 ns, vmid_settle_ns 48.1 ns and
+startup_ok 1 in 46 s of CPU, and ff_cold 22.1 ns, 29.9 ns and 1 in 50 s
+(``runs/cpu2_helper/bias_X``).
 
 =======================  =====  ======  =======  =======  ==========
 Figure                   tt     ss_hot  ff_cold  ss_cold  ff_hot_low

@@ -80,7 +80,9 @@ the earlier fixed 1 ps step the testbench took 58 s of CPU at tt
 35 s (``runs/cpu2_helper/mux_tt_after``). min_pulse_ps moved from 81.80 to
 81.85, duty_pct from 50.92 to 50.88 and power_uw from 190.95 to 191.21, and
 every cycle count, held_edges and on_byp_errors stayed the same. The planted
-fault below still gave 38.3 ps at tt with the 2 ps step.
+fault below still gave 38.3 ps at tt with the 2 ps step. At commit 1905b9b
+ss_hot gave min_pulse_ps 82.0 and switch_cycles 15 in 34 s of CPU, and
+ff_cold 81.7 and 15 in 33 s (``runs/cpu2_helper/mux_X``).
 
 .. list-table:: Sequence (times at the sources)
    :header-rows: 1
