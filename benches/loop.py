@@ -39,8 +39,12 @@ TMAX = 3.0
 # The regulated ring settles from the operating point with the regulator's
 # own time constant: at tt it is within 0.05 % of its final frequency after
 # 4 ns, at ss_hot within 0.2 % of the fitted oscillator only after 18 ns.
+# A settling run has no regulator and keeps the short wait, because the
+# pump's charge in hold moves fb with the reference phase, at ss_hot by more
+# than the second align run can place when the hold lasts 24 ns.
 STEP_AFTER = {"tt": 12e-9}
 STEP_AFTER_SLOW = 24e-9
+STEP_AFTER_SETTLE = 12e-9
 HOLD_LEAD = 1e-9
 REF_START = 0.1e-9
 REF_RAMP = 20e-12
@@ -401,13 +405,13 @@ def pfd_reset_at(t, up, dn, time, vdd):
         raise spice.SimulationError(f"the PFD holds a pulse when hold falls at {time * 1e9:.3f} ns")
 
 
-def step_after(corner):
-    return STEP_AFTER.get(corner, STEP_AFTER_SLOW)
+def step_after(corner, settle=False):
+    return STEP_AFTER_SETTLE if settle else STEP_AFTER.get(corner, STEP_AFTER_SLOW)
 
 
 def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_START):
     """Feedback edges, the reference driver's delay and the bias settling, from a run with hold high."""
-    tstop = step_after(ctx.corner) + PERIOD + 0.5e-9
+    tstop = step_after(ctx.corner, osdi is not None) + PERIOD + 0.5e-9
     body = deck(ctx, code, vctrl, tstop, ref_first, tmax=tmax, saves=["v(xpll.ib_cp)"], osdi=osdi, netlist=netlist)
     out = ctx.run(name, body, tstop=tstop, vectors=["v(ref)", "v(fb)", "v(xpll.ib_cp)"], netlist=netlist)
     t, vdd = out["time"], ctx["vdd"]
@@ -416,7 +420,7 @@ def align(ctx, code, vctrl, netlist, name, tmax=TMAX, osdi=None, ref_first=REF_S
     ref = edges(t, out["v(ref)"], vdd / 2)
     sources = sources[sources < ref[-1]] if ref.size else sources
     delay = driver_delay(sources, ref)
-    _, first = step_edge(fb, step_after(ctx.corner))
+    _, first = step_edge(fb, step_after(ctx.corner, osdi is not None))
     # over the 2 ns before the step's cycle, which holds no PFD edge of either sign's step
     bias = np.interp([first - 2.5e-9, first - 0.5e-9], t, out["v(xpll.ib_cp)"])
     moving = abs(float(bias[1] - bias[0]))
@@ -434,12 +438,12 @@ def start(ctx, code, vctrl, netlist, tag, step, tmax=TMAX, osdi=None):
     judged there.
     """
     first = align(ctx, code, vctrl, netlist, f"align1_{tag}", tmax, osdi)
-    previous = plan_step(first["fb"], step, step_after(ctx.corner), first["delay"])
+    previous = plan_step(first["fb"], step, step_after(ctx.corner, osdi is not None), first["delay"])
     found = align(ctx, code, vctrl, netlist, f"align2_{tag}", tmax, osdi, previous["source_first"])
     if found["bias_moving"] > BIAS_SETTLED:
         raise spice.SimulationError(f"{tag}: the pump bias still moves by {found['bias_moving'] * 1e3:.2f} mV "
                                     f"when hold falls")
-    plan = plan_step(found["fb"], step, step_after(ctx.corner), found["delay"])
+    plan = plan_step(found["fb"], step, step_after(ctx.corner, osdi is not None), found["delay"])
     moved = plan["fb"] - previous["fb"]
     plan.update(delay=found["delay"], bias_moving=found["bias_moving"], moved=moved)
     second = f"{moved * 1e12:+.2f} ps with the step's reference"
