@@ -191,7 +191,17 @@ about 1 %. The probe run went from 47 to 37 ns and from 26 to
 ``runs/cpu2_helper/vco_tt_probe``). overlap_min_pct moved from 12.394 to
 12.390, reach_margin_pct from 11.443 to 11.448 and drift_margin_pct from
 -7.0591 to -7.0589, and the pushing and headroom figures stayed the same to
-six digits. Sizing each drift run's step by its points' own control levels
+six digits. At ff_cold the bench before and after the change
+(``runs/cpu2_helper/vco_ff_cold_before`` and ``runs/cpu2_helper/vco_ff_cold``)
+took 592 and 512 s, but most of that difference came from the drift runs.
+The earlier run repeated three of them with their settling doubled and the
+later run one, since a window at 665mv_m40c or 735mv_m40c can read 0.11 %
+of drift at any settling. overlap_min_pct moved from 15.134 to 15.101,
+reach_margin_pct from 7.539 to 7.538 and drift_margin_pct from -7.633 to
+-7.635, and pushing and headroom stayed the same. At ss_hot the bench took
+452 s (``runs/cpu2_helper/vco_ss_hot``, commit f763405) and gave 6.73 %
+overlap, 7.20 % reach, -8.70 % drift margin, 0.0141 % pushing and 72.2 mV
+headroom. Sizing each drift run's step by its points' own control levels
 instead of each band's top was also tried, and it was dropped because one
 window at 735mv_m40c then failed the 0.1 % check, as the comment in
 ``drift_run`` records. The 2.5 ps cap also holds the pushing figure. The
