@@ -41,6 +41,8 @@ PROBE_VCTRL = (0.2, 0.45)
 # around every rising clock edge a row of breakpoints 1 ps apart holds the
 # step at 1 ps, because a long step into an edge ends in "timestep too small".
 # Falling clock edges only precharge the flip-flops and get a shorter row.
+# Without it the offset run at ff_cold stopped with "timestep too small" at
+# the first falling edge.
 FIRST_EDGE = 1e-9
 MAX_STEP = 50 * PS
 FINE_STEP = 1 * PS

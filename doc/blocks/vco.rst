@@ -196,7 +196,7 @@ six digits. At ff_cold the bench before and after the change
 took 592 and 512 s, but most of that difference came from the drift runs.
 The earlier run repeated three of them with their settling doubled and the
 later run one, since a window at 665mv_m40c or 735mv_m40c can read 0.11 %
-of drift at any settling. overlap_min_pct moved from 15.134 to 15.101,
+of drift even with its settling doubled. overlap_min_pct moved from 15.134 to 15.101,
 reach_margin_pct from 7.539 to 7.538 and drift_margin_pct from -7.633 to
 -7.635, and pushing and headroom stayed the same. At ss_hot the bench took
 452 s (``runs/cpu2_helper/vco_ss_hot``, commit f763405) and gave 6.73 %
