@@ -6,11 +6,11 @@ The loop bench closes the loop at N = 24 from a preset band and control voltage 
 Starting the step
 -----------------
 
-Both loops must start the same way, or the comparison measures the start and not the model. Every loop deck (whole transistor loop, settling run and ten-cycle run) and the model's deck start as follows:
+Both loops must start the same way, or the comparison measures the start and not the model. Every transistor deck of the bench (whole transistor loop, settling run and ten-cycle run) starts as follows, and the model places its step the same way:
 
 - The run starts from its operating point, without ``uic``, with the supply at its final value, pd low and hold high. Every capacitor, Cib on ib_vco and the regulator's filters included, therefore starts where the circuit holds it.
 - The loop's operating point does not converge by itself, because the dividers' dynamic nodes float while their clock holds and a three-stage ring has no stable point. A few nodes are held by ``.ic`` while it is found and are free from the first time step: vctrl and the filter's C1 node at the lock point, the PFD's flip-flops reset, ring node a at 0.35 V (below vring at every corner, so the ring starts at once) and div456 in state 000 with div4's dynamic nodes set to match a low ck. At ff_cold the dividers' floating nodes still leak too little for it to converge, so every deck with the dividers gives each node 1 GOhm to ground (under 0.4 nA on vctrl, about 0.04 ps of static phase error).
-- The step's fb edge is the first one at or after 12 ns, or 24 ns in a deck with the transistor ring at a corner other than tt. The regulated ring settles from the operating point with the regulator's own time constant: at tt it is within 0.05 % of its final frequency after 4 ns, while at ss_hot it was 0.38 % fast of the fitted oscillator after 10 ns and came within 0.2 % only after 18 ns. The settling run has no regulator and keeps 12 ns, because over a 24 ns hold at ss_hot fb moved so far with the reference phase that the second align run no longer placed the step (the PFD saw 121 and -255 ps).
+- The step's fb edge is the first one at or after 12 ns, or 24 ns in a deck with the transistor ring at a corner other than tt. The regulated ring settles from the operating point with the regulator's own time constant: at tt it is within 0.05 % of its final frequency after 4 ns, while at ss_hot it was 0.38 % fast of the fitted oscillator after 10 ns and came within 0.2 % only after about 18 ns. The settling run has no regulator and keeps 12 ns, because over a 24 ns hold at ss_hot fb moved so far with the reference phase that the second align run no longer placed the step (the PFD saw 121 and -255 ps).
 - The reference runs on the step's grid from the partner of the first fb edge, so no fb edge is ever alone at the PFD. Every pair of edges before the step must come within a quarter of a cycle of the step's phase, or the bench stops.
 - Hold falls 1 ns before the earlier of the step's two edges, so the pump delivers the whole first pulse whichever input leads. The main run fails unless UP and DOWN are both low at hold release.
 - The reference source is placed so that its edge at the PFD input, after the two-inverter driver, lands at the step. The driver delay is measured in the align runs (6.0 ps at tt, 7.4 ps at ss_hot).
@@ -45,7 +45,7 @@ The specification allows two runs in place of the whole transistor loop where th
 
 The settling run keeps the bias block, PFD, pump and filter as transistors (blocks/pll.sp with the other instances removed) and replaces the ring and both dividers with the compiled oscillator (model/vco_phase.va). Its band table and divider delay come from the vco and div benches at the same corner, through ``measure_blocks(ctx, band_map=6e9, ratios=(24,), settling=False)``. The bias block keeps the ring's own diode on ib_vco. The oscillator's output edges are sharpened to about 7 ps (sharpness 200), because the transistor PFD switches well above vdd/2, and at the model's own sharpness fb took 280 ps from 10 to 90 % and read as a 70 ps static phase error at tt. The settling run gives locked, the static phase error (the worse of the two steps) and the model comparison at its corner.
 
-The ten-cycle run puts every block back as transistors and starts in lock: the band and vctrl are those of the settling run's lock point (fb leading run), and the reference is placed with fb 100 ps early at the step. It runs ten reference cycles and checks that fb makes exactly 10 edges in them and the ring exactly 24 edges in each of the 10 fb periods from the step (240 in all), and that vctrl moves down across the first PFD pulse. vctrl is read from 10 ps before that pulse, because vctrl still drifts while hold is high. ``loop.locked`` is 1 only when both settling runs and the ten-cycle run pass. The power row (tt, locked at 6 GHz) reads every block's supply power in the ten-cycle run, from its first to its tenth reference edge.
+The ten-cycle run puts every block back as transistors and starts in lock: the band and vctrl are those of the settling run's lock point (fb leading run), and the reference is placed with fb 100 ps early at the step. At ss_hot fb still moves with the reference phase after the second align run, and the PFD saw 51 ps, which serves because the run judges the sign of the first correction. It runs ten reference cycles and checks that fb makes exactly 10 edges in them and the ring exactly 24 edges in each of the 10 fb periods from the step (240 in all), and that vctrl moves down across the first PFD pulse. vctrl is read from 10 ps before that pulse, because vctrl still drifts while hold is high. ``loop.locked`` is 1 only when both settling runs and the ten-cycle run pass. The power row (tt, locked at 6 GHz) reads every block's supply power in the ten-cycle run, from its first to its tenth reference edge.
 
 The settling run steps up to 10 ps, with Gear's second order and a charge tolerance of 1e-16 C, and its static controls come straight from their sources (doc/failures.rst, "Settling run too slow for the CI budget"). If the solver still stops with a time step too small, the run is repeated at half the step, twice at most, and the bench prints a note naming the stopped run's log.
 
@@ -106,7 +106,7 @@ The bench ran by hand in its sign-off form, at tt at commit 8c87212 (runs/loop_h
      - 182 / 1176 / 1358
      - 141 / 935 / 1076
 
-Every ten-cycle run counted 10 fb edges and 240 ring edges with a correction of the right sign. The ring's start now settles before the step, so the last errors (33, -17 and 25 ps) follow the step response itself and the ring's own offset from the fitted oscillator, where the sign-off run of commit ad18870 read 58, -88 and 125 ps. The power row rose from 1.218 to 1.316 mW at tt, because the regulator's mirrors now run from the start. Against the sign-off run of commit ad18870 (944, 1031 and 1212 s), the bench without the frequency step took 831, 1176 and 935 s, and at tt the frequency step brings it to 987 s. The ten-cycle run's second align run and, at ss_hot and ff_cold, its 24 ns wait cost 50 to 130 s a corner, and at ss_hot the settling run with fb lagging took 453 s against 223 s before, because it was still moving by 0.58 ps after 385 ns and ran again to 578 ns. Those sign-off CPU figures came with eight benches on the machine, these with four to six runs. At ss_hot the model error with fb lagging rose from 2.83 % in that run to 11.3 %, under the 20 % row. The PFD saw a step of -217 ps there, and the model ran on that step.
+Every ten-cycle run counted 10 fb edges and 240 ring edges with a correction of the right sign. The ring's start now settles before the step, so the last errors (33, -17 and 25 ps) follow the step response itself and the ring's own offset from the fitted oscillator, where the sign-off run of commit ad18870 read 58, -88 and 125 ps. The power row rose from 1.218 to 1.316 mW at tt, because the regulator's mirrors now run from the start. Against the sign-off run of commit ad18870 (944, 1031 and 1212 s), the bench without the frequency step took 831, 1176 and 935 s, and at tt the frequency step brings it to 987 s. The ten-cycle run's second align run and, at ss_hot and ff_cold, its 24 ns wait cost 50 to 130 s a corner, and at ss_hot the settling run with fb lagging took 453 s against 223 s before, because it was still moving by 0.58 ps after 385 ns and ran again to 578 ns. Those sign-off CPU figures came with eight benches on the machine, these with other runs sharing it. At ss_hot the model error with fb lagging rose from 2.83 % in that run to 11.3 %, under the 20 % row. The PFD saw a step of -217 ps there, and the model ran on that step.
 
 Frequency step
 ~~~~~~~~~~~~~~
