@@ -298,5 +298,65 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - TL-4
      - The whole sign-off took about 18,600 s of CPU, which does not fit CI's 120 minutes on a 2-core machine, and the vco bench once ran out of its 30 minutes on a loaded machine.
      - Serious
-     - The vco bench takes only the binding control end in its drift check and one run for the three supply tones, the model, loop and logic benches measure only what they use, and the planted faults aim at rows held at tt or at the controller's Icarus testbench. The loop takes the two-run form at every corner, since the whole transistor loop at both step signs exceeds 30 minutes at each; its settling run steps up to 10 ps with Gear's second order, and its ten-cycle run places its step from one align run. Every ring run carries the outmux's two ring-clock inverters in place of the whole mux (the same band map within 0.004 %). Each bench's time-out is at least three times its CPU time in the sign-off run of commit 76cb652, where the whole sign-off took 7,028 s in 31 minutes on 8 cores. With the regulated ring it took 10,002 s in the run of commit ad18870, and each time-out is still at least three times the bench's CPU time there.
+     - The vco bench takes only the binding control end in its drift check and one run for the three supply tones, the model, loop and logic benches measure only what they use, and the planted faults aim at rows held at tt or at the controller's Icarus testbench. The loop takes the two-run form at every corner, since the whole transistor loop at both step signs exceeds 30 minutes at each; its settling run steps up to 10 ps with Gear's second order, and its ten-cycle run places its step from two align runs. Every ring run carries the outmux's two ring-clock inverters in place of the whole mux (the same band map within 0.004 %). Each bench's time-out is at least three times its CPU time in the sign-off run of commit 76cb652, where the whole sign-off took 7,028 s in 31 minutes on 8 cores. With the regulated ring it took 10,002 s in the run of commit ad18870, and each time-out is still at least three times the bench's CPU time there.
      - doc/cpu_time.rst, every bench at every corner from the sign-off run of commit ad18870; the whole transistor loop at every corner by ``make loop-whole`` (doc/loop_corners.rst).
+
+Review of the regulator in the vco block
+----------------------------------------
+
+The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regulator's operating points at tt, ss_hot and the ss_cold crossing were read, the main job was run as a new user would, and held-out cases were run on the loop (a 35 mV supply step, a band change and a pd release at ss_cold, a reference of 10 % duty cycle and reference frequency steps of +-0.5 %). The duty-cycle case found no fault. R-24 to R-28 bear on the regulator and stay open for its next pass, each on the pending list. Figures named "by hand" come from the bench run named beside them on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-21
+     - The loop decks started under uic with no initial condition on Cib (1 pF from ib_vco to vdd), so the regulator's mirrors were off for about 40 ns. The ten-cycle run's ring ran 1.28, 2.06 and 0.88 % faster than the fitted oscillator (tt, ss_hot, ff_cold) and walked off to 58, -88 and 125 ps while its checks passed, power read 1.218 mW with the mirrors starved, and ``make loop`` read 79.8 % of model error with fb leading and exited 0.
+     - Serious
+     - Fixed. Every transistor deck of the loop bench starts from its operating point without uic, with vdd at its final value, and only the nodes that the operating point needs to converge are held at it. Before hold release the ten-cycle run and the whole loop check the ring against the fitted oscillator (within 0.2 %) and vctrl against its lock point (within 2 mV), and fail on a miss. ``make loop`` prints each figure against its row and exits non-zero on a miss. The other bench with uic (div) was read and has no capacitor to vdd. By hand at tt the ring read 0.048 % off the fitted oscillator in the ten-cycle run and power 1.316 mW (doc/loop_corners.rst).
+     - Row ten_cycle_frequency (bench loop, every CI corner) and row power from the settled start, in the sign-off run. ``make loop`` at tt, commit 15e54bd (runs/loop/tt, by hand): locked, 0.65 ps of static phase error, 1.320 mW, model error 10.2 % with fb leading on the whole loop and 5.24 % with fb lagging on the settling run (doc/loop_corners.rst).
+   * - R-22
+     - At ss_hot a lone fb edge left a DOWN pulse standing in the PFD through the hold, and vctrl fell from 0.3645 to 0.3510 V before the step.
+     - Serious
+     - Fixed. The reference starts with the partner of the first fb edge, so no fb edge is alone at the PFD, and vctrl must be within 2 mV of its lock point at hold release. By hand at ss_hot vctrl moved 1.25 mV in hold, from the charge that the pump still passes while hold is high.
+     - The same check and row ten_cycle_frequency at every CI corner (the run fails when vctrl is off), in the sign-off run.
+   * - R-23
+     - Since the filter's C2 slip was aimed at the filter bench's phase lead, no planted fault moved a row of the model.
+     - Moderate
+     - Fixed. The fault lpf_r1_decade_low enters R1 as 750 Ohm in place of 7.5 kOhm, which moves the zero and the loop gain but not the filter's phase lead. By hand on a patched copy at tt the model bench read 8.48 deg of phase margin, and the filter bench still 59.04 deg. The C2 slip keeps its own fault on the filter bench.
+     - Fault lpf_r1_decade_low against row phase_margin_typical (bench model, tt), in the sign-off run.
+   * - R-24, R-25
+     - tt, vctrl = 0.2 V: the first stage's tail Nt1 is in triode and its current follows vctrl, and the bleed carries 133 of 149 uA of a half. ss_cold, vctrl = 0.45 V: the cascode Nt2c has 21 mV across it (gm/gds 0.35), and rejection falls to 35.2 to 35.5 dB.
+     - Serious
+     - Open. Every bias device of the regulator must keep 50 mV of vds above vdsat at every CI corner and crossing.
+     - Nothing yet. Listed as regulator_bias_room and crossing_supply_pushing_ss_cold in signoff/pending.
+   * - R-26
+     - ss_cold, vctrl = 0.45 V: the NMOS bypass switches end 11 mV short, and the ring is still 0.17 % slow 200 ns after pd, during the band search.
+     - Moderate
+     - Open. Switches that pass fully, and a start-up figure against the ring's settled frequency within 0.1 %.
+     - Nothing yet. Listed as regulator_start_settled in signoff/pending.
+   * - R-27
+     - A 35 mV vdd step at tt leaves the ring 0.08 to 0.11 % slow at vctrl = 0.45 V, with a tail of 0.4 to 2 us at 0.2 V.
+     - Moderate
+     - Open. Cascoded mirrors from vdd, or mirrors from the regulated side, and a supply-step figure.
+     - Nothing yet. Listed as vco_supply_step in signoff/pending.
+   * - R-28
+     - ss_hot, N = 20, band 2 calibrated at 125 C and held at -40 C: drift margin -8.7 %.
+     - Serious
+     - Open. A temperature share in the reference's and the tuning path's currents, through the filtered path.
+     - Row band_drift (bench vco, every CI corner), unmet and listed in signoff/pending.
+   * - R-29
+     - tt, reference stepped by +0.5 % in lock: the model and the loop differ by 13.2 % of the peak (7.9 % at -0.5 %), against 5.25 % on the phase step.
+     - Moderate
+     - Fixed as a printed figure. The loop bench runs the +0.5 % frequency step in the settling run at tt and prints model_error_frequency_step_pct beside the phase step's model_error_pct. By hand it read 13.4 % at tt, 40.5 % at ss_hot and 20.3 % at ff_cold (doc/loop_corners.rst), with the model peaking above the loop at every corner, so no row holds it yet and the miss is listed.
+     - The loop bench at tt in the sign-off run, and ``make loop-frequency-step CORNER=...`` at every CI corner (doc/loop_corners.rst). Listed as frequency_step_model in signoff/pending.
+   * - R-30
+     - ``make results`` with a row missing exited 0 and wrote "pending" over a measured figure; ``make plots`` replaced the tuning plot and then stopped on a garbled file; a bench's --dir that is a file ended in a traceback; an unknown corner ran the whole build first; the datasheet's lock text and both loop plots were the header ring's.
+     - Moderate
+     - Fixed. ``make results`` and ``make cputime`` fail with one line naming the file, row and corner and write nothing, ``make plots`` reads and checks every input before drawing, the benches check --dir and the Makefile checks the corner before any work, and the loop plots and the datasheet's lock text are redrawn from ``make loop`` at tt on the regulated ring (commit 15e54bd).
+     - tests/test_results.py, tests/test_plots.py, tests/test_cputime.py and tests/test_spice.py in ``make test``.
