@@ -269,3 +269,8 @@ Logic flow
 
 The STATUS read of ref_lost missed the flow's setup check
    The first constraints gave reg_rdata the register port's 800 ps output delay and bounded every path from fb to ref at 1000 ps, so the STATUS read of ref_lost, taken straight from the fb domain, had 200 ps to reach the port and missed by 105 ps at the slow corner (flow bench by hand, routed layout). Fix: that read gets the crossing bound on top of the output delay, 1800 ps in all, and its worst path then took 395 ps.
+
+ISF run with too few clean kicks
+--------------------------------
+
+In the sign-off run of commit 81244cd the model bench at ss_hot stopped its jitter budget with "only 19 kicks have clean fits, 20 are needed". The ISF runs had gone from 200 to 100 steps a cycle to save CPU, and at N = 16 the solver's own error spoiled the parabola fits around five of the 24 kicks. The kick run is now repeated once at 200 steps a cycle when too few fits are clean, with the first run's log kept as isf_n16_unclean.log. By hand at ss_hot (runs/final_fix/model_ss_hot) the repeated run gave 3.043 ps of jitter, and the bench took 394 s of CPU.

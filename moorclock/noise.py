@@ -558,7 +558,7 @@ def kick_times(point):
     return first + KICK_SPACING * period * np.arange(KICKS)
 
 
-def ring_kicks(ctx, point):
+def ring_kicks(ctx, point, steps=STEPS_A_CYCLE):
     """One transient with KICKS charge kicks into the ring's kick node; edges, waveforms and kick times."""
     period = 1.0 / point.frequency
     kicks = kick_times(point)
@@ -575,7 +575,6 @@ def ring_kicks(ctx, point):
     # A run that stops with "timestep too small" (seen at ff_cold, N = 16, at
     # ib_vco while the ring starts) is repeated with twice the steps a cycle,
     # and the stopped run's log is kept under a name of its own.
-    steps = STEPS_A_CYCLE
     for attempt in range(RETRIES + 1):
         body = ring_deck(ctx, point, extra=[
             f"Ikick 0 {node} PWL({' '.join(pulse)})",
@@ -665,14 +664,31 @@ def on_grid(freq, values, grid=GRID):
     return np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(values, 1e-300))))
 
 
+def clean_kicks(ctx, point):
+    """The kick run and its ISF samples, repeated once at twice the steps a cycle when too few fits are clean.
+
+    At 100 steps a cycle the solver's own error can spoil a few edge fits
+    (ss_hot, N = 16, left 19 clean kicks of 24).
+    """
+    run = ring_kicks(ctx, point)
+    try:
+        return run, isf_samples(run["edges"], run["kicks"], KICK_CHARGE)
+    except ValueError as error:
+        kept = ctx.dir / f"isf_n{point.n}_unclean.log"
+        (ctx.dir / f"isf_n{point.n}.log").replace(kept)
+        print(f"note: isf_n{point.n} repeated at {2 * STEPS_A_CYCLE} steps a cycle, {error} "
+              f"(see {kept.name})", flush=True)
+    run = ring_kicks(ctx, point, steps=2 * STEPS_A_CYCLE)
+    return run, isf_samples(run["edges"], run["kicks"], KICK_CHARGE)
+
+
 def ring_sources(ctx, point, devices):
     """Ring thermal and flicker, regulator and reference phase PSDs at the output, and the ISF figures.
 
     The third result holds each vring device's own phase PSD at the output,
     for the list of the largest contributors.
     """
-    run = ring_kicks(ctx, point)
-    phases, values, period, residuals = isf_samples(run["edges"], run["kicks"], KICK_CHARGE)
+    run, (phases, values, period, residuals) = clean_kicks(ctx, point)
     capacitance = node_capacitance(run, period)
     q_max = capacitance * run["swing"]
     dc, rms = isf_moments(phases, values * q_max)

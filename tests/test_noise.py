@@ -354,3 +354,52 @@ def test_isf_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError, match="no such model"):
         noise.ring_kicks(RunFolder(tmp_path), point)
     assert len(steps) == 1
+
+
+def test_kick_run_with_too_few_clean_fits_is_repeated_at_twice_the_steps(tmp_path, monkeypatch):
+    asked = []
+
+    def ring_kicks(ctx, point, steps=noise.STEPS_A_CYCLE):
+        asked.append(steps)
+        (ctx.dir / f"isf_n{point.n}.log").write_text(f"run at {steps}\n")
+        return {"edges": [steps], "kicks": [1.0]}
+
+    def isf_samples(edges, kicks, charge):
+        if edges[0] == noise.STEPS_A_CYCLE:
+            raise ValueError("only 19 kicks have clean fits, 20 are needed")
+        return "samples"
+
+    monkeypatch.setattr(noise, "ring_kicks", ring_kicks)
+    monkeypatch.setattr(noise, "isf_samples", isf_samples)
+    point = noise.Point(n=16, band=8, vctrl=0.32, frequency=4e9, loop=None)
+    run, samples = noise.clean_kicks(RunFolder(tmp_path), point)
+    assert asked == [noise.STEPS_A_CYCLE, 2 * noise.STEPS_A_CYCLE] and samples == "samples"
+    assert (tmp_path / "isf_n16_unclean.log").read_text() == f"run at {noise.STEPS_A_CYCLE}\n"
+
+
+def test_kick_run_still_unclean_at_twice_the_steps_fails(tmp_path, monkeypatch):
+    def ring_kicks(ctx, point, steps=noise.STEPS_A_CYCLE):
+        (ctx.dir / f"isf_n{point.n}.log").write_text("run\n")
+        return {"edges": [steps], "kicks": [1.0]}
+
+    def isf_samples(edges, kicks, charge):
+        raise ValueError("only 12 kicks have clean fits, 20 are needed")
+
+    monkeypatch.setattr(noise, "ring_kicks", ring_kicks)
+    monkeypatch.setattr(noise, "isf_samples", isf_samples)
+    point = noise.Point(n=16, band=8, vctrl=0.32, frequency=4e9, loop=None)
+    with pytest.raises(ValueError, match="only 12 kicks"):
+        noise.clean_kicks(RunFolder(tmp_path), point)
+
+
+def test_clean_kick_run_is_not_repeated(tmp_path, monkeypatch):
+    asked = []
+
+    def ring_kicks(ctx, point, steps=noise.STEPS_A_CYCLE):
+        asked.append(steps)
+        return {"edges": [steps], "kicks": [1.0]}
+
+    monkeypatch.setattr(noise, "ring_kicks", ring_kicks)
+    monkeypatch.setattr(noise, "isf_samples", lambda edges, kicks, charge: "samples")
+    point = noise.Point(n=16, band=8, vctrl=0.32, frequency=4e9, loop=None)
+    assert noise.clean_kicks(RunFolder(tmp_path), point)[1] == "samples" and asked == [noise.STEPS_A_CYCLE]

@@ -80,11 +80,11 @@ A row marked (stretch) is a goal beyond the specification. Its figure is printed
 
 ## Commands
 
-The main job runs the closed loop at the typical corner with every analog block as transistors on a phase step with fb leading, the same step with fb lagging on the settling run (transistor bias, PFD, pump and filter with the fitted oscillator and dividers), and the behavioural model on both steps. It prints the loop's figures (lock, static phase error, power, model agreement at both signs) and writes a lock-transient plot to `runs/loop/tt/lock_transient.png` and the model against the transistors to `runs/loop/tt/model_vs_transistor.png`:
+The main job runs the closed loop at the typical corner with every analog block as transistors on a phase step with fb leading, the same step with fb lagging on the settling run (transistor bias, PFD, pump and filter with the fitted oscillator and dividers), and the behavioural model on both steps. Every transistor deck starts from its operating point, and the ring and vctrl are checked against the fitted oscillator and the lock point before hold is released. It prints the loop's figures (lock, static phase error, power, model agreement at both signs) against their rows, exits non-zero when one misses, and writes a lock-transient plot to `runs/loop/tt/lock_transient.png` and the model against the transistors to `runs/loop/tt/model_vs_transistor.png`:
 
     make loop
 
-It takes about 30 to 45 minutes on one core: by hand at commit 641fcec (`make loop-whole CORNER=tt`, on a machine running other benches beside it) the 322 ns transistor run took 1,441 s of CPU, and in the sign-off run of commit c62e8d8, with eight benches at once, the same run took 2,415 s. Most of that is one long transient, so while it runs the bench prints how far it has got about once a minute, for example `loop_transistor: 120 of 336 ns after 9 min`. Other transients that the benches run through moorclock/spice.py print the same line once they pass a minute. The figure comes from the progress value that ngspice writes to its output anyway, so it costs no simulation time and changes no result.
+It takes about 30 minutes on one core: by hand at commit 15e54bd (runs/loop/tt, with other benches running beside it) the whole transistor run took 1,245 s of CPU and the bench 1,587 s. It locked with 0.65 ps of static phase error and 1.320 mW, and the model differed from it by 10.2 % with fb leading (5.24 % with fb lagging on the settling run), all on the schematic (doc/loop_corners.rst). Most of that is one long transient, so while it runs the bench prints how far it has got about once a minute, for example `loop_transistor: 120 of 336 ns after 9 min`. Other transients that the benches run through moorclock/spice.py print the same line once they pass a minute. The figure comes from the progress value that ngspice writes to its output anyway, so it costs no simulation time and changes no result.
 
 Sign-off does not run that whole transistor loop. With both step signs it takes over 30 minutes at every corner, so the loop bench takes the specification's two-run form at each CI corner: a settling run on each step sign, and ten reference cycles with every block as transistors, started in lock (doc/loop_corners.rst). `make loop-whole CORNER=X` runs the whole transistor loop at both signs at any corner (about an hour of CPU), and `make loop-two-run CORNER=X` the form that sign-off uses (944 to 1,212 s of CPU a corner in the sign-off run of commit ad18870).
 
@@ -109,7 +109,7 @@ The corners are tt, ss_hot and ff_cold, which CI runs, and the crossings in moor
 | model_vs_transistor_tt.png | runs/loop/tt/phase_error_model.csv, phase_error_transistor.csv | `make loop` (or `make loop-whole`) |
 | phase_noise_tt.png | runs/model/tt/phase_noise_n16.csv | `make bench-model` |
 
-The tuning and phase-noise plots were drawn by `python -m moorclock.plots` (the commands of `make plots`) from the vco and model benches' CSV files in the sign-off run of commit ad18870. The phase-noise plot of that run names neither its carrier nor its band, and its legend reads "reference" for the regulator reference and V-to-I, so it is redrawn from the next sign-off run's model bench. The loop plots come from `make loop-whole CORNER=tt` at commit 641fcec, on the header ring, and have not been redrawn on the regulated ring.
+The tuning and phase-noise plots were drawn by `python -m moorclock.plots` (the commands of `make plots`) from the vco and model benches' CSV files in the sign-off run of commit ad18870. The phase-noise plot of that run names neither its carrier nor its band, and its legend reads "reference" for the regulator reference and V-to-I, so it is redrawn from the next sign-off run's model bench. The two loop plots come from `make loop` at commit 15e54bd (runs/loop/tt), on the regulated ring.
 
 Other run folders are named with `VCO_RUN`, `LOOP_RUN` and `MODEL_RUN`, for example `make plots LOOP_RUN=runs/mine/loop_tt`, and `PLOTS` draws only some of the plots, for example `make plots PLOTS=noise MODEL_RUN=build/signoff/moorclock/spec/model/tt` after a sign-off run. `NOISE_N` picks the ratio of the phase-noise plot. The folder of each run is printed in the plot's title, and the phase-noise plot also names its carrier (4 GHz at N = 16) and the band of 1 to 125 MHz over which the jitter is integrated.
 
