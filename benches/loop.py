@@ -6,7 +6,6 @@ import math
 import re
 import sys
 import time
-import tomllib
 import traceback
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from moorclock import measure, plots, spice  # noqa: E402
+from moorclock import measure, plots, results, spice  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "lpf", "vco", "vco_regulator", "div4", "div456", "outmux", "outbuf"]
 SETTLE_CELLS = ["bias", "pfd", "cp", "lpf"]
@@ -243,11 +242,11 @@ DIVIDER_START = {
 }
 
 
-def has_block(netlist, block, instance):
-    """True when the netlist's `block` subckt holds `instance` on transistors."""
-    if netlist is None:
+def has_block(text, block, instance):
+    """True when the flattened netlist `text` has a `block` subckt that holds `instance` on transistors."""
+    if text is None:
         return False
-    body = re.search(rf"^\s*\.subckt\s+{block}\s.*?^\s*\.ends", spice.flatten(netlist), re.I | re.M | re.S)
+    body = re.search(rf"^\s*\.subckt\s+{block}\s.*?^\s*\.ends", text, re.I | re.M | re.S)
     return body is not None and re.search(rf"^\s*{instance}\s", body.group(0), re.I | re.M) is not None
 
 
@@ -293,12 +292,13 @@ def deck(ctx, code, vctrl, tstop, ref_first=REF_START, release=None, tmax=TMAX, 
         lines += driven("hold", f"PWL(0 {{vdd}} {release - 20e-12:.6g} {{vdd}} {release:.6g} 0)")
     lines += driven("ref", reference or reference_source(ref_first))
     held = {"xpll.vctrl": f"{vctrl:.6g}", "xpll.xlpf.zero": f"{vctrl:.6g}"}
-    if has_block(netlist, "pfd", "nnuq"):
+    text = None if netlist is None else spice.flatten(netlist)
+    if has_block(text, "pfd", "nnuq"):
         held.update({"xpll.xpfd.uq": "0", "xpll.xpfd.dq": "0"})
-    if osdi is None and has_block(netlist, "vco", "nrpa"):
+    if osdi is None and has_block(text, "vco", "nrpa"):
         held["xpll.xvco.a"] = f"{RING_KICK:g}"
     options = "method=trap" if osdi is None else SETTLE_OPTIONS
-    if osdi is None and has_block(netlist, "div456", "nckbp"):
+    if osdi is None and has_block(text, "div456", "nckbp"):
         held.update({node: f"{vdd * level:.4g}" for node, level in DIVIDER_START.items()})
         # At ff_cold the dividers' floating nodes leak too little for the
         # operating point to converge, so every node gets 1 GOhm to ground.
@@ -856,23 +856,12 @@ def ten_cycle(ctx, code, vctrl, netlist, fitted, tmax=TMAX, step=TEN_CYCLE_STEP)
     return result
 
 
-CONFIGURATION = spice.ROOT / "signoff" / "moorclock.toml"
 EMITTED = {}
 
 
 def emit(name, value, fmt="{:.6g}"):
     spice.emit(name, value, fmt)
     EMITTED[name] = float(value)
-
-
-def spec_rows(path=CONFIGURATION):
-    """The [[spec]] rows of the project's configuration and the files it includes."""
-    data = tomllib.loads(Path(path).read_text())
-    rows = list(data.get("spec", []))
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows += spec_rows(spice.ROOT / name)
-    return rows
 
 
 def limit_misses(figures, rows, corner, bench="loop"):
@@ -1071,7 +1060,7 @@ def main():
     # each figure against its row
     misses = 0
     if args.limits:
-        lines, misses = limit_misses(EMITTED, spec_rows(), ctx.corner)
+        lines, misses = limit_misses(EMITTED, results.load_rows(), ctx.corner)
         for line in lines:
             print(line, flush=True)
     if problems:

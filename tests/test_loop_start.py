@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from moorclock import spice
+from moorclock import results, spice
 
 SPEC = importlib.util.spec_from_file_location("loop_bench", spice.ROOT / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
@@ -133,7 +133,7 @@ def test_rows_of_other_corners_and_unprinted_figures():
 
 
 def test_the_configuration_holds_the_loop_rows():
-    names = {row["name"] for row in loop.spec_rows() if row.get("figure", "").startswith("loop.")}
+    names = {row["name"] for row in results.load_rows() if row.get("figure", "").startswith("loop.")}
     assert {"static_phase_error", "model_agreement", "ten_cycle_frequency"} <= names
 
 
