@@ -207,6 +207,69 @@ def check_same_op(out, point, deck):
                                     f"{reference * 1e3:.4g} mA of the operating point run")
 
 
+# bias devices: tails, cascodes, mirrors, bleeds, the reference's fixed current, its mirror, the cascode-bias replica
+BIAS_DEVICES = ("nbp1", "nbn1", "nt1", "nb1", "nb2", "nt2", "nt2c", "npcb", "nrcb", "nrtb", "nfix", "nmir")
+
+
+def bias_margins(devices, voltages, saturation, names=BIAS_DEVICES):
+    """Margin of |vds| over |vdsat| of each named device, in V.
+
+    `devices` maps a device to its (drain, gate, source, ...) nodes, `voltages`
+    a node to its voltage and `saturation` a device to its vdsat.
+    """
+    margins = {}
+    for name in names:
+        if name not in devices:
+            raise spice.SimulationError(f"bias margin: no device {name} in the netlist")
+        drain, source = devices[name][0], devices[name][2]
+        for node in (drain, source):
+            if node not in voltages:
+                raise spice.SimulationError(f"bias margin: no voltage for node {node} of {name}")
+        if name not in saturation:
+            raise spice.SimulationError(f"bias margin: no vdsat for {name}")
+        values = (voltages[drain], voltages[source], saturation[name])
+        if not all(np.isfinite(value) for value in values):
+            raise spice.SimulationError(f"bias margin: {name} has a value that is not finite")
+        margins[name] = abs(voltages[drain] - voltages[source]) - abs(saturation[name])
+    return margins
+
+
+def least_margin(ends):
+    """(margin, device, end) of the least margin over {end: {device: margin}}."""
+    rows = [(margin, device, end) for end, margins in ends.items() for device, margin in margins.items()]
+    if not rows:
+        raise spice.SimulationError("bias margin: no margins")
+    return min(rows, key=lambda row: row[0])
+
+
+def bias_margin(ctx, vctrl, name, point):
+    """Margins of the bias devices at one control voltage, from an operating point of their own."""
+    ports, devices, _ = noise.parse_subckt(spice.flatten(ctx.netlist), CELL)
+    body = regulator(vctrl)
+    wiring = re.search(rf"^X1\s+(.*)\s+{CELL}\s*$", body, re.M).group(1).split()
+    if len(wiring) != len(ports):
+        raise spice.SimulationError(f"bias margin: X1 gives {len(wiring)} nodes to {len(ports)} ports")
+    top = dict(zip(ports, wiring))
+    nets = {node: top.get(node, f"x1.{node}") for device in BIAS_DEVICES if device in devices
+            for node in devices[device][0][:3]}
+    probes = sorted({f"v({net})" for net in nets.values() if net != "0"})
+    saved = [f"@n.x1.{device}[vdssat]" for device in BIAS_DEVICES if device in devices]
+
+    deck = f"margins_{name}"
+    out = ctx.run(deck, body + ".save all " + " ".join(saved) + "\n.op\n", vectors=["v(vring)"] + probes + saved)
+    vring = vector(out, "v(vring)", deck)[0]
+    if abs(vring - point["v(vring)"]) > SAME_OP * abs(point["v(vring)"]):
+        raise spice.SimulationError(f"{deck}: vring is {vring:.4f} V, not the {point['v(vring)']:.4f} V "
+                                    f"of the operating point run")
+    voltages = {node: 0.0 if net == "0" else vector(out, f"v({net})", deck)[0] for node, net in nets.items()}
+    saturation = {device: vector(out, f"@n.x1.{device}[vdssat]", deck)[0]
+                  for device in BIAS_DEVICES if device in devices}
+    margins = bias_margins({device: nodes for device, (nodes, _) in devices.items()}, voltages, saturation)
+    print(f"note: bias margin at vctrl {vctrl} V (mV): "
+          + ", ".join(f"{device} {1e3 * margin:.1f}" for device, margin in margins.items()), flush=True)
+    return margins
+
+
 def loop_gain(ctx, vctrl, name, point):
     # vsense carries the amplifier's input and the reference's supply, so the
     # break opens both paths back from vring. A T that is negative at low
@@ -316,7 +379,7 @@ def main():
         supply = supply_response(ctx, vctrl, name, point)
         density, parts = vring_noise(ctx, vctrl, name, sources, supply)
         ends[vctrl] = {"point": point, "loop": loop_gain(ctx, vctrl, name, point), "supply": supply,
-                       "noise": density, "parts": parts}
+                       "noise": density, "parts": parts, "margins": bias_margin(ctx, vctrl, name, point)}
 
     # level and tuning span
     low, high = (ends[vctrl]["point"]["v(vring)"] for vctrl in VCTRL_ENDS)
@@ -346,6 +409,11 @@ def main():
     spice.emit("headroom_mv", 1e3 * headroom)
     own = max(-end["point"]["i(vdd)"] - end["point"]["v(vring)"] / RING_LOAD_OHM for end in ends.values())
     spice.emit("own_current_ua", 1e6 * own)
+
+    # bias devices
+    least, device, end = least_margin({vctrl: ends[vctrl]["margins"] for vctrl in VCTRL_ENDS})
+    spice.emit("bias_margin_min_mv", 1e3 * least)
+    print(f"note: least bias margin: {device} at vctrl {end} V", flush=True)
 
     # noise
     worse = max(VCTRL_ENDS, key=lambda vctrl: ends[vctrl]["noise"])
