@@ -38,10 +38,22 @@ LARGEST = 5
 PD_FALL = 2e-9
 PD_EDGE = 100e-12
 PD_SOURCE_OHM = 1e3
-TSTOP = 600e-9
-MAX_STEP = 100e-12
-SETTLE_BAND = 0.01
-FINAL_WINDOW = 20e-9
+SETTLE_BAND = 1e-3
+STARTUP_NOTE_AT = 200e-9
+
+# The ring's frequency error is read from vring. Its largest sensitivity over
+# the CI corners, 6.7 % per 10 mV, is at ff_cold in band 15 between vctrl =
+# 0.2 and 0.283 V (tt 6.5, ss_hot 5.3 % per 10 mV). It is the vco bench's
+# tuning table over this bench's vring at the same vctrl, both from the
+# sign-off run of commit a4a9463.
+RING_SENSITIVITY = 6.7
+
+# The filters settle with up to 2 us once the bypass ends, and a ring still
+# moving at 4 us fails rather than reads settled. A 500 ps step gave the same
+# vring as 100 ps within 0.015 mV at ff_cold.
+TSTOP = 4e-6
+MAX_STEP = 500e-12
+FINAL_WINDOW = 400e-9
 
 # mismatch, at the top of the control range where the pass device has least room
 SEEDS = range(1, 21)
@@ -117,42 +129,56 @@ def rms_density(freq, density, band=NOISE_BAND):
     return float(np.sqrt(np.trapezoid(power, grid) / (high - low)))
 
 
-def settle_time(time, value, start, band=SETTLE_BAND, window=FINAL_WINDOW):
-    """Time after `start` at which `value` enters the band around its final value for good.
+class Unsettled(spice.SimulationError):
+    pass
 
-    The final value is the time average over the last `window`, and the band
-    is `band` times its magnitude either side. Returns the time and the final value.
+
+def ring_error(vring, settled, sensitivity=RING_SENSITIVITY):
+    """The ring's frequency error, relative, for vring against its settled value."""
+    vring = np.asarray(vring, dtype=float)
+    if not (np.isfinite(settled) and np.all(np.isfinite(vring))):
+        raise spice.SimulationError("ring error: vring or its settled value is not finite")
+    return sensitivity * (vring - settled)
+
+
+def settle_time(time, error, start, band=SETTLE_BAND, window=FINAL_WINDOW):
+    """Time after `start` at which a relative error enters +-band for good.
+
+    The run must end settled: inside the band over the last `window`, and at
+    its end no further out than at the window's start unless within a
+    quarter of the band. Otherwise Unsettled is raised.
     """
     time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.shape != time.shape or time.size < 2:
-        raise spice.SimulationError("settling: time and value differ in shape or hold fewer than two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+    error = np.asarray(error, dtype=float)
+    if time.ndim != 1 or error.shape != time.shape or time.size < 2:
+        raise spice.SimulationError("settling: time and error differ in shape or hold fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
         raise spice.SimulationError("settling: a value is not finite")
     if np.any(np.diff(time) <= 0):
         raise spice.SimulationError("settling: time does not rise")
+    if not band > 0:
+        raise spice.SimulationError(f"settling: band {band} is not positive")
     end = time[-1]
     if not time[0] <= start < end - window:
         raise spice.SimulationError(f"settling: start {start * 1e9:.3g} ns leaves no room before the final window")
 
-    tail = time >= end - window
-    final = float(np.trapezoid(value[tail], time[tail]) / (end - time[tail][0]))
-    limit = band * abs(final)
-    if limit == 0:
-        raise spice.SimulationError("settling: final value is zero, so there is no band")
+    tail = np.abs(error[time >= end - window])
+    if np.any(tail > band):
+        raise Unsettled(f"the ring is still {100 * tail.max():.3f} % from its settled frequency in the last "
+                        f"{window * 1e9:g} ns of {end * 1e9:g} ns, outside {100 * band:g} %")
+    if tail[-1] > max(tail[0], band / 4):
+        raise Unsettled(f"the ring moves away from its settled frequency at the end of the run "
+                        f"({100 * tail[0]:.4f} to {100 * tail[-1]:.4f} %)")
 
     after = time >= start
-    t, v = time[after], value[after]
-    outside = np.abs(v - final) > limit
-    if np.any(outside[t >= end - window]):
-        raise spice.SimulationError(f"settling: the node leaves the {100 * band:g} % band in the last "
-                                    f"{window * 1e9:g} ns, so it never settles")
+    t, e = time[after], error[after]
+    outside = np.abs(e) > band
     if not outside.any():
-        return 0.0, final
+        return 0.0
     k = np.nonzero(outside)[0][-1]
-    edge = final + np.sign(v[k] - final) * limit
-    entry = t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    return float(entry - start), final
+    edge = np.sign(e[k]) * band
+    entry = t[k] + (edge - e[k]) * (t[k + 1] - t[k]) / (e[k + 1] - e[k])
+    return float(entry - start)
 
 
 # ---- decks
@@ -334,7 +360,23 @@ def vring_noise(ctx, vctrl, name, sources, supply):
     return rms_density(freq, total), {local: rms_density(freq, part) for local, part in parts.items()}
 
 
+def has_node(ctx, node):
+    """True if a device of the regulator's subcircuit connects to `node`."""
+    body = re.search(rf"^\s*\.subckt\s+{CELL}\s.*?^\s*\.ends", spice.flatten(ctx.netlist), re.I | re.M | re.S)
+    if body is None:
+        raise spice.SimulationError(f"the netlist has no subckt {CELL}")
+    return re.search(rf"^\s*[a-z]\w*\s(?:[^$\n]*\s)?{node}(?:\s|$)", body.group(0), re.I | re.M) is not None
+
+
 def startup(ctx, vdd):
+    """Time from pd falling until the ring is within SETTLE_BAND of its settled frequency.
+
+    The settled frequency is that of vring at the operating point with pd low.
+    The ring's error at the end of the bypass and at STARTUP_NOTE_AT is printed.
+    """
+    settled = operating_point(ctx, VCTRL_STARTUP, f"{int(round(VCTRL_STARTUP * 1000))}mv")["v(vring)"]
+    bypass = has_node(ctx, "byp")
+    probes = ["v(pd)", "v(vring)"] + (["v(x1.byp)"] if bypass else [])
     pwl = f"0 {{vdd}} {PD_FALL:g} {{vdd}} {PD_FALL + PD_EDGE:g} 0"
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -346,22 +388,57 @@ X1 vdd 0 pd vctrl ib_vco vring vring {CELL}
 Rload vring 0 {RING_LOAD_OHM}
 .tran 10p {TSTOP:g} 0 {MAX_STEP:g}
 """
-    out = ctx.run("startup", body, tstop=TSTOP, vectors=["v(pd)", "v(vring)"])
+    out = ctx.run("startup", body, tstop=TSTOP, vectors=probes)
     time = vector(out, "time", "startup")
     falls = measure.crossings(time, vector(out, "v(pd)", "startup"), 0.5 * vdd, "fall")
     if falls.size != 1:
         raise spice.SimulationError(f"startup: pd made {falls.size} falling edges, not 1")
-    settled, final = settle_time(time, vector(out, "v(vring)", "startup"), falls[0])
-    if final < DEAD_VRING:
-        raise spice.SimulationError(f"startup: vring ends at {final:.3f} V, the dead state (below {DEAD_VRING} V)")
-    return settled, final
+    vring = vector(out, "v(vring)", "startup")
+    error = ring_error(vring, settled)
+
+    # error at the end of the bypass and at the note's time
+    moments = []
+    if bypass:
+        ends = measure.crossings(time, vector(out, "v(x1.byp)", "startup"), 0.5 * vdd, "fall")
+        ends = ends[ends > falls[0]]
+        if ends.size == 0:
+            raise spice.SimulationError("startup: the bypass never ends (byp stays high)")
+        moments.append((f"at the end of the bypass, {(ends[0] - falls[0]) * 1e9:.1f} ns after pd falls", ends[0]))
+    else:
+        print(f"note: startup: {CELL} has no node byp, so the end of the bypass is not read", flush=True)
+    moments.append((f"{STARTUP_NOTE_AT * 1e9:g} ns after pd falls", falls[0] + STARTUP_NOTE_AT))
+    for what, at in moments:
+        print(f"note: startup: the ring is {100 * np.interp(at, time, error):+.4f} % from its settled "
+              f"frequency {what}", flush=True)
+    print(f"note: startup: vring ends {1e3 * (vring[-1] - settled):+.4f} mV from its operating point "
+          f"({settled:.4f} V at vctrl {VCTRL_STARTUP} V), {100 * error[-1]:+.4f} % of the ring's frequency "
+          f"at {RING_SENSITIVITY:g} % per 10 mV", flush=True)
+    return settle_time(time, error, falls[0])
+
+
+def three_sigma_low(values):
+    """Mean less three sample standard deviations."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise spice.SimulationError("three sigma: needs at least three finite values")
+    return float(values.mean() - 3 * values.std(ddof=1))
 
 
 def mismatch_main(ctx, vdd):
     shifts, margins = mismatch(ctx, vdd)
+    print(f"note: mismatch over {shifts.size} seeds at vctrl {MC_VCTRL} V: vring shifts by "
+          f"{1e3 * shifts.mean():+.2f} mV on average with {1e3 * np.std(shifts, ddof=1):.2f} mV sigma; "
+          f"pass margin {1e3 * margins.mean():.1f} mV on average with {1e3 * np.std(margins, ddof=1):.2f} mV sigma",
+          flush=True)
+    spice.emit("vring_mc_mean_mv", 1e3 * shifts.mean())
     spice.emit("vring_mc_sigma_mv", 1e3 * np.std(shifts, ddof=1))
     spice.emit("vring_mc_worst_mv", 1e3 * shifts[np.argmax(np.abs(shifts))])
     spice.emit("headroom_mc_worst_mv", 1e3 * margins.min())
+
+    # Twenty seeds reach about two sigma at their worst, and which seed is
+    # worst changes with any edit, so the row takes the mean less three sigma
+    # of the margins, the 0.13 % point if the spread is normal.
+    spice.emit("headroom_mc_3sigma_mv", 1e3 * three_sigma_low(margins))
 
 
 def main():
@@ -423,14 +500,12 @@ def main():
           + ", ".join(f"{local} {1e9 * value:.3g}" for local, value in parts), flush=True)
 
     # start-up
-    settled, final = startup(ctx, vdd)
-    spice.emit("startup_ns", 1e9 * settled)
-
-    # The final value is the mean of the last 20 ns, and vring can still be
-    # creeping then, so we print how far it is from the operating point.
-    target = operating_point(ctx, VCTRL_STARTUP, f"{int(round(VCTRL_STARTUP * 1000))}mv")["v(vring)"]
-    print(f"note: startup: vring ends at {final:.4f} V, {1e3 * (final - target):+.1f} mV from its "
-          f"operating point at vctrl {VCTRL_STARTUP} V", flush=True)
+    # A ring that has not settled by the end of the run leaves its figure out,
+    # so its row fails, and the figures above still stand.
+    try:
+        spice.emit("startup_ns", 1e9 * startup(ctx, vdd))
+    except Unsettled as error:
+        print(f"FAILED startup_ns: {error}", file=sys.stderr, flush=True)
 
 
 def mismatch(ctx, vdd):
