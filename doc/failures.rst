@@ -274,3 +274,8 @@ ISF run with too few clean kicks
 --------------------------------
 
 In the sign-off run of commit 81244cd the model bench at ss_hot stopped its jitter budget with "only 19 kicks have clean fits, 20 are needed". The ISF runs had gone from 200 to 100 steps a cycle to save CPU, and at N = 16 the solver's own error spoiled the parabola fits around five of the 24 kicks. The kick run is now repeated once at 200 steps a cycle when too few fits are clean, with the first run's log kept as isf_n16_unclean.log. By hand at ss_hot (runs/final_fix/model_ss_hot) the repeated run gave 3.043 ps of jitter, and the bench took 394 s of CPU.
+
+Regulator ringing with the reference current lowered when cold
+---------------------------------------------------------------
+
+In a band-drift study on a scratch copy of the vco block (doc/attempts/band_drift_3.rst), the reference's fixed and tuning currents were scaled with temperature and pinned to their built values at 125 C, so at -40 C they fell to 0.44 to 0.62 of the built ones. At 0.735 V and -40 C the regulator then rang at about 105 MHz, the ring's frequency swung by ±0.07 % without decaying, and the vco bench's drift check stopped at ss_hot because its window never settled. Fix: the shares are pivoted at 25 C (doc/attempts/band_drift_2.rst), where the cold currents stay at 0.66 to 0.81 of the built ones and every drift run settled, though one window at -40 C and 0.735 V still needed its settling doubled at each corner.
