@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator testbench: band map, tuning range, band overlap and reach, power, drift, supply pushing, headroom."""
+"""Oscillator testbench: band map, tuning range, overlap and reach, power, drift, supply pushing and steps, headroom."""
 
 import copy
 import csv
@@ -938,6 +938,144 @@ def supply_pushing(ctx, curves, sink):
     return found
 
 
+# Supply step: the vco's supply steps down by 35 mV with a 1 ns edge and back
+# up 210 ns later, in one run at each end of the control range, in the band
+# that holds 5 GHz best. Each step is judged by the ring's frequency over 20
+# ns of whole cycles centred 200 ns after the edge starts, against the 20 ns
+# just before the edge, so the window after the step down is the reference
+# of the step back up. At vctrl = 0.2 V the ring is still moving there,
+# by about 0.005 % in 20 ns at tt, and that share is printed.
+SUPPLY_STEP = 0.035
+SUPPLY_EDGE = 1e-9
+SUPPLY_AFTER = 200e-9
+SUPPLY_WINDOW = 20e-9
+
+# From the operating point the running ring slows by about 0.004 % from 10
+# to 40 ns at tt, with about 10 ns, and what is left at the first edge
+# reaches the figure. So the run settles 30 ns, and the halves of the window
+# before the step down must agree within a tenth of the row's 0.03 %. At a
+# 5 ps step the edges of ck scatter by about 0.2 ps about a straight line,
+# which puts about 0.0016 % of noise between the halves.
+SUPPLY_SETTLE = 30e-9
+SUPPLY_SETTLED = 3e-5
+
+# A 5 ps step read the same errors as 2.5 ps within 0.001 % at tt, since
+# the frequency comes from a fit to every edge in the window. Longer steps
+# stride over ck's edges (the note on MAX_STEP): 6 ps at tt and 4 ps at
+# ff_cold stopped with "timestep too small" within the first 3 ns. So a run
+# that stops is repeated at the next step of the list, and the next run
+# starts from the step that served.
+SUPPLY_MAX_STEPS = (5e-12, 3.5e-12, MAX_STEP)
+
+
+def fitted_frequency(rises):
+    """Frequency of a line fitted to rising edges against their cycle count.
+
+    The fit has a term that alternates from cycle to cycle, because div4
+    loads alternate cycles differently, and takes whole pairs of cycles.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if (rises.size - 1) % 2:
+        rises = rises[:-1]
+    if rises.size < 5:
+        raise ValueError("fewer than four whole cycles")
+    count = np.arange(rises.size, dtype=float)
+    matrix = np.column_stack([np.ones_like(count), count, (-1.0) ** count])
+    coef, *_ = np.linalg.lstsq(matrix, rises, rcond=None)
+    if not coef[1] > 0:
+        raise ValueError("edges do not advance")
+    return 1.0 / coef[1]
+
+
+def window_frequency(rises, start, stop):
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < 5:
+        raise spice.SimulationError(f"the ring made {inside.size} rising edges from {start * 1e9:.5g} to "
+                                    f"{stop * 1e9:.5g} ns, so it has stopped")
+    return fitted_frequency(inside)
+
+
+def step_error(rises, edge, after=SUPPLY_AFTER, window=SUPPLY_WINDOW):
+    """The ring's frequency `after` a supply edge, and its move before the edge, both relative.
+
+    The frequency is taken against the window just before the edge, and the
+    move is the second half of that window against the first.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 2 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise spice.SimulationError("supply step: the rising edges are not finite times in order")
+    first = window_frequency(rises, edge - window, edge - window / 2)
+    last = window_frequency(rises, edge - window / 2, edge)
+    before = window_frequency(rises, edge - window, edge)
+    centre = edge + after
+    return window_frequency(rises, centre - window / 2, centre + window / 2) / before - 1, last / first - 1
+
+
+def supply_step_run(ctx, name, code, vctrl, sink, max_steps=SUPPLY_MAX_STEPS):
+    """(step, error, move before the edge) for the step down and the step back up, and the time step used."""
+    vdd = ctx["vdd"]
+    settle = SUPPLY_SETTLE
+    steps_left = list(max_steps)
+    for attempt in range(SETTLE_RETRIES):
+        down = settle + SUPPLY_WINDOW
+        up = down + SUPPLY_AFTER + SUPPLY_WINDOW / 2
+        tstop = on_grid(up + SUPPLY_AFTER + SUPPLY_WINDOW / 2 + 1e-9)
+        low = vdd - SUPPLY_STEP
+        levels = [(0.0, vdd), (down, vdd), (down + SUPPLY_EDGE, low), (up, low), (up + SUPPLY_EDGE, vdd)]
+        supply = [f"Vvco vddvco 0 PWL({pwl(levels)})"]
+        steps = [{"code": code, "vctrl": vctrl, "start": 0.0, "window": settle, "stop": tstop}]
+        while True:
+            max_step = steps_left[0]
+            try:
+                out = ctx.run(name, deck(ctx, steps, tstop, max_step, sink, supply, saves=("v(ck)",)),
+                              tstop=tstop, vectors=["v(ck)"])
+                break
+            except spice.SimulationError:
+                log = ctx.dir / f"{name}.log"
+                if len(steps_left) == 1 or not log.exists() or "Timestep too small" not in log.read_text():
+                    raise
+                print(f"note: {name} repeated at a {steps_left[1] * 1e12:g} ps step, the solver stopped at "
+                      f"{max_step * 1e12:g} ps (see {log.name})", flush=True)
+                steps_left.pop(0)
+        rises = measure.crossings(out["time"], out["v(ck)"], vdd / 2, "rise")
+        error, moved = step_error(rises, down)
+        if abs(moved) <= SUPPLY_SETTLED:
+            return [(-SUPPLY_STEP, error, moved), (SUPPLY_STEP, *step_error(rises, up))], max_step
+        print(f"note: {name}: the ring moves {100 * moved:+.4f} % in the {SUPPLY_WINDOW * 1e9:g} ns before "
+              f"the step down, settle doubled", flush=True)
+        settle *= 2
+    raise Unsettled(f"{name}: the ring still moves {100 * moved:+.4f} % in the {SUPPLY_WINDOW * 1e9:g} ns before "
+                    f"the step down after {settle / 2 * 1e9:g} ns of settling")
+
+
+def worst_step(errors):
+    """Largest magnitude of the step errors in {case: error}."""
+    values = np.array(list(errors.values()), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise spice.SimulationError("supply step: no errors, or one that is not finite")
+    return float(np.abs(values).max())
+
+
+def supply_step(ctx, curves, sink):
+    """Frequency error 200 ns after each step, percent, as {(end vctrl, step in V): error}."""
+    code, _ = lock_point(curves, PUSH_TARGET)
+    found = {}
+    max_steps = SUPPLY_MAX_STEPS
+    for end in PUSH_VCTRL:
+        name = f"supply_step_{1000 * end:.0f}mv"
+        cases, max_step = supply_step_run(ctx, name, code, end, sink, max_steps)
+
+        # the next run starts at the step that served
+        max_steps = max_steps[max_steps.index(max_step):]
+        for step, error, moved in cases:
+            found[(end, step)] = 100.0 * error
+            print(f"note: supply step band {code}, vctrl {end:g} V, vdd {1000 * step:+.0f} mV: "
+                  f"{100.0 * error:+.5f} % {SUPPLY_AFTER * 1e9:g} ns after the edge, the ring moving "
+                  f"{100.0 * moved:+.4f} % in the {SUPPLY_WINDOW * 1e9:g} ns before it "
+                  f"(run {name}, {max_step * 1e12:g} ps step)", flush=True)
+    return found
+
+
 # Pass device headroom at the worst point: low supply, hot, top of the
 # control range and the largest band current (code 0)
 PASS = "npass"
@@ -1116,6 +1254,14 @@ def main():
     spice.emit("supply_pushing_10mhz_pct", max(scaled[10e6] for scaled in found.values()))
     spice.emit("supply_pushing_pct", max(max(scaled.values()) for scaled in found.values()))
     print(f"note: pushing done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
+
+    # A ring that is not settled before a step leaves the figure out, so its
+    # row fails, and the headroom below is still measured.
+    try:
+        spice.emit("supply_step_pct", worst_step(supply_step(ctx, curves, sink)))
+    except Unsettled as error:
+        print(f"FAILED supply_step_pct: {error}", file=sys.stderr, flush=True)
+    print(f"note: supply step done, {spice.cpu_seconds():.0f} s of CPU", flush=True)
 
     # A ring without a pass device has no headroom to measure. Its figure is
     # left out, so its row fails, and the figures above still stand.
