@@ -279,3 +279,15 @@ Regulator ringing with the reference current lowered when cold
 ---------------------------------------------------------------
 
 In a band-drift study on a scratch copy of the vco block (doc/attempts/band_drift_3.rst), the reference's fixed and tuning currents were scaled with temperature and pinned to their built values at 125 C, so at -40 C they fell to 0.44 to 0.62 of the built ones. At 0.735 V and -40 C the regulator then rang at about 105 MHz, the ring's frequency swung by ±0.07 % without decaying, and the vco bench's drift check stopped at ss_hot because its window never settled. Fix: the shares are pivoted at 25 C (doc/attempts/band_drift_2.rst), where the cold currents stay at 0.66 to 0.81 of the built ones and every drift run settled, though one window at -40 C and 0.735 V still needed its settling doubled at each corner.
+
+Regulator start-up, mismatch margin and supply step
+---------------------------------------------------
+
+The ring misses 0.1 % of its settled frequency long after the bypass
+   The regulator bench now reads the ring's frequency from vring at 6.7 % per 10 mV and waits until it stays within 0.1 % of its value at the operating point. At commit 98254da (schematic, runs/bench/regulator_X by hand) it takes 171 ns at tt and 1.73 us at ff_cold, and at ss_hot the bench's 4 us run still ends 0.56 % slow, so its figure is left out; a 10 us run of the same deck at a 1 ns step settles at 9.1 us. At ss_hot the ring is 2.56 % slow at the end of the bypass (224 ns after pd) because vbf ends it 9.3 mV short and then creeps up with the 80 kHz filter; at ff_cold vring overshoots by 0.5 mV (0.36 % fast at 200 ns) and comes back with about 1 us. Cause: the NMOS bypass switches and the filters' 0.4 and 2 us time constants (R-26). Not mended yet.
+
+The pass device's margin is negative at three sigma of mismatch
+   In the regulator_mc run at commit 98254da (20 seeds, vctrl = 0.45 V, schematic) vring moves by -10.7, -7.2 and -18.2 mV on average with 50.4, 46.9 and 59.3 mV one sigma at tt, ss_hot and ff_cold, and the pass margin less three sigma is -20.0, -73.6 and 16.6 mV, while the worst seed keeps 59.7, 4.0 and 112.2 mV. Cause: every matched device of the regulator is a single instance (R-17). Not mended yet.
+
+The ring stays 0.13 % slow 200 ns after a 35 mV supply step
+   In the vco bench's supply-step runs at tt (commit 9d81a6d, schematic, runs/bench/stepD_tt_5ps, band 5 from the tuning table of the sign-off run of commit a4a9463) the ring is -0.132 % off 200 ns after the step down at vctrl = 0.45 V and -0.073 % at 0.2 V. At 0.2 V it is still falling by 0.0033 % in 20 ns when vdd returns, so the step back up reads only +0.004 % there (+0.090 % at 0.45 V). Runs of the step down alone (the same deck up to 211 ns after the edge, runs/bench/stepC_ss_hot and stepC_ff_cold) gave -0.147 % at ss_hot and -0.110 % at ff_cold at 0.45 V, and -0.045 and -0.080 % at 0.2 V. Cause: the regulator's bias mirrors carry vdd into its tails and its reference (R-27). Not mended yet.
