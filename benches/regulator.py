@@ -41,11 +41,12 @@ PD_SOURCE_OHM = 1e3
 SETTLE_BAND = 1e-3
 STARTUP_NOTE_AT = 200e-9
 
-# The ring's frequency error is read from vring. Its largest sensitivity over
-# the CI corners, 6.7 % per 10 mV, is at ff_cold in band 15 between vctrl =
-# 0.2 and 0.283 V (tt 6.5, ss_hot 5.3 % per 10 mV). It is the vco bench's
-# tuning table over this bench's vring at the same vctrl, both from the
-# sign-off run of commit a4a9463.
+# The ring's frequency error is read from vring, relative, per volt. Its
+# largest sensitivity over the CI corners, 6.7 % per 10 mV, is at ff_cold in
+# band 15 between vctrl = 0.2 and 0.283 V (tt 6.5, ss_hot 5.3 % per 10 mV).
+# It is the vco bench's tuning table from the sign-off run of commit a4a9463
+# over this bench's vring at the table's four levels of vctrl, from
+# operating points at that commit.
 RING_SENSITIVITY = 6.7
 
 # The filters settle with up to 2 us once the bypass ends, and a ring still
