@@ -278,7 +278,7 @@ In the sign-off run of commit 81244cd the model bench at ss_hot stopped its jitt
 Regulator ringing with the reference current lowered when cold
 ---------------------------------------------------------------
 
-In a band-drift study on a scratch copy of the vco block (doc/attempts/band_drift_3.rst), the reference's fixed and tuning currents were scaled with temperature and pinned to their built values at 125 C, so at -40 C they fell to 0.44 to 0.62 of the built ones. At 0.735 V and -40 C the regulator then rang at about 105 MHz, the ring's frequency swung by ±0.07 % without decaying, and the vco bench's drift check stopped at ss_hot because its window never settled. Fix: the shares are pivoted at 25 C (doc/attempts/band_drift_2.rst), where the cold currents stay at 0.66 to 0.81 of the built ones and every drift run settled, though one window at -40 C and 0.735 V still needed its settling doubled at each corner.
+In a band-drift study on a scratch copy of the vco block (doc/attempts/band_drift_3.rst), the reference's fixed and tuning currents were scaled with temperature and pinned to their built values at 125 C, so at -40 C they fell to 0.44 to 0.62 of the built ones. At 0.735 V and -40 C, after the drift run's step to vctrl = 0.45 V, the regulator rang at about 105 MHz and the ring's frequency swung by ±0.07 % with no visible decay over the last 35 ns of the run, so the vco bench's drift check stopped at ss_hot because its window never settled. Started at its operating point with no step, the same point swings by only ±0.025 % (±0.037 % on the built block), so the step excites a lightly damped mode. Fix: the shares are pivoted at 25 C (doc/attempts/band_drift_2.rst), where the cold currents stay at 0.66 to 0.81 of the built ones and every drift run settled, though one window at -40 C and 0.735 V still needed its settling doubled at each corner. The regulator bench was not run on the pinned copy, so its phase margin there is not known.
 
 Regulator start-up, mismatch margin and supply step
 ---------------------------------------------------
