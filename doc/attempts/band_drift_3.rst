@@ -108,13 +108,18 @@ Pinning the hot end keeps the headroom and the hot band map exactly as
 built, and the drift margin stays positive at every corner. The cost moves
 to the cold side, in three ways.
 
-- The reference current at -40 C is 0.44 to 0.62 of the built one, and the
-  regulator then rings at about 105 MHz at 0.735 V. The frequency swing is
-  small, but the loop is no longer settled, and the vco bench stops on it at
-  ss_hot. A likely cause is the reference's own pole. The reference runs
-  from vring, so it sits inside the regulator's loop, and its replica's pole
-  moves down with its current. The regulator bench was not run on this copy,
-  so its phase margin there was not measured.
+- The reference current at -40 C is 0.44 to 0.62 of the built one, and
+  after a step of vctrl the regulator rings at about 105 MHz at 0.735 V. The
+  frequency swing is small, but it does not die out within the bench's
+  settling, and the vco bench stops on it at ss_hot. Started at its
+  operating point with no step, the same point (ss, 0.735 V, -40 C, band 1,
+  0.45 V, runs/drift_helper/wob2_ideal3_ss) swings by ±0.025 % over 40 ns,
+  and the built block by ±0.037 % (runs/drift_helper/wob2_base_ss), so the
+  step excites a lightly damped mode rather than a steady oscillation. A
+  likely cause is the reference's own pole. The reference runs from vring,
+  so it sits inside the regulator's loop, and its replica's pole moves down
+  with its current. The regulator bench was not run on this copy, so its
+  phase margin there was not measured.
 - Every band tunes less when cold, because the tuning current falls further
   than the fixed one. The overlap falls from 15.1 to 10.2 % at ff_cold and
   from 12.4 to 9.9 % at tt, and the least local gain at ff_cold is 0.59 /V
