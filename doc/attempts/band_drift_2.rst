@@ -156,7 +156,19 @@ and 125 C falls by about 30 mV at every corner (80.8, 72.2 and 87.7 mV
 built). The regulator's mismatch bench kept only 4.0 mV at ss_hot in the
 sign-off run of commit a4a9463, so a hot operating point that moves up this
 far would leave that row short unless the regulator gains room. The
-regulator benches were not run on this copy.
+regulator's mismatch bench was not run on this copy.
+
+The regulator bench as committed at 98254da (copied to
+runs/drift_helper/regulator_head.py) was run on the same circuit with the
+shares written in as numbers (runs/drift_helper/reg_a2_X, about 8 s of CPU
+a corner). At tt every figure is the built block's. At ss_hot the pass
+margin falls from 68.5 to 37.9 mV, the rejection at 10 MHz from 42.8 to
+36.7 dB, the loop gain at 10 MHz from 13.2 to 12.9 dB, and noise_vring_nv
+rises from 6.45 to 6.68 nV/rtHz. At ff_cold the phase margin falls from
+64.1 to 59.2 deg and the noise rises from 5.64 to 5.96 nV/rtHz. Start-up
+reads as on the built block in that bench (0.66 % off after 4 us at ss_hot,
+1565 ns at ff_cold against 1727 ns), so the shares add no start-up failure
+of their own.
 
 Next
 ----
