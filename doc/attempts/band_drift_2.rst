@@ -1,5 +1,5 @@
 band_drift, attempt 2: ideal temperature shares in both reference currents
-=========================================================================
+==========================================================================
 
 The first attempt left vring falling by 20 to 39 mV from -40 to 125 C, and
 a band calibrated hot ran 15 to 22 % fast when held cold. Here we keep the
