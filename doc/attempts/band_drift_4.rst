@@ -176,7 +176,9 @@ holds at every corner: +6.9 % at tt, +5.0 % at ss_hot, where attempt 2 had
 +1.5 % and its worst case was band 1 at the bottom end, and the same
 +8.25 % at ff_cold, set by the same case (band 14 held at 0.735 V and
 125 C). Overlap, reach and local gain stay close to attempt 2's, with the
-reach at ss_hot down from 6.5 to 5.9 %.
+reach at ss_hot down from 6.5 to 5.9 %. The bandwidth stays within 8.38 to
+13.11 MHz and the phase margin at 50.5 deg or more, against attempt 2's
+7.70 MHz and 47.9 deg at ff_cold.
 
 The core costs no noise that the bench can see. Its copy and the
 subtracted bias current reach na only through the 80 kHz filter, the
