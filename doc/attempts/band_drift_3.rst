@@ -35,7 +35,7 @@ share_fixed=0.89 --param share_tune=1.56 --param pivot=125 --headroom``
 (runs/drift_helper/a3_model_X), as in attempt 2.
 
 At ss_hot the drift check stopped. In its held run at 0.735 V and -40 C,
-band 1 at vctrl = 0.45 V never settled: its frequency swings by ±0.07 % with
+band 1 at vctrl = 0.45 V never settled. Its frequency swings by ±0.07 % with
 a period of 9.5 ns (about 105 MHz) and keeps that amplitude after the
 settling time is doubled twice, so each window reads 0.12 % of drift against
 the bench's 0.1 %. At tt and ff_cold the same swing cost a repeat at 0.735 V

@@ -19,9 +19,9 @@ copy of the bias current from it:
 - a PTAT core of two lvt NMOS at a density ratio of 8 (one device of 4 fins
   against eight repeated ones) over 17 kOhm, with a PMOS mirror and a
   start-up like vref's, gives 3.7, 4.7 and 6.5 uA at -40, 25 and 125 C (tt,
-  0.665 V, on its own);
+  0.665 V, on its own).
 - a PMOS of 96 fins copies twelve times that into an NMOS diode, and an
-  NMOS of 4 fins on vbn takes about 20 uA of bias current off the same node;
+  NMOS of 4 fins on vbn takes about 20 uA of bias current off the same node.
 - the diode (7 fins) has its gate filtered at 80 kHz (400 kOhm and 5 pF)
   with a bypass switch on byp, like the fixed filter, and an NMOS of 8 fins
   on the filtered node sinks the fixed current from na in place of Nfix.
@@ -172,10 +172,10 @@ What it showed
 --------------
 
 The core gives the share that attempt 2 asked for, and the drift margin
-holds at every corner: +6.9 % at tt, +5.0 % at ss_hot, where attempt 2 had
-+1.5 % and its worst case was band 1 at the bottom end, and the same
-+8.25 % at ff_cold, set by the same case (band 14 held at 0.735 V and
-125 C). Overlap, reach and local gain stay close to attempt 2's, with the
+holds at every corner. It is +6.9 % at tt and +5.0 % at ss_hot, where
+attempt 2 had +1.5 % with band 1 at the bottom end as its worst case. At
+ff_cold it is the same +8.25 %, set by the same case (band 14 held at
+0.735 V and 125 C). Overlap, reach and local gain stay close to attempt 2's, with the
 reach at ss_hot down from 6.5 to 5.9 %. The bandwidth stays within 8.38 to
 13.11 MHz and the phase margin at 50.5 deg or more, against attempt 2's
 7.70 MHz and 47.9 deg at ff_cold.
