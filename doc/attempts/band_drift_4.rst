@@ -16,13 +16,13 @@ a share of 0.89, which gives 26.5, 35.6 and 52.9 uA, a rise of 2.0 times. A
 plain PTAT core rises by only 1.75 times, so the scratch copy subtracts a
 copy of the bias current from it:
 
-- a PTAT core of two lvt NMOS at a density ratio of 8 (one device of 4 fins
+- A PTAT core of two lvt NMOS at a density ratio of 8 (one device of 4 fins
   against eight repeated ones) over 17 kOhm, with a PMOS mirror and a
   start-up like vref's, gives 3.7, 4.7 and 6.5 uA at -40, 25 and 125 C (tt,
   0.665 V, on its own).
-- a PMOS of 96 fins copies twelve times that into an NMOS diode, and an
+- A PMOS of 96 fins copies twelve times that into an NMOS diode, and an
   NMOS of 4 fins on vbn takes about 20 uA of bias current off the same node.
-- the diode (7 fins) has its gate filtered at 80 kHz (400 kOhm and 5 pF)
+- The diode (7 fins) has its gate filtered at 80 kHz (400 kOhm and 5 pF)
   with a bypass switch on byp, like the fixed filter, and an NMOS of 8 fins
   on the filtered node sinks the fixed current from na in place of Nfix.
 
