@@ -191,7 +191,11 @@ Three things fail.
   no fast-charge branch, so at tt the ring takes 908 ns to come within 0.1 %
   against the built 171 ns, and at ff_cold the solver stops at 3.3 ns, just
   after pd falls, on node ib_vco. A first cut with 100 kOhm and 20 pF was
-  still 5.2 % off after 4 us at tt (runs/drift_helper/reg_t4_tt).
+  still 5.2 % off after 4 us at tt (runs/drift_helper/reg_t4_tt). At the end
+  of the bypass the filtered node sits 0.6 mV below the diode at tt and then
+  follows it at 2 us. A PMOS beside the bypass switch made it worse (2222 ns
+  at tt, runs/drift_helper/reg_t7_tt), so the switch's drop is not the whole
+  cause, and the solver still stopped at ff_cold.
 - Headroom at ss_hot. As in attempt 2, vring rises at 125 C, and the pass
   device keeps 38 mV in the regulator bench (68.5 built) and 39.4 mV in the
   vco bench (72.2 built). Rejection at 10 MHz falls by 6 dB there with it.
