@@ -291,3 +291,6 @@ The pass device's margin is negative at three sigma of mismatch
 
 The ring stays 0.13 % slow 200 ns after a 35 mV supply step
    In the vco bench's supply-step runs at tt (commit 9d81a6d, schematic, runs/bench/stepD_tt_5ps, band 5 from the tuning table of the sign-off run of commit a4a9463) the ring is -0.132 % off 200 ns after the step down at vctrl = 0.45 V and -0.073 % at 0.2 V. At 0.2 V it is still falling by 0.0033 % in 20 ns when vdd returns, so the step back up reads only +0.004 % there (+0.090 % at 0.45 V). Runs of the step down alone (the same deck up to 211 ns after the edge, runs/bench/stepC_ss_hot and stepC_ff_cold) gave -0.147 % at ss_hot and -0.110 % at ff_cold at 0.45 V, and -0.045 and -0.080 % at 0.2 V. Cause: the regulator's bias mirrors carry vdd into its tails and its reference (R-27). Not mended yet.
+
+PTAT share of the reference slows the regulator's start-up
+   In the band-drift study's transistor fixed share (doc/attempts/band_drift_4.rst, scratch copy, regulator bench of commit 98254da) the PTAT copy reaches the fixed sink through its own 80 kHz filter, whose node sits 0.6 mV below its diode when the 200 ns bypass ends. The ring then takes 908 ns to come within 0.1 % at tt (171 ns on the built block), and at ff_cold the solver stops 1.2 ns after pd falls. A PMOS beside the bypass switch made it worse (2222 ns at tt). Not mended yet.
