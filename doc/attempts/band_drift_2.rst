@@ -146,12 +146,13 @@ rises from 6.7 to 10.0 %, because at 125 C the tuning current gains more than
 the fixed one, so each band tunes further. The least drift margin is at
 ss_hot in band 1, next to the largest band step. Held at 0.735 V and 125 C
 the same band keeps 4.8 %, and at 0.665 V and -40 C 2.7 %, so the supply and
-what is left of the temperature drift each take part of it. The lowest bandwidth moves to ff_cold (7.70 MHz in band 12 locked at
-0.228 V, against 9.93 MHz built), where the ring is slower and a low band
-locks near the bottom of its range.
+what is left of the temperature drift each take part of it. The lowest
+bandwidth moves to ff_cold (7.70 MHz in band 12 locked at 0.228 V, against
+9.93 MHz built), where the ring is slower and a low band locks near the
+bottom of its range.
 
-The cost is headroom. With the pivot at 25 C both currents rise by a third or
-more at 125 C, vring rises with them, and the pass device's margin at 0.665 V
+The cost is headroom. With the pivot at 25 C the fixed current rises by 30 %
+and the tuning current by 52 % at 125 C, vring rises with them, and the pass device's margin at 0.665 V
 and 125 C falls by about 30 mV at every corner (80.8, 72.2 and 87.7 mV
 built). The regulator's mismatch bench kept only 4.0 mV at ss_hot in the
 sign-off run of commit a4a9463, so a hot operating point that moves up this
