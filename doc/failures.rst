@@ -290,7 +290,7 @@ The pass device's margin is negative at three sigma of mismatch
    In the regulator_mc run at commit 98254da (20 seeds, vctrl = 0.45 V, schematic) vring moves by -10.7, -7.2 and -18.2 mV on average with 50.4, 46.9 and 59.3 mV one sigma at tt, ss_hot and ff_cold, and the pass margin less three sigma is -20.0, -73.6 and 16.6 mV, while the worst seed keeps 59.7, 4.0 and 112.2 mV. Cause: every matched device of the regulator is a single instance (R-17). Not mended yet.
 
 The ring stays 0.13 % slow 200 ns after a 35 mV supply step
-   In the vco bench's supply-step runs at tt (commit 9d81a6d, schematic, runs/bench/stepD_tt_5ps, band 5 from the tuning table of the sign-off run of commit a4a9463) the ring is -0.132 % off 200 ns after the step down at vctrl = 0.45 V and -0.073 % at 0.2 V. At 0.2 V it is still falling by 0.0033 % in 20 ns when vdd returns, so the step back up reads only +0.004 % there (+0.090 % at 0.45 V). Runs of the step down alone (the same deck up to 211 ns after the edge, runs/bench/stepC_ss_hot and stepC_ff_cold) gave -0.147 % at ss_hot and -0.110 % at ff_cold at 0.45 V, and -0.045 and -0.080 % at 0.2 V. Cause: the regulator's bias mirrors carry vdd into its tails and its reference (R-27). Not mended yet.
+   In the vco bench's supply-step runs at tt (commit 9d81a6d, schematic, runs/bench/stepD_tt_5ps, band 5 from the tuning table of the sign-off run of commit a4a9463) the ring is -0.132 % off 200 ns after the step down at vctrl = 0.45 V and -0.073 % at 0.2 V. At 0.2 V it is still falling by 0.0033 % in 20 ns when vdd returns, so the step back up reads only +0.004 % there (+0.090 % at 0.45 V). The same runs read -0.147 and +0.085 % at 0.45 V and -0.045 and -0.014 % at 0.2 V at ss_hot (runs/bench/stepD_ss_hot), and -0.110 and +0.081 % at 0.45 V and -0.080 and +0.023 % at 0.2 V at ff_cold (runs/bench/stepD_ff_cold, 3.5 ps steps). Cause: the regulator's bias mirrors carry vdd into its tails and its reference (R-27). Not mended yet.
 
 PTAT share of the reference slows the regulator's start-up
    In the band-drift study's transistor fixed share (doc/attempts/band_drift_4.rst, scratch copy, regulator bench of commit 98254da) the PTAT copy reaches the fixed sink through its own 80 kHz filter, whose node sits 0.6 mV below its diode when the 200 ns bypass ends. The ring then takes 908 ns to come within 0.1 % at tt (171 ns on the built block), and at ff_cold the solver stops 1.2 ns after pd falls. A PMOS beside the bypass switch made it worse (2222 ns at tt). Not mended yet.
