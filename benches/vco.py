@@ -177,7 +177,7 @@ def ib_vco_sink(ctx):
     return current
 
 
-def deck(ctx, steps, tstop, max_step, sink, supply=None, saves=("v(ck)", "i(vvco)")):
+def deck(ctx, steps, tstop, max_step, sink, supply=None, saves=("v(ck)", "i(vvco)"), load=None):
     vdd = ctx["vdd"]
     lines = ["Vdd vdd 0 {vdd}",
              *(supply or ["Vvco vddvco 0 {vdd}"]),
@@ -196,7 +196,7 @@ def deck(ctx, steps, tstop, max_step, sink, supply=None, saves=("v(ck)", "i(vvco
     lines += [f"Iib ib_vco 0 {sink:.6g}"]
 
     lines += ["Xvco vddvco 0 pd vctrl ib_vco band3 band2 band1 band0 ck vco"]
-    lines += loads(ctx)
+    lines += loads(ctx) if load is None else load
     lines += ["Cvctrl vctrl 0 {cwire}",
               "Cib_vco ib_vco 0 {cwire}",
               "Cpd pd 0 {cwire}",
@@ -959,6 +959,11 @@ SUPPLY_WINDOW = 20e-9
 SUPPLY_SETTLE = 30e-9
 SUPPLY_SETTLED = 3e-5
 
+# The step runs load ck with div4's input capacitance in place of div4 and
+# the mux inverters, which run from their own supply. That takes a quarter
+# off the runs' CPU, and at tt the four errors moved by at most 0.0002 %.
+SUPPLY_LOAD = ["Cck ck 0 2f"]
+
 # A 5 ps step read the same errors as 2.5 ps within 0.001 % at tt, since
 # the frequency comes from a fit to every edge in the window. Longer steps
 # stride over ck's edges (the note on MAX_STEP): 6 ps at tt and 4 ps at
@@ -1027,7 +1032,8 @@ def supply_step_run(ctx, name, code, vctrl, sink, max_steps=SUPPLY_MAX_STEPS):
         while True:
             max_step = steps_left[0]
             try:
-                out = ctx.run(name, deck(ctx, steps, tstop, max_step, sink, supply, saves=("v(ck)",)),
+                out = ctx.run(name, deck(ctx, steps, tstop, max_step, sink, supply, saves=("v(ck)",),
+                                         load=SUPPLY_LOAD),
                               tstop=tstop, vectors=["v(ck)"])
                 break
             except spice.SimulationError:
