@@ -294,3 +294,23 @@ The ring stays 0.13 % slow 200 ns after a 35 mV supply step
 
 PTAT share of the reference slows the regulator's start-up
    In the band-drift study's transistor fixed share (doc/attempts/band_drift_4.rst, scratch copy, regulator bench of commit 98254da) the PTAT copy reaches the fixed sink through its own 80 kHz filter, whose node sits 0.6 mV below its diode when the 200 ns bypass ends. The ring then takes 908 ns to come within 0.1 % at tt (171 ns on the built block), and at ff_cold the solver stops 1.2 ns after pd falls. A PMOS beside the bypass switch made it worse (2222 ns at tt). Not mended yet.
+
+Regulator, fifth attempt
+------------------------
+
+These came up while the fifth regulator was built on scratch copies (doc/attempts/regulated_ring.rst); that regulator is not in the block.
+
+The start-up kick fed vdd into the reference at ff_cold
+   With vref at 0.25 to 0.28 V, the lvt sensor of 4 fins could not pull kg down against Nsup, so Nkick stayed on and passed about 2.6 uA from vdd into vref. Rejection at 10 MHz fell to 26 dB and the DC line regulation at vctrl = 0.2 V to 26 dB (regulator bench at ff_cold, a scratch copy). Fix: an slvt sensor of 16 fins, which holds the kick off at the lowest vref.
+
+Turning off the filters' fast-charge branch disturbed them after the bypass
+   Opening the eight-times branch lifted its drain and pulled ib_vco up by about 50 mV through its cascode's gate, so vbn fell by up to 80 mV for a few ns after the filter switches had opened. vbt ended 1 mV low and the ring was 0.25 to 0.8 % off 200 ns after pd, settling over microseconds (regulator bench at tt, scratch copies). Fix: the branch is gone. The bias branch's 160 uA charges the three filter capacitors within the bypass, through transmission gates of 64 fins a side, since 8-fin gates left about 30 ns of RC on vbf.
+
+Start-up runs stopped on a time step too small at ib_vco
+   With 12 to 32 fins on the pd switch of vbn, or 1 pF on Cib, the regulator bench's start-up run stopped 0.1 to 1.3 ns after pd fell at one or more of ss_hot, ss_cold, ff_cold and ff_cold_slowpass, and with the switch removed the vco bench's power-down operating point did not converge, since vbn floats when the bias block stops. Fix: a switch of 2 fins at l = 80 nm and 0.2 pF on Cib, with which the run starts at the three CI corners and the four crossings. The solver's reason is not known, so a change to the bias branch needs the start-up run at every corner and crossing again.
+
+Mismatch seeds latched the amplifier
+   With 4 units a side in the first stage's inputs and a single diode for the pass device to mirror, 1 to 3 of the 20 seeds of the mismatch run at tt and ss_hot settled with one first-stage output near vdd. The second stage's tail node then followed that output up, its pair lost its drain room, and vring sat at 0.30 or 0.61 V (least pass margin -68.7 mV at ss_hot). 8 units a side for the inputs and the reference mirror, and 4 for the mirrored diode, brought the least margin over the seeds to 27.5 mV at ss_hot, but the attempt's final netlist (one more device line, so other draws) again has a seed 243 mV low at tt and one in the dead state at ff_cold (runs/reg/a5mc_X). Cause: the second stage's tail node follows the higher of its gates, so a first-stage output near vdd takes the pair's drain room. Not mended; the fifth attempt stays out of the block (doc/attempts/regulated_ring.rst).
+
+The slvt pass device leaks in power-down when hot
+   With its gate at vdd the fifth attempt's slvt pass device leaks about 0.3 mA at 125 C, so vring sits at 0.23 V in power-down at ss_hot on the regulator bench, and the vco bench's power-down current is 111.8 uA at ss_hot against 13.5 uA at tt (runs/reg/vco5_X). An lvt pass device leaks about a tenth of that, but with it the second stage's pair has less room and the mismatch run latched more often. Not mended.

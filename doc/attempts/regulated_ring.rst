@@ -430,3 +430,432 @@ block, replacing the header, the V-to-I and the offset:
    Resr esr vss {10*rscale}
    Cringhf vring vss {20p*cscale}
    Cesr esr vss {cwire}
+
+Attempt 5
+---------
+
+The fifth regulator keeps the fourth one's plan (a two-stage amplifier on
+fixed tails, a pass device mirrored from a PMOS diode, a reference run from
+vring with a timed filter bypass) and rebuilds its bias so that every bias
+device keeps at least 50 mV of vds above vdsat. The design review found the
+fourth one's first-stage tail in triode and its bleeds carrying 89 % of each
+half (R-24), its second-stage cascode at 21 mV (R-25), NMOS bypass switches
+that ended the bypass 11 mV short (R-26) and bias mirrors that carried vdd
+into the tails and the reference (R-27).
+
+What changed:
+
+- Every bias device runs in weak inversion at 0.3 uA a fin or less, where
+  the model's vdsat is 55 to 110 mV from -40 to 125 C and hardly falls with
+  density, and the tails are l = 20 nm, which gives the lowest vdsat.
+- The bias current (160 uA) comes from two rvt mirrors of the ib_vco diode
+  under an slvt cascode whose gate is the diode's own gate. The cascode's vgs
+  is small, so the mirror keeps 79 to 106 mV of drain room, and the tails and
+  the fixed current no longer follow vdd.
+- The first stage's inputs and the reference mirror's diode and mirror are
+  built of 8 units a side; the loads, cross-coupled pair, bleeds, the
+  second-stage pair, the diode that the pass device mirrors and the replica
+  of 4; the fixed-current chain of 2 to 4. Each unit is a device line of its
+  own, so each draws its own offset in the mismatch run.
+- The bleeds get their gate from a diode fed by the filtered tail bias, and
+  carry 56 to 65 % of each half. The loads are slvt, the cross-coupled pair
+  carries 0.6 to 0.75 of the diode's current, and the first stage's gain is
+  9 to 18.
+- The first stage's vring input is rvt at three times the density of its
+  slvt vref input, and the replica has twice the fins of the fourth one's, so
+  vref sits 0.155 to 0.18 V below vring, which is the drain room of the
+  reference mirror. vring stays within 2.1 mV of the fourth attempt's at
+  tt, 7.1 mV at ss_hot, 4.4 mV at ss_cold and 5.6 mV at ff_cold, at both
+  ends of the control range.
+- The second stage's pair is slvt at l = 20 nm, its vring side six times
+  narrower than the other so that it balances at the pass device's share, and
+  its tail carries 255 to 289 uA. The tail's cascode gets its gate from a
+  self-cascode (an lvt device under an slvt device at 1/16 of its density, on
+  one gate), whose midpoint follows temperature as the tails' vdsat does.
+- The pass device and its diodes are slvt at l = 40 nm, which lifts the pass
+  gate and gives the second stage's pair room, and moves the pass gate's
+  pole above the crossover at ff_cold. The output capacitor is 192 pF.
+- The filter bypass switches are transmission gates of 64 fins a side. The
+  fast-charge branch of the fourth attempt is gone: its turn-off disturbed
+  vbn and ib_vco after the filters had been released, so the bias branch's
+  160 uA now charges the three filter capacitors (20, 10 and 10 pF) within
+  the bypass on its own.
+- The start-up sensor is slvt, so it holds the kick off at the lowest vref.
+- The pd switch on vbn has 2 fins at l = 80 nm and the pass gate's pd
+  switch 64 fins. Both, and the 0.2 pF Cib, came from start-up runs that
+  stopped on a time step too small at ib_vco as pd fell (doc/failures.rst).
+
+The regulator bench on the netlist below (schematic, by hand, the bench of
+commit 98254da with its bias-device list set to this netlist's names, run
+folders runs/reg/a5_X; line regulation from two operating points at vdd
++/- 17.5 mV of the same deck, worst of the two control ends, by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 10 MHz (dB)
+     - Phase margin (deg)
+     - Rejection at 10 MHz (dB)
+     - Start-up (ns)
+     - Pass margin (mV)
+     - Least bias margin (mV)
+     - Line regulation at 0.2 / 0.45 V (dB)
+     - Noise at vring (nV/rtHz)
+   * - tt
+     - 26.1
+     - 56.6
+     - 49.1
+     - 30.9
+     - 137.2
+     - 63.5 (Nt1)
+     - 58.3 / 48.7
+     - 6.79
+   * - ss_hot
+     - 20.3
+     - 69.6
+     - 45.7
+     - 45.9
+     - 74.7
+     - 61.9 (Nmir)
+     - 56.9 / 45.0
+     - 8.21
+   * - ff_cold
+     - 30.3
+     - 45.9
+     - 50.9
+     - 25.1
+     - 191.3
+     - 63.2 (Nrtb)
+     - 57.7 / 50.8
+     - 5.49
+   * - ss_cold
+     - 27.4
+     - 56.3
+     - 51.0
+     - 34.6
+     - 100.1
+     - 55.0 (Nt2c)
+     - 65.5 / 50.5
+     - 5.89
+   * - ff_hot_low
+     - 21.6
+     - 65.6
+     - 44.1
+     - 27.3
+     - 100.9
+     - 52.7 (Nrtb)
+     - 51.6 / 43.8
+     - 7.52
+   * - ss_hot_fastpass
+     - 23.8
+     - 60.7
+     - 45.5
+     - 30.7
+     - 74.7
+     - 61.9 (Nmir)
+     - 56.9 / 45.0
+     - 8.80
+   * - ff_cold_slowpass
+     - 26.9
+     - 57.4
+     - 51.2
+     - 33.1
+     - 191.3
+     - 63.2 (Nrtb)
+     - 57.7 / 50.7
+     - 5.42
+
+At the end of the bypass the ring is within 0.006 % of its settled frequency
+at every corner and crossing, against 0.1 %. The fourth attempt's line
+regulation on the same deck is 32.7 / 34.3 dB at tt, 25.2 / 25.9 dB at
+ss_hot and 38.1 / 40.2 dB at ff_cold, so the cascoded bias and the filtered
+bleed bias gain 11 to 32 dB. At vctrl = 0.2 V the 58 dB that 0.03 % of the
+ring needs for a 35 mV step is met at tt and ss_cold and missed by 0.3 to
+6.4 dB elsewhere. At 0.45 V it is missed by 7 to 14 dB, where the pass
+device has the least room and its output conductance and the loop's gain
+at 100 kHz (39.2 to 46.4 dB) set the figure. The regulator draws 0.92 to
+1.13 mA of its own over the corners and crossings, against 0.77 to 0.97 mA
+at the CI corners before. Its noise at vring is lower at tt and ff_cold but
+higher at ss_hot (8.2 against 6.5 nV/rtHz), led by the fixed-current
+source, which now runs in weak inversion.
+
+The mismatch run (20 seeds, vctrl = 0.45 V, runs/reg/a5mc_X) gives vring
+66.1 mV one sigma at tt with a seed 243 mV low, 27.3 mV at ss_hot with a
+least pass margin of 21.9 mV and -13.0 mV at the mean less three sigma, and
+at ff_cold one seed lands in the dead state, so the run stops. The low and
+high outliers are the amplifier latched with one first-stage output near
+vdd (doc/failures.rst).
+
+The vco bench on the vco block with this regulator (the bench of commit
+f763405, schematic, by hand, runs/reg/vco5_tt and runs/reg/vco5_ss_hot;
+runs/reg/vco_base_tt is the same bench on the fourth attempt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, fourth attempt
+     - tt
+     - ss_hot
+   * - Band overlap (%)
+     - 12.39
+     - 13.17
+     - 7.25
+   * - Reach margin (%)
+     - 11.45
+     - 10.97
+     - 6.28
+   * - Kvco ratio
+     - 1.409
+     - 1.395
+     - 1.271
+   * - Least tuning range (%)
+     - 10.96
+     - 11.40
+     - 9.65
+   * - Local gain (/V)
+     - 0.81 to 1.30
+     - 0.85 to 1.33
+     - 0.73 to 1.08
+   * - Drift margin (%)
+     - -7.06
+     - -4.78
+     - -4.49
+   * - Supply pushing (%)
+     - 0.0172
+     - 0.0162
+     - 0.0161
+   * - Pass device margin (mV)
+     - 80.8
+     - 85.4
+     - 77.9
+   * - Power (mW)
+     - 0.924
+     - 1.015
+     - 0.862
+   * - Power-down current (uA)
+     - 9.2
+     - 13.5
+     - 111.8
+   * - CPU (s)
+     - 534
+     - 996
+     - 1005
+
+ff_cold was not run on the vco bench. The rows of the vco bench hold at tt
+and ss_hot (band_drift stays unmet), but the bench takes 86 % more CPU at
+tt, since the regulator inside every ring transient grew from 50 to 121
+transistors and its loop crosses over at 185 MHz at tt against 98 MHz. The sign-off has about 1,000 s to
+spare, and the pump, model and loop benches run the same ring transients,
+so this regulator was not put into the block. Besides the CPU, three things
+are open: the mismatch run's latched seeds, the power-down leakage of the
+slvt pass device at 125 C, and the line regulation at the top of the
+control range. A next attempt should keep the second stage's tail node from
+following a first-stage output to the rail (a clamp or a common-mode
+feedback on the first stage), use fewer and larger units where the
+mismatch run allows it, and find out how much of the CPU is device count
+and how much the faster loop.
+
+The netlist of the fifth attempt:
+
+.. code-block:: spice
+
+   * vco_regulator: supply of the ring, inside the vco block (fifth attempt)
+   .subckt vco_regulator vdd vss pd vctrl ib_vco vring vsense
+
+   * power-down
+   Npdbn pdb pd vss vss nmos_lvt l=20n nfin=2 $ logic, drives three gates
+   Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=2
+   Ngpoff gp pdb vdd vdd pmos_lvt l=20n nfin=64 $ holds the pass device off
+   Nvbnoff vbn pd vss vss nmos_lvt l=80n nfin=2 $ switch, weak: it only has to hold vbn once the bias block has stopped
+   Cpdb pdb vss {cwire}
+   Cgp gp vss {cwire}
+
+   * start-up
+   * The reference runs from vring, so with vring at 0 the amplifier holds
+   * itself off. The sensor pulls vref up until Nsen turns the kick off.
+   Nsup kg vss vdd vdd pmos_rvt l=200n nfin=1 $ weak, under a uA once vref is up
+   Nsen kg vref vss vss nmos_slvt l=20n nfin=16 $ slvt, so it holds the kick off at the lowest vref (0.25 V)
+   Nsupd kg pd vss vss nmos_lvt l=20n nfin=1 $ switch
+   Nkick vdd kg vref vss nmos_lvt l=20n nfin=2 $ follower, stops near 0.3 V
+   Ckg kg vss {cwire}
+
+   * bias
+   Niba ib_vco ib_vco vdd vdd pmos_rvt l=40n nfin=16 $ diode for the bias block's 10 uA sink; rvt, so Nbp1 keeps 79 to 106 mV under the cascode
+   Nibb ib_vco ib_vco vdd vdd pmos_rvt l=40n nfin=16
+   * A larger Cib stopped the start-up run at ss_hot on a time step too small
+   * at ib_vco as pd fell, so it is kept small.
+   Cib ib_vco vdd {0.2p*cscale}
+   Nbp1a pc1 ib_vco vdd vdd pmos_rvt l=40n nfin=256 $ 150 to 157 uA, 16 times Nib
+   Nbp1b pc1 ib_vco vdd vdd pmos_rvt l=40n nfin=256
+   Nbc1 vbn ib_vco pc1 vdd pmos_slvt l=20n nfin=2048 $ cascode on Nib's gate; slvt at 0.07 uA a fin, so its small vgs leaves Nbp1 its drain room
+   Nbn1a vbn vbn vss vss nmos_lvt l=20n nfin=128 $ diode, 0.3 uA a fin, so the tails and Nfix need little drain room
+   Nbn1b vbn vbn vss vss nmos_lvt l=20n nfin=128
+   Nbn1c vbn vbn vss vss nmos_lvt l=20n nfin=128
+   Nbn1d vbn vbn vss vss nmos_lvt l=20n nfin=128
+   Cvbn vbn vss {cwire}
+   Cpc1 pc1 vss {cwire}
+
+   * fixed-reference filter, 80 kHz
+   * The bias branch charges the three filter capacitors within the bypass, and
+   * the transmission gates leave no drop, so the filters start settled.
+   Rbf vbn vbf {100k*rscale}
+   Cbf vbf vss {20p*cscale}
+   Nbyp vbn byp vbf vss nmos_lvt l=20n nfin=64 $ bypass switch, with Nbypf as a transmission gate
+   Nbypf vbn bypb vbf vdd pmos_lvt l=20n nfin=64
+   Cvbf vbf vss {cwire}
+
+   * bypass timer
+   * The block has no preset input, so the bypass is held for 90 to 210 ns
+   * after pd falls, inside the logic's start-up wait.
+   Ndlyc dly pdb vdd vdd pmos_lvt l=20n nfin=2 $ charges dly while pd is high
+   Rdly dly vss {200k*rscale}
+   Cdly dly vss {1p*cscale}
+   Nbypp bypb dly vdd vdd pmos_lvt l=20n nfin=1
+   Nbypn bypb dly vss vss nmos_lvt l=20n nfin=1
+   Nbyp2p byp bypb vdd vdd pmos_lvt l=20n nfin=2
+   Nbyp2n byp bypb vss vss nmos_lvt l=20n nfin=2
+   Cdly2 dly vss {cwire}
+   Cbypb bypb vss {cwire}
+   Cbyp byp vss {cwire}
+
+   * tail bias
+   Rbt vbn vbt {40k*rscale}
+   Cbt vbt vss {10p*cscale}
+   Nbypt vbn byp vbt vss nmos_lvt l=20n nfin=64 $ bypass switch, with Nbyptp
+   Nbyptp vbn bypb vbt vdd pmos_lvt l=20n nfin=64
+
+   * first stage
+   * The vring input is rvt at three times the vref input's density, so the
+   * stage balances with vring 0.155 to 0.18 V above vref, the drain room of Nmir.
+   Nt1 t1 vbt vss vss nmos_lvt l=20n nfin=768 $ 203 to 238 uA, 63 to 114 mV above vdsat
+   Ni1a o1a vsense t1 vss nmos_rvt l=40n nfin=60 $ weak inversion, offset by flavour and density
+   Ni1b o1a vsense t1 vss nmos_rvt l=40n nfin=60
+   Ni1c o1a vsense t1 vss nmos_rvt l=40n nfin=60
+   Ni1d o1a vsense t1 vss nmos_rvt l=40n nfin=60
+   Ni1e o1a vsense t1 vss nmos_rvt l=40n nfin=60
+   Ni1f o1a vsense t1 vss nmos_rvt l=40n nfin=60
+   Ni1g o1a vsense t1 vss nmos_rvt l=40n nfin=60
+   Ni1h o1a vsense t1 vss nmos_rvt l=40n nfin=60
+   Ni2a o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Ni2b o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Ni2c o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Ni2d o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Ni2e o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Ni2f o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Ni2g o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Ni2h o1b vref t1 vss nmos_slvt l=40n nfin=192
+   Nl1a o1a o1a vdd vdd pmos_slvt l=40n nfin=9 $ diode, a fifth to a quarter of each half
+   Nl1b o1a o1a vdd vdd pmos_slvt l=40n nfin=9
+   Nl1c o1a o1a vdd vdd pmos_slvt l=40n nfin=9
+   Nl1d o1a o1a vdd vdd pmos_slvt l=40n nfin=9
+   Nl2a o1b o1b vdd vdd pmos_slvt l=40n nfin=9
+   Nl2b o1b o1b vdd vdd pmos_slvt l=40n nfin=9
+   Nl2c o1b o1b vdd vdd pmos_slvt l=40n nfin=9
+   Nl2d o1b o1b vdd vdd pmos_slvt l=40n nfin=9
+   Nx1a o1a o1b vdd vdd pmos_slvt l=40n nfin=6 $ cross-coupled, 0.6 to 0.75 of the diode's current, gain 9 to 18
+   Nx1b o1a o1b vdd vdd pmos_slvt l=40n nfin=6
+   Nx1c o1a o1b vdd vdd pmos_slvt l=40n nfin=6
+   Nx1d o1a o1b vdd vdd pmos_slvt l=40n nfin=6
+   Nx2a o1b o1a vdd vdd pmos_slvt l=40n nfin=6
+   Nx2b o1b o1a vdd vdd pmos_slvt l=40n nfin=6
+   Nx2c o1b o1a vdd vdd pmos_slvt l=40n nfin=6
+   Nx2d o1b o1a vdd vdd pmos_slvt l=40n nfin=6
+   Nb1a o1a vbp vdd vdd pmos_lvt l=20n nfin=260 $ bleed, 56 to 65 % of each half
+   Nb1b o1a vbp vdd vdd pmos_lvt l=20n nfin=260
+   Nb1c o1a vbp vdd vdd pmos_lvt l=20n nfin=260
+   Nb1d o1a vbp vdd vdd pmos_lvt l=20n nfin=260
+   Nb2a o1b vbp vdd vdd pmos_lvt l=20n nfin=260
+   Nb2b o1b vbp vdd vdd pmos_lvt l=20n nfin=260
+   Nb2c o1b vbp vdd vdd pmos_lvt l=20n nfin=260
+   Nb2d o1b vbp vdd vdd pmos_lvt l=20n nfin=260
+   Nsb vbp vbt vss vss nmos_lvt l=20n nfin=32 $ bleed bias from the filtered tail bias, so the bleeds do not follow vdd
+   Npb vbp vbp vdd vdd pmos_lvt l=40n nfin=400 $ bleed bias diode
+   Ct1 t1 vss {cwire}
+   Co1a o1a vss {cwire}
+   Co1b o1b vss {cwire}
+   Cvbp vbp vss {cwire}
+
+   * second stage
+   * The pair steers its tail between two PMOS diodes, and the pass device
+   * mirrors one of them, so its gate sits on a diode to vdd. The tail is
+   * cascoded because the pair's gates follow vdd with the first stage's loads.
+   Nt2 t2c vbt vss vss nmos_lvt l=20n nfin=960 $ 255 to 289 uA
+   Nt2c t2 vcb t2c vss nmos_slvt l=20n nfin=10350 $ cascode at Nrcb's density, so Nt2's drain sits at xcb
+   N21a gp o1a t2 vss nmos_slvt l=20n nfin=128 $ weak inversion
+   N21b gp o1a t2 vss nmos_slvt l=20n nfin=128
+   N21c gp o1a t2 vss nmos_slvt l=20n nfin=128
+   N21d gp o1a t2 vss nmos_slvt l=20n nfin=128
+   N22a d3 o1b t2 vss nmos_slvt l=20n nfin=768 $ six times N21, so the pair balances at the pass device's share
+   N22b d3 o1b t2 vss nmos_slvt l=20n nfin=768
+   N22c d3 o1b t2 vss nmos_slvt l=20n nfin=768
+   N22d d3 o1b t2 vss nmos_slvt l=20n nfin=768
+   Nd3 d3 d3 vdd vdd pmos_slvt l=40n nfin=512
+   Nd4a gp gp vdd vdd pmos_slvt l=40n nfin=128 $ diode, mirrored 16 times by Npass
+   Nd4b gp gp vdd vdd pmos_slvt l=40n nfin=128
+   Nd4c gp gp vdd vdd pmos_slvt l=40n nfin=128
+   Nd4d gp gp vdd vdd pmos_slvt l=40n nfin=128
+   Ct2 t2 vss {cwire}
+   Ct2c t2c vss {cwire}
+   Cd3 d3 vss {cwire}
+
+   * cascode bias
+   * A self-cascode: Nrtb and Nrcb share a gate, and Nrcb runs at 1/16 of Nrtb's
+   * density in a lower flavour, so xcb follows temperature as the tails' vdsat does.
+   Npcb vcbd ib_vco vdd vdd pmos_rvt l=40n nfin=44 $ 14.5 uA
+   Nrcb vcbd vcbd xcb vss nmos_slvt l=20n nfin=544 $ xcb is the difference of the two vgs, 123 to 155 mV
+   Nrtb xcb vcbd vss vss nmos_lvt l=20n nfin=34
+   Rcb vcbd vcb {40k*rscale}
+   Ccb vcb vss {10p*cscale}
+   Nbypc vcbd byp vcb vss nmos_lvt l=20n nfin=64 $ bypass switch, with Nbypcp
+   Nbypcp vcbd bypb vcb vdd pmos_lvt l=20n nfin=64
+   Cvcbd vcbd vss {cwire}
+   Cxcb xcb vss {cwire}
+
+   * pass device
+   * The output capacitor sets the dominant pole, with no series resistor.
+   Npass vring gp vdd vdd pmos_slvt l=40n nfin=8192 $ mirror of Nd4, 16 times; l = 40 nm keeps the gate's pole above the crossover at ff_cold
+   Cout vring vss {192p*cscale}
+
+   * reference
+   * It runs from vring (through vsense, so that a break there opens every
+   * path back from vring), so supply ripple reaches it only through the
+   * regulator. The fixed current and the V-to-I current meet in Nd1 and are
+   * copied twice into a replica of a ring stage at half its size.
+   Nfixa na vbf vss vss nmos_lvt l=80n nfin=92 $ fixed share, 30 to 35 uA
+   Nfixb na vbf vss vss nmos_lvt l=80n nfin=92
+   Nfixc na vbf vss vss nmos_lvt l=80n nfin=92
+   Nfixd na vbf vss vss nmos_lvt l=80n nfin=92
+   Nvn na vctrl tn vss nmos_slvt l=40n nfin=5 $ tuning
+   Nvnen tn pdb vss vss nmos_lvt l=20n nfin=32 $ switch
+   Nvp na vctrl vsense vdd pmos_lvt l=40n nfin=2 $ flattens the tuning gain at the low end
+   Nd1a na na vsense vdd pmos_lvt l=40n nfin=100 $ diode, 0.04 to 0.16 uA a fin, weak inversion
+   Nd1b na na vsense vdd pmos_lvt l=40n nfin=100
+   Nd1c na na vsense vdd pmos_lvt l=40n nfin=100
+   Nd1d na na vsense vdd pmos_lvt l=40n nfin=100
+   Nd1e na na vsense vdd pmos_lvt l=40n nfin=100
+   Nd1f na na vsense vdd pmos_lvt l=40n nfin=100
+   Nd1g na na vsense vdd pmos_lvt l=40n nfin=100
+   Nd1h na na vsense vdd pmos_lvt l=40n nfin=100
+   Nmira vref na vsense vdd pmos_lvt l=40n nfin=200 $ mirror, gain 2, keeps 62 to 95 mV above vdsat
+   Nmirb vref na vsense vdd pmos_lvt l=40n nfin=200
+   Nmirc vref na vsense vdd pmos_lvt l=40n nfin=200
+   Nmird vref na vsense vdd pmos_lvt l=40n nfin=200
+   Nmire vref na vsense vdd pmos_lvt l=40n nfin=200
+   Nmirf vref na vsense vdd pmos_lvt l=40n nfin=200
+   Nmirg vref na vsense vdd pmos_lvt l=40n nfin=200
+   Nmirh vref na vsense vdd pmos_lvt l=40n nfin=200
+   Nrepna vref vref vss vss nmos_lvt l=80n nfin=24 $ replica pull-down at full drive
+   Nrepnb vref vref vss vss nmos_lvt l=80n nfin=24
+   Nrepnc vref vref vss vss nmos_lvt l=80n nfin=24
+   Nrepnd vref vref vss vss nmos_lvt l=80n nfin=24
+   Nreppa vss vss vref vdd pmos_lvt l=80n nfin=24 $ replica pull-up at full drive
+   Nreppb vss vss vref vdd pmos_lvt l=80n nfin=24
+   Nreppc vss vss vref vdd pmos_lvt l=80n nfin=24
+   Nreppd vss vss vref vdd pmos_lvt l=80n nfin=24
+   Cna na vss {cwire}
+   Ctn tn vss {cwire}
+   Cvref vref vss {cwire}
+
+   .ends
