@@ -645,17 +645,22 @@ runs/reg/vco_base_tt is the same bench on the fourth attempt):
 
 ff_cold was not run on the vco bench. The rows of the vco bench hold at tt
 and ss_hot (band_drift stays unmet), but the bench takes 86 % more CPU at
-tt, since the regulator inside every ring transient grew from 50 to 121
-transistors and its loop crosses over at 185 MHz at tt against 98 MHz. The sign-off has about 1,000 s to
+tt. The vco bench's ring transients run at a 2.5 ps step set by the ring,
+so the cost follows the device count: the block itself has 25 transistors
+besides the regulator, which grew from 50 to 121, and the bench's probe run
+alone took 44.3 s of user time against 26.5 s with the fourth attempt
+(runs/reg/cpu, the decks of runs/reg/vco5_tt and runs/reg/vco_base_tt). The sign-off has about 1,000 s to
 spare, and the pump, model and loop benches run the same ring transients,
 so this regulator was not put into the block. Besides the CPU, three things
 are open: the mismatch run's latched seeds, the power-down leakage of the
 slvt pass device at 125 C, and the line regulation at the top of the
 control range. A next attempt should keep the second stage's tail node from
 following a first-stage output to the rail (a clamp or a common-mode
-feedback on the first stage), use fewer and larger units where the
-mismatch run allows it, and find out how much of the CPU is device count
-and how much the faster loop.
+feedback on the first stage). Within 10 % of the vco bench's CPU the
+regulator can have only about 55 device lines, which leaves no room for 4 to
+8 units a side, so either the units are split out only for the mismatch run
+(for example by a unit count on the device line that the mismatch flattening
+expands) or the ring transients use a regulator of single devices.
 
 The netlist of the fifth attempt:
 
