@@ -23,6 +23,7 @@ AC_SWEEP = "dec 20 1e5 1e10"
 LOOP_GAIN_AT = 10e6
 REJECTION_AT = (1e6, 10e6, 50e6, 125e6)
 SAME_OP = 1e-3
+SAME_VRING = 20e-6
 SAME_GAIN_DB = 0.5
 
 # noise
@@ -235,7 +236,7 @@ def check_same_op(out, point, deck):
 
 
 # bias devices: tails, cascodes, mirrors, bleeds, the reference's fixed current, its mirror, the cascode-bias replica
-BIAS_DEVICES = ("nbp1", "nbn1", "nt1", "nb1", "nb2", "nt2", "nt2c", "npcb", "nrcb", "nrtb", "nfix", "nmir")
+BIAS_DEVICES = ("nbp1a", "nbc1", "nt1", "nb1a", "nb2a", "nsb", "nt2", "nt2c", "npcb", "nrtb", "nfixa", "nmira")
 
 
 def bias_margins(devices, voltages, saturation, names=BIAS_DEVICES):
@@ -442,6 +443,16 @@ def mismatch_main(ctx, vdd):
     spice.emit("headroom_mc_3sigma_mv", 1e3 * three_sigma_low(margins))
 
 
+def merged_units(ctx, point, vctrl=VCTRL_ENDS[-1]):
+    """Fail unless the netlist with its units apart gives the operating point of the merged one."""
+    apart = operating_point(ctx, vctrl, "op_units_apart", netlist=ctx.source_netlist)
+    shift = apart["v(vring)"] - point["v(vring)"]
+    if abs(shift) > SAME_VRING:
+        raise spice.SimulationError(f"op_units_apart: vring is {1e6 * shift:+.1f} uV off the merged netlist's, "
+                                    f"so merging the repeated units changed the circuit")
+    print(f"note: repeated units apart, vring {1e6 * shift:+.2f} uV off the merged netlist", flush=True)
+
+
 def main():
     ctx = spice.Context("regulator", [CELL])
     vdd = ctx["vdd"]
@@ -458,6 +469,8 @@ def main():
         density, parts = vring_noise(ctx, vctrl, name, sources, supply)
         ends[vctrl] = {"point": point, "loop": loop_gain(ctx, vctrl, name, point), "supply": supply,
                        "noise": density, "parts": parts, "margins": bias_margin(ctx, vctrl, name, point)}
+
+    merged_units(ctx, ends[VCTRL_ENDS[-1]]["point"])
 
     # level and tuning span
     low, high = (ends[vctrl]["point"]["v(vring)"] for vctrl in VCTRL_ENDS)

@@ -78,6 +78,11 @@ class Context:
                 raise RunFolderError(f"--dir {self.dir}: cannot write {error.filename} ({error.strerror})") from None
         self.params = read_params(self.header.read_text())
 
+        # Runs without mismatch take a copy with the repeated units merged,
+        # which is the same circuit and costs far less in every transient.
+        self.source_netlist = self.netlist
+        self.netlist = merged_netlist(self.source_netlist, self.dir)
+
     def __getitem__(self, key):
         return self.params[key]
 
@@ -141,7 +146,7 @@ class Context:
         instances each draw their own offset. The sigma is the corner's sigma_vt.
         """
         out = self.dir / f"cells_{tag}.spice"
-        out.write_text(flatten_with_mismatch(self.netlist))
+        out.write_text(flatten_with_mismatch(self.source_netlist))
         return out
 
 
@@ -237,6 +242,63 @@ def flatten(netlist):
         match = re.match(r'^\.include\s+"?([^"\s]+)"?', line, re.I)
         text.append(flatten(match.group(1)) if match else line)
     return "\n".join(text)
+
+
+DEVICE = re.compile(r"^\s*(N\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\S+)*)\s*(\$.*)?$", re.I)
+
+
+def merge_units(text):
+    """`text` with each subcircuit's parallel repeated units merged into their first unit.
+
+    Units are device lines of one subcircuit with the same four terminals,
+    model and parameters but for an integer nfin. The first unit keeps its
+    name, place and comment and takes the sum of the fins. BSIM-CMG scales
+    with nfin, so one 256-fin device and eight 32-fin units carry the same
+    drain current within 10 ppm.
+    """
+    out, first, fins = [], {}, {}
+    scope = ""
+    for line in re.split(r"\n(?!\+)", text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            scope, first = words[1].lower() if len(words) > 1 else "", {}
+        elif words and words[0].lower() == ".ends":
+            scope, first = "", {}
+        match = DEVICE.match(line) if "\n" not in line else None
+        params = dict(item.split("=", 1) for item in match.group(7).split()) if match else {}
+        count = params.pop("nfin", "")
+        if not (match and count.isdigit()):
+            out.append(line)
+            continue
+        key = (scope, *(node.lower() for node in match.group(2, 3, 4, 5, 6)),
+               tuple(sorted((name.lower(), value) for name, value in params.items())))
+        if key in first:
+            fins[first[key]] += int(count)
+            continue
+        first[key] = len(out)
+        fins[len(out)] = int(count)
+        out.append(line)
+    for index, total in fins.items():
+        out[index] = re.sub(r"(\bnfin=)\d+", rf"\g<1>{total}", out[index], count=1, flags=re.I)
+    return "\n".join(out) + "\n"
+
+
+def merged_netlist(netlist, folder):
+    """Copy of a cells netlist that includes merged copies of its blocks under the same names."""
+    blocks = Path(folder) / "merged"
+    blocks.mkdir(exist_ok=True)
+    lines = []
+    for line in Path(netlist).read_text().splitlines():
+        match = re.match(r'^\.include\s+"?([^"\s]+)"?', line.strip(), re.I)
+        if match:
+            source = Path(match.group(1))
+            copy = blocks / source.name
+            copy.write_text(merge_units(flatten(source)))
+            line = f'.include "{copy}"'
+        lines.append(line)
+    path = Path(folder) / "cells_merged.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def flatten_with_mismatch(netlist):
