@@ -236,7 +236,7 @@ def check_same_op(out, point, deck):
 
 
 # bias devices: tails, cascodes, mirrors, bleeds, the reference's fixed current, its mirror, the cascode-bias replica
-BIAS_DEVICES = ("nbp1a", "nbc1", "nt1", "nb1a", "nb2a", "nsb", "nt2", "nt2c", "npcb", "nrtb", "nfixa", "nmira")
+BIAS_DEVICES = ("nbp1a", "nbc1", "nt1a", "nb1a", "nb2a", "nsba", "nt2a", "nc2", "npcb", "nrtb", "nfixa", "nmira")
 
 
 def bias_margins(devices, voltages, saturation, names=BIAS_DEVICES):

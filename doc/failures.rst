@@ -314,3 +314,9 @@ Mismatch seeds latched the amplifier
 
 The slvt pass device leaks in power-down when hot
    With its gate at vdd the fifth attempt's slvt pass device leaks about 0.3 mA at 125 C, so vring sits at 0.23 V in power-down at ss_hot on the regulator bench, and the vco bench's power-down current is 111.8 uA at ss_hot against 13.5 uA at tt (runs/reg/vco5_X). An lvt pass device leaks about a tenth of that, but with it the second stage's pair has less room and the mismatch run latched more often. Not mended.
+
+Mismatch seeds starved the first stage below its bleeds
+   With the fifth regulator's bias ratios in single device lines, seed 16 of the mismatch run left vring at 0.237 V at tt and 0.152 V at ff_cold. The bias current came out 30 mV low on vbn, the single first-stage tail fell to 66 uA, under the sum of its bleeds, and both first-stage outputs went to vdd. An lvt second-stage pair alone did not help, and with units in the first stage a seed at ff_cold still held vring at 0.28 V because the single pass device and second-stage tail could not carry the load current. Cause: in weak inversion 15 mV of offset moves a current ratio by about half, and the tail against its bleeds and the pass device against its diode were single devices. Fix: 8 units for the first-stage tail, the bleeds and their bias, the bias mirror Nbp1 and diode Nbn1, the second-stage tail and the pass device, 4 for Nd3. The 20 seeds then stay live at tt, ss_hot and ff_cold (runs/reg2/regmc_X).
+
+Start-up run stopped at ff_cold on the merged netlist
+   Once the repeated units were merged for runs without mismatch, the regulator bench's start-up run at ff_cold stopped 21.6 ns after pd fell with "timestep too small" at ib_vco, as the first-stage output left vdd and the second-stage pair came out of triode. The fifth attempt's own netlist stopped the same way when merged, while unmerged it ran. Cib at 0.1, 0.15 or 0.3 pF, or an lvt pass device alone, stopped the same way. With the second-stage pair and the pass device both lvt the run completes at the three CI corners and the four crossings. The solver's reason is not known, so a change to the second stage needs the start-up run at every corner and crossing again.
