@@ -864,3 +864,192 @@ The netlist of the fifth attempt:
    Cvref vref vss {cwire}
 
    .ends
+
+In the block
+~~~~~~~~~~~~
+
+The fifth regulator went into the vco block at commit 0fe23a1, with four
+changes to the netlist above.
+
+- Every matched group is written as repeated units, and runs without
+  mismatch merge the units of a group into their first unit, so the vco
+  bench's CPU no longer follows the unit count. The mismatch run keeps every
+  unit. A bench that reads a device of a group names its first unit, and the
+  pass device's first unit keeps the name Npass.
+- The first-stage tail, the bleeds and their bias devices (Nsb, Npb), the
+  bias mirror Nbp1 and its diode Nbn1, the second-stage tail and the pass
+  device are 8 units each, and Nd3 is 4 units like Nd4. The second-stage
+  cascode is renamed Nc2, since Nt2's third unit takes the name Nt2c.
+- The second-stage pair, its diodes Nd3 and Nd4 and the pass device are lvt.
+  The lvt pass device leaks far less in power-down when hot, and the lvt
+  pair keeps its drain room under the lvt diodes (N21 105 to 143 mV and N22
+  28 to 112 mV above vdsat at the three CI corners). With an slvt pair under
+  lvt diodes, N22 ran 29 mV into triode at ss_hot.
+- The ib_vco diode is a single device Nib of 32 fins, because the loop
+  bench's settling deck copies that one line into its top level.
+
+The mismatch run latched because the bias ratios run in weak inversion,
+where an offset of 15 mV moves a current by about half. With a single tail
+and a single bleed bias, a seed that set the first-stage tail low against
+its bleeds left both first-stage outputs at vdd, and a seed that set the
+pass device low against Nd4 left the second stage unable to carry the load
+current (doc/failures.rst). With the units, every one of the 20 seeds stays
+live at the three CI corners. A PMOS clamp from each first-stage output to vss,
+gated by gp or d3, was tried on a scratch copy and left the latched seeds
+where they were.
+
+The regulator bench on the block as committed (schematic, units merged,
+``build/venv/bin/python benches/regulator.py --corner X --dir runs/reg2/reg_X``;
+line regulation by hand from two operating points at vdd +/- 17.5 mV,
+runs/reg2/line_X):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 10 MHz (dB)
+     - Phase margin (deg)
+     - Rejection at 10 MHz (dB)
+     - Start-up (ns)
+     - Pass margin (mV)
+     - Least bias margin (mV)
+     - Line regulation at 0.2 / 0.45 V (dB)
+     - Noise at vring (nV/rtHz)
+     - CPU (s)
+   * - tt
+     - 26.1
+     - 56.7
+     - 48.9
+     - 31.1
+     - 136.7
+     - 63.4 (Nt1a)
+     - 57.9 / 48.5
+     - 6.79
+     - 10.0
+   * - ss_hot
+     - 21.0
+     - 68.1
+     - 45.2
+     - 45.5
+     - 74.2
+     - 61.5 (Nmira)
+     - 55.9 / 44.5
+     - 8.35
+     - 9.2
+   * - ff_cold
+     - 30.3
+     - 46.1
+     - 50.8
+     - 24.5
+     - 191.0
+     - 63.2 (Nrtb)
+     - 57.5 / 50.7
+     - 5.49
+     - 10.8
+
+At the end of the bypass the ring is within 0.004 % of its settled
+frequency at the three corners. At the four crossings only the start-up run
+was repeated on the merged netlist (by hand), and it completes at each.
+
+The mismatch run (``--mismatch``, 20 seeds, vctrl = 0.45 V, runs/reg2/regmc_X):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean shift of vring (mV)
+     - Sigma (mV)
+     - Worst seed (mV)
+     - Least pass margin (mV)
+     - Pass margin less three sigma (mV)
+     - CPU (s)
+   * - tt
+     - +0.19
+     - 19.03
+     - -32.5
+     - 95.7
+     - 73.2
+     - 21.8
+   * - ss_hot
+     - -1.09
+     - 20.61
+     - -40.0
+     - 29.9
+     - 6.3
+     - 15.6
+   * - ff_cold
+     - +2.24
+     - 17.03
+     - +31.6
+     - 151.9
+     - 131.9
+     - 24.7
+
+The vco bench on the block (``build/venv/bin/python benches/vco.py --corner X
+--dir runs/reg2/vco/vco_X``, schematic, units merged; the tt and ss_hot runs
+were started from the block before its comments were final and its Nib
+units were joined into one line, which leaves the merged netlist the same).
+The fourth attempt's column is runs/bench/vco_tt, the same bench at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, fourth attempt
+     - tt
+     - ss_hot
+   * - Band overlap (%)
+     - 12.39
+     - 13.34
+     - 7.28
+   * - Reach margin (%)
+     - 11.45
+     - 10.90
+     - 6.67
+   * - Kvco ratio
+     - 1.409
+     - 1.390
+     - 1.262
+   * - Least tuning range (%)
+     - 10.96
+     - 11.42
+     - 9.67
+   * - Local gain (/V)
+     - 0.81 to 1.30
+     - 0.86 to 1.33
+     - 0.73 to 1.08
+   * - Drift margin (%)
+     - -7.06
+     - -5.01
+     - -4.44
+   * - Supply pushing (%)
+     - 0.0172
+     - 0.0179
+     - 0.0170
+   * - Supply step (%)
+     - 0.132
+     - 0.057
+     - 0.062
+   * - Pass device margin (mV)
+     - 85.4
+     - 85.2
+     - 77.6
+   * - Power (mW)
+     - 0.924
+     - 1.015
+     - 0.863
+   * - Power-down current (uA)
+     - 9.2
+     - 9.6
+     - 28.3
+   * - CPU (s)
+     - 902
+     - 909
+     - 913
+
+With its units merged, the fifth regulator costs the vco bench about the
+same CPU as the fourth. The lvt pass device brings the power-down current
+back to 9.6 uA at tt and 28.3 uA at ss_hot, against 13.5 and 111.8 uA with
+the slvt one. The supply step is 0.057 to 0.062 % at vctrl = 0.45 V, less
+than half of the fourth attempt's but still above 0.03 %, and the drift
+margin stays negative, so both rows remain unmet.

@@ -10,18 +10,26 @@ instance Xreg) holds vring to a reference, and vctrl tunes the ring by
 moving that reference. Every ring device is 192 fins at l = 80 nm, four
 times the minimum length, against flicker noise.
 
-The regulator has a PMOS pass device (8192 fins at l = 80 nm) from vdd to
-vring and 200 pF at vring with no series resistor. Its error amplifier has
-two stages on fixed tails from ib_vco, and the pass device mirrors the
-second stage's diode 16 times, so its gate follows vdd. The reference is a
-replica of a ring stage at a quarter of its size, fed twice the sum of a
-fixed current (from ib_vco through an 80 kHz filter) and the V-to-I current
-of vctrl (an NMOS and a PMOS whose gm move in opposite directions over the
-range). The reference and the V-to-I run from vring through the vsense
-input, so no mirror from vdd carries the supply's ripple into it. A timer
-bypasses the filters for about 200 ns after pd falls, since the block has
-no preset input. The attempts note "regulated_ring" gives the reasons for
-each choice.
+The regulator (its fifth attempt) has an lvt PMOS pass device (8192 fins
+at l = 40 nm) from vdd to vring and 192 pF at vring with no series
+resistor. Its error amplifier has two stages on tails copied from ib_vco
+through a cascoded mirror, and every bias device runs in weak inversion
+with at least 50 mV of drain room. The pass device mirrors the second
+stage's diode 16 times, so its gate follows vdd. The reference is a replica
+of a ring stage at half its size, fed twice the sum of a fixed current
+(from ib_vco through an 80 kHz filter) and the V-to-I current of vctrl (an
+NMOS and a PMOS whose gm move in opposite directions over the range). The
+reference and the V-to-I run from vring through the vsense input, so no
+mirror from vdd carries the supply's ripple into it. A timer holds the
+filters' transmission-gate bypass for 90 to 210 ns after pd falls, since
+the block has no preset input. The attempts note "regulated_ring" gives the
+reasons for each choice.
+
+Matched devices are written as repeated units (device lines with the same
+terminals, model and size), and a bench that reads one names the first
+unit. Runs without mismatch merge each group into its first unit, which
+keeps the ring transients' CPU where the fourth regulator had it, and the
+mismatch run keeps every unit, so each draws its own offset.
 
 The band bank puts binary ideal capacitors (6.3 fF a unit, scaled by
 cscale) on each ring node through NMOS switches to vss, 9 fins a unit. The
@@ -40,10 +48,10 @@ parks node a at vss.
 +---------+--------------------------------------------------------+
 | band3:0 | band code, 0 is the fastest, band0 is one unit         |
 +---------+--------------------------------------------------------+
-| pd      | 1 stops the ring; 9 to 17 uA of leakage remains, most  |
-|         | of it the pass device's                                |
+| pd      | 1 stops the ring; 9.6 uA of leakage remains at tt and  |
+|         | 28.3 uA at ss_hot, most of it the pass device's        |
 +---------+--------------------------------------------------------+
-| ib_vco  | PMOS diode (3 fins) for the bias block's 10 uA sink,   |
+| ib_vco  | PMOS diode (32 fins) for the bias block's 10 uA sink,  |
 |         | copied into the regulator's tails and fixed current    |
 +---------+--------------------------------------------------------+
 | ck      | full-swing output, duty cycle 46 to 56 %, into div4    |
@@ -121,23 +129,27 @@ largest devices, and the start-up time from pd, in about 8 s of CPU. The
 vsense input carries every path back from vring (the amplifier's input and
 the reference's supply), so the bench breaks the loop there. The sign-off
 runs it at every CI corner with rows of its own, and a second bench
-(regulator_mc) runs 20 seeds of threshold mismatch. By hand (schematic,
-worst of the two ends):
+(regulator_mc) runs 20 seeds of threshold mismatch. By hand on the block
+of commit 0fe23a1 (schematic, units merged, worst of the two ends,
+runs/reg2/reg_X):
 
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
 | Corner  | Loop gain, 10 MHz (dB)   | Phase margin (deg)      | Rejection, 10 MHz  | Headroom (mV) | Noise at vring (nV/rtHz)|
 |         |                          |                         | (dB)               |               |                         |
 +=========+==========================+=========================+====================+===============+=========================+
-| tt      | 19.9                     | 67.8                    | 48.3               | 126.9         | 7.11                    |
+| tt      | 26.1                     | 56.7                    | 48.9               | 136.7         | 6.79                    |
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
-| ss_hot  | 13.2                     | 83.4                    | 42.8               | 68.5          | 6.45                    |
+| ss_hot  | 21.0                     | 68.1                    | 45.2               | 74.2          | 8.35                    |
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
-| ff_cold | 23.9                     | 64.1                    | 52.9               | 181.5         | 5.64                    |
+| ff_cold | 30.3                     | 46.1                    | 50.8               | 191.0         | 5.49                    |
 +---------+--------------------------+-------------------------+--------------------+---------------+-------------------------+
 
-The loop gain at 10 MHz is short of 20 dB at tt and ss_hot, and every
-matched device is a single instance, so vring moves by 47 to 59 mV one sigma
-with mismatch. Both are listed in signoff/pending. The noise budget carries
+Start-up takes 24.5 to 45.5 ns, and every bias device keeps at least
+61.5 mV above vdsat (Nmira at ss_hot). With mismatch (runs/reg2/regmc_X)
+vring moves by 17.0 to 20.6 mV one sigma, every seed stays live, and the
+pass margin less three sigma is 73.2, 6.3 and 131.9 mV at tt, ss_hot and
+ff_cold. The line regulation at vctrl = 0.45 V is 44.5 to 50.7 dB, short
+of the 58 dB that the supply-step row needs, so that row stays unmet. The noise budget carries
 the regulator's and the reference's devices into jitter (doc/noise.rst).
 
 Testbench
