@@ -989,7 +989,8 @@ The vco bench on the block (``build/venv/bin/python benches/vco.py --corner X
 --dir runs/reg2/vco/vco_X``, schematic, units merged; the tt and ss_hot runs
 were started from the block before its comments were final and its Nib
 units were joined into one line, which leaves the merged netlist the same).
-The fourth attempt's column is runs/bench/vco_tt, the same bench at tt:
+The ff_cold run is on the block as committed. The fourth attempt's column
+is runs/bench/vco_tt, the same bench at tt:
 
 .. list-table::
    :header-rows: 1
@@ -998,58 +999,72 @@ The fourth attempt's column is runs/bench/vco_tt, the same bench at tt:
      - tt, fourth attempt
      - tt
      - ss_hot
+     - ff_cold
    * - Band overlap (%)
      - 12.39
      - 13.34
      - 7.28
+     - 17.12
    * - Reach margin (%)
      - 11.45
      - 10.90
      - 6.67
+     - 11.53
    * - Kvco ratio
      - 1.409
      - 1.390
      - 1.262
+     - 1.515
    * - Least tuning range (%)
      - 10.96
      - 11.42
      - 9.67
+     - 11.84
    * - Local gain (/V)
      - 0.81 to 1.30
      - 0.86 to 1.33
      - 0.73 to 1.08
+     - 0.86 to 1.46
    * - Drift margin (%)
      - -7.06
      - -5.01
      - -4.44
+     - -3.34
    * - Supply pushing (%)
      - 0.0172
      - 0.0179
      - 0.0170
+     - 0.0158
    * - Supply step (%)
      - 0.132
      - 0.057
      - 0.062
+     - 0.051
    * - Pass device margin (mV)
      - 85.4
      - 85.2
      - 77.6
+     - 90.1
    * - Power (mW)
      - 0.924
      - 1.015
      - 0.863
+     - 1.275
    * - Power-down current (uA)
      - 9.2
      - 9.6
      - 28.3
+     - 15.2
    * - CPU (s)
      - 902
      - 909
      - 913
+     - 1034
 
 With its units merged, the fifth regulator costs the vco bench about the
 same CPU as the fourth. The lvt pass device brings the power-down current
-back to 9.6 uA at tt and 28.3 uA at ss_hot, against 13.5 and 111.8 uA with
-the slvt one. The supply step is 0.057 to 0.062 % at vctrl = 0.45 V, less
+back to 9.6 uA at tt, 28.3 uA at ss_hot and 15.2 uA at ff_cold, against
+13.5 and 111.8 uA at tt and ss_hot with the slvt one. The supply step is
+0.051 to 0.062 % at vctrl = 0.45 V, less
 than half of the fourth attempt's but still above 0.03 %, and the drift
 margin stays negative, so both rows remain unmet.

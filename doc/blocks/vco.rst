@@ -48,8 +48,8 @@ parks node a at vss.
 +---------+--------------------------------------------------------+
 | band3:0 | band code, 0 is the fastest, band0 is one unit         |
 +---------+--------------------------------------------------------+
-| pd      | 1 stops the ring; 9.6 uA of leakage remains at tt and  |
-|         | 28.3 uA at ss_hot, most of it the pass device's        |
+| pd      | 1 stops the ring; 9.6 to 28.3 uA of leakage remains    |
+|         | (tt, ff_cold, ss_hot), most of it the pass device's    |
 +---------+--------------------------------------------------------+
 | ib_vco  | PMOS diode (32 fins) for the bias block's 10 uA sink,  |
 |         | copied into the regulator's tails and fixed current    |
@@ -80,7 +80,9 @@ The sign-off run's figures are in the README.
 
 The least overlap is between bands 0 and 1 at every corner, where the
 binary step is largest (13.5 % at ss_hot). The power includes the
-regulator's own 0.77 to 0.97 mA. At the four crossings (doc/crossings.rst)
+fourth regulator's own 0.77 to 0.97 mA (the fifth, now in the block, draws
+1.00 to 1.03 mA, and the attempts note "regulated_ring" has its vco bench
+figures). At the four crossings (doc/crossings.rst)
 overlap, reach and headroom hold, and pushing misses at ss_cold (0.079 %).
 
 Supply and temperature
