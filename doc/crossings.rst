@@ -159,29 +159,30 @@ Every pump row holds at every crossing with the mend.
 Ring regulator
 --------------
 
-The ring's regulator (blocks/vco_regulator.sp)
-was run at the four crossings with its own bench
-(``build/venv/bin/python benches/regulator.py --corner X``, schematic, a
-700 Ohm load for the ring, worst of vctrl = 0.2 and 0.45 V, about 5 s of CPU
-each), on the netlist of commit 698cfb7, which is the regulator in the vco
-block now:
+The ring's regulator (blocks/vco_regulator.sp, the fifth attempt, commit
+0fe23a1) was run at the four crossings with its own bench
+(``build/venv/bin/python -m moorclock.crossings run regulator X
+runs/crossings/regulator/X``, the rule of ``make crossings``, schematic, a
+700 Ohm load for the ring, worst of vctrl = 0.2 and 0.45 V, 9 to 13 s of CPU
+each):
 
-==================  ==========  ==========  ==========  ============  ==========  ==========
-Crossing            Margin      Loop gain   Phase       Rejection at  Start-up    Noise
-                    (mV)        at 10 MHz   margin      10 MHz (dB)   (ns)        (nV/rtHz)
-                                (dB)        (deg)
-==================  ==========  ==========  ==========  ============  ==========  ==========
-ss_cold             85.7        20.2        59.6        35.4          94.4        6.42
-ff_hot_low          100.1       17.8        76.2        47.4          31.2        7.45
-ss_hot_fastpass     68.5        16.6        79.7        42.7          32.2        7.49
-ff_cold_slowpass    181.5       20.5        71.9        52.8          53.2        5.43
-==================  ==========  ==========  ==========  ============  ==========  ==========
+==================  ==========  ==========  ==========  ============  ==========  ============  ==========
+Crossing            Pass        Loop gain   Phase       Rejection at  Start-up    Least bias    Noise
+                    margin      at 10 MHz   margin      10 MHz (dB)   (ns)        margin (mV)   (nV/rtHz)
+                    (mV)        (dB)        (deg)
+==================  ==========  ==========  ==========  ============  ==========  ============  ==========
+ss_cold             99.4        27.4        56.4        50.2          35.2        -4.1 (Nc2)    5.89
+ff_hot_low          101.0       22.9        63.7        43.9          27.0        52.7 (Nrtb)   7.73
+ss_hot_fastpass     74.2        24.4        58.8        45.0          30.3        61.5 (Nmira)  8.87
+ff_cold_slowpass    191.0       26.8        57.5        51.0          33.8        63.2 (Nrtb)   5.42
+==================  ==========  ==========  ==========  ============  ==========  ============  ==========
 
-The rows regulator_pass_margin, regulator_phase_margin and regulator_start
-hold at every crossing. regulator_loop_gain misses at ff_hot_low and
-ss_hot_fastpass as it does at tt and ss_hot, and is listed in
-signoff/pending. The rejection is least at ss_cold (35.4 dB, flat from 1 to
-125 MHz).
+Every regulator row holds at every crossing but one: at ss_cold and vctrl =
+0.45 V the second stage's cascode Nc2 keeps -4.1 mV of vds above vdsat
+against the 50 mV that regulator_bias_margin asks at the CI corners. The
+start-up figure is the time until the ring, read from vring, stays within
+0.1 % of its settled frequency. The miss is listed in signoff/pending
+(crossing_bias_margin_ss_cold).
 
 Oscillator on the regulated ring
 --------------------------------
