@@ -15,6 +15,10 @@ ff_cold_slowpass    ff       0.735   -40    +20 %
 Results
 -------
 
+The vco rows of the first table come from the ring of commit 85ee806. The
+sections "Ring regulator" and "Oscillator on the regulated ring" below give
+the vco and regulator benches on the block as it is now.
+
 .. list-table:: By-hand bench runs at the crossings (schematic, ``make crossings`` on commit 85ee806 with the pump bench's cleared PFD)
    :header-rows: 1
 
@@ -187,32 +191,34 @@ start-up figure is the time until the ring, read from vring, stays within
 Oscillator on the regulated ring
 --------------------------------
 
-The vco bench was run at the four crossings on the vco block with its
+The vco bench was run at the four crossings on the vco block with the fifth
 regulator, ``build/venv/bin/python -m moorclock.crossings run vco X
-runs/crossings/vco/X`` (the rule of ``make crossings``), on commit ad18870,
-the commit of the sign-off run (schematic, six control levels in the band
-map):
+runs/crossings/vco/X`` (the rule of ``make crossings``), on commit 0fe23a1
+(schematic, four control levels in the band map, units merged):
 
-==================  ========  ========  =========  ===============  ===============  ========  =======
-Crossing            Overlap   Reach     Drift      Pushing, 0.2 V   Pushing, 0.45 V  Headroom  CPU
-                    (%)       (%)       (%)        (%)              (%)              (mV)      (s)
-==================  ========  ========  =========  ===============  ===============  ========  =======
-ss_cold             10.6      10.4      -8.69      0.0131           0.0789           72.2      759
-ff_hot_low          10.8      8.0       -7.65      0.0099           0.0116           87.7      932
-ss_hot_fastpass     6.4       5.6       -10.40     0.0108           0.0163           57.2      768
-ff_cold_slowpass    16.3      13.0      -5.23      0.0121           0.0215           101.9     778
-==================  ========  ========  =========  ===============  ===============  ========  =======
+==================  ========  ========  =========  ===============  ===============  ===========  ========  =======
+Crossing            Overlap   Reach     Drift      Pushing, 0.2 V   Pushing, 0.45 V  Supply step  Headroom  CPU
+                    (%)       (%)       (%)        (%)              (%)              (%)          (mV)      (s)
+==================  ========  ========  =========  ===============  ===============  ===========  ========  =======
+ss_cold             11.2      9.1       -4.45      0.0163           0.0206           0.0747       77.6      1012
+ff_hot_low          11.5      7.5       stopped    not run          not run          not run      not run   1045
+ss_hot_fastpass     7.1       5.3       -6.32      0.0144           0.0087           0.0374       60.7      951
+ff_cold_slowpass    19.1      15.7      -2.04      0.0187           0.0220           0.0752       102.3     1322
+==================  ========  ========  =========  ===============  ===============  ===========  ========  =======
 
-Overlap, reach and headroom hold at every crossing. The headroom run is at
-0.665 V and 125 C at the crossing's process and passives, so ss_cold reads as
-ss_hot and ff_hot_low as ff_cold. band_drift misses everywhere, as at the CI
-corners (doc/attempts/band_drift_1.rst). supply_pushing misses at ss_cold, by
-0.079 % at the top of the control range against 0.03 %: the regulator's
-rejection there is 35.4 dB, 7 to 17 dB below the CI corners. It holds at the other three crossings
-(0.0116 to 0.0215 %). The miss is listed in signoff/pending
-(crossing_supply_pushing_ss_cold) and has not been mended. ff_hot_low's drift
-run repeated three rounds with their settling doubled (the window moved by
-0.11 % against 0.1 %), which is where its extra CPU went.
+Overlap, reach, pushing and headroom hold at every crossing that ran. The
+headroom run is at 0.665 V and 125 C at the crossing's process and passives,
+so ss_cold reads as ss_hot. Pushing at ss_cold, 0.0789 % with the fourth
+regulator, is now 0.0206 %, so that miss is closed. band_drift and
+supply_step miss as they do at the CI corners (signoff/pending).
+
+At ff_hot_low the bench stopped in its drift check. At ff process, 0.735 V
+and -40 C with passives at 0.8, the conditions of the CI corner ff_cold,
+band 6 at vctrl = 0.325 V was still moving by 0.11 % across its window
+after its settling had been doubled twice (runs drift_735mv_m40c_1 and
+drift_665mv_m40c_1). The ff_cold CI corner's own drift check runs other
+bands there and settles. The swing is listed in signoff/pending
+(crossing_ring_swing_ff_cold) and its cause in doc/failures.rst.
 
 Band drift over supply and temperature
 --------------------------------------

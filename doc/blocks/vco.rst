@@ -62,28 +62,27 @@ Results
 -------
 
 Schematic figures by hand from ``build/venv/bin/python benches/vco.py --corner X``
-on the block as committed (runs/v2/vco_tt, runs/v2/vco_ss_hot and
-runs/exp/bank/vco_ff_cold, which ran the same block from a copy of its
-netlist; 16 codes, six control voltages from 0.2 to 0.45 V, ck into div4 and
-the outmux's ring inverters, ib_vco sunk at the bias block's own current).
-The sign-off run's figures are in the README.
+on the block of commit 0fe23a1, the fifth regulator (runs/reg2/vco/vco_X;
+16 codes, four control voltages from 0.2 to 0.45 V in the band map, ck into
+div4 and the outmux's ring inverters, ib_vco sunk at the bias block's own
+current, repeated units merged). The sign-off run's figures are in the
+README.
 
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
 | Corner  | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
 +=========+=================+==================+============+============+==================+=====================+=========+
-| tt      | 12.3            | 11.4             | 2.40       | 8.83       | 0.73 to 1.32     | 0.92                | 819     |
+| tt      | 13.3            | 10.9             | 2.36       | 8.79       | 0.86 to 1.33     | 1.01                | 909     |
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
-| ss_hot  | 6.7             | 7.2              | 1.69       | 7.28       | 0.69 to 1.09     | 0.73                | 741     |
+| ss_hot  | 7.3             | 6.7              | 1.71       | 7.39       | 0.73 to 1.08     | 0.86                | 913     |
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
-| ff_cold | 15.3            | 7.5              | 3.70       | 10.73      | 0.65 to 1.40     | 1.30                | 943     |
+| ff_cold | 17.1            | 11.5             | 3.54       | 10.56      | 0.86 to 1.46     | 1.27                | 1034    |
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
 
 The least overlap is between bands 0 and 1 at every corner, where the
-binary step is largest (13.5 % at ss_hot). The power includes the
-fourth regulator's own 0.77 to 0.97 mA (the fifth, now in the block, draws
-1.00 to 1.03 mA, and the attempts note "regulated_ring" has its vco bench
-figures). At the four crossings (doc/crossings.rst)
-overlap, reach and headroom hold, and pushing misses at ss_cold (0.079 %).
+binary step is largest. The power includes the regulator's own 1.00 to
+1.03 mA. At the four crossings (doc/crossings.rst) overlap, reach, pushing
+and headroom hold where the bench ran, and at ff_hot_low the drift check
+stopped on a ring that kept moving at ff process and -40 C.
 
 Supply and temperature
 ----------------------
