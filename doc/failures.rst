@@ -320,3 +320,6 @@ Mismatch seeds starved the first stage below its bleeds
 
 Start-up run stopped at ff_cold on the merged netlist
    Once the repeated units were merged for runs without mismatch, the regulator bench's start-up run at ff_cold stopped 21.6 ns after pd fell with "timestep too small" at ib_vco, as the first-stage output left vdd and the second-stage pair came out of triode. The fifth attempt's own netlist stopped the same way when merged, while unmerged it ran. Cib at 0.1, 0.15 or 0.3 pF, or an lvt pass device alone, stopped the same way. With the second-stage pair and the pass device both lvt the run completes at the three CI corners and the four crossings. The solver's reason is not known, so a change to the second stage needs the start-up run at every corner and crossing again.
+
+The tuning switch's gate carried vdd into the reference
+   In the block's regulator the pd inverter drives pdb to vdd, and pdb is the gate of Nvnen, the 32-fin switch under the tuning device Nvn. At vctrl = 0.45 V the switch drops 12 mV at tt, so its on-resistance, which follows vdd, sets part of the tuning current. It carried 73 of the 131 uV that vring moves for 35 mV of vdd at tt (47 to 130 uV at the other corners), which left the DC line regulation at 44.5 to 50.7 dB at 0.45 V and supply_step at 0.051 to 0.062 % (doc/attempts/supply_step_3.rst, split by operating-point pairs on a scratch copy). Fix, on a scratch copy only: a 256-fin switch gives 49.5 to 54.9 dB at 0.45 V and 0.025 to 0.027 % at the three CI corners. Not in the block yet.
