@@ -214,11 +214,14 @@ supply_step miss as they do at the CI corners (signoff/pending).
 
 At ff_hot_low the bench stopped in its drift check. At ff process, 0.735 V
 and -40 C with passives at 0.8, the conditions of the CI corner ff_cold,
-band 6 at vctrl = 0.325 V was still moving by 0.11 % across its window
-after its settling had been doubled twice (runs drift_735mv_m40c_1 and
-drift_665mv_m40c_1). The ff_cold CI corner's own drift check runs other
-bands there and settles. The swing is listed in signoff/pending
-(crossing_ring_swing_ff_cold) and its cause in doc/failures.rst.
+band 6 at vctrl = 0.325 V read 0.11 % of drift across its window after
+its settling had been doubled twice (runs drift_735mv_m40c_1 and
+drift_665mv_m40c_1). The ring was steady there. vring held within 3.5 nV
+rms, and the reading is the beat of the 2.36 ps time step with ck's 5 ps
+edges, which the window's spans of two cycles read as drift (±0.007 % at a
+1 ps step, doc/failures.rst). The ff_cold CI corner's own drift check runs
+other bands there and settles. The miss is listed in signoff/pending
+(crossing_drift_window_ff_hot_low).
 
 Band drift over supply and temperature
 --------------------------------------

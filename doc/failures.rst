@@ -298,7 +298,7 @@ PTAT share of the reference slows the regulator's start-up
 Regulator, fifth attempt
 ------------------------
 
-These came up while the fifth regulator was built on scratch copies (doc/attempts/regulated_ring.rst); that regulator is not in the block.
+These came up while the fifth regulator was built on scratch copies (doc/attempts/regulated_ring.rst), before it went into the block at commit 0fe23a1.
 
 The start-up kick fed vdd into the reference at ff_cold
    With vref at 0.25 to 0.28 V, the lvt sensor of 4 fins could not pull kg down against Nsup, so Nkick stayed on and passed about 2.6 uA from vdd into vref. Rejection at 10 MHz fell to 26 dB and the DC line regulation at vctrl = 0.2 V to 26 dB (regulator bench at ff_cold, a scratch copy). Fix: an slvt sensor of 16 fins, which holds the kick off at the lowest vref.

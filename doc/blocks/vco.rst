@@ -82,7 +82,7 @@ The least overlap is between bands 0 and 1 at every corner, where the
 binary step is largest. The power includes the regulator's own 1.00 to
 1.03 mA. At the four crossings (doc/crossings.rst) overlap, reach, pushing
 and headroom hold where the bench ran, and at ff_hot_low the drift check
-stopped on a ring that kept moving at ff process and -40 C.
+stopped on the time step's beat with ck's edges (doc/crossings.rst).
 
 Supply and temperature
 ----------------------
