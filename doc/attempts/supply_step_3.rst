@@ -85,9 +85,9 @@ current and lifts vref. The whole of this share shows up in vref (+73.8 of
 +87.4 uV at tt), and it grows with vctrl, since the tuning current does. At
 0.2 V it is under 2 uV at tt, ff_cold and ss_cold, and 3.3 uV at ss_hot with
 Ngpoff's share, which is why the second attempt saw the problem at the top
-of the control range only. Ngpoff's share at ss_hot is
-the same inverter seen from the other side (its gate moved against its
-source in the split) and cancels part of Npdbp's there.
+of the control range only. Ngpoff's share at ss_hot is the same inverter
+seen from the other side (its gate moved against its source in the split)
+and cancels part of Npdbp's there.
 
 The pass device with Nd4 and the diode Nd3 are the two sides of the second
 stage, and they mostly cancel, leaving +15 to +41 uV. What is left is the
@@ -312,8 +312,7 @@ commit 0fe23a1):
 
 Against the second attempt's 0.0572, 0.0617 and 0.0512 %, the errors at
 0.45 V fall by a factor of 1.9 to 2.5 and the row is met at the three CI
-corners, with 0.0026 % to spare at ff_cold. The errors at 0.2 V are as
-before.
+corners, with 0.0026 % to spare at ff_cold. The errors at 0.2 V stay within 0.002 % of the second attempt's.
 
 A second trial
 ~~~~~~~~~~~~~~
@@ -328,12 +327,71 @@ runs/line/reg_en256x7_X), so it was dropped. The first stage's pole is not
 the dominant one, so more DC gain there costs phase margin unless the
 compensation is moved with it.
 
+Full vco bench
+~~~~~~~~~~~~~~
+
+The whole vco bench at tt on the vco block with the scratch regulator
+(schematic, units merged, ``runs/line/b.sh vco tt runs/line/vco_en256_tt
+blocks/vco.sp runs/line/s_en256.sp blocks/bias.sp blocks/div4.sp
+blocks/outmux.sp``, 899 s of CPU), against the block as committed
+(runs/reg2/vco/vco_tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As committed
+     - Nvnen of 256 fins
+   * - Band overlap (%)
+     - 13.34
+     - 14.17
+   * - Reach margin (%)
+     - 10.90
+     - 12.05
+   * - Kvco ratio
+     - 1.390
+     - 1.415
+   * - Least tuning range (%)
+     - 11.42
+     - 11.94
+   * - Local gain (/V)
+     - 0.86 to 1.33
+     - 0.87 to 1.39
+   * - Drift margin (%)
+     - -5.01
+     - -3.94
+   * - Supply pushing (%)
+     - 0.0179
+     - 0.0144
+   * - Supply step (%)
+     - 0.0572
+     - 0.0252
+   * - Pass device margin (mV)
+     - 85.2
+     - 82.1
+   * - Power (mW)
+     - 1.015
+     - 1.015
+   * - Power-down current (uA)
+     - 9.57
+     - 9.57
+
+The supply-step figures are those of the supply-step run above to the last
+digit. The fastest band's top reaches 1.1 % further (8.889 against 8.793 GHz)
+and the narrowest band tunes 0.5 points more, since vring at 0.45 V is
+higher, which widens the overlap and the reach. Pushing improves with
+the rejection, though not to the 0.013 % of its stretch row. band_drift is
+still missed.
+
 Status
 ------
 
 The wider switch meets supply_step at tt, ss_hot and ff_cold in the
-supply-step runs and holds every regulator row at the three CI corners, the
-mismatch run and the start-up run at every crossing. It was not put into
-the block, because the ss_cold crossing's bias margin (Nc2, -4.3 mV against
-at least 50 mV) is not held, as it is not by the landed block either. The
-full vco bench at tt on the scratch copy is listed in runs/line/vco_en256_tt.
+supply-step runs, holds band_overlap, band_reach, supply_pushing and
+regulator_headroom in the full vco bench at tt, and holds every regulator
+row at the three CI corners, the mismatch run, and the start-up run at
+every crossing. It was not put into the block, because the regulator rows
+do not all hold at the ss_cold crossing: the bias margin of Nc2 is -4.3 mV
+against at least 50 mV there, as it is (-4.1 mV) with the block as
+committed. The vco bench was not run at ss_hot or ff_cold beyond the
+supply-step runs, and not at the crossings.
