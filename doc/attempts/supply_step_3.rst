@@ -312,7 +312,8 @@ commit 0fe23a1):
 
 Against the second attempt's 0.0572, 0.0617 and 0.0512 %, the errors at
 0.45 V fall by a factor of 1.9 to 2.5 and the row is met at the three CI
-corners, with 0.0026 % to spare at ff_cold. The errors at 0.2 V stay within 0.002 % of the second attempt's.
+corners, with 0.0026 % to spare at ff_cold. The errors at 0.2 V stay within
+0.002 % of the second attempt's.
 
 A second trial
 ~~~~~~~~~~~~~~
