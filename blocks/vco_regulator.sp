@@ -227,7 +227,7 @@ Nfixb na vbf vss vss nmos_lvt l=80n nfin=92
 Nfixc na vbf vss vss nmos_lvt l=80n nfin=92
 Nfixd na vbf vss vss nmos_lvt l=80n nfin=92
 Nvn na vctrl tn vss nmos_slvt l=40n nfin=5 $ tuning
-Nvnen tn pdb vss vss nmos_lvt l=20n nfin=32 $ switch
+Nvnen tn pdb vss vss nmos_lvt l=20n nfin=256 $ switch, under 2 mV across it, so the vdd on its gate barely moves the tuning current
 Nvp na vctrl vsense vdd pmos_lvt l=40n nfin=2 $ flattens the tuning gain at the low end
 Nd1a na na vsense vdd pmos_lvt l=40n nfin=100 $ diode, 0.04 to 0.16 uA a fin, weak inversion
 Nd1b na na vsense vdd pmos_lvt l=40n nfin=100
