@@ -163,8 +163,8 @@ Every pump row holds at every crossing with the mend.
 Ring regulator
 --------------
 
-The ring's regulator (blocks/vco_regulator.sp, the fifth attempt, commit
-0fe23a1) was run at the four crossings with its own bench
+The ring's regulator (blocks/vco_regulator.sp, the fifth attempt with the
+wide tuning switch, commit 4e52c94) was run at the four crossings with its own bench
 (``build/venv/bin/python -m moorclock.crossings run regulator X
 runs/crossings/regulator/X``, the rule of ``make crossings``, schematic, a
 700 Ohm load for the ring, worst of vctrl = 0.2 and 0.45 V, 9 to 13 s of CPU
@@ -175,14 +175,14 @@ Crossing            Pass        Loop gain   Phase       Rejection at  Start-up  
                     margin      at 10 MHz   margin      10 MHz (dB)   (ns)        margin (mV)   (nV/rtHz)
                     (mV)        (dB)        (deg)
 ==================  ==========  ==========  ==========  ============  ==========  ============  ==========
-ss_cold             99.4        27.4        56.4        50.2          35.2        -4.1 (Nc2)    5.89
-ff_hot_low          101.0       22.9        63.7        43.9          27.0        52.7 (Nrtb)   7.73
-ss_hot_fastpass     74.2        24.4        58.8        45.0          30.3        61.5 (Nmira)  8.87
-ff_cold_slowpass    191.0       26.8        57.5        51.0          33.8        63.2 (Nrtb)   5.42
+ss_cold             97.3        27.4        56.4        57.0          35.3        -4.3 (Nc2)    5.89
+ff_hot_low          97.6        23.0        63.7        47.8          26.9        52.7 (Nrtb)   7.72
+ss_hot_fastpass     71.3        24.4        58.8        49.9          30.2        60.9 (Nmira)  8.86
+ff_cold_slowpass    188.5       26.8        57.5        55.0          33.8        63.2 (Nrtb)   5.42
 ==================  ==========  ==========  ==========  ============  ==========  ============  ==========
 
 Every regulator row holds at every crossing but one: at ss_cold and vctrl =
-0.45 V the second stage's cascode Nc2 keeps -4.1 mV of vds above vdsat
+0.45 V the second stage's cascode Nc2 keeps -4.3 mV of vds above vdsat
 against the 50 mV that regulator_bias_margin asks at the CI corners. The
 start-up figure is the time until the ring, read from vring, stays within
 0.1 % of its settled frequency. The miss is listed in signoff/pending

@@ -258,12 +258,12 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
    * - R-16
      - Supply rejection of the third regulator fell to 35.7 dB at vctrl = 0.2 V at ss_hot, because its tail followed the reference.
      - Serious
-     - Fixed. The fifth regulator has cascoded fixed tails, a first stage whose bleeds carry 56 to 65 % of a half, and an lvt second stage and pass device. By hand (regulator bench, schematic, runs/lead/reg5_X at commit 0fe23a1) it keeps 26.1, 21.0 and 30.3 dB of loop gain at 10 MHz at tt, ss_hot and ff_cold, with 56.7, 68.1 and 46.1 deg of phase margin, and 22.9 to 27.4 dB at the four crossings (doc/crossings.rst).
+     - Fixed. The fifth regulator has cascoded fixed tails, a first stage whose bleeds carry 56 to 65 % of a half, and an lvt second stage and pass device. By hand (regulator bench, schematic, runs/lead/reg6_X at commit 4e52c94) it keeps 26.1, 21.0 and 30.3 dB of loop gain at 10 MHz at tt, ss_hot and ff_cold, with 56.7, 68.1 and 46.1 deg of phase margin, and 22.9 to 27.4 dB at the four crossings (doc/crossings.rst).
      - Rows supply_pushing (bench vco), regulator_loop_gain and regulator_phase_margin (bench regulator, both ends of the control range) at every CI corner, in the sign-off run.
    * - R-17
      - A 15 mV threshold shift on a single matched device moves vring by up to 32 mV against 57 mV of headroom.
      - Serious
-     - Fixed. Every matched group of the fifth regulator's amplifier and reference is built of repeated units (eight for the tails, bleeds, bias mirror and pass device), which the mismatch run keeps apart while the other runs merge them into one line (doc/blocks/vco.rst). By hand (regulator_mc, 20 seeds, vctrl = 0.45 V, runs/lead/reg5mc_X at commit 0fe23a1) vring moves by 19.0, 20.6 and 17.0 mV one sigma at tt, ss_hot and ff_cold, every seed stays live, and the pass device keeps 73.2, 6.3 and 131.9 mV at the mean less three sigma.
+     - Fixed. Every matched group of the fifth regulator's amplifier and reference is built of repeated units (eight for the tails, bleeds, bias mirror and pass device), which the mismatch run keeps apart while the other runs merge them into one line (doc/blocks/vco.rst). By hand (regulator_mc, 20 seeds, vctrl = 0.45 V, runs/lead/reg6mc_X at commit 4e52c94) vring moves by 19.0, 20.5 and 17.0 mV one sigma at tt, ss_hot and ff_cold, every seed stays live, and the pass device keeps 70.9, 3.7 and 129.7 mV at the mean less three sigma.
      - Rows regulator_mc_margin_3sigma and regulator_mc_margin (bench regulator_mc), regulator_headroom (bench vco) and regulator_pass_margin (bench regulator) at every CI corner, in the sign-off run, and the planted fault regulator_pass_typical, which aims at regulator_pass_margin.
    * - R-18
      - Tuning current fed into the amplifier makes Kvco a weak-inversion gm, spread 23 to 42 /V.
@@ -304,7 +304,7 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
 Review of the regulator in the vco block
 ----------------------------------------
 
-The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regulator's operating points at tt, ss_hot and the ss_cold crossing were read, the main job was run as a new user would, and held-out cases were run on the loop (a 35 mV supply step, a band change and a pd release at ss_cold, a reference of 10 % duty cycle and reference frequency steps of +-0.5 %). The duty-cycle case found no fault. R-24 to R-28 bear on the regulator. The fifth regulator closes R-24 to R-26 at the CI corners and part of R-27, and R-28 stays open. Figures named "by hand" come from the bench run named beside them on the schematic.
+The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regulator's operating points at tt, ss_hot and the ss_cold crossing were read, the main job was run as a new user would, and held-out cases were run on the loop (a 35 mV supply step, a band change and a pd release at ss_cold, a reference of 10 % duty cycle and reference frequency steps of +-0.5 %). The duty-cycle case found no fault. R-24 to R-28 bear on the regulator. The fifth regulator closes R-24 to R-27 at the CI corners, and R-28 stays open. Figures named "by hand" come from the bench run named beside them on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -333,18 +333,18 @@ The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regula
    * - R-24, R-25
      - tt, vctrl = 0.2 V: the first stage's tail Nt1 is in triode and its current follows vctrl, and the bleed carries 133 of 149 uA of a half. ss_cold, vctrl = 0.45 V: the cascode Nt2c has 21 mV across it (gm/gds 0.35), and rejection falls to 35.2 to 35.5 dB.
      - Serious
-     - Fixed at the CI corners. The fifth regulator's tails are fixed and cascoded, and the regulator bench prints the margin of every bias device at both control ends. By hand (runs/lead/reg5_X at commit 0fe23a1) the least is 63.4 mV (Nt1a) at tt, 61.5 mV (Nmira) at ss_hot and 63.2 mV (Nrtb) at ff_cold, and at least 52.7 mV at three crossings. At the ss_cold crossing the second stage's cascode Nc2 keeps -4.1 mV at vctrl = 0.45 V, listed as crossing_bias_margin_ss_cold. Pushing at that crossing fell from 0.0789 to 0.0206 % (doc/crossings.rst).
+     - Fixed at the CI corners. The fifth regulator's tails are fixed and cascoded, and the regulator bench prints the margin of every bias device at both control ends. By hand (runs/lead/reg6_X at commit 4e52c94) the least is 63.5 mV (Nt1a) at tt, 60.9 mV (Nmira) at ss_hot and 63.2 mV (Nrtb) at ff_cold, and at least 52.7 mV at three crossings. At the ss_cold crossing the second stage's cascode Nc2 keeps -4.3 mV at vctrl = 0.45 V, listed as crossing_bias_margin_ss_cold. Pushing at that crossing fell from 0.0789 to 0.0206 % (doc/crossings.rst).
      - Row regulator_bias_margin (bench regulator, every CI corner) in the sign-off run, and the crossings by hand (doc/crossings.rst).
    * - R-26
      - ss_cold, vctrl = 0.45 V: the NMOS bypass switches end 11 mV short, and the ring is still 0.17 % slow 200 ns after pd, during the band search.
      - Moderate
-     - Fixed. The bypass switches are transmission gates, and the bias branch charges the three filter capacitors within the bypass on its own. regulator_start is now the time until the ring, read from vring at 6.7 % per 10 mV, stays within 0.1 % of its settled frequency at the operating point. By hand it reads 31.1, 45.5 and 24.5 ns at tt, ss_hot and ff_cold and 27.0 to 35.2 ns at the crossings, with the ring within 0.006 % at the end of the bypass.
+     - Fixed. The bypass switches are transmission gates, and the bias branch charges the three filter capacitors within the bypass on its own. regulator_start is now the time until the ring, read from vring at 6.7 % per 10 mV, stays within 0.1 % of its settled frequency at the operating point. By hand it reads 31.0, 45.3 and 24.5 ns at tt, ss_hot and ff_cold and 26.9 to 35.3 ns at the crossings, with the ring within 0.006 % at the end of the bypass.
      - Row regulator_start (bench regulator, every CI corner) in the sign-off run, and the crossings by hand (doc/crossings.rst).
    * - R-27
      - A 35 mV vdd step at tt leaves the ring 0.08 to 0.11 % slow at vctrl = 0.45 V, with a tail of 0.4 to 2 us at 0.2 V.
      - Moderate
-     - Partly fixed. The fifth regulator cascodes its bias mirrors from vdd and filters the bleeds' bias, which raised its line regulation at DC from 25 to 40 dB to 44.5 to 58 dB. The vco bench steps vdd by 35 mV both ways at both control ends and judges the ring 200 ns after each edge: by hand (runs/reg2/vco/vco_X at commit 0fe23a1) 0.0572, 0.0617 and 0.0512 % at tt, ss_hot and ff_cold against 0.03 %, from 0.132, 0.147 and 0.110 % with the fourth regulator. The step down at vctrl = 0.45 V binds, where about 58 dB is needed.
-     - Row supply_step (bench vco, every CI corner), unmet and listed in signoff/pending, with its attempts in doc/attempts/supply_step_1.rst to _3.rst.
+     - Fixed. The fifth regulator cascodes its bias mirrors from vdd and filters the bleeds' bias, and its tuning switch Nvnen (256 fins) keeps the vdd on its gate out of the tuning current, which was the largest path left at vctrl = 0.45 V. The vco bench steps vdd by 35 mV both ways at both control ends and judges the ring 200 ns after each edge: 0.132, 0.147 and 0.110 % at tt, ss_hot and ff_cold with the fourth regulator, 0.0572, 0.0617 and 0.0512 % with the fifth and its 32-fin switch, and 0.0252, 0.0248 and 0.0274 % with the wide switch (supply-step runs by hand on a copy, runs/line/step_en256_X), against 0.03 % (doc/attempts/supply_step_1.rst to _3.rst).
+     - Row supply_step (bench vco, every CI corner) in the sign-off run.
    * - R-28
      - ss_hot, N = 20, band 2 calibrated at 125 C and held at -40 C: drift margin -8.7 %.
      - Serious

@@ -5,8 +5,8 @@ The second attempt left the row missed at vctrl = 0.45 V only, where the DC
 line regulation is 44.5 to 50.7 dB. This attempt splits that figure into its
 paths from vdd, finds that the largest one is the reference's tuning
 switch, and widens that switch on a scratch copy of the block's regulator.
-With it the row is met at the three CI corners in the supply-step runs. The
-change is not in the block (see the end).
+With it the row is met at the three CI corners in the supply-step runs, and
+the change is in the block since commit 4e52c94 (see the end).
 
 Where the line regulation goes
 ------------------------------
@@ -391,8 +391,9 @@ The wider switch meets supply_step at tt, ss_hot and ff_cold in the
 supply-step runs, holds band_overlap, band_reach, supply_pushing and
 regulator_headroom in the full vco bench at tt, and holds every regulator
 row at the three CI corners, the mismatch run, and the start-up run at
-every crossing. It was not put into the block, because the regulator rows
-do not all hold at the ss_cold crossing: the bias margin of Nc2 is -4.3 mV
-against at least 50 mV there, as it is (-4.1 mV) with the block as
-committed. The vco bench was not run at ss_hot or ff_cold beyond the
-supply-step runs, and not at the crossings.
+every crossing. The bias margin of Nc2 at the ss_cold crossing stays
+short (-4.3 mV against 50 mV, -4.1 mV with the 32-fin switch), a miss that
+the switch does not cause and that is listed on its own. The switch went
+into the block at commit 4e52c94, and the sign-off run judges the vco
+bench at every CI corner with it. The crossings were rerun on that commit
+(doc/crossings.rst).
