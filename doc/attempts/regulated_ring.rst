@@ -1068,3 +1068,11 @@ back to 9.6 uA at tt, 28.3 uA at ss_hot and 15.2 uA at ff_cold, against
 0.051 to 0.062 % at vctrl = 0.45 V, less
 than half of the fourth attempt's but still above 0.03 %, and the drift
 margin stays negative, so both rows remain unmet.
+
+A split of the line regulation at vctrl = 0.45 V by path then found that the
+largest share came from the tuning switch Nvnen, whose gate pdb sits at vdd
+(73 of 131 uV of vring for 35 mV at tt), not from the pass device. At 256
+fins in place of 32 it drops under 2 mV, the supply step reads 0.025 to
+0.027 % at the CI corners, and every regulator row still holds
+(doc/attempts/supply_step_3.rst). The switch went into the block at commit
+4e52c94.
