@@ -122,7 +122,7 @@ The project needs these on the machine: ngspice 45 with XSPICE, d_cosim and its 
 
 The project needs the `signoff` command, which is installed on the development machines and in CI (`signoff help`). `signoff run signoff/moorclock.toml` runs every bench at every corner, checks each figure against the specification's rows in `signoff/moorclock.limits.toml` (a copy of the locked file), reruns the planted faults and compares the rebuilt sizing tables with the committed ones. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, so the design is not signed off.
 
-`.ci/run` is what CI runs on a clean clone. It installs make, patch, g++, python3 and python3-venv from the distribution, runs `make tools`, `make build` and `make test`, then the whole sign-off, and prints `signoff/pending`. It stops at the first step that fails, and otherwise exits with the sign-off's status. A `SIGNOFF OPEN` run therefore passes in CI, and the verdict line is what tells it from a signed-off design. On the 8-core development machine the run of commit a4a9463 took 28 minutes from the install to the verdict. The whole sign-off took 8,934 s of CPU there, faults included (doc/cpu_time.rst, every bench at every corner), about 75 minutes on a machine with two cores. The run of commit 9798a81, with the same benches, took 8,460 s.
+`.ci/run` is what CI runs on a clean clone. It installs make, patch, g++, python3 and python3-venv from the distribution, runs `make tools`, `make build` and `make test`, then the whole sign-off, and prints `signoff/pending`. It stops at the first step that fails, and otherwise exits with the sign-off's status. A `SIGNOFF OPEN` run therefore passes in CI, and the verdict line is what tells it from a signed-off design. On the 8-core development machine the run of commit a4a9463 took 28 minutes from the install to the verdict. The whole sign-off took 8,934 s of CPU there, faults included (doc/cpu_time.rst, every bench at every corner), about 75 minutes on a machine with two cores. The run of commit 9798a81, with the same benches, took 8,460 s. Runs without mismatch simulate a copy of the netlist in which each group of repeated units is merged into its first unit (moorclock/spice.py), the same circuit within 10 ppm of drain current at far less cost; the mismatch runs keep every unit, and the regulator bench fails if the two netlists give another vring.
 
 ## Layout of the repository
 
