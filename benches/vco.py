@@ -537,6 +537,13 @@ DRIFT_STEP_SETTLE = STEP_SETTLE
 DRIFT_CODE_SETTLE = 1e-9
 DRIFT_SETTLED = 0.001
 
+# The fixed time step beats against ck's edges, which moves each linear
+# crossing by up to about 0.1 ps. Over the band map's 4.5 cycles that read
+# as 0.11 to 0.12 % of drift at ff and -40 C on a steady ring (vring within
+# 3.5 nV rms), so the drift windows hold 12 cycles, whose halves of six
+# cycles average the beat out.
+DRIFT_WINDOW_CYCLES = 12
+
 # Step sizes and windows at an extreme come from the corner's own band map,
 # with room for the drift between them, and once points have been taken
 # there, from the map scaled to them with room for the spread of the scale.
@@ -763,7 +770,7 @@ def drift_run(ctx, name, points, sink, guess, slack):
     fastest = min(1.0 / (slack * guess[code][-1, 1]) for code, _ in order)
 
     def schedule(scale):
-        steps, tstop = serial(slow, lambda period: WINDOW_CYCLES * period, scale, DRIFT_STEP_SETTLE,
+        steps, tstop = serial(slow, lambda period: DRIFT_WINDOW_CYCLES * period, scale, DRIFT_STEP_SETTLE,
                               DRIFT_CODE_SETTLE)
         return steps, tstop, fastest / STEPS_A_CYCLE
 

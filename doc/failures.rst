@@ -325,4 +325,4 @@ The tuning switch's gate carried vdd into the reference
    In the block's regulator the pd inverter drives pdb to vdd, and pdb is the gate of Nvnen, the 32-fin switch under the tuning device Nvn. At vctrl = 0.45 V the switch drops 12 mV at tt, so its on-resistance, which follows vdd, sets part of the tuning current. It carried 73 of the 131 uV that vring moves for 35 mV of vdd at tt (47 to 130 uV at the other corners), which left the DC line regulation at 44.5 to 50.7 dB at 0.45 V and supply_step at 0.051 to 0.062 % (doc/attempts/supply_step_3.rst, split by operating-point pairs on a scratch copy). Fix, on a scratch copy only: a 256-fin switch gives 49.5 to 54.9 dB at 0.45 V and 0.025 to 0.027 % at the three CI corners. Not in the block yet.
 
 The drift check read the time step's beat on ck as a moving ring
-   At the ff_hot_low crossing the vco bench's drift run at 0.735 V and -40 C stopped on band 6 at vctrl = 0.325 V, whose window still moved by -0.110 % after its settling had been doubled twice (runs/crossings/vco/ff_hot_low, drift_735mv_m40c_1). The regulator does not ring there. The vco bench's deck run for 200 ns at ff_cold, which has the same process, supply, temperature and passives (band 6, vctrl = 0.325 V, schematic, the blocks of commit 0fe23a1, runs/damp/base_ff_cold), holds vring within 3.5 nV rms of its trend, while the frequency of each pair of ck cycles swings by ±0.044 % at 450 MHz with no decay. That line is the beat of the 317.9 ps pair period with ngspice's fixed 2.5 ps step (448 MHz), and it follows the step. At 1 ps it moves to 738 MHz, as the beat predicts, and falls to ±0.007 % (runs/damp/base_ff_cold_1ps). The same runs at tt and ss_hot give ±0.022 % at 497 MHz and ±0.005 % at 356 MHz, each at its own beat. ck's rising edge takes about 5 ps, so only two time points fall on it and the linear crossing times are off by about 0.1 ps. With 5 rising edges in the window the check compares the first two cycles with the last two, so this error alone reads as up to 0.1 %, and doubling the settling leaves it unchanged. Read again from the crossing's own waveform, the bench's window gives -0.110 % with linear crossings and -0.076 % with cubic ones. The regulator's own step response with the ring as its load is damped: after a 10 mV step of vctrl, vring overshoots by 24 % at ff_cold and rings at 442 MHz, and it is within 2 % in 2.7 ns (9.5 % at tt, none at ss_hot; runs/damp/step_X). Its loop at vctrl = 0.325 V, taken as the regulator bench takes it with the 700 Ohm load swapped for 130 to 350 Ohm at the same DC current, keeps a 311 to 316 MHz crossover and a 47.5 to 48.8 deg margin at ff_cold (47.2 deg at 700 Ohm). The swing of the band-drift study's copy (see "Regulator ringing with the reference current lowered when cold") was read the same way and may be the same beat. It was not rerun. Not mended: the drift window needs a shorter step on ck's edges, or more cycles, before it can judge 0.1 % at 6.3 GHz.
+   At the ff_hot_low crossing the vco bench's drift run at 0.735 V and -40 C stopped on band 6 at vctrl = 0.325 V, whose window still moved by -0.110 % after its settling had been doubled twice (runs/crossings/vco/ff_hot_low, drift_735mv_m40c_1). The regulator does not ring there. The vco bench's deck run for 200 ns at ff_cold, which has the same process, supply, temperature and passives (band 6, vctrl = 0.325 V, schematic, the blocks of commit 0fe23a1, runs/damp/base_ff_cold), holds vring within 3.5 nV rms of its trend, while the frequency of each pair of ck cycles swings by ±0.044 % at 450 MHz with no decay. That line is the beat of the 317.9 ps pair period with ngspice's fixed 2.5 ps step (448 MHz), and it follows the step. At 1 ps it moves to 738 MHz, as the beat predicts, and falls to ±0.007 % (runs/damp/base_ff_cold_1ps). The same runs at tt and ss_hot give ±0.022 % at 497 MHz and ±0.005 % at 356 MHz, each at its own beat. ck's rising edge takes about 5 ps, so only two time points fall on it and the linear crossing times are off by about 0.1 ps. With 5 rising edges in the window the check compares the first two cycles with the last two, so this error alone reads as up to 0.1 %, and doubling the settling leaves it unchanged. Read again from the crossing's own waveform, the bench's window gives -0.110 % with linear crossings and -0.076 % with cubic ones. The regulator's own step response with the ring as its load is damped: after a 10 mV step of vctrl, vring overshoots by 24 % at ff_cold and rings at 442 MHz, and it is within 2 % in 2.7 ns (9.5 % at tt, none at ss_hot; runs/damp/step_X). Its loop at vctrl = 0.325 V, taken as the regulator bench takes it with the 700 Ohm load swapped for 130 to 350 Ohm at the same DC current, keeps a 311 to 316 MHz crossover and a 47.5 to 48.8 deg margin at ff_cold (47.2 deg at 700 Ohm). The swing of the band-drift study's copy (see "Regulator ringing with the reference current lowered when cold") was read the same way and may be the same beat. It was not rerun. With the wide tuning switch (commit 4e52c94) the same beat stopped the CI corner ff_cold's own drift check, on band 11 at vctrl = 0.45 V (-0.121 %, runs/lead/vco6_ff_cold). Fix: the drift windows hold 12 cycles in place of 4.5, so each half averages six cycles (DRIFT_WINDOW_CYCLES in benches/vco.py).
