@@ -192,36 +192,41 @@ Oscillator on the regulated ring
 --------------------------------
 
 The vco bench was run at the four crossings on the vco block with the fifth
-regulator, ``build/venv/bin/python -m moorclock.crossings run vco X
-runs/crossings/vco/X`` (the rule of ``make crossings``), on commit 0fe23a1
-(schematic, four control levels in the band map, units merged):
+regulator and its wide tuning switch, ``build/venv/bin/python -m
+moorclock.crossings run vco X runs/crossings/vco/X`` (the rule of ``make
+crossings``), on commit 4e52c94, and at ff_hot_low on commit e58dee0, whose
+drift windows hold 12 cycles (schematic, four control levels in the band
+map, units merged):
 
 ==================  ========  ========  =========  ===============  ===============  ===========  ========  =======
 Crossing            Overlap   Reach     Drift      Pushing, 0.2 V   Pushing, 0.45 V  Supply step  Headroom  CPU
                     (%)       (%)       (%)        (%)              (%)              (%)          (mV)      (s)
 ==================  ========  ========  =========  ===============  ===============  ===========  ========  =======
-ss_cold             11.2      9.1       -4.45      0.0163           0.0206           0.0747       77.6      1012
-ff_hot_low          11.5      7.5       stopped    not run          not run          not run      not run   1045
-ss_hot_fastpass     7.1       5.3       -6.32      0.0144           0.0087           0.0374       60.7      951
-ff_cold_slowpass    19.1      15.7      -2.04      0.0187           0.0220           0.0752       102.3     1322
+ss_cold             12.4      10.4      -4.44      0.0163           0.0120           0.0325       74.6      909
+ff_hot_low          12.4      8.3       -2.25      0.0120           0.0109           not judged   86.9      984
+ss_hot_fastpass     7.8       6.2       -6.34      0.0151           0.0088           0.0390       58.0      823
+ff_cold_slowpass    20.4      16.4      -0.87      0.0161           0.0149           0.0500       98.9      936
 ==================  ========  ========  =========  ===============  ===============  ===========  ========  =======
 
-Overlap, reach, pushing and headroom hold at every crossing that ran. The
-headroom run is at 0.665 V and 125 C at the crossing's process and passives,
-so ss_cold reads as ss_hot. Pushing at ss_cold, 0.0789 % with the fourth
-regulator, is now 0.0206 %, so that miss is closed. band_drift and
-supply_step miss as they do at the CI corners (signoff/pending).
+Overlap, reach, pushing and headroom hold at every crossing. The headroom
+run is at 0.665 V and 125 C at the crossing's process and passives, so
+ss_cold reads as ss_hot. Pushing at ss_cold, 0.0789 % with the fourth
+regulator, is now 0.0120 to 0.0163 %, so that miss is closed. band_drift
+misses as it does at the CI corners (signoff/pending).
 
-At ff_hot_low the bench stopped in its drift check. At ff process, 0.735 V
-and -40 C with passives at 0.8, the conditions of the CI corner ff_cold,
-band 6 at vctrl = 0.325 V read 0.11 % of drift across its window after
-its settling had been doubled twice (runs drift_735mv_m40c_1 and
-drift_665mv_m40c_1). The ring was steady there. vring held within 3.5 nV
-rms, and the reading is the beat of the 2.36 ps time step with ck's 5 ps
-edges, which the window's spans of two cycles read as drift (±0.007 % at a
-1 ps step, doc/failures.rst). The ff_cold CI corner's own drift check runs
-other bands there and settles. The miss is listed in signoff/pending
-(crossing_drift_window_ff_hot_low).
+The supply step, met at the three CI corners, misses at three crossings
+(0.0325 to 0.0500 % against 0.03 %), most at ff_cold_slowpass, whose
+passives are 20 % larger. At ff_hot_low it was not judged: the ring moved
+by 0.0077 and then 0.0094 % in the 20 ns before the step down at vctrl =
+0.2 V, against the bench's 0.003 %, so the bench left the figure out. These
+are listed in signoff/pending (crossing_supply_step).
+
+At ff_hot_low the first run, with drift windows of 4.5 cycles, stopped in
+its drift check on band 6 at vctrl = 0.325 V (0.11 % of drift across its
+window at 0.735 V and -40 C). The ring was steady there. vring held within
+3.5 nV rms, and the reading was the beat of the 2.36 ps time step with
+ck's 5 ps edges, which two-cycle spans read as drift (doc/failures.rst).
+With 12 cycles a window the check settles at every extreme.
 
 Band drift over supply and temperature
 --------------------------------------

@@ -62,7 +62,8 @@ Results
 -------
 
 Schematic figures by hand from ``build/venv/bin/python benches/vco.py --corner X``
-on the block of commit 0fe23a1, the fifth regulator (runs/reg2/vco/vco_X;
+on the block of commit e58dee0, the fifth regulator with its wide tuning
+switch (runs/lead/vco7_X;
 16 codes, four control voltages from 0.2 to 0.45 V in the band map, ck into
 div4 and the outmux's ring inverters, ib_vco sunk at the bias block's own
 current, repeated units merged). The sign-off run's figures are in the
@@ -71,18 +72,18 @@ README.
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
 | Corner  | Overlap min (%) | Reach margin (%) | fmin (GHz) | fmax (GHz) | Local gain (1/V) | Power at 6 GHz (mW) | CPU (s) |
 +=========+=================+==================+============+============+==================+=====================+=========+
-| tt      | 13.3            | 10.9             | 2.36       | 8.79       | 0.86 to 1.33     | 1.01                | 909     |
+| tt      | 14.2            | 12.0             | 2.36       | 8.89       | 0.87 to 1.39     | 1.02                | 1005    |
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
-| ss_hot  | 7.3             | 6.7              | 1.71       | 7.39       | 0.73 to 1.08     | 0.86                | 913     |
+| ss_hot  | 8.2             | 6.6              | 1.71       | 7.46       | 0.76 to 1.14     | 0.86                | 959     |
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
-| ff_cold | 17.1            | 11.5             | 3.54       | 10.56      | 0.86 to 1.46     | 1.27                | 1034    |
+| ff_cold | 17.9            | 11.5             | 3.54       | 10.68      | 0.89 to 1.52     | 1.28                | 1034    |
 +---------+-----------------+------------------+------------+------------+------------------+---------------------+---------+
 
 The least overlap is between bands 0 and 1 at every corner, where the
 binary step is largest. The power includes the regulator's own 1.00 to
 1.03 mA. At the four crossings (doc/crossings.rst) overlap, reach, pushing
 and headroom hold where the bench ran, and at ff_hot_low the drift check
-stopped on the time step's beat with ck's edges (doc/crossings.rst).
+first stopped on the time step's beat with ck's edges, which the 12-cycle windows of commit e58dee0 average out (doc/crossings.rst).
 
 Supply and temperature
 ----------------------
