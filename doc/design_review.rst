@@ -304,7 +304,7 @@ The record of the three regulated-ring attempts, a rebuild of the third one from
 Review of the regulator in the vco block
 ----------------------------------------
 
-The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regulator's operating points at tt, ss_hot and the ss_cold crossing were read, the main job was run as a new user would, and held-out cases were run on the loop (a 35 mV supply step, a band change and a pd release at ss_cold, a reference of 10 % duty cycle and reference frequency steps of +-0.5 %). The duty-cycle case found no fault. R-24 to R-28 bear on the regulator. The fifth regulator closes R-24 to R-27 at the CI corners, and R-28 stays open. Figures named "by hand" come from the bench run named beside them on the schematic.
+The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regulator's operating points at tt, ss_hot and the ss_cold crossing were read, the main job was run as a new user would, and held-out cases were run on the loop (a 35 mV supply step, a band change and a pd release at ss_cold, a reference of 10 % duty cycle and reference frequency steps of +-0.5 %). The duty-cycle case found no fault. R-24 to R-28 bear on the regulator. The fifth regulator closes R-24 to R-27 at the CI corners, with misses at some crossings listed, and R-28 stays open. Figures named "by hand" come from the bench run named beside them on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +333,7 @@ The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regula
    * - R-24, R-25
      - tt, vctrl = 0.2 V: the first stage's tail Nt1 is in triode and its current follows vctrl, and the bleed carries 133 of 149 uA of a half. ss_cold, vctrl = 0.45 V: the cascode Nt2c has 21 mV across it (gm/gds 0.35), and rejection falls to 35.2 to 35.5 dB.
      - Serious
-     - Fixed at the CI corners. The fifth regulator's tails are fixed and cascoded, and the regulator bench prints the margin of every bias device at both control ends. By hand (runs/lead/reg6_X at commit 4e52c94) the least is 63.5 mV (Nt1a) at tt, 60.9 mV (Nmira) at ss_hot and 63.2 mV (Nrtb) at ff_cold, and at least 52.7 mV at three crossings. At the ss_cold crossing the second stage's cascode Nc2 keeps -4.3 mV at vctrl = 0.45 V, listed as crossing_bias_margin_ss_cold. Pushing at that crossing fell from 0.0789 to 0.0206 % (doc/crossings.rst).
+     - Fixed at the CI corners. The fifth regulator's tails are fixed and cascoded, and the regulator bench prints the margin of every bias device at both control ends. By hand (runs/lead/reg6_X at commit 4e52c94) the least is 63.5 mV (Nt1a) at tt, 60.9 mV (Nmira) at ss_hot and 63.2 mV (Nrtb) at ff_cold, and at least 52.7 mV at three crossings. At the ss_cold crossing the second stage's cascode Nc2 keeps -4.3 mV at vctrl = 0.45 V, listed as crossing_bias_margin_ss_cold. Pushing at that crossing fell from 0.0789 to 0.0163 % (doc/crossings.rst).
      - Row regulator_bias_margin (bench regulator, every CI corner) in the sign-off run, and the crossings by hand (doc/crossings.rst).
    * - R-26
      - ss_cold, vctrl = 0.45 V: the NMOS bypass switches end 11 mV short, and the ring is still 0.17 % slow 200 ns after pd, during the band search.
@@ -343,8 +343,8 @@ The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regula
    * - R-27
      - A 35 mV vdd step at tt leaves the ring 0.08 to 0.11 % slow at vctrl = 0.45 V, with a tail of 0.4 to 2 us at 0.2 V.
      - Moderate
-     - Fixed. The fifth regulator cascodes its bias mirrors from vdd and filters the bleeds' bias, and its tuning switch Nvnen (256 fins) keeps the vdd on its gate out of the tuning current, which was the largest path left at vctrl = 0.45 V. The vco bench steps vdd by 35 mV both ways at both control ends and judges the ring 200 ns after each edge: 0.132, 0.147 and 0.110 % at tt, ss_hot and ff_cold with the fourth regulator, 0.0572, 0.0617 and 0.0512 % with the fifth and its 32-fin switch, and 0.0252, 0.0248 and 0.0274 % with the wide switch (supply-step runs by hand on a copy, runs/line/step_en256_X), against 0.03 % (doc/attempts/supply_step_1.rst to _3.rst).
-     - Row supply_step (bench vco, every CI corner) in the sign-off run.
+     - Fixed. The fifth regulator cascodes its bias mirrors from vdd and filters the bleeds' bias, and its tuning switch Nvnen (256 fins) keeps the vdd on its gate out of the tuning current, which was the largest path left at vctrl = 0.45 V. The vco bench steps vdd by 35 mV both ways at both control ends and judges the ring 200 ns after each edge: 0.132, 0.147 and 0.110 % at tt, ss_hot and ff_cold with the fourth regulator, 0.0572, 0.0617 and 0.0512 % with the fifth and its 32-fin switch, and 0.0252, 0.0248 and 0.0274 % with the wide switch (supply-step runs by hand on a copy, runs/line/step_en256_X), against 0.03 % (doc/attempts/supply_step_1.rst to _3.rst). At the crossings it reads 0.0325 to 0.0500 % at three of them and was not judged at ff_hot_low, listed as crossing_supply_step (doc/crossings.rst).
+     - Row supply_step (bench vco, every CI corner) in the sign-off run, and the crossings by hand.
    * - R-28
      - ss_hot, N = 20, band 2 calibrated at 125 C and held at -40 C: drift margin -8.7 %.
      - Serious
