@@ -12,7 +12,7 @@ Analog block pins
 Pin                         Direction  Function
 ==========================  =========  ===============================================================
 ref                         in         250 MHz reference
-byp                         in         bypass clock, up to 1 GHz
+byp                         in         bypass clock, about 40 MHz to 1 GHz; a slower one is treated as stopped (Operation)
 pd                          in         power-down, high stops the bias and the ring
 band3..band0                in         band code of the ring, 0 is the fastest band
 nsel1, nsel0                in         00, 01, 10 for N = 16, 20, 24
@@ -61,11 +61,15 @@ Writes need the reference. STATUS can be read while the reference is gone. A dri
 Operation
 ---------
 
-After reset release the controller moves the output to the bypass clock and waits for on_byp, or for 16 reference cycles with rstb held low when the bypass clock is stopped. It then applies nsel, releases pd, holds preset and hold for 75 reference cycles while the bias and the filter settle at vmid, and searches the band from the most significant bit, counting feedback edges over 64 reference cycles a trial. It counts the neighbour of the last trial too and keeps the code whose count is nearer 64. A count more than 8 away sets cal_fail and the output stays on bypass. Otherwise preset and hold are released, the lock detector's free-running counters start, and lock is declared when their sampled difference stays the same over four 32-cycle windows. The output then moves to the ring unless force_bypass is set. The results table gives the cold-start time from reset release to lock, from the model at each CI corner.
+After reset release the controller moves the output to the bypass clock and waits for on_byp, or for 16 reference cycles with rstb held low when the bypass clock is stopped or slower than about 40 MHz (see the bypass clock's range below). It then applies nsel, releases pd, holds preset and hold for 100 reference cycles (WAIT, 400 ns) while the bias and the filter settle at vmid, and searches the band from the most significant bit, counting feedback edges over 64 reference cycles a trial after 8 cycles of wait. It counts the neighbour of the last trial too and keeps the code whose count is nearer 64. A count more than 7 away (TOL) sets cal_fail and the output stays on bypass. Otherwise preset and hold are released, the lock detector's free-running counters start, and lock is declared when their sampled difference stays the same over four 32-cycle windows. The output then moves to the ring unless force_bypass is set.
+
+WAIT and TOL are parameters of the controller's RTL, and 100 and 7 are their defaults. The model, the logic bench and the routed logic are built with WAIT = 75 and TOL = 8 (the Makefile's LOGIC_WAIT and LOGIC_TOL, and the flow's settings in flow/config.mk), so the cold-start time from reset release to lock that the results table gives, from the model at each CI corner, is for those values. With the defaults the settling wait is 25 reference cycles (100 ns) longer, and a kept count 8 away from 64 sets cal_fail. Both follow from the RTL; no bench was run with the defaults in the loop.
 
 Writing CTRL with a new nsel restarts the whole sequence from bypass, also during a search, so the band always matches the new ratio. Writing enable = 0 moves the output to bypass and then powers the analog block down.
 
-If four feedback cycles pass without a reference edge, ref_lost is set on the fifth feedback edge counted after the reference's last edge (4 to 5 feedback cycles, 4.5 on a locked loop), the pump is held at once and the output moves to bypass with no short pulse. A reference that misses three edges is not flagged. The loop then loses some phase, relocks by itself and sets the sticky lock_lost. pd follows only once on_byp shows the bypass side driving the output. When the reference returns, a write to CTRL restarts the sequence, or the controller restarts it by itself when auto_relock is set. A loss of lock (the sampled difference moving by two) clears locked and sets the sticky lock_lost, and the output stays where it is.
+If four feedback cycles pass without a reference edge, ref_lost is set on the fifth feedback edge counted after the reference's last edge (4 to 5 feedback cycles, 4.5 on a locked loop), the pump is held at once and the output moves to bypass with no short pulse. A reference that misses three edges is not flagged. The loop then loses some phase, relocks by itself and sets the sticky lock_lost. pd follows once on_byp shows the bypass side driving the output, or after 16 feedback cycles with rstb held low when the bypass clock is stopped or slower than about 40 MHz. When the reference returns, a write to CTRL restarts the sequence, or the controller restarts it by itself when auto_relock is set. A loss of lock (the sampled difference moving by two) clears locked and sets the sticky lock_lost, and the output stays where it is.
+
+The bypass clock's range follows from these waits. The bypass side of the output mux takes over on its second falling edge after sel rises, so up to two bypass periods later, and on_byp then passes a two-flop synchronizer in the controller. Of each 16-cycle wait (16 reference cycles at a start or a stop, 16 feedback cycles after a reference loss, each about 4 ns) that leaves about 14 cycles, 56 ns, for two bypass periods: a bypass clock of 36 MHz or more takes over in time, and the pin table gives about 40 MHz to leave room for the gate delays. Below about 18 MHz (one period in 56 ns) it never does, and in between it depends on where its edges fall. A bypass clock that misses the wait is treated as stopped: rstb is held low and clears both sides of the mux, so clk_out is parked low instead of running on byp wherever the output is meant to be on bypass, that is during start-up until the move to the ring at lock, after cal_fail, with force_bypass set, after enable = 0, and after a reference loss, where pd also stops the ring, until a restart after the reference returns reaches lock. This bound is the arithmetic of the 16-cycle wait and the mux's takeover, not a measured figure: the benches run the bypass clock at 1 GHz only.
 
 The lock transient below is the whole transistor loop at tt on the schematic, every block included and the ring on its regulator, started from its operating point at a preset band and control voltage with fb 200 ps early at N = 24 (``make loop`` at commit 15e54bd, runs/loop/tt, by hand). It locked with a static phase error of 0.65 ps and drew 1.320 mW.
 

@@ -360,3 +360,8 @@ The landed netlists, a clean-clone sign-off run of commit 6a52779 and the regula
      - Moderate
      - Fixed. ``make results`` and ``make cputime`` fail with one line naming the file, row and corner and write nothing, ``make plots`` reads and checks every input before drawing, the benches check --dir and the Makefile checks the corner before any work, and the loop plots and the datasheet's lock text are redrawn from ``make loop`` at tt on the regulated ring (commit 15e54bd).
      - tests/test_results.py, tests/test_plots.py, tests/test_cputime.py and tests/test_spice.py in ``make test``.
+   * - R-31
+     - The datasheet gave WAIT 75 and TOL 8, not the RTL's 100 and 7, and no lower bound for byp (about 40 MHz).
+     - Minor
+     - Datasheet, logic and mux notes corrected.
+     - None; the benches run byp at 1 GHz only.

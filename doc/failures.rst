@@ -208,7 +208,7 @@ pd while the ring still drove the output
    Clearing enable a few cycles after lock let the stop sequence act on an on_byp value from before sel rose. Fix: on_byp is trusted only from the third cycle after sel rises, in the sequencer and in the loss-of-reference path.
 
 A stuck bypass side never let go
-   If the bypass side is still enabled when its clock stops, the mux never reaches the ring. Fix: if on_byp stays high 64 cycles after sel falls, rstb is pulsed low for one cycle, which leaves room for bypass clocks down to 8 MHz.
+   If the bypass side is still enabled when its clock stops, the mux never reaches the ring. Fix: if on_byp stays high 64 cycles after sel falls, rstb is pulsed low for one cycle, after a bypass side that is still clocked at 8 MHz or more has had two falling edges to let go by itself.
 
 A one-bit reference beat aliased at half rate
    A toggle as the reference beat reads as unchanged when fb runs at exactly half the reference. Fix: a two-bit Gray beat, later replaced by the edge counters below.

@@ -76,7 +76,9 @@ reset even with both clocks stopped.
 ``TOL`` (default 7) is the calibration tolerance in counts of a 64-cycle window
 and ``WAIT`` (default 100) is the settling wait in reference cycles. Both are
 parameters, set with ``-G`` at build time (``make build-logic LOGIC_TOL=7
-LOGIC_WAIT=100``).
+LOGIC_WAIT=100``). Without those settings ``make build-logic`` builds TOL = 8
+and WAIT = 75, and so do the model, the logic bench and the flow
+(``flow/config.mk``); the Icarus testbench runs the defaults.
 
 Start-up sequence
 -----------------
@@ -93,7 +95,8 @@ in the middle of a search. Every start first moves the output to bypass.
      - Leaves when
    * - START
      - ``sel`` = 1, ``preset`` = ``hold`` = 1, ``pd`` unchanged
-     - ``on_byp`` seen, or 16 cycles (then ``rstb`` is held low)
+     - ``on_byp`` seen, or 16 cycles (then ``rstb`` is held low); a bypass
+       clock below about 40 MHz may not answer in time (see below)
    * - SETTLE
      - ``nsel`` applied, ``pd`` = 0, first trial band
      - WAIT cycles have passed
@@ -108,7 +111,7 @@ in the middle of a search. Every start first moves the output to bypass.
      - restart, disable or loss of reference
    * - STOP
      - ``sel`` = 1, ``preset`` = ``hold`` = 1
-     - ``on_byp`` seen, or 16 cycles (then ``rstb`` is held low)
+     - ``on_byp`` seen, or 16 cycles (then ``rstb`` is held low), as in START
    * - OFF
      - ``pd`` = 1
      - restart
@@ -124,8 +127,26 @@ and the sequencer alone, and the detector may declare lock again. With
 the ring. We hold it low because the bypass clock may be stopped, and a mux
 side whose clock stops while it is enabled never lets go. For the same reason
 we watch the move to the ring. If ``on_byp`` is still high 64 cycles after
-``sel`` fell, ``rstb`` is pulsed low for one cycle. That leaves two cycles for
-a bypass clock down to 8 MHz before the pulse.
+``sel`` fell, ``rstb`` is pulsed low for one cycle. On this move back to the
+ring alone, the 64 cycles give a bypass side that is still clocked two of its
+falling edges to let go by itself, as long as its clock runs at 8 MHz or more;
+the range of bypass clocks that can take over is set by the 16-cycle waits
+below.
+
+The 16-cycle waits bound the bypass clock from below. The mux's bypass side
+takes over on its second falling edge after ``sel`` rises, so up to two
+bypass periods later, and ``on_byp`` then passes two flip-flops. Of the 16
+reference cycles in START and STOP, and of the 16 fb cycles after a reference
+loss, that leaves about 14 cycles (56 ns at 250 MHz) for two bypass periods.
+A bypass clock of 36 MHz or more takes over in time; we give about 40 MHz to
+leave room for the gate delays. Below about 18 MHz (one period in 56 ns) it
+never does, and in between it depends on where its edges fall. A bypass clock
+that misses the wait is treated as stopped: ``rstb`` is held low and clears
+both sides of the mux, so ``clk_out`` is parked low instead of running on
+``byp`` during start-up until the move to the ring, in FAIL, with
+``force_bypass`` set, in OFF, and after a reference loss, where ``pd`` also
+stops the ring. This is the arithmetic of the waits and the mux's takeover,
+not a measured bound; the benches run the bypass clock at 1 GHz only.
 
 ``on_byp`` is trusted only from the third cycle after ``sel`` rises. A value
 taken earlier left the synchronizer before ``sel`` moved, and can show a bypass
@@ -251,7 +272,8 @@ shorter than the flip-flops' minimum clear pulse is outside this argument.
 Once ``ref_lost`` is set, the fb domain asserts ``hold`` and ``sel`` at once,
 straight to the outputs. It asserts ``pd`` once ``on_byp`` shows that the
 bypass side drives the output, or after 16 fb cycles with ``rstb`` held low when
-the bypass clock is stopped. ``pd`` stops the ring and with it ``fb``, so the fb
+the bypass clock is stopped or below about 40 MHz (see Start-up sequence).
+``pd`` stops the ring and with it ``fb``, so the fb
 domain freezes in that state. The ref domain clears it asynchronously for two
 cycles at the beginning of the next start.
 
