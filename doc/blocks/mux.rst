@@ -46,12 +46,10 @@ every corner, so the duty cycle at ``clk_out`` stays near 51 %.
      - ring clock, selected when ``sel`` = 0
    * - outmux
      - ``byp``
-     - bypass clock, about 40 MHz to 1 GHz, selected when ``sel`` = 1. The
-       bypass side takes over on its second falling edge after ``sel``
-       rises, and the controller waits 16 cycles for ``on_byp``, so a slower
-       clock may miss the wait and is then treated as stopped: ``rstb`` holds
-       the mux cleared and ``clk_out`` parked low instead of running on
-       ``byp`` (control logic note, Start-up sequence)
+     - bypass clock, about 40 MHz to 1 GHz, selected when ``sel`` = 1. A
+       slower clock may miss the controller's 16-cycle wait for ``on_byp``
+       and is then treated as stopped, with ``clk_out`` parked low (control
+       logic note, Start-up sequence)
    * - outmux
      - ``sel``
      - clock select from the logic
